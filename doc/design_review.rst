@@ -1,0 +1,127 @@
+Design review
+=============
+
+Before any design work, the plan of the library (Abrisk architecture) went through a design review. The reviewers had no part in the plan and were given only the library requirements and the plan. Concrete cases were worked through the plan, and only faults that could be shown were reported, each with its failing case. The plan was then fixed, and no requirement was eased. The findings are those of Design review of the architecture and keep its numbers.
+
+First review
+------------
+
+Every finding is covered by a part of the library that is not built yet. Until that part exists, the cover is held open as a row of signoff/pending under the key given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Abutted rings cannot sit between taps
+     - ORFS inserts taps at step 2_3 with ``tapcell -distance 14``. The 31 abutted stages of ring_kitfa31 span 228 um, so a FIRM row overlaps about eight taps, or without taps its middle stage lies about 114 um from one against the kit's 15 um.
+     - high
+     - The block's TAPCELL_TCL places the stages, each followed by a one-site slot that holds a tap or a fill_1 in each hd row. ``tapcell`` then fills the rest, and the routed check's Magic rules hold the distance.
+     - The routed check on ring_cmc31 and every later block. Not built yet (routed blocks), listed in signoff/pending as ``project:review:1``.
+   * - 2
+     - CI misses 60 minutes on two cores
+     - Rings run by the project and again by signoff, two ring faults, characterisation of abr_fa_cmc_1 and four ORFS blocks add up to at least 148 core-minutes in Release 1. That is at least 74 minutes on two cores, and about 165 minutes in Release 2.
+     - high
+     - Each ring is simulated once per corner as a signoff bench, and the project reads report.json. Every budget row is measured with ``nproc`` at 2, and structures beyond the room in CI move to make targets with one point checked in CI.
+     - The CI time under ``taskset -c 0,1``, kept in the README. Not built yet (characteriser, rings and routed blocks), listed in signoff/pending as ``project:review:2``.
+   * - 3
+     - Ring transients are far too long
+     - Periods 10 to 20 of a 31-stage kit fa_1 ring at ss (period 17.1 ns) need 351 ns of simulation at 3 s per simulated ns with a 10 ps step, about 17.5 minutes for one run.
+     - high
+     - The bench settles for two periods, measures periods 3 to 6 and uses a largest step of 30 ps. Half-periods agreed within 0.1 % by period 3, and 30 ps moved the period by 0.3 % against 10 ps.
+     - The ring bench and its time in the budget table. Not built yet (rings), listed in signoff/pending as ``project:review:3``.
+   * - 4
+     - Characterisation load axis and process split
+     - With the load index of the kit fa_1 (top 157 fF at tt), a K = 1 CMC carry output needs 6.5 ns at tt and 23.5 ns at ss, five to six times the top input slew. One process for abr_fa_cmc_1 at ss runs about 19 minutes on one thread.
+     - high
+     - Each output's load index ends where its slew at the slowest corner reaches the top input slew (near 30 fF at K = 1). One process runs for each cell, input pin and corner, and the time step and window follow the expected slew.
+     - The characterisation time in the budget table and the arcs check. Not built yet (characteriser), listed in signoff/pending as ``project:review:4``.
+   * - 5
+     - Bring-up puts the speed of a die onto the tt curve
+     - A die 12 % slow (two sigma of global variation) is marked on the tt curve with the tt overhead removed. The CPL curve spans only 1.21 in delay, so the point moves across most of it.
+     - high
+     - An abr_inv_1 ring in the array measures the die speed s. The overhead is scaled by s, and the stage delay is normalised by s times the tt FO4 delay of abr_inv_1.
+     - The bring-up round-trip test, in which a simulated ss measurement returns the tt stage delay within 5 %. Not built yet (array and bring-up), listed in signoff/pending as ``project:review:5``.
+   * - 6
+     - The CPL ring of the array is two loops
+     - A NAND on the true rail and a NOR on the complement rail, with the rails not crossed, make two loops of one inversion each, joined only by the weak restoring pMOS. The NAND and NOR differ by up to 40 ps per period at tt and 59 ps at ss, so the rails can slip towards in-phase.
+     - high
+     - The ring is closed from the true rail only, with CIN = NAND(EN, COUT31), CIN_N = AND(EN, COUT31) and a matched dummy load on COUT_N31. Every CPL ring is simulated for 100 periods at ss with a rail-phase check.
+     - The CPL rail test. Not built yet (rings and array), listed in signoff/pending as ``project:review:6``.
+   * - 7
+     - Liberty energy subtracts CV^2 on the wrong edges
+     - Subtracting the load's CV^2 on every output edge gives the kit inv_1 at 9.5 fF a rise-plus-fall energy of 6.6 fJ less 30.8 fJ, which is -24.2 fJ. For abr_fa_lp_1, which charges its load through its input pin, it gives about -0.5 pJ at the top load.
+     - medium
+     - CV^2 is subtracted only on an edge where the supplies of the cell charge the load.
+     - The arcs check (energy within a factor of 1.35) and the LP energy check against the charge drawn. Not built yet (characteriser), listed in signoff/pending as ``project:review:7``.
+   * - 8
+     - The array uses CMC cells that have no views
+     - The CMC points at E_min and D_min were sweep points built only in build/, so the ORFS link of the array stops and signoff does not check them. The E_min point is expected to be K = 1, which is abr_fa_cmc_1.
+     - medium
+     - The D_min point becomes the library cell abr_fa_cmc_4 with all views. The E_min slot carries the abr_inv_1 speed ring of finding 5.
+     - The full check on every array cell. Not built yet (array), listed in signoff/pending as ``project:review:8``.
+   * - 9
+     - LP ring delay is not the quantity of the sweep
+     - In a segment of four LP stages after an inverter the Elmore delays are 4, 3, 2 and 1 RC (mean 2.5 RC), while a single LP in the sweep driving one load copy sees 1 to 2 RC. The ring stage delay is 1.25 to 2.5 times the recorded one, and the point lands on the wrong K.
+     - medium
+     - For LP, the ring delay at each K point is the mean stage delay of one whole segment.
+     - The ring-delay comparison at the library point against ring_lp. Not built yet (sweep and rings), listed in signoff/pending as ``project:review:9``.
+   * - 10
+     - Chain exponent mistakes a fixed offset for growth
+     - A linear chain D = t0 + n t, with a driver delay t0 of one stage, gives p = 0.84 over n = 2 to 16. A mildly quadratic chain gives p below 1.
+     - medium
+     - The chain delay is measured from the CIN of the first stage to the carry of the last, and both p and b / a of c + a n + b n^2 are reported. Case 4 of the second review changes the fitted form.
+     - The chain-exponent test with a fixed offset. Not built yet (chains), listed in signoff/pending as ``project:review:10``.
+   * - 11
+     - The EEC fit is ill-conditioned on narrow curves
+     - A CPL-like curve (ratios 1.21 and 1.25, gamma 0.04) with 1 % scatter gives gamma from 0.011 to 0.052 at the 10th and 90th percentiles, and a three-point fit has no residual to show it.
+     - medium
+     - The fit reports its residual, the condition number and a bootstrap interval with a fixed seed, and marks a three-point fit as determined.
+     - The narrow-curve test with 1 % scatter. Not built yet (fit), listed in signoff/pending as ``project:review:11``.
+   * - 12
+     - Sweep time per point and memory per batch
+     - With fingers a CMC point averages about 48 devices and 9 s of simulation before parasitics, extraction and layout, so 361 points take 45 to 60 minutes on two cores. At about 250 MB a point, batches of 45 points need about 11 GB each.
+     - medium
+     - The budget is 20 s a point, with batches of at most eight points. The ring delay is taken from the test circuit instead of a 31-stage ring at every point.
+     - The measured time per point of the sweep, reported with its run. Not built yet (sweep), listed in signoff/pending as ``project:review:12``.
+
+Second review
+-------------
+
+A second review of the fixed plan against the library requirements found four more cases. They were found by reading alone, and nothing has been simulated for them yet. The parts they concern (the rings, the sweep, the chains and bring-up) do not exist yet, so each case is held open in signoff/pending until its part and test are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - Each stage of the abr_fa_cmc_1 ring drives a routed net across a cell and a slot, which the directly connected extracted copies of the sweep lack. An estimated 1 to 1.5 fF on a node of about 10 fF makes the ring stage about 10 % slower than the sweep's figure, even on an exactly tt die. The inverter ring gives s = 1 and removes none of it, so the K = 1 cell is marked away from its own point, possibly beyond the end of the curve. The single comparison with the extracted ring has no limit and corrects nothing.
+     - high
+     - The ratio of the sweep's ring delay to the extracted ring stage delay at tt for the same cell is applied before a point is placed. That ratio has a limit.
+     - Not built yet (sweep, rings and bring-up), listed in signoff/pending as ``project:case:1``.
+   * - 2
+     - With A and B static and an inverting output stage, COUT follows CIN_N and COUT_N follows CIN. After 31 stages and one crossing each path closes on itself with 31 inversions and can oscillate alone. ring_cpl has no enable, so both rails can power up equal on silicon and run in phase. The bench starts from complementary ``.ic`` values without noise, and two nearly matched loops can stay complementary for 100 periods with no locking at all.
+     - high
+     - The CPL bench gets a second start with both rails equal and must reach complementary rails within the time that the bench states. If it does not, the rails are coupled at the crossing.
+     - Not built yet (rings), listed in signoff/pending as ``project:case:2``.
+   * - 3
+     - Search and selection minimise e^i d^j with d the worst delay over all 32 carry transitions. In the TGDC ring A = 1 and B = 0, so K_X does not speed up the CIN arc, while the fast points for d need a larger K_X, which costs energy. The reported ring curve is therefore not the minimum-energy curve.
+     - medium
+     - Search, selection and fit run a second time with the normalised ring delay in place of d, and bring-up uses that curve.
+     - Not built yet (sweep and bring-up), listed in signoff/pending as ``project:case:3``.
+   * - 4
+     - The chain fit of a n^p has no offset term. A linear chain with an offset of one stage delay (D = 3, 5, 9, 17 at n = 2, 4, 8, 16) gives a least-squares p of 0.84, outside the 0.05 of the test, and a test written with a small offset would still pass.
+     - medium
+     - The form D(n) = c + a n^p replaces the log-space fit of a n^p. Its test uses offsets of plus and minus one stage delay.
+     - Not built yet (chains), listed in signoff/pending as ``project:case:4``.

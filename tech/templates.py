@@ -1,0 +1,175 @@
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from .technology import TechError
+
+
+def rect(xy, layer, purpose="drawing"):
+    return Rect(xy=np.array(xy), layer=[layer, purpose])
+
+
+def pin(xy, layer, net):
+    return Pin(xy=np.array(xy), layer=[layer, "pin"], netname=net)
+
+
+def contact_column(tech, x, bottom, top):
+    """Licons stacked along a diffusion column centred at x, between bottom and top (nm)."""
+    rules = tech.rules
+    size, space = rules["licon_size"], rules["licon_space"]
+    count = max(1, (top - bottom - 2 * rules["diff_licon_enclosure_end"] + space) // (size + space))
+    first = (bottom + top) // 2 - (count * size + (count - 1) * space) // 2
+    return [[[x - size // 2, first + n * (size + space)], [x + size // 2, first + n * (size + space) + size]]
+            for n in range(count)]
+
+
+def _instance(name, cellname, elements, pins, width, height, transform, params):
+    return VirtualInstance(name=name, libname="abrisk", cellname=cellname, xy=np.array([0, 0]),
+                           native_elements=elements, shape=None, pitch=np.array([width, height]),
+                           unit_size=np.array([width, height]), pins=pins, transform=transform, params=params)
+
+
+class Templates:
+    """laygo2 templates of the abr_dbl row, drawn from the rules of the technology file."""
+
+    def __init__(self, tech):
+        self.tech = tech
+        self.mos = UserDefinedTemplate(self._mos_bbox, self._mos_pins, self._mos_generate, name="mos")
+        self.poly_contact = UserDefinedTemplate(self._pc_bbox, self._pc_pins, self._pc_generate, name="poly_contact")
+        self.frame = UserDefinedTemplate(self._frame_bbox, self._frame_pins, self._frame_generate, name="frame")
+
+    # row device
+    def mos_geometry(self, params):
+        tech, rules = self.tech, self.tech.rules
+        kind, fingers, width = params["kind"], params["fingers"], params["w"]
+        if kind not in ("nmos", "pmos"):
+            raise TechError(f"device kind must be nmos or pmos, not '{kind}'")
+        if not isinstance(fingers, int) or fingers < 1:
+            raise TechError(f"finger count must be a whole number of at least 1, not {fingers!r}")
+        band = tech.row[f"{kind}_band"]
+        limit = band[1] - band[0]
+        if width < 420:
+            raise TechError(f"finger width {width} nm is below 420 nm, the least width with a model bin at L = 150 nm")
+        if width > limit:
+            raise TechError(f"finger width {width} nm exceeds the {limit} nm {kind} diffusion band of the row; "
+                            f"use more fingers")
+        tech.on_grid(width, 5, "finger width")
+        bottom, top = (band[1] - width, band[1]) if kind == "nmos" else (band[0], band[0] + width)
+        pitch = tech.row["site_width"]
+        enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
+        return dict(kind=kind, fingers=fingers, width=width, bottom=bottom, top=top, pitch=pitch,
+                    diff=[[-enclosure, bottom], [fingers * pitch + enclosure, top]])
+
+    def _mos_bbox(self, params):
+        g = self.mos_geometry(params)
+        half = g["pitch"] // 2
+        return np.array([[-half, g["bottom"]], [g["fingers"] * g["pitch"] + half, g["top"]]])
+
+    def _mos_pins(self, params):
+        g = self.mos_geometry(params)
+        pins = {}
+        for column in range(g["fingers"] + 1):
+            x = column * g["pitch"]
+            licons = contact_column(self.tech, x, g["bottom"], g["top"])
+            extension = self.tech.rules["li_licon_enclosure_end"]
+            pins[f"sd{column}"] = pin([[x - 85, licons[0][0][1] - extension], [x + 85, licons[-1][1][1] + extension]],
+                                      "li1", f"sd{column}")
+        return pins
+
+    def _mos_generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        g = self.mos_geometry(params)
+        rules = self.tech.rules
+        elements = {"diff": rect(g["diff"], "diff")}
+        reach = params.get("gate_to")
+        for finger in range(g["fingers"]):
+            x = finger * g["pitch"] + g["pitch"] // 2
+            low, high = g["bottom"] - rules["poly_endcap"], g["top"] + rules["poly_endcap"]
+            if reach is not None:
+                low, high = min(low, reach), max(high, reach)
+            elements[f"gate{finger}"] = rect([[x - rules["poly_width"] // 2, low], [x + rules["poly_width"] // 2, high]], "poly")
+        for column in range(g["fingers"] + 1):
+            x = column * g["pitch"]
+            for n, box in enumerate(contact_column(self.tech, x, g["bottom"], g["top"])):
+                elements[f"licon{column}_{n}"] = rect(box, "licon")
+        pins = self._mos_pins(params)
+        for key, one in pins.items():
+            elements[f"li_{key}"] = rect(one.xy, "li1")
+        return _instance(name, f"{g['kind']}_nf{g['fingers']}", elements, pins,
+                         (g["fingers"] + 1) * g["pitch"], g["top"] - g["bottom"], transform, params)
+
+    # poly contact on the gate-contact band
+    def _pc_box(self, params):
+        rules, band = self.tech.rules, self.tech.row["gate_contact"]
+        half = rules["licon_size"] // 2
+        licon = [[-half, band[0]], [half, band[1]]]
+        if band[1] - band[0] != rules["licon_size"]:
+            raise TechError("gate_contact band must be one licon high")
+        end, side = rules["licon_poly_enclosure_end"], rules["licon_poly_enclosure"]
+        poly = [[-half - end, band[0] - side], [half + end, band[1] + side]]
+        li_left = params.get("li_left", -half - rules["li_licon_enclosure_end"])
+        li_right = params.get("li_right", half + rules["li_licon_enclosure_end"])
+        li = [[min(li_left, -half - rules["li_licon_enclosure_end"]), band[0]],
+              [max(li_right, half + rules["li_licon_enclosure_end"]), band[1]]]
+        return licon, poly, li
+
+    def _pc_bbox(self, params):
+        _, poly, _ = self._pc_box(params)
+        return np.array(poly)
+
+    def _pc_pins(self, params):
+        _, _, li = self._pc_box(params)
+        return {"g": pin(li, "li1", "g")}
+
+    def _pc_generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        licon, poly, li = self._pc_box(params)
+        elements = {"licon": rect(licon, "licon"), "poly": rect(poly, "poly"), "li": rect(li, "li1")}
+        return _instance(name, "poly_contact", elements, self._pc_pins(params),
+                         poly[1][0] - poly[0][0], poly[1][1] - poly[0][1], transform, params)
+
+    # rails, wells, implants and boundary of a double-height cell
+    def frame_width(self, params):
+        sites = params["sites"]
+        if not isinstance(sites, int) or sites < 1:
+            raise TechError(f"cell width must be a whole number of sites, not {sites!r}")
+        return sites * self.tech.row["site_width"]
+
+    def _frame_bbox(self, params):
+        return np.array([[0, 0], [self.frame_width(params), self.tech.row["height"]]])
+
+    def _frame_pins(self, params):
+        width, row = self.frame_width(params), self.tech.row
+        rail = row["rail_met1_width"] // 2
+        return {
+            "VGND_bottom": pin([[0, -rail], [width, rail]], "met1", "VGND"),
+            "VPWR": pin([[0, row["half"] - rail], [width, row["half"] + rail]], "met1", "VPWR"),
+            "VGND_top": pin([[0, row["height"] - rail], [width, row["height"] + rail]], "met1", "VGND"),
+        }
+
+    def _frame_generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        tech, row = self.tech, self.tech.row
+        width, height, half = self.frame_width(params), row["height"], row["half"]
+        elements = {}
+        li = row["rail_li1_width"] // 2
+        mcon = tech.rules["mcon_size"] // 2
+        for n, y in enumerate((0, half, height)):
+            elements[f"rail_li{n}"] = rect([[0, y - li], [width, y + li]], "li1")
+            for k, x in enumerate(range(row["rail_mcon_pitch"] // 2, width, row["rail_mcon_pitch"])):
+                elements[f"rail_mcon{n}_{k}"] = rect([[x - mcon, y - mcon], [x + mcon, y + mcon]], "mcon")
+        for key, one in self._frame_pins(params).items():
+            elements[f"rail_{key}"] = rect(one.xy, "met1")
+        overhang = row["nwell_overhang"]
+        well = tech.mirror(row["nwell"])
+        elements["nwell"] = rect([[-overhang, well[0]], [width + overhang, well[1]]], "nwell")
+        for layer in ("psdm", "hvtp"):
+            band = tech.mirror(row[layer])
+            elements[layer] = rect([[0, band[0]], [width, band[1]]], layer)
+        low = row["nsdm"]
+        elements["nsdm_bottom"] = rect([[0, low[0]], [width, low[1]]], "nsdm")
+        elements["nsdm_top"] = rect([[0, height - low[1]], [width, height - low[0]]], "nsdm")
+        npc = row["npc"]
+        elements["npc_bottom"] = rect([[0, npc[0]], [width, npc[1]]], "npc")
+        elements["npc_top"] = rect([[0, height - npc[1]], [width, height - npc[0]]], "npc")
+        elements["areaid"] = rect([[0, 0], [width, height]], "areaid_sc")
+        elements["boundary"] = rect([[0, 0], [width, height]], "prBoundary")
+        return _instance(name, f"frame_{params['sites']}", elements, self._frame_pins(params), width, height,
+                         transform, params)
