@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -37,8 +37,34 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice tech/write_lef.tcl
 		|| (tail -20 build/lef/$*.log; exit 1)
 	@test -s $@ || (echo "magic wrote no LEF for $*, see build/lef/$*.log"; exit 1)
 
+# extraction and characterisation
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNERS:%=build/lib/abr__%.lib)
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/abr.toml
+	signoff extract signoff/abr.toml $*
+
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(wildcard abrisk/*.py) lef/*.lef | setup
+	$(PY) -m abrisk.characterise $(CELLS) --corners $(CORNERS) --out build/lib
+
+# copy fresh views over the committed ones, after a change that moves them
+views: lef lib
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBS) lib/
+	$(PY) cells/specify.py $(CELLS:%=cells/%.v)
+
+# fo4 delay and switching energy beside the kit inverter
+fo4: build/extracted/abr_inv_1.spice | setup
+	signoff extract signoff/abr.toml sky130_fd_sc_hd__inv_1
+	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --out runs/fo4_tt.txt
+
 # sign-off of what was just built
-signoff: cells lef
+signoff: cells lef lib
 	signoff run signoff/abr.toml
 
 pending:

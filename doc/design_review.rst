@@ -41,7 +41,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - With the load index of the kit fa_1 (top 157 fF at tt), a K = 1 CMC carry output needs 6.5 ns at tt and 23.5 ns at ss, five to six times the top input slew. One process for abr_fa_cmc_1 at ss runs about 19 minutes on one thread.
      - high
      - Each output's load index ends where its slew at the slowest corner reaches the top input slew (near 30 fF at K = 1). One process runs for each cell, input pin and corner, and the time step and window follow the expected slew.
-     - The characterisation time in the budget table and the arcs check. Not built yet (characteriser), listed in signoff/pending as ``project:review:4``.
+     - The characteriser cuts each load index at the slow-corner slew limit (abr_inv_1 ends at 36.4 fF) and is timed per corner in the README. The case itself needs abr_fa_cmc_1, which is not drawn yet, so it stays listed in signoff/pending as ``project:review:4``.
    * - 5
      - Bring-up puts the speed of a die onto the tt curve
      - A die 12 % slow (two sigma of global variation) is marked on the tt curve with the tt overhead removed. The CPL curve spans only 1.21 in delay, so the point moves across most of it.
@@ -59,7 +59,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - Subtracting the load's CV^2 on every output edge gives the kit inv_1 at 9.5 fF a rise-plus-fall energy of 6.6 fJ less 30.8 fJ, which is -24.2 fJ. For abr_fa_lp_1, which charges its load through its input pin, it gives about -0.5 pJ at the top load.
      - medium
      - CV^2 is subtracted only on an edge where the supplies of the cell charge the load.
-     - The arcs check (energy within a factor of 1.35) and the LP energy check against the charge drawn. Not built yet (characteriser), listed in signoff/pending as ``project:review:7``.
+     - The arcs check (energy within a factor of 1.35) passes for abr_inv_1 at tt and ss, and tests/test_liberty_figures.py compares the rise and fall energies of one table entry with a second simulation. The LP energy check against the charge drawn needs abr_fa_lp_1, so the finding stays listed in signoff/pending as ``project:review:7``.
    * - 8
      - The array uses CMC cells that have no views
      - The CMC points at E_min and D_min were sweep points built only in build/, so the ORFS link of the array stops and signoff does not check them. The E_min point is expected to be K = 1, which is abr_fa_cmc_1.

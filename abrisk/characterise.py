@@ -1,0 +1,433 @@
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+from . import liberty
+from .library import ROOT, SUPPLIES, cell as library_cell, lef_area
+from .logic import arcs, states
+
+CORNERS = {
+    "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25},
+    "ss_100C_1v60": {"process": "ss", "vdd": 1.60, "temp": 100},
+}
+SLOWEST = "ss_100C_1v60"
+
+# the kit's input transition index (ns)
+SLEW_INDEX = [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5]
+LOAD_FLOOR = 0.0005
+PROBE_LOADS = [0.005, 0.02, 0.08]
+RAMP_SHARE = 0.6
+START = 0.2e-9
+
+LINE = re.compile(r"^RESULT (\d+) (\w+) (\S+)\s*$")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise CharError(f"corner '{name}' is not characterised here; the corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise CharError(f"no device models at {path}")
+    return path
+
+
+def read_netlist(path, name):
+    """The port order of subckt name, after every line of the netlist has been read."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharError(f"no extracted netlist for {name} at {path}; run 'signoff extract signoff/abr.toml {name}'")
+    ports, ended = None, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 3:
+                raise CharError(f"{path}:{number}: .subckt line without ports")
+            if words[1] == name:
+                ports = words[2:]
+        elif head == ".ends":
+            ended = True
+        elif head[0] == "x" and len(words) >= 8 and all("=" in word for word in words[6:]):
+            sizes = dict(word.split("=", 1) for word in words[6:])
+            if not {"w", "l"} <= set(sizes):
+                raise CharError(f"{path}:{number}: cannot read line '{line.strip()}' (a device without w and l)")
+            for key, value in sizes.items():
+                try:
+                    float(value)
+                except ValueError:
+                    raise CharError(f"{path}:{number}: cannot read parameter '{key}={value}'") from None
+        elif head[0] in "cr" and len(words) == 4:
+            try:
+                float(words[3])
+            except ValueError:
+                raise CharError(f"{path}:{number}: cannot read value '{words[3]}'") from None
+        else:
+            raise CharError(f"{path}:{number}: cannot read line '{line.strip()}'")
+    if ports is None or not ended:
+        raise CharError(f"{path} holds no complete .subckt {name}")
+    return ports
+
+
+def load_top(loads, slews, limit):
+    """The load at which the slew reaches limit, by linear interpolation between measured points."""
+    if len(loads) != len(slews) or len(loads) < 2:
+        raise CharError("the load limit needs at least two measured loads")
+    pairs = sorted(zip(loads, slews))
+    for (low, slow), (high, shigh) in zip(pairs, pairs[1:]):
+        if slow <= limit <= shigh:
+            return low + (high - low) * (limit - slow) / (shigh - slow) if shigh > slow else low
+    (low, slow), (high, shigh) = pairs[-2], pairs[-1]
+    if pairs[0][1] > limit:
+        raise CharError(f"the slew is {pairs[0][1] * 1e9:.3g} ns, past the limit, already at {pairs[0][0] * 1e12:.3g} fF")
+    if shigh <= slow:
+        raise CharError("the slew does not grow with the load")
+    return high + (limit - shigh) * (high - low) / (shigh - slow)
+
+
+def load_index(top, points=7):
+    """Geometric load index in pF from LOAD_FLOOR to top, rounded to 4 significant digits."""
+    if top <= LOAD_FLOOR:
+        raise CharError(f"top load {top} pF is not above {LOAD_FLOOR} pF")
+    ratio = (top / LOAD_FLOOR) ** (1 / (points - 1))
+    return [float(f"{LOAD_FLOOR * ratio ** n:.4g}") for n in range(points)]
+
+
+def slowest(values):
+    """The slowest side state's value: {state: delay} -> (state, delay)."""
+    if not values:
+        raise CharError("no side state was simulated")
+    return max(values.items(), key=lambda item: item[1])
+
+
+def edge_of(start, edge):
+    return edge if start == 0 else {"rise": "fall", "fall": "rise"}[edge]
+
+
+class Run:
+    """One ngspice process: one cell, one switching pin, one corner."""
+
+    def __init__(self, cell, pin, corner_name, netlist, folder, points, leakage=False, capacitance_at=None):
+        self.cell, self.pin, self.corner_name = cell, pin, corner_name
+        self.corner = corner(corner_name)
+        self.netlist = pathlib.Path(netlist)
+        self.ports = read_netlist(netlist, cell["name"])
+        missing = set(cell["inputs"]) | set(cell["outputs"]) | set(SUPPLIES)
+        missing -= set(self.ports)
+        if missing:
+            raise CharError(f"{netlist} lacks ports {', '.join(sorted(missing))}")
+        self.folder = pathlib.Path(folder)
+        self.points = points
+        self.leakage = leakage
+        self.capacitance_at = capacitance_at
+        self.expected = {}
+
+    def deck(self):
+        vdd = self.corner["vdd"]
+        pin = self.pin
+        lines = [f"* {self.cell['name']} {pin} {self.corner_name}",
+                 f".lib \"{models()}\" {self.corner['process']}",
+                 f".include \"{self.netlist.resolve()}\"",
+                 f".temp {self.corner['temp']}",
+                 ".options method=gear reltol=1e-4",
+                 f".param vdd={vdd} tin=1e-11 cl=1e-15 ts=1e-9 p0=0 "
+                 + " ".join(f"lv_{name}=0" for name in self.cell["inputs"] if name != pin),
+                 f".param tr={{tin/{RAMP_SHARE}}} t1={START} t2={{t1+tr+ts}}",
+                 "VVPWR vpwr 0 {vdd}", "VVPB vpb 0 {vdd}", "VVGND vgnd 0 0", "VVNB vnb 0 0",
+                 f"V{pin} {pin.lower()} 0 PWL(0 {{p0*vdd}} {{t1}} {{p0*vdd}} {{t1+tr}} {{(1-p0)*vdd}} "
+                 f"{{t2}} {{(1-p0)*vdd}} {{t2+tr}} {{p0*vdd}})"]
+        for name in self.cell["inputs"]:
+            if name != pin:
+                lines.append(f"V{name} {name.lower()} 0 {{lv_{name}*vdd}}")
+        lines.append(f"XDUT {' '.join(port.lower() for port in self.ports)} {self.cell['name']}")
+        for output in self.cell["outputs"]:
+            lines.append(f"C{output} {output.lower()} 0 {{cl}}")
+        lines += [".control", "set num_threads=1"]
+        for index, point in enumerate(self.points):
+            lines += self._point(index, point, vdd)
+        if self.leakage:
+            lines += self._leakage(len(self.points), vdd)
+        lines += ["quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def _measure(self, index, name, text):
+        self.expected.setdefault(index, []).append(name)
+        return [f"meas tran {name} {text}", f"echo RESULT {index} {name} $&{name}"]
+
+    def _point(self, index, point, vdd):
+        side, start, tin, load, settle = point["side"], point["start"], point["tin"], point["load"], point["settle"]
+        ramp = tin / RAMP_SHARE
+        t1, t2 = START, START + ramp + settle
+        stop = t2 + ramp + settle
+        step = min(max(min(ramp, point["slew"]) / 25, 0.5e-12), 20e-12)
+        lines = [f"alterparam tin={tin:.6g}", f"alterparam cl={load:.6g}", f"alterparam ts={settle:.6g}",
+                 f"alterparam p0={start}"]
+        lines += [f"alterparam lv_{name}={level}" for name, level in side.items()]
+        lines += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+        half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+        for n, (window, edge_in) in enumerate(((t1, "rise" if start == 0 else "fall"), (t2, "fall" if start == 0 else "rise"))):
+            for output, edge in point["outputs"].items():
+                out_edge = edge if edge_in == "rise" else {"rise": "fall", "fall": "rise"}[edge]
+                node = output.lower()
+                lines += self._measure(index, f"d{n}_{node}", f"trig v({self.pin.lower()}) val={half} {edge_in}=1 "
+                                                            f"targ v({node}) val={half} {out_edge}=1")
+                first, second = (low, high) if out_edge == "rise" else (high, low)
+                lines += self._measure(index, f"s{n}_{node}", f"trig v({node}) val={first} {out_edge}=1 "
+                                                            f"targ v({node}) val={second} {out_edge}=1")
+        for name, (begin, end) in (("q0", (t1, t2)), ("q1", (t2, stop))):
+            lines += self._measure(index, f"{name}p", f"integ i(vvpwr) from={begin:.6g} to={end:.6g}")
+            lines += self._measure(index, f"{name}b", f"integ i(vvpb) from={begin:.6g} to={end:.6g}")
+            lines += self._measure(index, f"{name}i", f"integ i(v{self.pin.lower()}) from={begin:.6g} to={end:.6g}")
+        for name, at in (("i0", t1 * 0.9), ("i1", t2 - 0.02 * settle), ("i2", stop - 0.02 * settle)):
+            lines += self._measure(index, name, f"find i(vvpwr) at={at:.6g}")
+        return lines
+
+    def _leakage(self, index, vdd):
+        lines = []
+        for number, state in enumerate(states(self.cell["inputs"])):
+            lines += [f"alterparam p0={state[self.pin]}"]
+            lines += [f"alterparam lv_{name}={level}" for name, level in state.items() if name != self.pin]
+            lines += ["reset", "op", f"let leak{number} = -(i(vvpwr) + i(vvpb)) * {vdd}",
+                      f"echo RESULT {index + number} leak $&leak{number}"]
+            self.expected.setdefault(index + number, []).append("leak")
+        return lines
+
+    def run(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / "deck.sp"
+        deck.write_text(self.deck())
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, env=env)
+        except FileNotFoundError:
+            raise CharError("ngspice is not on PATH") from None
+        (self.folder / "ngspice.log").write_text(done.stdout + done.stderr)
+        return self.parse(done.stdout + done.stderr, done.returncode)
+
+    def parse(self, text, returncode=0):
+        where = f"{self.cell['name']} {self.pin} {self.corner_name} ({self.folder / 'ngspice.log'})"
+        if returncode:
+            raise CharError(f"ngspice exited with {returncode} for {where}")
+        for line in text.splitlines():
+            if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower():
+                raise CharError(f"ngspice failed for {where}: {line.strip()}")
+        values = {}
+        for line in text.splitlines():
+            found = LINE.match(line.strip())
+            if found:
+                try:
+                    values[(int(found.group(1)), found.group(2))] = float(found.group(3))
+                except ValueError:
+                    raise CharError(f"cannot read '{line.strip()}' for {where}") from None
+        for index, names in self.expected.items():
+            for name in names:
+                if (index, name) not in values or not math.isfinite(values[(index, name)]):
+                    raise CharError(f"no value of {name} for point {index} of {where}")
+        return values
+
+
+def plan(cell, pin, load_tops, slew_models, corner_name):
+    """The points of one pin: every side state, input slew and load, each run once from each start level."""
+    points = []
+    found = arcs(cell["inputs"], cell["outputs"], pin)
+    sides = []
+    for output, pairs in found.items():
+        for side, edge in pairs:
+            for one, outputs in sides:
+                if one == side:
+                    outputs[output] = edge
+                    break
+            else:
+                sides.append((side, {output: edge}))
+    indices = {output: load_index(top) for output, top in load_tops.items()}
+    for side, outputs in sides:
+        for row in range(7):
+            for column in range(7):
+                # every output of this side state is loaded with its own column entry
+                load = max(indices[output][column] for output in outputs) * 1e-12
+                tin = SLEW_INDEX[row] * 1e-9
+                slew = max(slew_models[output](load) for output in outputs)
+                points.append({"side": side, "start": 0, "tin": tin, "load": load, "row": row, "column": column,
+                               "outputs": outputs, "slew": slew, "settle": max(0.6e-9, 6 * slew + tin)})
+    return points, indices
+
+
+def probe(cell, netlist, folder):
+    """Slews at the slowest corner and the top input slew for a few loads: {output: (loads, worst slews)}."""
+    points = []
+    for pin in cell["inputs"]:
+        for output, pairs in arcs(cell["inputs"], cell["outputs"], pin).items():
+            for side, edge in pairs:
+                for load in PROBE_LOADS:
+                    points.append((pin, {"side": side, "start": 0, "tin": SLEW_INDEX[-1] * 1e-9, "load": load * 1e-12,
+                                         "outputs": {output: edge}, "slew": 2e-9, "settle": 25e-9}))
+    found = {}
+    for pin in cell["inputs"]:
+        mine = [point for owner, point in points if owner == pin]
+        run = Run(cell, pin, SLOWEST, netlist, pathlib.Path(folder) / f"probe_{pin}", mine)
+        values = run.run()
+        for index, point in enumerate(mine):
+            for output in point["outputs"]:
+                slew = max(values[(index, f"s{n}_{output.lower()}")] for n in (0, 1))
+                loads = found.setdefault(output, {})
+                loads[point["load"]] = max(loads.get(point["load"], 0), slew)
+    return {output: (sorted(loads), [loads[load] for load in sorted(loads)]) for output, loads in found.items()}
+
+
+def linear(loads, slews):
+    (low, slow), (high, shigh) = (loads[0], slews[0]), (loads[-1], slews[-1])
+    gain = (shigh - slow) / (high - low)
+    return lambda load: max(slow + gain * (load - low), 20e-12)
+
+
+def tables(cell, pin, corner_name, points, values, vdd):
+    """Liberty tables of one pin from the parsed values."""
+    out = {}
+    for output in cell["outputs"]:
+        per = [(index, point) for index, point in enumerate(points) if output in point["outputs"]]
+        if not per:
+            continue
+        grid = {}
+        for index, point in per:
+            node = output.lower()
+            start_edge = point["outputs"][output]
+            for n in (0, 1):
+                edge = start_edge if n == 0 else {"rise": "fall", "fall": "rise"}[start_edge]
+                key = (point["row"], point["column"], edge)
+                state = tuple(sorted(point["side"].items()))
+                grid.setdefault(key, {})[state] = (values[(index, f"d{n}_{node}")], values[(index, f"s{n}_{node}")],
+                                                   energy(point, values, index, n, edge, vdd))
+        table = {}
+        for (row, column, edge), by_state in grid.items():
+            state, delay = slowest({state: value[0] for state, value in by_state.items()})
+            table.setdefault(f"cell_{edge}", [[None] * 7 for _ in range(7)])[row][column] = delay * 1e9
+            table.setdefault(f"{edge}_transition", [[None] * 7 for _ in range(7)])[row][column] = by_state[state][1] * 1e9
+            energies = [value[2] for value in by_state.values()]
+            table.setdefault(f"{edge}_power", [[None] * 7 for _ in range(7)])[row][column] = sum(energies) / len(energies) * 1e12
+        out[output] = table
+    return out
+
+
+def energy(point, values, index, n, edge, vdd):
+    """Internal energy of one window: drawn from VPWR and VPB, less leakage, less the load's CV2 on a rising output."""
+    window = (point["tin"] / RAMP_SHARE + point["settle"])
+    charge = values[(index, f"q{n}p")] + values[(index, f"q{n}b")]
+    before, after = values[(index, f"i{n}")], values[(index, f"i{n + 1}")]
+    drawn = -vdd * charge - (-vdd) * (before + after) / 2 * window
+    outputs = len(point["outputs"])
+    if edge == "rise":
+        drawn -= point["load"] * vdd ** 2 * outputs
+    return drawn / outputs
+
+
+def capacitance(point, values, index, vdd):
+    """Input pin capacitance from the charge over each swing (pF): (rise, fall)."""
+    first, second = abs(values[(index, "q0i")]) / vdd, abs(values[(index, "q1i")]) / vdd
+    return first * 1e12, second * 1e12
+
+
+def characterise(names, corners, extracted, out, build, jobs):
+    started = time.time()
+    cells = [library_cell(name) for name in names]
+    for name in corners:
+        corner(name)
+    netlists = {}
+    for one in cells:
+        netlists[one["name"]] = pathlib.Path(extracted) / f"{one['name']}.spice"
+        read_netlist(netlists[one["name"]], one["name"])
+
+    # load index from the slowest corner
+    limits = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {one["name"]: pool.submit(probe, one, netlists[one["name"]], pathlib.Path(build) / one["name"]) for one in cells}
+        for name, future in futures.items():
+            limits[name] = future.result()
+            print(f"characterise: {name} load limits at {SLOWEST}: "
+                  + ", ".join(f"{output} {load_top(*pair, SLEW_INDEX[-1] * 1e-9) * 1e15:.3g} fF" for output, pair in limits[name].items()),
+                  flush=True)
+
+    runs = []
+    for one in cells:
+        tops = {output: load_top(*pair, SLEW_INDEX[-1] * 1e-9) * 1e12 for output, pair in limits[one["name"]].items()}
+        models_of = {output: linear(*pair) for output, pair in limits[one["name"]].items()}
+        for corner_name in corners:
+            for position, pin in enumerate(one["inputs"]):
+                points, indices = plan(one, pin, tops, models_of, corner_name)
+                run = Run(one, pin, corner_name, netlists[one["name"]], pathlib.Path(build) / one["name"] / f"{pin}_{corner_name}",
+                          points, leakage=position == 0)
+                runs.append((one, pin, corner_name, points, indices, run))
+    planned = sum(len(run[3]) for run in runs)
+    done = 0
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run.run): (one, pin, corner_name, points, indices) for one, pin, corner_name, points, indices, run in runs}
+        for future in concurrent.futures.as_completed(futures):
+            one, pin, corner_name, points, indices = futures[future]
+            values = future.result()
+            results[(one["name"], pin, corner_name)] = (points, indices, values)
+            done += len(points)
+            print(f"characterise: {one['name']} {pin} {corner_name}: {done}/{planned} points done, "
+                  f"{time.time() - started:.0f} s", flush=True)
+
+    written = []
+    for corner_name in corners:
+        vdd = CORNERS[corner_name]["vdd"]
+        entries = []
+        for one in cells:
+            pins, leakage, timing, index_of = {}, {}, {}, {}
+            for position, pin in enumerate(one["inputs"]):
+                points, indices, values = results[(one["name"], pin, corner_name)]
+                timing[pin] = tables(one, pin, corner_name, points, values, vdd)
+                index_of.update(indices)
+                light = next(index for index, point in enumerate(points) if point["row"] == 2 and point["column"] == 0)
+                pins[pin] = capacitance(points[light], values, light, vdd)
+                if position == 0:
+                    for number, state in enumerate(states(one["inputs"])):
+                        leakage[tuple(sorted(state.items()))] = values[(len(points) + number, "leak")] * 1e9
+            entries.append(liberty.Cell(name=one["name"], area=lef_area(one["name"]), inputs=one["inputs"],
+                                        functions=one["functions"], capacitance=pins, timing=timing, loads=index_of,
+                                        leakage=leakage, outputs=one["outputs"]))
+        path = pathlib.Path(out) / f"abr__{corner_name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.write(f"abr__{corner_name}", CORNERS[corner_name], SLEW_INDEX, entries))
+        written.append(path)
+        print(f"characterise: wrote {path}", flush=True)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abrisk.characterise",
+                                     description="characterise extracted cells with ngspice and write Liberty")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--extracted", default=str(ROOT / "build/extracted"))
+    parser.add_argument("--out", default=str(ROOT / "build/lib"))
+    parser.add_argument("--build", default=str(ROOT / "build/characterise"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    try:
+        characterise(args.cells, args.corners, args.extracted, args.out, args.build, args.jobs)
+    except (CharError, ValueError) as error:
+        sys.exit(f"characterise: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,504 @@
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+
+from scipy.optimize import brentq
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "abr.limits.toml"
+RUNS = ROOT / "build" / "fo4"
+CELLS = ("abr_inv_1", "sky130_fd_sc_hd__inv_1")
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+KITS = {"sky130": "sky130A"}
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
+FANOUT = 4
+# gate drives of the alpha-power fit, as fractions of VDD
+DRIVES = (1.0, 0.8, 0.6)
+AC_FREQUENCY = 1e9
+
+# stimulus (s)
+FIRST_EDGE = 0.5e-9
+HALF_PERIOD = 4e-9
+RAMP = 100e-12
+MAX_STEP = 2e-12
+SETTLED = 0.01
+
+RESULT = re.compile(r"^RESULT (\w+) (\S+)$")
+FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such)\b", re.I)
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?$", re.I)
+
+
+class Fo4Error(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    models: pathlib.Path
+
+
+@dataclass(frozen=True)
+class Estimate:
+    c_self: float
+    c_in_rise: float
+    c_in_fall: float
+    i_on_n: float
+    i_on_p: float
+    vt_n: float
+    alpha_n: float
+    vt_p: float
+    alpha_p: float
+    vdd: float
+
+    @property
+    def load_rise(self):
+        return self.c_self + FANOUT * self.c_in_rise
+
+    @property
+    def load_fall(self):
+        return self.c_self + FANOUT * self.c_in_fall
+
+    @property
+    def rc_rise(self):
+        return self.load_rise * self.vdd / (2 * self.i_on_p)
+
+    @property
+    def rc_fall(self):
+        return self.load_fall * self.vdd / (2 * self.i_on_n)
+
+    @property
+    def rc(self):
+        return (self.rc_rise + self.rc_fall) / 2
+
+    @property
+    def slope_rise(self):
+        ramp = self.load_fall * self.vdd / self.i_on_n
+        return self.rc_rise + slope_factor(self.vt_p, self.alpha_p) * ramp
+
+    @property
+    def slope_fall(self):
+        ramp = self.load_rise * self.vdd / self.i_on_p
+        return self.rc_fall + slope_factor(self.vt_n, self.alpha_n) * ramp
+
+    @property
+    def slope(self):
+        return (self.slope_rise + self.slope_fall) / 2
+
+    @property
+    def load_energy(self):
+        return (self.load_rise + self.load_fall) / 2 * self.vdd ** 2 / 2
+
+
+@dataclass(frozen=True)
+class Result:
+    cell: str
+    corner: Corner
+    rise: float
+    fall: float
+    energy: float
+    energy_supply: float
+    energy_ground: float
+    energy_input: float
+    estimate: Estimate
+    folder: pathlib.Path
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+
+def corner(name, limits=LIMITS):
+    limits = pathlib.Path(limits)
+    if not limits.is_file():
+        raise Fo4Error(f"no corner list at {limits}")
+    try:
+        table = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise Fo4Error(f"cannot read {limits}: {error}") from None
+    entries = {entry.get("name"): entry for entry in table.get("corner", [])}
+    if name not in entries:
+        raise Fo4Error(f"unknown corner '{name}', {limits} lists {', '.join(map(str, entries)) or 'none'}")
+    kit = table.get("kit")
+    if kit not in KITS:
+        raise Fo4Error(f"kit '{kit}' of {limits} has no PDK on this machine ({', '.join(KITS)} has)")
+    entry = entries[name]
+    try:
+        process, vdd, temp = str(entry["process"]), float(entry["vdd"]), float(entry["temp"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise Fo4Error(f"corner '{name}' of {limits} lacks process, vdd or temp ({error})") from None
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KITS[kit] / MODELS
+    if not models.is_file():
+        raise Fo4Error(f"no device models at {models}")
+    if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", models.read_text(), re.M | re.I):
+        raise Fo4Error(f"{models} has no section '{process}' for corner '{name}'")
+    return Corner(name, process, vdd, temp, models)
+
+
+def number(text):
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(text)
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    return float(text[:found.start(3)] if found.group(3) else text) * scale.get((found.group(3) or "").lower(), 1)
+
+
+def read_netlist(path, cell):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise Fo4Error(f"extracted netlist of {cell} is missing at {path}; run 'signoff extract signoff/abr.toml {cell}'")
+    ports, ended, devices = None, False, 0
+    for index, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{index}"
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 3:
+                raise Fo4Error(f"{where}: .subckt without ports")
+            if words[1] == cell:
+                ports = words[2:]
+        elif head == ".ends":
+            ended = True
+        elif head[0] in "cr":
+            if len(words) != 4:
+                raise Fo4Error(f"{where}: garbled line '{line.strip()}' (expected name, two nodes and a value)")
+            try:
+                number(words[3])
+            except ValueError:
+                raise Fo4Error(f"{where}: garbled value '{words[3]}'") from None
+        elif head[0] == "x":
+            first = next((k for k, word in enumerate(words) if "=" in word), len(words))
+            settings = words[first:]
+            if first < 3 or any("=" not in word for word in settings):
+                raise Fo4Error(f"{where}: garbled instance '{line.strip()}'")
+            for setting in settings:
+                try:
+                    number(setting.split("=", 1)[1])
+                except ValueError:
+                    raise Fo4Error(f"{where}: garbled parameter '{setting}'") from None
+            devices += 1
+        else:
+            raise Fo4Error(f"{where}: garbled line '{line.strip()}'")
+    if ports is None or not ended:
+        raise Fo4Error(f"{path} holds no complete .subckt {cell}")
+    if ports != PORTS:
+        raise Fo4Error(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    if not devices:
+        raise Fo4Error(f"{path}: {cell} has no devices")
+    return path
+
+
+def instance(cell, name, a, y, supply="vdd", ground="0"):
+    return f"x{name} {a} {ground} {ground} {supply} {supply} {y} {cell}"
+
+
+def write_deck(cell, corner, netlist, folder):
+    vdd = corner.vdd
+    half = vdd / 2
+    start = FIRST_EDGE / 2
+    middle = FIRST_EDGE + HALF_PERIOD
+    stop = FIRST_EDGE + 2 * HALF_PERIOD
+    pulse = f"pulse(0 {vdd} {FIRST_EDGE:g} {RAMP:g} {RAMP:g} {HALF_PERIOD - RAMP:g} {4 * HALF_PERIOD:g})"
+    lines = [
+        f"* fo4 bench of {cell} at {corner.name}",
+        f".lib \"{corner.models}\" {corner.process}",
+        f".include \"{pathlib.Path(netlist).resolve()}\"",
+        f".temp {corner.temp:g}",
+        ".options method=gear reltol=1e-4",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* driver, with three side loads so that its edge is an fo4 edge",
+        f"vin in 0 {pulse}",
+        instance(cell, "driver", "in", "drive"),
+    ]
+    for k in range(1, FANOUT):
+        lines += [instance(cell, f"side{k}", "drive", f"side{k}"), instance(cell, f"sidenext{k}", f"side{k}", f"sidenext{k}")]
+
+    lines += [
+        "",
+        "* device under test on its own supply, input current through vsense",
+        f"vdut vdd_dut 0 {vdd}",
+        "vgnd_dut gnd_dut 0 0",
+        "vsense drive a 0",
+        instance(cell, "dut", "a", "y", "vdd_dut", "gnd_dut"),
+        "",
+        "* fo4 load, each load output drives one more copy so that the load inputs carry the miller charge of a gate in a chain",
+    ]
+    for k in range(1, FANOUT + 1):
+        lines += [instance(cell, f"load{k}", "y", f"load{k}"), instance(cell, f"next{k}", f"load{k}", f"next{k}")]
+
+    lines += ["", "* estimate: input charge over the swing", f"vpin pin 0 {pulse}",
+              instance(cell, "pin", "pin", "pout"), instance(cell, "pnext", "pout", "pnext")]
+    lines += ["", "* estimate: drive current at three gate drives, output held at the far rail"]
+    for drive in DRIVES:
+        tag = round(drive * 100)
+        lines += [f"vgn{tag} gn{tag} 0 {drive * vdd:g}", f"vdn{tag} dn{tag} 0 {vdd}",
+                  instance(cell, f"onn{tag}", f"gn{tag}", f"dn{tag}"),
+                  f"vgp{tag} gp{tag} 0 {(1 - drive) * vdd:g}", f"vdp{tag} dp{tag} 0 0",
+                  instance(cell, f"onp{tag}", f"gp{tag}", f"dp{tag}")]
+    lines += ["", "* estimate: output capacitance at each rail, input held",
+              "vylow ylow 0 dc 0 ac 1", f"valow alow 0 {vdd}", instance(cell, "low", "alow", "ylow"),
+              f"vyhigh yhigh 0 dc {vdd} ac 1", "vahigh ahigh 0 0", instance(cell, "high", "ahigh", "yhigh")]
+
+    # the transient has a fixed stop time and largest step, which bounds its time points
+    control = [
+        "", ".control", "set num_threads=1",
+        f"tran {MAX_STEP / 2:g} {stop:g} 0 {MAX_STEP:g}",
+        "let p_supply = -v(vdd_dut)*i(vdut)",
+        "let p_ground = -v(gnd_dut)*i(vgnd_dut)",
+        "let p_input = v(a)*i(vsense)",
+        "let i_pin = -i(vpin)",
+    ]
+    measures = {
+        "delay_rise": f"trig v(a) val={half:g} fall=1 targ v(y) val={half:g} rise=1",
+        "delay_fall": f"trig v(a) val={half:g} rise=1 targ v(y) val={half:g} fall=1",
+        "e_supply": f"integ p_supply from={start:g} to={stop:g}",
+        "e_ground": f"integ p_ground from={start:g} to={stop:g}",
+        "e_input": f"integ p_input from={start:g} to={stop:g}",
+        "y_start": f"find v(y) at={start:g}",
+        "y_middle": f"find v(y) at={middle:g}",
+        "y_stop": f"find v(y) at={stop:g}",
+        "q_pin_rise": f"integ i_pin from={start:g} to={middle:g}",
+        "q_pin_fall": f"integ i_pin from={middle:g} to={stop:g}",
+        "pout_middle": f"find v(pout) at={middle:g}",
+        "pout_stop": f"find v(pout) at={stop:g}",
+    }
+    for name, text in measures.items():
+        control += [f"meas tran {name} {text}", f"echo RESULT {name} $&{name}"]
+
+    control.append("op")
+    for drive in DRIVES:
+        tag = round(drive * 100)
+        control += [f"let i_n{tag} = -i(vdn{tag})", f"echo RESULT i_n{tag} $&i_n{tag}",
+                    f"let i_p{tag} = i(vdp{tag})", f"echo RESULT i_p{tag} $&i_p{tag}"]
+
+    control += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                f"let c_low = imag(-i(vylow))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_low $&c_low",
+                f"let c_high = imag(-i(vyhigh))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_high $&c_high",
+                "quit", ".endc", ".end", ""]
+
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "fo4.sp"
+    deck.write_text("\n".join(lines + control))
+    return deck
+
+
+def expected_names():
+    names = ["delay_rise", "delay_fall", "e_supply", "e_ground", "e_input", "y_start", "y_middle", "y_stop",
+             "q_pin_rise", "q_pin_fall", "pout_middle", "pout_stop", "c_low", "c_high"]
+    for drive in DRIVES:
+        names += [f"i_n{round(drive * 100)}", f"i_p{round(drive * 100)}"]
+    return names
+
+
+def parse_output(text, returncode, where):
+    if returncode:
+        raise Fo4Error(f"ngspice exited with {returncode} for {where}")
+    for line in text.splitlines():
+        if FATAL.search(line):
+            raise Fo4Error(f"ngspice failed for {where}: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("RESULT"):
+            continue
+        found = RESULT.match(line.strip())
+        if not found:
+            raise Fo4Error(f"cannot read '{line.strip()}' for {where}")
+        name, value = found.groups()
+        if name in values:
+            raise Fo4Error(f"{name} is reported twice for {where}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise Fo4Error(f"cannot read '{line.strip()}' for {where}") from None
+        if not math.isfinite(values[name]):
+            raise Fo4Error(f"{name} is {value} for {where}")
+    missing = [name for name in expected_names() if name not in values]
+    if missing:
+        raise Fo4Error(f"no value of {', '.join(missing)} for {where}")
+    return values
+
+
+def run_deck(deck):
+    deck = pathlib.Path(deck)
+    log = deck.with_suffix(".log")
+    log.unlink(missing_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=env)
+    except FileNotFoundError:
+        raise Fo4Error("ngspice is not on PATH") from None
+    log.write_text(done.stdout + done.stderr)
+    return parse_output(done.stdout + done.stderr, done.returncode, log)
+
+
+def alpha_power(currents, drives=DRIVES):
+    """Threshold (fraction of VDD) and exponent of I = k (drive - vt)^alpha through three points."""
+    if any(current <= 0 for current in currents) or not currents[0] > currents[1] > currents[2]:
+        raise Fo4Error(f"drive currents {currents} do not grow with the gate drive")
+    target = math.log(currents[0] / currents[1]) / math.log(currents[0] / currents[2])
+
+    def mismatch(vt):
+        top = drives[0] - vt
+        return math.log(top / (drives[1] - vt)) / math.log(top / (drives[2] - vt)) - target
+
+    low, high = -drives[2], drives[2] * (1 - 1e-9)
+    if mismatch(low) * mismatch(high) > 0:
+        raise Fo4Error(f"no alpha-power fit through drive currents {currents}")
+    vt = brentq(mismatch, low, high, xtol=1e-9)
+    alpha = math.log(currents[0] / currents[1]) / math.log((drives[0] - vt) / (drives[1] - vt))
+    return vt, alpha
+
+
+def slope_factor(vt, alpha):
+    """Share of the input ramp added to the RC delay (Sakurai and Newton, IEEE JSSC 25(2), 1990)."""
+    return 0.5 - (1 - vt) / (1 + alpha)
+
+
+def settled(values, corner, where):
+    vdd = corner.vdd
+    for name, rail in (("y_start", 0), ("y_middle", vdd), ("y_stop", 0), ("pout_middle", 0), ("pout_stop", vdd)):
+        if abs(values[name] - rail) > SETTLED * vdd:
+            raise Fo4Error(f"{name} is {values[name]:.4g} V, not settled at {rail:g} V, for {where}")
+
+
+def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
+    chosen = corner(corner_name, limits)
+    netlist = read_netlist(netlist or ROOT / "build" / "extracted" / f"{cell}.spice", cell)
+    folder = pathlib.Path(folder or RUNS / f"{cell}_{chosen.name}")
+    deck = write_deck(cell, chosen, netlist, folder)
+    values = run_deck(deck)
+    settled(values, chosen, deck.with_suffix(".log"))
+
+    vdd = chosen.vdd
+    vt_n, alpha_n = alpha_power([values[f"i_n{round(drive * 100)}"] for drive in DRIVES])
+    vt_p, alpha_p = alpha_power([values[f"i_p{round(drive * 100)}"] for drive in DRIVES])
+    estimate = Estimate(
+        c_self=(values["c_low"] + values["c_high"]) / 2,
+        c_in_rise=values["q_pin_rise"] / vdd,
+        c_in_fall=-values["q_pin_fall"] / vdd,
+        i_on_n=values["i_n100"], i_on_p=values["i_p100"],
+        vt_n=vt_n, alpha_n=alpha_n, vt_p=vt_p, alpha_p=alpha_p, vdd=vdd)
+    for name in ("c_self", "c_in_rise", "c_in_fall"):
+        if getattr(estimate, name) <= 0:
+            raise Fo4Error(f"{name} is {getattr(estimate, name):.4g} F for {cell} at {chosen.name}")
+
+    energy = (values["e_supply"] + values["e_ground"] + values["e_input"]) / 2
+    if values["delay_rise"] <= 0 or values["delay_fall"] <= 0 or energy <= 0:
+        raise Fo4Error(f"non-positive delay or energy for {cell} at {chosen.name}: {values}")
+    return Result(cell, chosen, values["delay_rise"], values["delay_fall"], energy, values["e_supply"],
+                  values["e_ground"], values["e_input"], estimate, folder)
+
+
+def report(results, command):
+    chosen = results[0].corner
+    ps, ff, fj, ua = 1e12, 1e15, 1e15, 1e6
+    lines = [
+        f"Generated by `{command}` at corner {chosen.name} ({chosen.process} models, {chosen.vdd:.2f} V, {chosen.temp:g} C).",
+        "",
+        "FO4 delay and switching energy of the extracted inverters. An ideal ramp of "
+        f"{RAMP * ps:g} ps drives a copy of the cell, which drives the device under test and three side loads. "
+        "The device under test drives four copies. Each side load and each of the four loads drives one more copy. "
+        "Delays run from 50 % of the input to 50 % of the output. "
+        "The switching energy is the energy into VPWR, VPB, VGND, VNB and A of the device under test over one input "
+        f"fall and rise ({FIRST_EDGE / 2 * 1e9:g} ns to {(FIRST_EDGE + 2 * HALF_PERIOD) * 1e9:g} ns, leakage "
+        "included), divided by two.",
+        "",
+        "| Cell | Rise (ps) | Fall (ps) | Mean (ps) | Energy (fJ) | RC estimate (ps) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        lines.append(f"| {result.cell} | {result.rise * ps:.1f} | {result.fall * ps:.1f} | {result.mean * ps:.1f} "
+                     f"| {result.energy * fj:.2f} | {result.estimate.rc * ps:.1f} |")
+
+    lines += [
+        "",
+        "## Estimates",
+        "",
+        "The RC estimate is C_L VDD / (2 I_on) for each edge, averaged over rise and fall. C_L is the output "
+        "capacitance of the cell plus four times the input capacitance. The output capacitance is the small-signal "
+        f"value at {AC_FREQUENCY / 1e9:g} GHz with the input held, averaged over the output at either rail. The input "
+        "capacitance is the charge that one input draws over its swing, divided by VDD, with its output driving one "
+        "copy. I_on is the current of the extracted cell at VGS = VDS = VDD from a DC operating point.",
+        "",
+        "The slope estimate adds the input-ramp term of Sakurai and Newton (IEEE JSSC 25(2), 1990), "
+        "(1/2 - (1 - v_T) / (1 + alpha)) t_T, to each edge. The input ramp t_T is C_L VDD / I_on of the driver's "
+        "opposite edge, and v_T (in units of VDD) and alpha are fitted through the currents at 100, 80 and 60 % gate "
+        "drive. The RC estimate leaves out the input ramp and falls well short of the simulated delay. "
+        "tests/test_fo4.py holds both estimates to 35 % of the simulated delay of abr_inv_1 and lists the RC "
+        "estimate as a miss.",
+        "",
+        "The energy is compared with C_L VDD^2 / 2 of the mean C_L, which leaves out short-circuit current and the "
+        "input coupling. The supply, input and ground energies are taken over the whole cycle. VGND and VNB sit at "
+        "0 V, so their term is zero.",
+        "",
+    ]
+    rows = [
+        ("C_self (fF)", lambda r, e: f"{e.c_self * ff:.3f}"),
+        ("C_in, input rising (fF)", lambda r, e: f"{e.c_in_rise * ff:.3f}"),
+        ("C_in, input falling (fF)", lambda r, e: f"{e.c_in_fall * ff:.3f}"),
+        ("C_L, output rising (fF)", lambda r, e: f"{e.load_rise * ff:.3f}"),
+        ("C_L, output falling (fF)", lambda r, e: f"{e.load_fall * ff:.3f}"),
+        ("I_on nMOS (uA)", lambda r, e: f"{e.i_on_n * ua:.1f}"),
+        ("I_on pMOS (uA)", lambda r, e: f"{e.i_on_p * ua:.1f}"),
+        ("v_T, alpha nMOS", lambda r, e: f"{e.vt_n:.3f}, {e.alpha_n:.2f}"),
+        ("v_T, alpha pMOS", lambda r, e: f"{e.vt_p:.3f}, {e.alpha_p:.2f}"),
+        ("RC estimate rise, fall (ps)", lambda r, e: f"{e.rc_rise * ps:.1f}, {e.rc_fall * ps:.1f}"),
+        ("Slope estimate rise, fall (ps)", lambda r, e: f"{e.slope_rise * ps:.1f}, {e.slope_fall * ps:.1f}"),
+        ("Slope estimate mean (ps)", lambda r, e: f"{e.slope * ps:.1f}"),
+        ("Mean delay over RC estimate", lambda r, e: f"{r.mean / e.rc:.2f}"),
+        ("Mean delay over slope estimate", lambda r, e: f"{r.mean / e.slope:.2f}"),
+        ("Supply energy (fJ)", lambda r, e: f"{r.energy_supply * fj:.2f}"),
+        ("Input energy (fJ)", lambda r, e: f"{r.energy_input * fj:.3f}"),
+        ("Ground energy (fJ)", lambda r, e: f"{r.energy_ground * fj:.3f}"),
+        ("C_L VDD^2 / 2 (fJ)", lambda r, e: f"{e.load_energy * fj:.2f}"),
+        ("Energy over C_L VDD^2 / 2", lambda r, e: f"{r.energy / e.load_energy:.2f}"),
+    ]
+    lines += ["| Figure | " + " | ".join(result.cell for result in results) + " |",
+              "|---|" + "---|" * len(results)]
+    for label, value in rows:
+        lines.append(f"| {label} | " + " | ".join(value(result, result.estimate) for result in results) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abrisk.fo4", description="FO4 delay and switching energy")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--out", help="report path, runs/fo4_PROCESS.txt by default")
+    args = parser.parse_args(argv)
+    try:
+        chosen = corner(args.corner)
+        out = pathlib.Path(args.out or ROOT / "runs" / f"fo4_{chosen.process}.txt")
+        results = []
+        for cell in CELLS:
+            print(f"fo4: {cell} at {chosen.name} ...", flush=True)
+            began = time.monotonic()
+            result = simulate(cell, chosen.name)
+            results.append(result)
+            print(f"fo4: {cell} at {chosen.name}: mean {result.mean * 1e12:.1f} ps, {result.energy * 1e15:.2f} fJ, "
+                  f"RC estimate {result.estimate.rc * 1e12:.1f} ps, {time.monotonic() - began:.1f} s", flush=True)
+    except Fo4Error as error:
+        sys.exit(f"fo4: {error}")
+    command = "python -m abrisk.fo4 --corner " + chosen.name + (f" --out {args.out}" if args.out else "")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(results, command))
+    print(f"fo4: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -30,7 +30,7 @@ The two VGND rails are separate pieces that the row joins, so the configuration 
 
 | Cell | Function | Area (um2) | Kit cell | Kit area (um2) | State |
 |---|---|---|---|---|---|
-| abr_inv_1 | Y = !A | 7.507 | sky130_fd_sc_hd__inv_1 | 3.75 | drawn, drc, abutment, lvs, pex, lef and original pass |
+| abr_inv_1 | Y = !A | 7.507 | sky130_fd_sc_hd__inv_1 | 3.75 | every signoff item passes |
 
 abr_inv_1 uses only the lower half of its double-height frame, so it takes twice the area of the kit's single-height inverter. The area is the `abr_inv_1.area_um2` figure of `signoff run signoff/abr.toml` on commit "Row template, abr_inv_1 and sign-off in CI". The kit area is that of its LEF (1.38 x 2.72 um).
 
@@ -44,12 +44,62 @@ Cell generators in `cells/` place template instances on the placement grid of a 
 
 laygo2 0.6.9 writes GDS only through gdspy, which is not in the pinned set, so `tech/export.py` writes the GDS with gdstk from the laygo2 design. This is the one use of the gdstk fallback, and every cell goes through it. laygo2 also imports matplotlib at start-up, so matplotlib is pinned too.
 
+## Characterisation
+
+`make lib` extracts each drawn cell with `signoff extract signoff/abr.toml CELL` and characterises the netlist that it writes (`build/extracted/CELL.spice`) with ngspice and the combined models of the PDK. The characteriser (`python -m abrisk.characterise`) writes one Liberty file for each corner into `build/lib/`, and `make views` copies the fresh LEF and Liberty over the committed ones and rewrites the `specify` blocks of the Verilog models from the tt Liberty (`cells/specify.py`, table entry [3][3], 0.1224745 ns and the fourth load).
+
+| Corner | Process | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/abr__tt_025C_1v80.lib` |
+| ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/abr__ss_100C_1v60.lib` |
+
+Tables are 7 x 7. The input transition index is the kit's (0.01 to 1.5 ns). Each output's load index runs geometrically from 0.5 fF to the load at which its slew at ss, driven by the top input transition, reaches 1.5 ns, found from three probe loads before the tables are run. Delays are taken at 50 %, slews from 20 % to 80 %, and the driver is a straight ramp. A delay is that of the slowest side state of its arc. The internal energy of an edge is the energy drawn from VPWR and VPB less leakage, less the load's CV^2 on a rising output, which is the only edge on which the cell's own supplies charge the load. Leakage is given for every input state, and the pin capacitance is the charge over each swing at 53 ps and the lightest load.
+
+One ngspice process runs for each cell, input pin and corner, with one thread, and steps through its points with `alterparam` and `reset`, because loading the models takes several seconds. Processes run side by side, one for each core. A failed measurement, an ngspice error or a missing value stops the run before any Liberty file is written.
+
+| Run | Two cores (`taskset -c 0,1`) |
+|---|---|
+| abr_inv_1 at tt_025C_1v80 alone, with the ss load probe | 32.6 s |
+| abr_inv_1 at ss_100C_1v60 alone, with the ss load probe | 31.2 s |
+
+These times were measured with `python -m abrisk.characterise abr_inv_1 --corners CORNER --jobs 2` on commit "Characteriser and Liberty for abr_inv_1 at tt and ss".
+
+## FO4 delay and switching energy
+
+`make fo4` runs `python -m abrisk.fo4`, which drives each extracted inverter from a copy of itself and loads it with four copies, and writes `runs/fo4_tt.txt`. The switching energy is the energy through every terminal of the device under test over one rise and one fall, divided by two. The abr_inv_1 figures become D_ref and E_ref of the energy-delay study.
+
+| Cell (tt_025C_1v80) | Rise (ps) | Fall (ps) | FO4 delay (ps) | Switching energy (fJ) |
+|---|---|---|---|---|
+| abr_inv_1 | 138.9 | 92.9 | 115.9 | 11.17 |
+| sky130_fd_sc_hd__inv_1 | 112.1 | 81.7 | 96.9 | 19.29 |
+
+Both rows come from the run recorded in `runs/fo4_tt.txt`. abr_inv_1 is 20 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy.
+
+## Checks of the project's own figures
+
+signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall energy of every Liberty table again. The figures that it does not simulate again are compared at one point by the tests:
+
+| Figure | Compared with | Test |
+|---|---|---|
+| rise and fall energy of one edge | an independent ngspice run, each input edge alone | `tests/test_liberty_figures.py` |
+| leakage of state !A | an operating point in the same run | `tests/test_liberty_figures.py` |
+| table entry behind each `specify` delay | the Liberty entry [3][3] and the independent run | `tests/test_liberty_figures.py` |
+| FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
+
+## Listed misses
+
+| Test | Why it fails |
+|---|---|
+| `tests/test_fo4.py::test_fo4_delay_agrees_with_rc_estimate` | the plain estimate C_L VDD / (2 I_on) leaves out the slow input ramp that the weak 0.42 um pMOS of the driver gives, and is 1.66 times short of the simulated FO4 delay; the estimate with the input-ramp term agrees within 12 % |
+
+These tests are marked `xfail` and stay in the suite.
+
 ## Sign-off
 
 | File | Contents |
 |---|---|
 | `signoff/abr.limits.toml` | kind, kit, the corners tt_025C_1v80 and ss_100C_1v60, and the ring swing rows |
-| `signoff/abr.toml` | cells, views, the kit cells for abutment, the rings as blocks, `[[rebuilt]]` |
+| `signoff/abr.toml` | cells, views, the kit cells for abutment, the rings as blocks, `[[rebuilt]]` for LEF and Liberty |
 | `signoff/pending` | one row for each item that is not met yet, with its reason |
 
 ## CI time
