@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR := /tmp
 
-CELLS := abr_inv_1
+CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
 .PHONY: all setup cells lef extract lib views fo4 signoff test pytest pending clean
@@ -25,8 +25,11 @@ $(VENV)/installed: requirements.txt
 # layouts
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/abr_inv_%.gds: cells/abr_inv.py $(TECH) | setup
+build/gds/abr_inv_%.gds: cells/abr_inv.py cells/stages.py $(TECH) | setup
 	$(PY) cells/abr_inv.py --drive $* --out build/gds
+
+build/gds/abr_clkbuf_%.gds: cells/abr_clkbuf.py cells/stages.py $(TECH) | setup
+	$(PY) cells/abr_clkbuf.py --drive $* --out build/gds
 
 # abstracts
 lef: $(CELLS:%=build/lef/%.lef)

@@ -8,6 +8,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # output functions of the library cells
 CELLS = {
     "abr_inv_1": {"inputs": ["A"], "outputs": {"Y": "!A"}},
+    "abr_inv_4": {"inputs": ["A"], "outputs": {"Y": "!A"}},
+    "abr_clkbuf_8": {"inputs": ["A"], "outputs": {"X": "A"}},
 }
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]

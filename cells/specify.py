@@ -23,6 +23,8 @@ def block(cell, arcs):
     lines = [f"    // specify from {LIBERTY.relative_to(ROOT)} by cells/specify.py, table entry "
              f"[{ENTRY[0]}][{ENTRY[1]}]", "    specify"]
     for output, related in sorted(arcs.items()):
+        if output == "leakage":
+            continue
         for pin, tables in sorted(related.items()):
             rise, fall = delays(tables)
             lines.append(f"        ({pin} => {output}) = ({rise:.4f}, {fall:.4f});")

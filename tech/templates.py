@@ -14,11 +14,18 @@ def pin(xy, layer, net):
 
 
 def contact_column(tech, x, bottom, top):
-    """Licons stacked along a diffusion column centred at x, between bottom and top (nm)."""
-    rules = tech.rules
+    """Licons stacked along a diffusion column centred at x, between bottom and top (nm).
+
+    The stack stays clear of the li1 rails, so that the li1 over it keeps its spacing to them."""
+    rules, row = tech.rules, tech.row
     size, space = rules["licon_size"], rules["licon_space"]
-    count = max(1, (top - bottom - 2 * rules["diff_licon_enclosure_end"] + space) // (size + space))
-    first = (bottom + top) // 2 - (count * size + (count - 1) * space) // 2
+    clear = row["rail_li1_width"] // 2 + rules["li_space"] + rules["li_licon_enclosure_end"]
+    low = max(bottom + rules["diff_licon_enclosure_end"], clear)
+    high = min(top - rules["diff_licon_enclosure_end"], row["half"] - clear)
+    if high - low < size:
+        raise TechError(f"no licon fits in the diffusion from {bottom} to {top} nm")
+    count = (high - low + space) // (size + space)
+    first = (low + high) // 2 - (count * size + (count - 1) * space) // 2
     return [[[x - size // 2, first + n * (size + space)], [x + size // 2, first + n * (size + space) + size]]
             for n in range(count)]
 

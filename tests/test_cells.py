@@ -37,3 +37,38 @@ def test_pins_sit_on_li1_tracks(tmp_path):
 def test_undrawn_drive_fails():
     with pytest.raises(TechError, match="drive 2 is not drawn"):
         abr_inv.generate(2)
+
+
+def gate_widths(path):
+    """Gate widths (um) of each diffusion region: poly crossings counted over diffusion."""
+    import numpy as np
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    diffusion = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (65, 20)]
+    poly = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (66, 20)]
+    found = []
+    for region in diffusion:
+        crossings = gdstk.boolean(region, poly, "and")
+        found.append(sorted(round(float(np.ptp(gate.points[:, 1])), 3) for gate in crossings))
+    return found
+
+
+def test_inverter_4_carries_four_unit_widths(tmp_path):
+    abr_inv.main(["--drive", "4", "--out", str(tmp_path)])
+    for gates in gate_widths(tmp_path / "abr_inv_4.gds"):
+        assert len(gates) == 3
+        assert sum(gates) == pytest.approx(4 * 0.42)
+
+
+def test_clock_buffer_builds(tmp_path):
+    from cells import abr_clkbuf
+    abr_clkbuf.main(["--drive", "8", "--out", str(tmp_path)])
+    cell = gdstk.read_gds(str(tmp_path / "abr_clkbuf_8.gds")).top_level()[0]
+    assert sorted(label.text for label in cell.labels) == ["A", "VGND", "VGND", "VNB", "VPB", "VPWR", "X"]
+    widths = sorted(sum(gates) for gates in gate_widths(tmp_path / "abr_clkbuf_8.gds"))
+    assert widths == pytest.approx(sorted([3 * 0.42, 3 * 1.0, 8 * 0.55, 8 * 1.0]))
+
+
+def test_undrawn_clock_buffer_fails():
+    from cells import abr_clkbuf
+    with pytest.raises(TechError, match="drive 4 is not drawn"):
+        abr_clkbuf.generate(4)

@@ -1,0 +1,129 @@
+import dataclasses
+import pathlib
+import sys
+
+import numpy as np
+from laygo2.object.database import Design
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from tech import TechError, Templates, write_gds  # noqa: E402
+from tech.templates import pin, rect  # noqa: E402
+
+W_MIN = 420
+
+
+@dataclasses.dataclass
+class Stage:
+    """An inverter stage: fingers of one nMOS and one pMOS width, in the lower or upper half of the row."""
+    fingers: int
+    wn: int
+    wp: int
+    upper: bool = False
+
+
+def add(design, name, shape):
+    shape.name = name
+    design.append(shape)
+
+
+class Layout:
+    """A double-height cell under construction, drawn in lower-half coordinates and mirrored for the upper half."""
+
+    def __init__(self, name, tech, sites):
+        self.name, self.tech, self.sites = name, tech, sites
+        self.templates = Templates(tech)
+        self.pitch = tech.row["site_width"]
+        self.height = tech.row["height"]
+        self.design = Design(name=name, libname="abrisk")
+        self.count = 0
+        add(self.design, "frame", self.templates.frame.generate(name="frame", params={"sites": sites}))
+
+    def flip(self, box, upper):
+        box = np.array(box)
+        if upper:
+            box = np.array([[box[0][0], self.height - box[1][1]], [box[1][0], self.height - box[0][1]]])
+        return box
+
+    def shape(self, box, layer, upper):
+        self.count += 1
+        add(self.design, f"shape{self.count}", rect(self.flip(box, upper), layer))
+
+    def place(self, template, params, column, upper):
+        self.count += 1
+        instance = template.generate(name=f"inst{self.count}", params=params, transform="MX" if upper else "R0")
+        x = self.tech.on_grid(column * self.pitch, self.tech.grid["placement"][0], "instance origin")
+        mn = self.tech.placement_grid.mn(np.array([x, self.height if upper else 0]))
+        self.design.place(instance, self.tech.placement_grid, mn)
+        return instance
+
+    def local(self, box, upper):
+        """A box of a placed instance back in lower-half coordinates."""
+        return self.flip(np.sort(np.array(box), axis=0), upper)
+
+    def column_x(self, column):
+        return column * self.pitch
+
+    def stage(self, stage, column, input_pin=None):
+        """Draw a stage whose first contact column is at site edge column; returns its li1 and poly reach."""
+        tech, row = self.tech, self.tech.row
+        if stage.fingers < 1:
+            raise TechError(f"a stage needs at least one finger, not {stage.fingers}")
+        band = row["gate_contact"]
+        upper = stage.upper
+        nmos = self.place(self.templates.mos, {"kind": "nmos", "fingers": stage.fingers, "w": stage.wn, "gate_to": band[0]},
+                          column, upper)
+        pmos = self.place(self.templates.mos, {"kind": "pmos", "fingers": stage.fingers, "w": stage.wp, "gate_to": band[1]},
+                          column, upper)
+        bar_low, bar_high = band[0] - tech.rules["licon_poly_enclosure"], band[1] + tech.rules["licon_poly_enclosure"]
+        gates = [self.local(nmos.native_elements[f"gate{finger}"].xy + nmos.xy, upper) for finger in range(stage.fingers)]
+        gate_left, gate_right = gates[0][0][0], gates[-1][1][0]
+        x0 = self.column_x(column)
+
+        # sources to the rails on even columns, drains on odd columns
+        for index in range(stage.fingers + 1):
+            source_n = self.local(nmos.pins[f"sd{index}"].xy, upper)
+            source_p = self.local(pmos.pins[f"sd{index}"].xy, upper)
+            if index % 2 == 0:
+                self.shape([[source_n[0][0], 0], source_n[1]], "li1", upper)
+                self.shape([source_p[0], [source_p[1][0], row["half"]]], "li1", upper)
+            else:
+                self.shape([source_n[0], source_p[1]], "li1", upper)
+        drains = [index for index in range(1, stage.fingers + 1, 2)]
+        first = self.local(nmos.pins[f"sd{drains[0]}"].xy, upper)
+        last = self.local(nmos.pins[f"sd{drains[-1]}"].xy, upper)
+        output = [[first[0][0], band[0]], [last[1][0], band[1]]]
+
+        result = {"gate_left": gate_left, "gate_right": gate_right, "bar": (bar_low, bar_high), "output": output,
+                  "x0": x0, "upper": upper, "end_column": column + stage.fingers}
+        if input_pin is not None:
+            track = tech.grid["li1"]["offset"] + (column - 1) * self.pitch
+            strap = tech.rules["li_width"] // 2
+            contact = self.place(self.templates.poly_contact, {"li_left": track - strap - x0}, column, upper)
+            result["input"] = self.local(contact.pins["g"].xy, upper)
+            result["poly_left"] = self.local(contact.native_elements["poly"].xy + contact.xy, upper)[0][0]
+        else:
+            result["poly_left"] = gate_left
+        return result
+
+    def poly_bar(self, left, right, upper):
+        band = self.tech.row["gate_contact"]
+        enclosure = self.tech.rules["licon_poly_enclosure"]
+        self.shape([[left, band[0] - enclosure], [right, band[1] + enclosure]], "poly", upper)
+
+    def label(self, net, box, layer, upper):
+        self.count += 1
+        add(self.design, f"pin_{net}_{self.count}", pin(self.flip(box, upper), layer, net))
+
+    def supplies(self):
+        for key, one in self.templates._frame_pins({"sites": self.sites}).items():
+            self.label(one.netname, one.xy, "met1", False)
+        middle = self.sites * self.pitch // 2
+        half = self.tech.row["half"]
+        self.label("VPB", [[middle - 85, half - 85], [middle + 85, half + 85]], "nwell", False)
+        self.label("VNB", [[middle - 85, -85], [middle + 85, 85]], "pwell", False)
+
+    def write(self, folder):
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        return write_gds(self.design, self.tech, folder / f"{self.name}.gds", self.name)

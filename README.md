@@ -70,10 +70,10 @@ These times were measured with `python -m abrisk.characterise abr_inv_1 --corner
 
 | Cell (tt_025C_1v80) | Rise (ps) | Fall (ps) | FO4 delay (ps) | Switching energy (fJ) |
 |---|---|---|---|---|
-| abr_inv_1 | 138.9 | 92.9 | 115.9 | 11.17 |
+| abr_inv_1 | 138.1 | 92.4 | 115.2 | 11.09 |
 | sky130_fd_sc_hd__inv_1 | 112.1 | 81.7 | 96.9 | 19.29 |
 
-Both rows come from the run recorded in `runs/fo4_tt.txt`. abr_inv_1 is 20 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy.
+Both rows come from the run recorded in `runs/fo4_tt.txt`. abr_inv_1 is 19 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy.
 
 ## Checks of the project's own figures
 
