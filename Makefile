@@ -1,5 +1,7 @@
 PYTHON ?= /usr/bin/python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+NPROC := $(shell nproc)
 VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -8,7 +10,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 block signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -52,7 +54,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/abr.toml
 
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) $(wildcard abrisk/*.py) lef/*.lef | setup
+$(LIBS) &: $(EXTRACTED) abrisk/characterise.py abrisk/liberty.py abrisk/library.py abrisk/logic.py lef/*.lef | setup
 	$(PY) -m abrisk.characterise $(CELLS) --corners $(CORNERS) --out build/lib
 
 # copy fresh views over the committed ones, after a change that moves them
@@ -66,8 +68,23 @@ fo4: build/extracted/abr_inv_1.spice | setup
 	signoff extract signoff/abr.toml sky130_fd_sc_hd__inv_1
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --out runs/fo4_tt.txt
 
+# routed block on abr_dbl and hd rows, from a clean folder
+BLOCK := drivers
+BLOCK_DIR := build/flow/$(BLOCK)
+BLOCK_GDS := $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/6_final.gds
+
+block: $(BLOCK_GDS)
+
+$(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow/$(BLOCK)/config.mk flow/$(BLOCK)/constraint.sdc flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl abrisk/structures.py
+	rm -rf $(BLOCK_DIR)
+	$(PY) -m abrisk.structures $(BLOCK) --out $(BLOCK_DIR)/src
+	@echo "block: OpenROAD flow for $(BLOCK) on $(NPROC) cores, log in $(BLOCK_DIR)/flow.log"
+	cd $(BLOCK_DIR) && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/$(BLOCK)/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK_DIR) NUM_CORES=$(NPROC) > flow.log 2>&1 || (tail -30 flow.log; exit 1)
+	@test -s $@ || (echo "block: the flow wrote no $@"; exit 1)
+
 # sign-off of what was just built
-signoff: cells lef lib
+signoff: cells lef lib block
 	signoff run signoff/abr.toml
 
 pending:
