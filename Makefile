@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 block signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 block picture signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -64,9 +64,11 @@ views: lef lib
 	$(PY) cells/specify.py $(CELLS:%=cells/%.v)
 
 # fo4 delay and switching energy beside the kit inverter
-fo4: build/extracted/abr_inv_1.spice | setup
-	signoff extract signoff/abr.toml sky130_fd_sc_hd__inv_1
+fo4: $(EXTRACTED) | setup
+	signoff extract signoff/abr.toml sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --out runs/fo4_tt.txt
+	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
+		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt.txt
 
 # routed block on abr_dbl and hd rows, from a clean folder
 BLOCK := drivers
@@ -82,6 +84,12 @@ $(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow
 	cd $(BLOCK_DIR) && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/$(BLOCK)/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK_DIR) NUM_CORES=$(NPROC) > flow.log 2>&1 || (tail -30 flow.log; exit 1)
 	@test -s $@ || (echo "block: the flow wrote no $@"; exit 1)
+
+# picture of the placed block
+picture: $(BLOCK_GDS)
+	@mkdir -p build/placement
+	openroad -python -exit flow/dump_placement.py $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/3_place.odb build/placement/$(BLOCK)_3_place.json
+	$(PY) -m abrisk.placement_plot build/placement/$(BLOCK)_3_place.json doc/$(BLOCK)_placement.png
 
 # sign-off of what was just built
 signoff: cells lef lib block

@@ -7,17 +7,27 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 
 from scipy.optimize import brentq
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "abr.limits.toml"
+LIBRARY = ROOT / "signoff" / "abr.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "fo4"
 CELLS = ("abr_inv_1", "sky130_fd_sc_hd__inv_1")
-PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+INPUT = "A"
+GROUNDS = ("VGND", "VNB")
+SUPPLIES = ("VPB", "VPWR")
+# output port names of the kit, and whether each inverts
+OUTPUTS = {"Y": True, "X": False}
 KITS = {"sky130": "sky130A"}
 MODELS = "libs.tech/combined/sky130.lib.spice"
+# ngspice processes at a time
+SIMULATIONS = 2
 
 FANOUT = 4
 # gate drives of the alpha-power fit, as fractions of VDD
@@ -34,6 +44,33 @@ SETTLED = 0.01
 RESULT = re.compile(r"^RESULT (\w+) (\S+)$")
 FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such)\b", re.I)
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?$", re.I)
+
+# report units
+PS, FF, FJ, UA = 1e12, 1e15, 1e15, 1e6
+
+# report rows, and whether each needs the estimate of a single-stage cell
+FIGURES = [
+    ("C_self (fF)", True, lambda r: f"{r.estimate.c_self * FF:.3f}"),
+    ("C_in, input rising (fF)", False, lambda r: f"{r.c_in_rise * FF:.3f}"),
+    ("C_in, input falling (fF)", False, lambda r: f"{r.c_in_fall * FF:.3f}"),
+    ("C_L, output rising (fF)", True, lambda r: f"{r.estimate.load_rise * FF:.3f}"),
+    ("C_L, output falling (fF)", True, lambda r: f"{r.estimate.load_fall * FF:.3f}"),
+    ("I_on nMOS (uA)", True, lambda r: f"{r.estimate.i_on_n * UA:.1f}"),
+    ("I_on pMOS (uA)", True, lambda r: f"{r.estimate.i_on_p * UA:.1f}"),
+    ("v_T, alpha nMOS", True, lambda r: f"{r.estimate.vt_n:.3f}, {r.estimate.alpha_n:.2f}"),
+    ("v_T, alpha pMOS", True, lambda r: f"{r.estimate.vt_p:.3f}, {r.estimate.alpha_p:.2f}"),
+    ("RC estimate rise, fall (ps)", True, lambda r: f"{r.estimate.rc_rise * PS:.1f}, {r.estimate.rc_fall * PS:.1f}"),
+    ("Slope estimate rise, fall (ps)", True,
+     lambda r: f"{r.estimate.slope_rise * PS:.1f}, {r.estimate.slope_fall * PS:.1f}"),
+    ("Slope estimate mean (ps)", True, lambda r: f"{r.estimate.slope * PS:.1f}"),
+    ("Mean delay over RC estimate", True, lambda r: f"{r.mean / r.estimate.rc:.2f}"),
+    ("Mean delay over slope estimate", True, lambda r: f"{r.mean / r.estimate.slope:.2f}"),
+    ("Supply energy (fJ)", False, lambda r: f"{r.energy_supply * FJ:.2f}"),
+    ("Input energy (fJ)", False, lambda r: f"{r.energy_input * FJ:.3f}"),
+    ("Ground energy (fJ)", False, lambda r: f"{r.energy_ground * FJ:.3f}"),
+    ("C_L VDD^2 / 2 (fJ)", True, lambda r: f"{r.estimate.load_energy * FJ:.2f}"),
+    ("Energy over C_L VDD^2 / 2", True, lambda r: f"{r.energy / r.estimate.load_energy:.2f}"),
+]
 
 
 class Fo4Error(RuntimeError):
@@ -111,12 +148,20 @@ class Result:
     energy_supply: float
     energy_ground: float
     energy_input: float
-    estimate: Estimate
+    estimate: Estimate | None
     folder: pathlib.Path
+    inverting: bool
+    c_in_rise: float
+    c_in_fall: float
+    values: dict
 
     @property
     def mean(self):
         return (self.rise + self.fall) / 2
+
+    @property
+    def c_in(self):
+        return (self.c_in_rise + self.c_in_fall) / 2
 
 
 def corner(name, limits=LIMITS):
@@ -138,12 +183,16 @@ def corner(name, limits=LIMITS):
         process, vdd, temp = str(entry["process"]), float(entry["vdd"]), float(entry["temp"])
     except (KeyError, TypeError, ValueError) as error:
         raise Fo4Error(f"corner '{name}' of {limits} lacks process, vdd or temp ({error})") from None
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KITS[kit] / MODELS
+    models = pdk_root() / KITS[kit] / MODELS
     if not models.is_file():
         raise Fo4Error(f"no device models at {models}")
     if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", models.read_text(), re.M | re.I):
         raise Fo4Error(f"{models} has no section '{process}' for corner '{name}'")
     return Corner(name, process, vdd, temp, models)
+
+
+def pdk_root():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def number(text):
@@ -155,7 +204,7 @@ def number(text):
     return float(text[:found.start(3)] if found.group(3) else text) * scale.get((found.group(3) or "").lower(), 1)
 
 
-def read_netlist(path, cell):
+def read_ports(path, cell):
     path = pathlib.Path(path)
     if not path.is_file():
         raise Fo4Error(f"extracted netlist of {cell} is missing at {path}; run 'signoff extract signoff/abr.toml {cell}'")
@@ -195,18 +244,32 @@ def read_netlist(path, cell):
             raise Fo4Error(f"{where}: garbled line '{line.strip()}'")
     if ports is None or not ended:
         raise Fo4Error(f"{path} holds no complete .subckt {cell}")
-    if ports != PORTS:
-        raise Fo4Error(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    outputs = [port for port in ports if port in OUTPUTS]
+    if len(outputs) != 1 or sorted(ports) != sorted([INPUT, *GROUNDS, *SUPPLIES, *outputs]):
+        raise Fo4Error(f"{path}: ports of {cell} are {' '.join(ports)}, expected {INPUT}, "
+                       f"{', '.join(GROUNDS + SUPPLIES)} and one output, {' or '.join(OUTPUTS)}")
     if not devices:
         raise Fo4Error(f"{path}: {cell} has no devices")
-    return path
+    return ports
 
 
-def instance(cell, name, a, y, supply="vdd", ground="0"):
-    return f"x{name} {a} {ground} {ground} {supply} {supply} {y} {cell}"
+def read_netlist(path, cell):
+    read_ports(path, cell)
+    return pathlib.Path(path)
 
 
-def write_deck(cell, corner, netlist, folder):
+def inverts(ports):
+    return next(OUTPUTS[port] for port in ports if port in OUTPUTS)
+
+
+def instance(cell, ports, name, a, y, supply="vdd", ground="0"):
+    nodes = {INPUT: a} | dict.fromkeys(GROUNDS, ground) | dict.fromkeys(SUPPLIES, supply)
+    return f"x{name} " + " ".join(nodes.get(port, y) for port in ports) + f" {cell}"
+
+
+def write_deck(cell, corner, netlist, folder, ports):
+    place = partial(instance, cell, ports)
+    inverting = inverts(ports)
     vdd = corner.vdd
     half = vdd / 2
     start = FIRST_EDGE / 2
@@ -223,10 +286,10 @@ def write_deck(cell, corner, netlist, folder):
         "",
         "* driver, with three side loads so that its edge is an fo4 edge",
         f"vin in 0 {pulse}",
-        instance(cell, "driver", "in", "drive"),
+        place("driver", "in", "drive"),
     ]
     for k in range(1, FANOUT):
-        lines += [instance(cell, f"side{k}", "drive", f"side{k}"), instance(cell, f"sidenext{k}", f"side{k}", f"sidenext{k}")]
+        lines += [place(f"side{k}", "drive", f"side{k}"), place(f"sidenext{k}", f"side{k}", f"sidenext{k}")]
 
     lines += [
         "",
@@ -234,25 +297,26 @@ def write_deck(cell, corner, netlist, folder):
         f"vdut vdd_dut 0 {vdd}",
         "vgnd_dut gnd_dut 0 0",
         "vsense drive a 0",
-        instance(cell, "dut", "a", "y", "vdd_dut", "gnd_dut"),
+        place("dut", "a", "y", "vdd_dut", "gnd_dut"),
         "",
         "* fo4 load, each load output drives one more copy so that the load inputs carry the miller charge of a gate in a chain",
     ]
     for k in range(1, FANOUT + 1):
-        lines += [instance(cell, f"load{k}", "y", f"load{k}"), instance(cell, f"next{k}", f"load{k}", f"next{k}")]
+        lines += [place(f"load{k}", "y", f"load{k}"), place(f"next{k}", f"load{k}", f"next{k}")]
 
-    lines += ["", "* estimate: input charge over the swing", f"vpin pin 0 {pulse}",
-              instance(cell, "pin", "pin", "pout"), instance(cell, "pnext", "pout", "pnext")]
-    lines += ["", "* estimate: drive current at three gate drives, output held at the far rail"]
-    for drive in DRIVES:
-        tag = round(drive * 100)
-        lines += [f"vgn{tag} gn{tag} 0 {drive * vdd:g}", f"vdn{tag} dn{tag} 0 {vdd}",
-                  instance(cell, f"onn{tag}", f"gn{tag}", f"dn{tag}"),
-                  f"vgp{tag} gp{tag} 0 {(1 - drive) * vdd:g}", f"vdp{tag} dp{tag} 0 0",
-                  instance(cell, f"onp{tag}", f"gp{tag}", f"dp{tag}")]
-    lines += ["", "* estimate: output capacitance at each rail, input held",
-              "vylow ylow 0 dc 0 ac 1", f"valow alow 0 {vdd}", instance(cell, "low", "alow", "ylow"),
-              f"vyhigh yhigh 0 dc {vdd} ac 1", "vahigh ahigh 0 0", instance(cell, "high", "ahigh", "yhigh")]
+    lines += ["", "* input charge over the swing", f"vpin pin 0 {pulse}",
+              place("pin", "pin", "pout"), place("pnext", "pout", "pnext")]
+    if inverting:
+        lines += ["", "* estimate: drive current at three gate drives, output held at the far rail"]
+        for drive in DRIVES:
+            tag = round(drive * 100)
+            lines += [f"vgn{tag} gn{tag} 0 {drive * vdd:g}", f"vdn{tag} dn{tag} 0 {vdd}",
+                      place(f"onn{tag}", f"gn{tag}", f"dn{tag}"),
+                      f"vgp{tag} gp{tag} 0 {(1 - drive) * vdd:g}", f"vdp{tag} dp{tag} 0 0",
+                      place(f"onp{tag}", f"gp{tag}", f"dp{tag}")]
+        lines += ["", "* estimate: output capacitance at each rail, input held",
+                  "vylow ylow 0 dc 0 ac 1", f"valow alow 0 {vdd}", place("low", "alow", "ylow"),
+                  f"vyhigh yhigh 0 dc {vdd} ac 1", "vahigh ahigh 0 0", place("high", "ahigh", "yhigh")]
 
     # the transient has a fixed stop time and largest step, which bounds its time points
     control = [
@@ -263,15 +327,19 @@ def write_deck(cell, corner, netlist, folder):
         "let p_input = v(a)*i(vsense)",
         "let i_pin = -i(vpin)",
     ]
+    # rise and fall name the output edge
+    early, late = ("fall", "rise") if inverting else ("rise", "fall")
     measures = {
-        "delay_rise": f"trig v(a) val={half:g} fall=1 targ v(y) val={half:g} rise=1",
-        "delay_fall": f"trig v(a) val={half:g} rise=1 targ v(y) val={half:g} fall=1",
+        "delay_rise": f"trig v(a) val={half:g} {early}=1 targ v(y) val={half:g} rise=1",
+        "delay_fall": f"trig v(a) val={half:g} {late}=1 targ v(y) val={half:g} fall=1",
         "e_supply": f"integ p_supply from={start:g} to={stop:g}",
         "e_ground": f"integ p_ground from={start:g} to={stop:g}",
         "e_input": f"integ p_input from={start:g} to={stop:g}",
         "y_start": f"find v(y) at={start:g}",
         "y_middle": f"find v(y) at={middle:g}",
         "y_stop": f"find v(y) at={stop:g}",
+        "a_start": f"find v(a) at={start:g}",
+        "a_middle": f"find v(a) at={middle:g}",
         "q_pin_rise": f"integ i_pin from={start:g} to={middle:g}",
         "q_pin_fall": f"integ i_pin from={middle:g} to={stop:g}",
         "pout_middle": f"find v(pout) at={middle:g}",
@@ -280,16 +348,17 @@ def write_deck(cell, corner, netlist, folder):
     for name, text in measures.items():
         control += [f"meas tran {name} {text}", f"echo RESULT {name} $&{name}"]
 
-    control.append("op")
-    for drive in DRIVES:
-        tag = round(drive * 100)
-        control += [f"let i_n{tag} = -i(vdn{tag})", f"echo RESULT i_n{tag} $&i_n{tag}",
-                    f"let i_p{tag} = i(vdp{tag})", f"echo RESULT i_p{tag} $&i_p{tag}"]
+    if inverting:
+        control.append("op")
+        for drive in DRIVES:
+            tag = round(drive * 100)
+            control += [f"let i_n{tag} = -i(vdn{tag})", f"echo RESULT i_n{tag} $&i_n{tag}",
+                        f"let i_p{tag} = i(vdp{tag})", f"echo RESULT i_p{tag} $&i_p{tag}"]
 
-    control += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                f"let c_low = imag(-i(vylow))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_low $&c_low",
-                f"let c_high = imag(-i(vyhigh))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_high $&c_high",
-                "quit", ".endc", ".end", ""]
+        control += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                    f"let c_low = imag(-i(vylow))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_low $&c_low",
+                    f"let c_high = imag(-i(vyhigh))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_high $&c_high"]
+    control += ["quit", ".endc", ".end", ""]
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -298,15 +367,17 @@ def write_deck(cell, corner, netlist, folder):
     return deck
 
 
-def expected_names():
+def expected_names(inverting=True):
     names = ["delay_rise", "delay_fall", "e_supply", "e_ground", "e_input", "y_start", "y_middle", "y_stop",
-             "q_pin_rise", "q_pin_fall", "pout_middle", "pout_stop", "c_low", "c_high"]
-    for drive in DRIVES:
-        names += [f"i_n{round(drive * 100)}", f"i_p{round(drive * 100)}"]
+             "a_start", "a_middle", "q_pin_rise", "q_pin_fall", "pout_middle", "pout_stop"]
+    if inverting:
+        names += ["c_low", "c_high"]
+        for drive in DRIVES:
+            names += [f"i_n{round(drive * 100)}", f"i_p{round(drive * 100)}"]
     return names
 
 
-def parse_output(text, returncode, where):
+def parse_output(text, returncode, where, names=None):
     if returncode:
         raise Fo4Error(f"ngspice exited with {returncode} for {where}")
     for line in text.splitlines():
@@ -328,13 +399,13 @@ def parse_output(text, returncode, where):
             raise Fo4Error(f"cannot read '{line.strip()}' for {where}") from None
         if not math.isfinite(values[name]):
             raise Fo4Error(f"{name} is {value} for {where}")
-    missing = [name for name in expected_names() if name not in values]
+    missing = [name for name in names or expected_names() if name not in values]
     if missing:
         raise Fo4Error(f"no value of {', '.join(missing)} for {where}")
     return values
 
 
-def run_deck(deck):
+def run_deck(deck, names=None):
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     log.unlink(missing_ok=True)
@@ -344,7 +415,7 @@ def run_deck(deck):
     except FileNotFoundError:
         raise Fo4Error("ngspice is not on PATH") from None
     log.write_text(done.stdout + done.stderr)
-    return parse_output(done.stdout + done.stderr, done.returncode, log)
+    return parse_output(done.stdout + done.stderr, done.returncode, log, names)
 
 
 def alpha_power(currents, drives=DRIVES):
@@ -370,49 +441,62 @@ def slope_factor(vt, alpha):
     return 0.5 - (1 - vt) / (1 + alpha)
 
 
-def settled(values, corner, where):
+def settled(values, corner, where, inverting=True):
     vdd = corner.vdd
-    for name, rail in (("y_start", 0), ("y_middle", vdd), ("y_stop", 0), ("pout_middle", 0), ("pout_stop", vdd)):
+    # the driver has the sense of the cell, so the input of an inverter starts high
+    first = vdd if inverting else 0
+    levels = (("a_start", first), ("a_middle", vdd - first), ("y_start", 0), ("y_middle", vdd), ("y_stop", 0),
+              ("pout_middle", vdd - first), ("pout_stop", first))
+    for name, rail in levels:
         if abs(values[name] - rail) > SETTLED * vdd:
             raise Fo4Error(f"{name} is {values[name]:.4g} V, not settled at {rail:g} V, for {where}")
 
 
+def extracted(cell):
+    return EXTRACTED / f"{cell}.spice"
+
+
 def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
     chosen = corner(corner_name, limits)
-    netlist = read_netlist(netlist or ROOT / "build" / "extracted" / f"{cell}.spice", cell)
+    netlist = pathlib.Path(netlist or extracted(cell))
+    ports = read_ports(netlist, cell)
+    inverting = inverts(ports)
     folder = pathlib.Path(folder or RUNS / f"{cell}_{chosen.name}")
-    deck = write_deck(cell, chosen, netlist, folder)
-    values = run_deck(deck)
-    settled(values, chosen, deck.with_suffix(".log"))
+    deck = write_deck(cell, chosen, netlist, folder, ports)
+    values = run_deck(deck, expected_names(inverting))
+    settled(values, chosen, deck.with_suffix(".log"), inverting)
 
     vdd = chosen.vdd
-    vt_n, alpha_n = alpha_power([values[f"i_n{round(drive * 100)}"] for drive in DRIVES])
-    vt_p, alpha_p = alpha_power([values[f"i_p{round(drive * 100)}"] for drive in DRIVES])
-    estimate = Estimate(
-        c_self=(values["c_low"] + values["c_high"]) / 2,
-        c_in_rise=values["q_pin_rise"] / vdd,
-        c_in_fall=-values["q_pin_fall"] / vdd,
-        i_on_n=values["i_n100"], i_on_p=values["i_p100"],
-        vt_n=vt_n, alpha_n=alpha_n, vt_p=vt_p, alpha_p=alpha_p, vdd=vdd)
-    for name in ("c_self", "c_in_rise", "c_in_fall"):
-        if getattr(estimate, name) <= 0:
-            raise Fo4Error(f"{name} is {getattr(estimate, name):.4g} F for {cell} at {chosen.name}")
+    c_in_rise = values["q_pin_rise"] / vdd
+    c_in_fall = -values["q_pin_fall"] / vdd
+    capacitances = {"c_in_rise": c_in_rise, "c_in_fall": c_in_fall}
+    estimate = None
+    if inverting:
+        vt_n, alpha_n = alpha_power([values[f"i_n{round(drive * 100)}"] for drive in DRIVES])
+        vt_p, alpha_p = alpha_power([values[f"i_p{round(drive * 100)}"] for drive in DRIVES])
+        estimate = Estimate(
+            c_self=(values["c_low"] + values["c_high"]) / 2, c_in_rise=c_in_rise, c_in_fall=c_in_fall,
+            i_on_n=values["i_n100"], i_on_p=values["i_p100"],
+            vt_n=vt_n, alpha_n=alpha_n, vt_p=vt_p, alpha_p=alpha_p, vdd=vdd)
+        capacitances["c_self"] = estimate.c_self
+    for name, value in capacitances.items():
+        if value <= 0:
+            raise Fo4Error(f"{name} is {value:.4g} F for {cell} at {chosen.name}")
 
     energy = (values["e_supply"] + values["e_ground"] + values["e_input"]) / 2
     if values["delay_rise"] <= 0 or values["delay_fall"] <= 0 or energy <= 0:
         raise Fo4Error(f"non-positive delay or energy for {cell} at {chosen.name}: {values}")
     return Result(cell, chosen, values["delay_rise"], values["delay_fall"], energy, values["e_supply"],
-                  values["e_ground"], values["e_input"], estimate, folder)
+                  values["e_ground"], values["e_input"], estimate, folder, inverting, c_in_rise, c_in_fall, values)
 
 
 def report(results, command):
     chosen = results[0].corner
-    ps, ff, fj, ua = 1e12, 1e15, 1e15, 1e6
     lines = [
         f"Generated by `{command}` at corner {chosen.name} ({chosen.process} models, {chosen.vdd:.2f} V, {chosen.temp:g} C).",
         "",
         "FO4 delay and switching energy of the extracted inverters. An ideal ramp of "
-        f"{RAMP * ps:g} ps drives a copy of the cell, which drives the device under test and three side loads. "
+        f"{RAMP * PS:g} ps drives a copy of the cell, which drives the device under test and three side loads. "
         "The device under test drives four copies. Each side load and each of the four loads drives one more copy. "
         "Delays run from 50 % of the input to 50 % of the output. "
         "The switching energy is the energy into VPWR, VPB, VGND, VNB and A of the device under test over one input "
@@ -423,8 +507,8 @@ def report(results, command):
         "|---|---|---|---|---|---|",
     ]
     for result in results:
-        lines.append(f"| {result.cell} | {result.rise * ps:.1f} | {result.fall * ps:.1f} | {result.mean * ps:.1f} "
-                     f"| {result.energy * fj:.2f} | {result.estimate.rc * ps:.1f} |")
+        lines.append(f"| {result.cell} | {result.rise * PS:.1f} | {result.fall * PS:.1f} | {result.mean * PS:.1f} "
+                     f"| {result.energy * FJ:.2f} | {result.estimate.rc * PS:.1f} |")
 
     lines += [
         "",
@@ -448,56 +532,180 @@ def report(results, command):
         "0 V, so their term is zero.",
         "",
     ]
-    rows = [
-        ("C_self (fF)", lambda r, e: f"{e.c_self * ff:.3f}"),
-        ("C_in, input rising (fF)", lambda r, e: f"{e.c_in_rise * ff:.3f}"),
-        ("C_in, input falling (fF)", lambda r, e: f"{e.c_in_fall * ff:.3f}"),
-        ("C_L, output rising (fF)", lambda r, e: f"{e.load_rise * ff:.3f}"),
-        ("C_L, output falling (fF)", lambda r, e: f"{e.load_fall * ff:.3f}"),
-        ("I_on nMOS (uA)", lambda r, e: f"{e.i_on_n * ua:.1f}"),
-        ("I_on pMOS (uA)", lambda r, e: f"{e.i_on_p * ua:.1f}"),
-        ("v_T, alpha nMOS", lambda r, e: f"{e.vt_n:.3f}, {e.alpha_n:.2f}"),
-        ("v_T, alpha pMOS", lambda r, e: f"{e.vt_p:.3f}, {e.alpha_p:.2f}"),
-        ("RC estimate rise, fall (ps)", lambda r, e: f"{e.rc_rise * ps:.1f}, {e.rc_fall * ps:.1f}"),
-        ("Slope estimate rise, fall (ps)", lambda r, e: f"{e.slope_rise * ps:.1f}, {e.slope_fall * ps:.1f}"),
-        ("Slope estimate mean (ps)", lambda r, e: f"{e.slope * ps:.1f}"),
-        ("Mean delay over RC estimate", lambda r, e: f"{r.mean / e.rc:.2f}"),
-        ("Mean delay over slope estimate", lambda r, e: f"{r.mean / e.slope:.2f}"),
-        ("Supply energy (fJ)", lambda r, e: f"{r.energy_supply * fj:.2f}"),
-        ("Input energy (fJ)", lambda r, e: f"{r.energy_input * fj:.3f}"),
-        ("Ground energy (fJ)", lambda r, e: f"{r.energy_ground * fj:.3f}"),
-        ("C_L VDD^2 / 2 (fJ)", lambda r, e: f"{e.load_energy * fj:.2f}"),
-        ("Energy over C_L VDD^2 / 2", lambda r, e: f"{r.energy / e.load_energy:.2f}"),
-    ]
-    lines += ["| Figure | " + " | ".join(result.cell for result in results) + " |",
-              "|---|" + "---|" * len(results)]
-    for label, value in rows:
-        lines.append(f"| {label} | " + " | ".join(value(result, result.estimate) for result in results) + " |")
+    lines += figure_table(results, [(label, value) for label, _, value in FIGURES])
     return "\n".join(lines) + "\n"
+
+
+def figure_table(results, rows):
+    lines = ["| Figure | " + " | ".join(result.cell for result in results) + " |", "|---|" + "---|" * len(results)]
+    for label, value in rows:
+        lines.append(f"| {label} | " + " | ".join(value(result) for result in results) + " |")
+    return lines
+
+
+def pair_report(compared, results, command):
+    chosen = next(iter(results.values())).corner
+    ordered = [results[cell] for pair in compared for cell in pair]
+    inverters = [result for result in ordered if result.inverting]
+    buffers = [result for result in ordered if not result.inverting]
+    lines = [
+        f"Generated by `{command}` at corner {chosen.name} ({chosen.process} models, {chosen.vdd:.2f} V, {chosen.temp:g} C).",
+        "",
+        "FO4 delay and switching energy of extracted library cells beside the kit cells of the same function and "
+        f"drive. An ideal ramp of {RAMP * PS:g} ps drives a copy of the cell, which drives the device under test and "
+        "three side loads. The device under test drives four copies of itself, and each side load and each of the "
+        "four loads drives one more copy. The load is made of copies of the cell under test, so the library cell and "
+        "the kit cell each see their own input capacitance (C_in in the table). Delays run from 50 % of the input to "
+        "50 % of the output. The switching energy is the energy into VPWR, VPB, VGND, VNB and A of the device under "
+        f"test over one rise and one fall of the input ({FIRST_EDGE / 2 * 1e9:g} ns to "
+        f"{(FIRST_EDGE + 2 * HALF_PERIOD) * 1e9:g} ns, leakage included), divided by two.",
+        "",
+        "Rise and fall name the edge of the output. The output of an inverting cell (Y) rises when A falls. The "
+        "output of a non-inverting cell (X) rises when A rises, and its driver and loads do not invert either.",
+        "",
+        "| Cell | Output | Rise (ps) | Fall (ps) | Mean (ps) | Energy (fJ) | C_in (fF) | RC estimate (ps) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in ordered:
+        output = "Y, inverting" if result.inverting else "X, non-inverting"
+        rc = f"{result.estimate.rc * PS:.1f}" if result.estimate else "n/a"
+        lines.append(f"| {result.cell} | {output} | {result.rise * PS:.1f} | {result.fall * PS:.1f} "
+                     f"| {result.mean * PS:.1f} | {result.energy * FJ:.2f} | {result.c_in * FF:.3f} | {rc} |")
+    lines += [
+        "",
+        "C_in is the charge that A draws over its swing, divided by VDD, with the output driving one copy, averaged "
+        "over the input rising and falling.",
+    ]
+    if buffers:
+        lines[-1] += (f" {' and '.join(result.cell for result in buffers)} {'has' if len(buffers) == 1 else 'have'} "
+                      "no RC estimate, because the delay of a non-inverting cell spans two stages, the first of which "
+                      "drives the gates of the output stage, and C_L VDD / (2 I_on) covers a single stage.")
+
+    lines += ["", "## Library cell over kit cell", "", "| Pair | Mean delay | Energy | C_in |", "|---|---|---|---|"]
+    for library_cell, kit_cell_name in compared:
+        ours, theirs = results[library_cell], results[kit_cell_name]
+        lines.append(f"| {library_cell} / {kit_cell_name} | {ours.mean / theirs.mean:.2f} "
+                     f"| {ours.energy / theirs.energy:.2f} | {ours.c_in / theirs.c_in:.2f} |")
+
+    lines += ["", "## Capacitance and energy", "",
+              "The supply, input and ground energies are taken over the whole cycle. VGND and VNB sit at 0 V, so "
+              "their term is zero.", ""]
+    lines += figure_table(ordered, [(label, value) for label, estimated, value in FIGURES if not estimated])
+
+    if inverters:
+        lines += [
+            "",
+            "## Estimates",
+            "",
+            "The RC estimate is C_L VDD / (2 I_on) for each edge, averaged over rise and fall. C_L is the output "
+            "capacitance of the cell plus four times C_in. The output capacitance is the small-signal value at "
+            f"{AC_FREQUENCY / 1e9:g} GHz with the input held, averaged over the output at either rail. I_on is the "
+            "current of the extracted cell at VGS = VDS = VDD from a DC operating point.",
+            "",
+            "The slope estimate adds the input-ramp term of Sakurai and Newton (IEEE JSSC 25(2), 1990), "
+            "(1/2 - (1 - v_T) / (1 + alpha)) t_T, to each edge. The input ramp t_T is C_L VDD / I_on of the "
+            "driver's opposite edge, and v_T (in units of VDD) and alpha are fitted through the currents at 100, 80 "
+            "and 60 % gate drive. The energy is compared with C_L VDD^2 / 2 of the mean C_L, which leaves out "
+            "short-circuit current and the input coupling.",
+            "",
+        ]
+        lines += figure_table(inverters, [(label, value) for label, estimated, value in FIGURES if estimated])
+    return "\n".join(lines) + "\n"
+
+
+def library_cells(path=LIBRARY):
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Fo4Error(f"cannot read the cell list of {path}: {error}") from None
+    return table.get("library", {}).get("cells", [])
+
+
+def kit_cell(name):
+    kit, library = name.split("_", 1)[0], name.split("__", 1)[0]
+    if kit not in KITS:
+        raise Fo4Error(f"kit '{kit}' of {name} has no PDK on this machine ({', '.join(KITS)} has)")
+    cells = pdk_root() / KITS[kit] / "libs.ref" / library / "spice" / f"{library}.spice"
+    if not cells.is_file():
+        raise Fo4Error(f"no cell library {library} for {name} at {cells}")
+    if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", cells.read_text(), re.M | re.I):
+        raise Fo4Error(f"{name} is not a cell of {library} ({cells})")
+
+
+def pairs(texts, library=LIBRARY):
+    ours = library_cells(library)
+    chosen = []
+    for text in texts:
+        cell, colon, kit = text.partition(":")
+        if not (cell and colon and kit) or ":" in kit:
+            raise Fo4Error(f"pair '{text}' is not LIBRARY_CELL:KIT_CELL")
+        if cell not in ours:
+            raise Fo4Error(f"pair '{text}': {cell} is not a cell of {library}")
+        try:
+            kit_cell(kit)
+        except Fo4Error as error:
+            raise Fo4Error(f"pair '{text}': {error}") from None
+        if inverts(read_ports(extracted(cell), cell)) != inverts(read_ports(extracted(kit), kit)):
+            raise Fo4Error(f"pair '{text}': one cell inverts and the other does not")
+        chosen.append((cell, kit))
+    return chosen
+
+
+def say(text):
+    # one write per line, so that lines of the two simulation threads do not interleave
+    sys.stdout.write(f"fo4: {text}\n")
+    sys.stdout.flush()
+
+
+def measure(cell, chosen):
+    say(f"{cell} at {chosen.name} ...")
+    began = time.monotonic()
+    result = simulate(cell, chosen.name)
+    summary = f"mean {result.mean * PS:.1f} ps, {result.energy * FJ:.2f} fJ, C_in {result.c_in * FF:.3f} fF"
+    if result.estimate:
+        summary += f", RC estimate {result.estimate.rc * PS:.1f} ps"
+    say(f"{cell} at {chosen.name}: {summary}, {time.monotonic() - began:.1f} s")
+    return result
+
+
+def measure_all(cells, chosen):
+    with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+        return dict(zip(cells, pool.map(partial(measure, chosen=chosen), cells)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abrisk.fo4", description="FO4 delay and switching energy")
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--out", help="report path, runs/fo4_PROCESS.txt by default")
+    parser.add_argument("--pairs", nargs="+", metavar="LIBRARY_CELL:KIT_CELL",
+                        help=f"compare these pairs instead of {' and '.join(CELLS)}")
+    parser.add_argument("--out", help="report path, runs/fo4_PROCESS.txt or with --pairs runs/fo4_pairs_PROCESS.txt "
+                                      "by default")
     args = parser.parse_args(argv)
     try:
         chosen = corner(args.corner)
-        out = pathlib.Path(args.out or ROOT / "runs" / f"fo4_{chosen.process}.txt")
-        results = []
-        for cell in CELLS:
-            print(f"fo4: {cell} at {chosen.name} ...", flush=True)
-            began = time.monotonic()
-            result = simulate(cell, chosen.name)
-            results.append(result)
-            print(f"fo4: {cell} at {chosen.name}: mean {result.mean * 1e12:.1f} ps, {result.energy * 1e15:.2f} fJ, "
-                  f"RC estimate {result.estimate.rc * 1e12:.1f} ps, {time.monotonic() - began:.1f} s", flush=True)
+        if args.pairs:
+            compared = pairs(args.pairs)
+            cells = list(dict.fromkeys(cell for pair in compared for cell in pair))
+            out = pathlib.Path(args.out or ROOT / "runs" / f"fo4_pairs_{chosen.process}.txt")
+        else:
+            cells = list(CELLS)
+            out = pathlib.Path(args.out or ROOT / "runs" / f"fo4_{chosen.process}.txt")
+        results = measure_all(cells, chosen)
     except Fo4Error as error:
         sys.exit(f"fo4: {error}")
-    command = "python -m abrisk.fo4 --corner " + chosen.name + (f" --out {args.out}" if args.out else "")
+    command = f"python -m abrisk.fo4 --corner {chosen.name}"
+    if args.pairs:
+        command += " --pairs " + " ".join(args.pairs)
+    if args.out:
+        command += f" --out {args.out}"
+    if args.pairs:
+        text = pair_report(compared, results, command)
+    else:
+        text = report([results[cell] for cell in cells], command)
+
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(results, command))
-    print(f"fo4: wrote {out}")
+    out.write_text(text)
+    say(f"wrote {out}")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - ORFS inserts taps at step 2_3 with ``tapcell -distance 14``. The 31 abutted stages of ring_kitfa31 span 228 um, so a FIRM row overlaps about eight taps, or without taps its middle stage lies about 114 um from one against the kit's 15 um.
      - high
      - The block's TAPCELL_TCL places the stages, each followed by a one-site slot that holds a tap or a fill_1 in each hd row. ``tapcell`` then fills the rest, and the routed check's Magic rules hold the distance.
-     - The routed check on ring_cmc31 and every later block. Not built yet (routed blocks), listed in signoff/pending as ``project:review:1``.
+     - The slot placement script (``abrisk/structures.py``) is exercised by the routed driver block, whose routed check passes. The failing case itself, a 31-stage ring, comes with the rings, so the finding stays listed in signoff/pending as ``project:review:1``.
    * - 2
      - CI misses 60 minutes on two cores
      - Rings run by the project and again by signoff, two ring faults, characterisation of abr_fa_cmc_1 and four ORFS blocks add up to at least 148 core-minutes in Release 1. That is at least 74 minutes on two cores, and about 165 minutes in Release 2.

@@ -30,10 +30,14 @@ Cw0 A VGND 1e-15
 """
 
 
+def extract(cell):
+    if not fo4.extracted(cell).is_file():
+        subprocess.run(["signoff", "extract", "signoff/abr.toml", cell], cwd=ROOT, check=True)
+
+
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    if not (ROOT / "build" / "extracted" / "abr_inv_1.spice").is_file():
-        subprocess.run(["signoff", "extract", "signoff/abr.toml", "abr_inv_1"], cwd=ROOT, check=True)
+    extract("abr_inv_1")
     return fo4.simulate("abr_inv_1", TT, folder=tmp_path_factory.mktemp("fo4"))
 
 
@@ -82,13 +86,41 @@ def test_alpha_power_needs_growing_currents():
 @pytest.mark.parametrize("offset, fails", [(0.0099, False), (0.0101, True)])
 def test_output_settles_within_a_hundredth_of_vdd(offset, fails):
     chosen = fo4.corner(TT)
-    values = {"y_start": 0, "y_middle": chosen.vdd, "y_stop": offset * chosen.vdd,
-              "pout_middle": 0, "pout_stop": chosen.vdd}
+    values = {"a_start": chosen.vdd, "a_middle": 0, "y_start": 0, "y_middle": chosen.vdd,
+              "y_stop": offset * chosen.vdd, "pout_middle": 0, "pout_stop": chosen.vdd}
     if fails:
         with pytest.raises(Fo4Error, match="y_stop .* not settled"):
             fo4.settled(values, chosen, "case")
     else:
         fo4.settled(values, chosen, "case")
+
+
+def test_buffer_output_follows_its_input(tmp_path):
+    extract("abr_clkbuf_8")
+    buffer = fo4.simulate("abr_clkbuf_8", TT, folder=tmp_path)
+    low, high = 0.01 * buffer.corner.vdd, 0.99 * buffer.corner.vdd
+    assert not buffer.inverting and buffer.estimate is None
+    assert buffer.values["a_start"] < low and buffer.values["y_start"] < low
+    assert buffer.values["a_middle"] > high and buffer.values["y_middle"] > high
+    assert 0 < buffer.rise < 1e-9 and 0 < buffer.fall < 1e-9
+
+
+def test_ports_follow_the_subckt_line(tmp_path):
+    netlist = tmp_path / "abr_inv_1.spice"
+    netlist.write_text(INVERTER.replace("A VGND VNB VPB VPWR Y", "VGND Y A VPWR VNB VPB"))
+    ports = fo4.read_ports(netlist, "abr_inv_1")
+    assert fo4.instance("abr_inv_1", ports, "dut", "a", "y") == "xdut 0 y a vdd 0 vdd abr_inv_1"
+
+    netlist.write_text(INVERTER.replace("A VGND VNB VPB VPWR Y", "A VGND VNB VPB VPWR Z"))
+    with pytest.raises(Fo4Error, match="ports of abr_inv_1 are A VGND VNB VPB VPWR Z"):
+        fo4.read_ports(netlist, "abr_inv_1")
+
+
+def test_unknown_pair_fails(tmp_path):
+    out = tmp_path / "pairs.txt"
+    with pytest.raises(SystemExit, match="pair 'abr_inv_4:nokit_fd_sc_hd__inv_4': kit 'nokit'"):
+        fo4.main(["--corner", TT, "--pairs", "abr_inv_4:nokit_fd_sc_hd__inv_4", "--out", str(out)])
+    assert not out.exists()
 
 
 def test_missing_netlist_fails(tmp_path):
