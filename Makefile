@@ -7,10 +7,10 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR := /tmp
 
-CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8
+CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 block picture signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 carry block picture signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -32,6 +32,16 @@ build/gds/abr_inv_%.gds: cells/abr_inv.py cells/stages.py $(TECH) | setup
 
 build/gds/abr_clkbuf_%.gds: cells/abr_clkbuf.py cells/stages.py $(TECH) | setup
 	$(PY) cells/abr_clkbuf.py --drive $* --out build/gds
+
+build/gds/abr_fa_cmc_1.gds: cells/abr_fa_cmc.py cells/stages.py $(TECH) | setup
+	$(PY) cells/abr_fa_cmc.py --k-c1 1 --k-c2 1 --out build/gds
+
+# schematics filled from a template, compared with the committed ones
+SCHEMATICS := build/cells/abr_fa_cmc_1.spice
+
+build/cells/abr_fa_cmc_1.spice: cells/schematic.py cells/abr_fa_cmc.spice.template | setup
+	@mkdir -p build/cells
+	$(PY) cells/schematic.py --k-c1 1 --k-c2 1 --out build/cells
 
 # abstracts
 lef: $(CELLS:%=build/lef/%.lef)
@@ -70,6 +80,11 @@ fo4: $(EXTRACTED) | setup
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
 		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt.txt
 
+# carry stage delay and energy beside the kit full adder
+carry: build/extracted/abr_fa_cmc_1.spice | setup
+	signoff extract signoff/abr.toml sky130_fd_sc_hd__fa_1
+	$(PY) -m abrisk.carry --corner tt_025C_1v80 --out runs/carry_tt.txt
+
 # routed block on abr_dbl and hd rows, from a clean folder
 BLOCK := drivers
 BLOCK_DIR := build/flow/$(BLOCK)
@@ -92,7 +107,7 @@ picture: $(BLOCK_GDS)
 	$(PY) -m abrisk.placement_plot build/placement/$(BLOCK)_3_place.json doc/$(BLOCK)_placement.png
 
 # sign-off of what was just built
-signoff: cells lef lib block
+signoff: cells lef lib block $(SCHEMATICS)
 	signoff run signoff/abr.toml
 
 pending:

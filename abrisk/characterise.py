@@ -26,6 +26,7 @@ RAMP_SHARE = 0.6
 START = 0.2e-9
 
 LINE = re.compile(r"^RESULT (\d+) (\w+) (\S+)\s*$")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 class CharError(RuntimeError):
@@ -142,24 +143,20 @@ class Run:
 
     def deck(self):
         vdd = self.corner["vdd"]
-        pin = self.pin
-        lines = [f"* {self.cell['name']} {pin} {self.corner_name}",
+        pin = self.pin.lower()
+        lines = [f"* {self.cell['name']} {self.pin} {self.corner_name}",
                  f".lib \"{models()}\" {self.corner['process']}",
                  f".include \"{self.netlist.resolve()}\"",
                  f".temp {self.corner['temp']}",
                  ".options method=gear reltol=1e-4",
-                 f".param vdd={vdd} tin=1e-11 cl=1e-15 ts=1e-9 p0=0 "
-                 + " ".join(f"lv_{name}=0" for name in self.cell["inputs"] if name != pin),
-                 f".param tr={{tin/{RAMP_SHARE}}} t1={START} t2={{t1+tr+ts}}",
-                 "VVPWR vpwr 0 {vdd}", "VVPB vpb 0 {vdd}", "VVGND vgnd 0 0", "VVNB vnb 0 0",
-                 f"V{pin} {pin.lower()} 0 PWL(0 {{p0*vdd}} {{t1}} {{p0*vdd}} {{t1+tr}} {{(1-p0)*vdd}} "
-                 f"{{t2}} {{(1-p0)*vdd}} {{t2+tr}} {{p0*vdd}})"]
+                 f"VVPWR vpwr 0 {vdd}", f"VVPB vpb 0 {vdd}", "VVGND vgnd 0 0", "VVNB vnb 0 0",
+                 f"V{pin} {pin} 0 PWL(0 0 1e-9 0)"]
         for name in self.cell["inputs"]:
-            if name != pin:
-                lines.append(f"V{name} {name.lower()} 0 {{lv_{name}*vdd}}")
+            if name != self.pin:
+                lines.append(f"V{name.lower()} {name.lower()} 0 0")
         lines.append(f"XDUT {' '.join(port.lower() for port in self.ports)} {self.cell['name']}")
         for output in self.cell["outputs"]:
-            lines.append(f"C{output} {output.lower()} 0 {{cl}}")
+            lines.append(f"C{output.lower()} {output.lower()} 0 1e-15")
         lines += [".control", "set num_threads=1"]
         for index, point in enumerate(self.points):
             lines += self._point(index, point, vdd)
@@ -167,6 +164,10 @@ class Run:
             lines += self._leakage(len(self.points), vdd)
         lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
+
+    def _levels(self, state, vdd):
+        """alter lines that set the inputs other than the switching one (models load once, so no reset)."""
+        return [f"alter @v{name.lower()}[dc] = {level * vdd:g}" for name, level in state.items() if name != self.pin]
 
     def _measure(self, index, name, text):
         self.expected.setdefault(index, []).append(name)
@@ -177,11 +178,14 @@ class Run:
         ramp = tin / RAMP_SHARE
         t1, t2 = START, START + ramp + settle
         stop = t2 + ramp + settle
-        step = min(max(min(ramp, point["slew"]) / 25, 0.5e-12), 20e-12)
-        lines = [f"alterparam tin={tin:.6g}", f"alterparam cl={load:.6g}", f"alterparam ts={settle:.6g}",
-                 f"alterparam p0={start}"]
-        lines += [f"alterparam lv_{name}={level}" for name, level in side.items()]
-        lines += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
+        # the ramp's corners are breakpoints, so the largest step only has to follow the output edge
+        step = min(max(point.get("fast", point["slew"]) / 20, 1e-12), 20e-12)
+        first_level, second_level = start * vdd, (1 - start) * vdd
+        corners = [0, first_level, t1, first_level, t1 + ramp, second_level, t2, second_level, t2 + ramp, first_level]
+        lines = [f"alter @v{self.pin.lower()}[pwl] = [ {' '.join(f'{value:.6g}' for value in corners)} ]"]
+        lines += [f"alter c{output.lower()} = {load:.6g}" for output in self.cell["outputs"]]
+        lines += self._levels(side, vdd)
+        lines += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
         for n, (window, edge_in) in enumerate(((t1, "rise" if start == 0 else "fall"), (t2, "fall" if start == 0 else "rise"))):
             for output, edge in point["outputs"].items():
@@ -203,9 +207,10 @@ class Run:
     def _leakage(self, index, vdd):
         lines = []
         for number, state in enumerate(states(self.cell["inputs"])):
-            lines += [f"alterparam p0={state[self.pin]}"]
-            lines += [f"alterparam lv_{name}={level}" for name, level in state.items() if name != self.pin]
-            lines += ["reset", "op", f"let leak{number} = -(i(vvpwr) + i(vvpb)) * {vdd}",
+            level = state[self.pin] * vdd
+            lines += [f"alter @v{self.pin.lower()}[pwl] = [ 0 {level:g} 1e-9 {level:g} ]"]
+            lines += self._levels(state, vdd)
+            lines += ["op", f"let leak{number} = -(i(vvpwr) + i(vvpb)) * {vdd}",
                       f"echo RESULT {index + number} leak $&leak{number}"]
             self.expected.setdefault(index + number, []).append("leak")
         return lines
@@ -259,14 +264,17 @@ def plan(cell, pin, load_tops, slew_models, corner_name):
                 sides.append((side, {output: edge}))
     indices = {output: load_index(top) for output, top in load_tops.items()}
     for side, outputs in sides:
-        for row in range(7):
-            for column in range(7):
-                # every output of this side state is loaded with its own column entry
-                load = max(indices[output][column] for output in outputs) * 1e-12
-                tin = SLEW_INDEX[row] * 1e-9
-                slew = max(slew_models[output](load) for output in outputs)
-                points.append({"side": side, "start": 0, "tin": tin, "load": load, "row": row, "column": column,
-                               "outputs": outputs, "slew": slew, "settle": max(0.6e-9, 6 * slew + tin)})
+        # each output's table is run at its own load index, with every output carrying that load
+        for output, edge in outputs.items():
+            for row in range(7):
+                for column in range(7):
+                    load = indices[output][column] * 1e-12
+                    tin = SLEW_INDEX[row] * 1e-9
+                    slew = max(slew_models[other](load) for other in outputs)
+                    fast = min(slew_models[other].gain * load for other in outputs)
+                    points.append({"side": side, "start": 0, "tin": tin, "load": load, "row": row, "column": column,
+                                   "outputs": {output: edge}, "switching": dict(outputs), "slew": slew,
+                                   "fast": max(fast, 10e-12), "settle": max(0.5e-9, 3 * slew + tin)})
     return points, indices
 
 
@@ -292,10 +300,20 @@ def probe(cell, netlist, folder):
     return {output: (sorted(loads), [loads[load] for load in sorted(loads)]) for output, loads in found.items()}
 
 
+class Linear:
+    """Slew against load through the first and last probe: a generous figure for the settling time, and its
+    gain alone for the time step, which then follows the output edge rather than the input ramp."""
+
+    def __init__(self, loads, slews):
+        (self.low, self.slow), (high, shigh) = (loads[0], slews[0]), (loads[-1], slews[-1])
+        self.gain = (shigh - self.slow) / (high - self.low)
+
+    def __call__(self, load):
+        return max(self.slow + self.gain * (load - self.low), 20e-12)
+
+
 def linear(loads, slews):
-    (low, slow), (high, shigh) = (loads[0], slews[0]), (loads[-1], slews[-1])
-    gain = (shigh - slow) / (high - low)
-    return lambda load: max(slow + gain * (load - low), 20e-12)
+    return Linear(loads, slews)
 
 
 def tables(cell, pin, corner_name, points, values, vdd):
@@ -314,7 +332,7 @@ def tables(cell, pin, corner_name, points, values, vdd):
                 key = (point["row"], point["column"], edge)
                 state = tuple(sorted(point["side"].items()))
                 grid.setdefault(key, {})[state] = (values[(index, f"d{n}_{node}")], values[(index, f"s{n}_{node}")],
-                                                   energy(point, values, index, n, edge, vdd))
+                                                   energy(point, values, index, n, vdd))
         table = {}
         for (row, column, edge), by_state in grid.items():
             state, delay = slowest({state: value[0] for state, value in by_state.items()})
@@ -326,16 +344,18 @@ def tables(cell, pin, corner_name, points, values, vdd):
     return out
 
 
-def energy(point, values, index, n, edge, vdd):
-    """Internal energy of one window: drawn from VPWR and VPB, less leakage, less the load's CV2 on a rising output."""
+def energy(point, values, index, n, vdd):
+    """Internal energy of one window: drawn from VPWR and VPB, less leakage, less the CV2 of each output that rises.
+
+    The rest is shared evenly by the outputs that switch in the window."""
     window = (point["tin"] / RAMP_SHARE + point["settle"])
     charge = values[(index, f"q{n}p")] + values[(index, f"q{n}b")]
     before, after = values[(index, f"i{n}")], values[(index, f"i{n + 1}")]
     drawn = -vdd * charge - (-vdd) * (before + after) / 2 * window
-    outputs = len(point["outputs"])
-    if edge == "rise":
-        drawn -= point["load"] * vdd ** 2 * outputs
-    return drawn / outputs
+    switching = point.get("switching", point["outputs"])
+    rising = sum(1 for first in switching.values() if (first if n == 0 else OPPOSITE[first]) == "rise")
+    drawn -= point["load"] * vdd ** 2 * rising
+    return drawn / len(switching)
 
 
 def capacitance(point, values, index, vdd):

@@ -26,7 +26,8 @@ def table(kind, template, index_1, index_2, rows, indent):
              f"{pad}    index_1 (\"{numbers(index_1)}\");",
              f"{pad}    index_2 (\"{numbers(index_2)}\");"]
     body = [f"\"{numbers(row)}\"" for row in rows]
-    lines.append(f"{pad}    values ({(', \\' + chr(10) + pad + '            ').join(body)});")
+    joint = ", \\\n" + pad + "            "
+    lines.append(f"{pad}    values ({joint.join(body)});")
     lines.append(f"{pad}}}")
     return lines
 

@@ -10,6 +10,8 @@ CELLS = {
     "abr_inv_1": {"inputs": ["A"], "outputs": {"Y": "!A"}},
     "abr_inv_4": {"inputs": ["A"], "outputs": {"Y": "!A"}},
     "abr_clkbuf_8": {"inputs": ["A"], "outputs": {"X": "A"}},
+    "abr_fa_cmc_1": {"inputs": ["A", "B", "CIN"],
+                     "outputs": {"COUT_N": "!((A&B) | (CIN&(A|B)))", "SUM_N": "!(A^B^CIN)"}},
 }
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]

@@ -47,12 +47,15 @@ def chain(*cells):
 STRUCTURES = {
     "drivers": Structure(
         name="drivers",
-        ports={"in": "input", "out": "output"},
-        stages=["s_inv_1", "s_inv_4", "s_clkbuf_8"],
+        ports={"in": "input", "out": "output", "carry": "output", "total": "output"},
+        stages=["s_inv_1", "s_inv_4", "s_clkbuf_8", "s_fa_cmc_1"],
         others=chain(("u_in", "sky130_fd_sc_hd__buf_2", "AX"), ("s_inv_1", "abr_inv_1", "AY"),
                      ("u_inv_2", "sky130_fd_sc_hd__inv_2", "AY"), ("s_inv_4", "abr_inv_4", "AY"),
                      ("u_inv_1", "sky130_fd_sc_hd__inv_1", "AY"), ("s_clkbuf_8", "abr_clkbuf_8", "AX"),
-                     ("u_out", "sky130_fd_sc_hd__buf_4", "AX")),
+                     ("u_out", "sky130_fd_sc_hd__buf_4", "AX"))
+        + [Instance("s_fa_cmc_1", "abr_fa_cmc_1", {"A": "n2", "B": "n4", "CIN": "n6", "COUT_N": "cn", "SUM_N": "sn"}),
+           Instance("u_carry", "sky130_fd_sc_hd__inv_1", {"A": "cn", "Y": "carry"}),
+           Instance("u_total", "sky130_fd_sc_hd__inv_1", {"A": "sn", "Y": "total"})],
         row_length=49.22,
     ),
 }

@@ -13,7 +13,7 @@ module abr_inv_1 (
     assign Y = ~A;
     // specify from lib/abr__tt_025C_1v80.lib by cells/specify.py, table entry [3][3]
     specify
-        (A => Y) = (0.1540, 0.0710);
+        (A => Y) = (0.1540, 0.0711);
     endspecify
 endmodule
 `endcelldefine

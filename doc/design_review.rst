@@ -41,7 +41,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - With the load index of the kit fa_1 (top 157 fF at tt), a K = 1 CMC carry output needs 6.5 ns at tt and 23.5 ns at ss, five to six times the top input slew. One process for abr_fa_cmc_1 at ss runs about 19 minutes on one thread.
      - high
      - Each output's load index ends where its slew at the slowest corner reaches the top input slew (near 30 fF at K = 1). One process runs for each cell, input pin and corner, and the time step and window follow the expected slew.
-     - The characteriser cuts each load index at the slow-corner slew limit (abr_inv_1 ends at 36.4 fF) and is timed per corner in the README. The case itself needs abr_fa_cmc_1, which is not drawn yet, so it stays listed in signoff/pending as ``project:review:4``.
+     - The characteriser cuts each load index at the slow-corner slew limit: abr_fa_cmc_1 ends at 13.9 fF (COUT_N) and 8.92 fF (SUM_N), and abr_inv_1 at 36.4 fF. Release 1 characterisation takes 9 min 13 s on two cores, and the arcs check passes for every arc of abr_fa_cmc_1 at tt and ss (README, Characterisation).
    * - 5
      - Bring-up puts the speed of a die onto the tt curve
      - A die 12 % slow (two sigma of global variation) is marked on the tt curve with the tt overhead removed. The CPL curve spans only 1.21 in delay, so the point moves across most of it.

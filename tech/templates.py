@@ -2,7 +2,7 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from .technology import TechError
+from .technology import TechError, snap
 
 
 def rect(xy, layer, purpose="drawing"):
@@ -25,7 +25,7 @@ def contact_column(tech, x, bottom, top):
     if high - low < size:
         raise TechError(f"no licon fits in the diffusion from {bottom} to {top} nm")
     count = (high - low + space) // (size + space)
-    first = (low + high) // 2 - (count * size + (count - 1) * space) // 2
+    first = snap((low + high) // 2 - (count * size + (count - 1) * space) // 2, tech.grid["placement"][1], "down")
     return [[[x - size // 2, first + n * (size + space)], [x + size // 2, first + n * (size + space) + size]]
             for n in range(count)]
 

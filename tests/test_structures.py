@@ -2,7 +2,7 @@ import pytest
 
 from abrisk import structures as st
 
-SIZES = {"abr_inv_1": (1.38, 5.44), "abr_inv_4": (2.3, 5.44), "abr_clkbuf_8": (5.06, 5.44)}
+SIZES = {"abr_inv_1": (1.38, 5.44), "abr_inv_4": (2.3, 5.44), "abr_clkbuf_8": (5.06, 5.44), "abr_fa_cmc_1": (4.14, 5.44)}
 
 
 def slots(placed):
@@ -66,7 +66,7 @@ def test_drivers_netlist_and_script():
     text = st.verilog(structure)
     assert "abr_inv_1 s_inv_1 (.A(n1), .Y(n2));" in text
     script = st.tapcell_tcl(structure, SIZES)
-    assert script.count("findInst") == 3 and "tapcell -distance 14" in script
+    assert script.count("findInst") == 4 and "tapcell -distance 14" in script
 
 
 def test_stage_that_is_not_an_instance_fails():

@@ -9,8 +9,8 @@ export VERILOG_FILES = $(BLOCK_SRC)/drivers.v
 export SDC_FILE = $(ROOT)/flow/drivers/constraint.sdc
 
 # library views; the site comes before the cells that use it
-export ADDITIONAL_LEFS = $(ROOT)/lef/abr_site.lef $(ROOT)/lef/abr_inv_1.lef $(ROOT)/lef/abr_inv_4.lef $(ROOT)/lef/abr_clkbuf_8.lef
-export ADDITIONAL_GDS = $(ROOT)/build/gds/abr_inv_1.gds $(ROOT)/build/gds/abr_inv_4.gds $(ROOT)/build/gds/abr_clkbuf_8.gds
+export ADDITIONAL_LEFS = $(ROOT)/lef/abr_site.lef $(ROOT)/lef/abr_inv_1.lef $(ROOT)/lef/abr_inv_4.lef $(ROOT)/lef/abr_clkbuf_8.lef $(ROOT)/lef/abr_fa_cmc_1.lef
+export ADDITIONAL_GDS = $(ROOT)/build/gds/abr_inv_1.gds $(ROOT)/build/gds/abr_inv_4.gds $(ROOT)/build/gds/abr_clkbuf_8.gds $(ROOT)/build/gds/abr_fa_cmc_1.gds
 export ADDITIONAL_LIBS = $(ROOT)/lib/abr__tt_025C_1v80.lib
 export ADDITIONAL_SITES = abr_dbl
 

@@ -33,8 +33,11 @@ The two VGND rails are separate pieces that the row joins, so the configuration 
 | abr_inv_1 | Y = !A | 7.507 | sky130_fd_sc_hd__inv_1 | 3.75 | every signoff item passes |
 | abr_inv_4 | Y = !A | 12.51 | sky130_fd_sc_hd__inv_4 | 6.26 | every signoff item passes |
 | abr_clkbuf_8 | X = A | 27.53 | sky130_fd_sc_hd__clkbuf_8 | 13.76 | every signoff item passes |
+| abr_fa_cmc_1 | COUT_N = !maj(A, B, CIN), SUM_N = !(A ^ B ^ CIN) | 22.52 | sky130_fd_sc_hd__fa_1 | 20.02 | every signoff item passes |
 
 The single-stage inverters use only the lower half of their double-height frame, so they take about twice the area of the kit's single-height cells. abr_inv_4 carries four times the width of abr_inv_1 in three fingers of 0.56 um. abr_clkbuf_8 has its first stage (three fingers of 0.42 um nMOS and 1.0 um pMOS) in the upper half and its output stage (eight fingers of 0.55 um nMOS and 1.0 um pMOS) in the lower half, joined by a poly riser past the output stage that crosses under the VPWR rail. Its stage sizes were chosen to balance the rise and fall delays, which agree within 2 % at FO4 (below). The areas are the `CELL.area_um2` figures of `signoff run signoff/abr.toml` on commit "abr_inv_4 and abr_clkbuf_8: layouts, schematics, models, LEF and Liberty". The kit areas are those of their LEF views.
+
+abr_fa_cmc_1 is the 24-transistor mirror adder without output inverters, all devices at W_min. Its carry stage (five nMOS and five pMOS) sits in the lower half and its sum stage (seven and seven) in the upper half. The gates are ordered CIN, B, A, A, B in both stages, so these five gates run as single poly lines through both halves and under the VPWR rail. The sum stage adds a second CIN gate and the COUT_N gate, which comes down into the lower half to meet the carry output on li1. Nodes inside each stage are joined on met1 over their own diffusion, and the CIN and B gates of the sum stage are joined on met1 in its channel, where they are the pins. A has its pin on li1 in the lower band, on the poly bridge of its two gates, under the carry output's row. `cells/abr_fa_cmc.py` takes K_C1 and K_C2 (1 to 10 in steps of 0.5) and checks them, and `cells/schematic.py` fills the schematic template `cells/abr_fa_cmc.spice.template` with the same K values. Every device is still drawn as one finger, so the generator draws K_C1 and K_C2 up to 1.5 and stops with a clear message above that. Carry devices in several fingers, and so K = 10, are not drawn yet (see the pending list).
 
 Every other cell of the library is listed in the signoff configuration from the start, and its rows in `signoff/pending` say why it is not built yet.
 
@@ -57,14 +60,13 @@ laygo2 0.6.9 writes GDS only through gdspy, which is not in the pinned set, so `
 
 Tables are 7 x 7. The input transition index is the kit's (0.01 to 1.5 ns). Each output's load index runs geometrically from 0.5 fF to the load at which its slew at ss, driven by the top input transition, reaches 1.5 ns, found from three probe loads before the tables are run. Delays are taken at 50 %, slews from 20 % to 80 %, and the driver is a straight ramp. A delay is that of the slowest side state of its arc. The internal energy of an edge is the energy drawn from VPWR and VPB less leakage, less the load's CV^2 on a rising output, which is the only edge on which the cell's own supplies charge the load. Leakage is given for every input state, and the pin capacitance is the charge over each swing at 53 ps and the lightest load.
 
-One ngspice process runs for each cell, input pin and corner, with one thread, and steps through its points with `alterparam` and `reset`, because loading the models takes several seconds. Processes run side by side, one for each core. A failed measurement, an ngspice error or a missing value stops the run before any Liberty file is written.
+One ngspice process runs for each cell, input pin and corner, with one thread. It loads the models once and steps through its points with `alter` on the input's PWL source, the side inputs and the loads, without `reset`, which would cost about 0.7 s a point on abr_fa_cmc_1. The largest time step follows the expected output edge (a twentieth of it, from 1 ps to 20 ps), because the input ramp's corners are breakpoints anyway. Each output's table is run at its own load index, with every output of the cell carrying the same load, and the internal energy of an edge on which several outputs switch is shared evenly among them. Processes run side by side, one for each core. A failed measurement, an ngspice error or a missing value stops the run before any Liberty file is written.
 
 | Run | Two cores (`taskset -c 0,1`) |
 |---|---|
-| abr_inv_1 at tt_025C_1v80 alone, with the ss load probe | 32.6 s |
-| abr_inv_1 at ss_100C_1v60 alone, with the ss load probe | 31.2 s |
+| Release 1 cells (abr_inv_1, abr_inv_4, abr_clkbuf_8, abr_fa_cmc_1) at both corners, with the ss load probe | 9 min 13 s |
 
-These times were measured with `python -m abrisk.characterise abr_inv_1 --corners CORNER --jobs 2` on commit "Characteriser and Liberty for abr_inv_1 at tt and ss".
+This was measured with `python -m abrisk.characterise abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1 --jobs 2` on commit "abr_fa_cmc_1, the mirror adder with inverted outputs", against the plan's budget of 10 minutes. abr_fa_cmc_1 takes most of it: 2,058 points of 2,352 are its own, in six processes of 294 points. Its load indices end at 13.9 fF (COUT_N) and 8.92 fF (SUM_N).
 
 ## FO4 delay and switching energy
 
@@ -88,13 +90,24 @@ The drivers are compared in the same bench, each loaded by four copies of itself
 
 abr_inv_4 has about half the input capacitance of the kit inv_4, whose devices are 0.65 um and 1.0 um wide, so its FO4 load is half as large too. abr_clkbuf_8 keeps its rise and fall within 2 % of each other, where the kit clkbuf_8 differs by 15 %.
 
+## Carry stage
+
+`make carry` runs `python -m abrisk.carry`, one stage of a carry ring: the device under test has A = 1 and B = 0, takes CIN from the carry output of a copy of itself and drives the CIN of another copy, with the sum outputs open. The energy is drawn through every terminal of the device under test over one rise and one fall of its carry output, divided by two.
+
+| Cell (tt_025C_1v80) | Carry output | Carry rise (ps) | Carry fall (ps) | Mean (ps) | Energy per carry transition (fJ) |
+|---|---|---|---|---|---|
+| abr_fa_cmc_1 | COUT_N | 322.1 | 196.4 | 259.3 | 17.02 |
+| sky130_fd_sc_hd__fa_1 | COUT | 193.9 | 379.1 | 286.5 | 34.72 |
+
+Both rows come from `runs/carry_tt.txt`, whose first line gives the command that made it, on the layout of commit "abr_fa_cmc_1, the mirror adder with inverted outputs". The energy of each cell agrees with C_sw VDD^2 / 2 of its switched capacitance within 10 % (`tests/test_carry.py`). abr_fa_cmc_1's carry stage is 9 % faster than the kit fa_1's in this bench and draws half the energy, because it has no output inverter and its devices are at W_min.
+
 ## Blocks
 
 Every placed and routed structure runs through OpenROAD-flow-scripts with a `config.mk` of its own under `flow/NAME/`, on the sky130hd platform with the library's LEF, GDS and Liberty added and `ADDITIONAL_SITES = abr_dbl`. Its structural Verilog and its placement script are generated by `python -m abrisk.structures NAME` from the description of the structure in `abrisk/structures.py`, into `build/flow/NAME/src/`. `make block` runs the flow for the driver block from a clean folder, and the signoff configuration's `[routed]` names its final database and GDS.
 
 The placement script runs at the flow's tap step. It places the stages of the structure in order on the R0 abr_dbl rows, each followed by a slot one site wide. A slot holds the kit tap in both hd rows where the next stage's far edge would otherwise lie more than 14 um from the last tap, and fill_1 otherwise, so every stage has the same neighbours. Every stage row starts with a tap slot, and stages that would pass the row's length continue on the next R0 abr_dbl row. The platform's `tapcell -distance 14` then fills the rest of the core. The pins are placed in the same step, because global placement of a block with a handful of movable cells diverges without them.
 
-The driver block (`drivers`) takes its input through a kit buf_2, then abr_inv_1, a kit inv_2, abr_inv_4, a kit inv_1, abr_clkbuf_8 and a kit buf_4 to its output, in a 60 x 60 um die. The abr_ cells are the stages, and the kit cells are placed by the flow in the hd rows around them.
+The driver block (`drivers`) takes its input through a kit buf_2, then abr_inv_1, a kit inv_2, abr_inv_4, a kit inv_1, abr_clkbuf_8 and a kit buf_4 to its output, in a 60 x 60 um die. abr_fa_cmc_1 adds the outputs of abr_inv_1, abr_inv_4 and abr_clkbuf_8, and kit inverters drive its two outputs to the ports `carry` and `total`. The abr_ cells are the stages, and the kit cells are placed by the flow in the hd rows around them.
 
 ![placement of the driver block](doc/drivers_placement.png)
 
