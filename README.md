@@ -37,7 +37,7 @@ The two VGND rails are separate pieces that the row joins, so the configuration 
 
 The single-stage inverters use only the lower half of their double-height frame, so they take about twice the area of the kit's single-height cells. abr_inv_4 carries four times the width of abr_inv_1 in three fingers of 0.56 um. abr_clkbuf_8 has its first stage (three fingers of 0.42 um nMOS and 1.0 um pMOS) in the upper half and its output stage (eight fingers of 0.55 um nMOS and 1.0 um pMOS) in the lower half, joined by a poly riser past the output stage that crosses under the VPWR rail. Its stage sizes were chosen to balance the rise and fall delays, which agree within 2 % at FO4 (below). The areas are the `CELL.area_um2` figures of `signoff run signoff/abr.toml` on commit "abr_inv_4 and abr_clkbuf_8: layouts, schematics, models, LEF and Liberty". The kit areas are those of their LEF views.
 
-abr_fa_cmc_1 is the 24-transistor mirror adder without output inverters, all devices at W_min. Its carry stage (five nMOS and five pMOS) sits in the lower half and its sum stage (seven and seven) in the upper half. The gates are ordered CIN, B, A, A, B in both stages, so these five gates run as single poly lines through both halves and under the VPWR rail. The sum stage adds a second CIN gate and the COUT_N gate, which comes down into the lower half to meet the carry output on li1. Nodes inside each stage are joined on met1 over their own diffusion, and the CIN and B gates of the sum stage are joined on met1 in its channel, where they are the pins. A has its pin on li1 in the lower band, on the poly bridge of its two gates, under the carry output's row. `cells/abr_fa_cmc.py` takes K_C1 and K_C2 (1 to 10 in steps of 0.5) and checks them, and `cells/schematic.py` fills the schematic template `cells/abr_fa_cmc.spice.template` with the same K values. Every device is still drawn as one finger, so the generator draws K_C1 and K_C2 up to 1.5 and stops with a clear message above that. Carry devices in several fingers, and so K = 10, are not drawn yet (see the pending list).
+abr_fa_cmc_1 is the 24-transistor mirror adder without output inverters, all devices at W_min. Its carry stage (five nMOS and five pMOS) sits in the lower half and its sum stage (seven and seven) in the upper half. The gates are ordered CIN, B, A, A, B in both stages, so these five gates run as single poly lines through both halves and under the VPWR rail. The sum stage adds a second CIN gate and the COUT_N gate, which comes down into the lower half to meet the carry output on li1. Nodes inside each stage are joined on met1 over their own diffusion, and the CIN and B gates of the sum stage are joined on met1 in its channel, where they are the pins. A has its pin on li1 in the lower band, on the poly bridge of its two gates, under the carry output's row. `cells/abr_fa_cmc.py` takes K_C1 and K_C2 (1 to 10 in steps of 0.5) and checks them, and `cells/schematic.py` fills the schematic template `cells/abr_fa_cmc.spice.template` with the same K values. A carry device wider than its diffusion row (0.65 um for nMOS, 0.665 um for pMOS) is split into fingers, equal where the 5 nm grid allows it and otherwise 5 nm apart, and each finger is a copy of the carry network. The first copy lies under the sum stage, and the others follow past it in the lower half. Their gates rise into the free upper half to meet the CIN and B rails, A joins on met1 in the lower band, and the copies' inner node x and carry output join the first copy's. Each copy keeps its own series node, and `cells/schematic.py` writes the same copies, using the same rule for the split. K_C1 = K_C2 = 10 gives seven copies in a cell 22.54 um wide. Past K = 1.5, the CIN and B rails pass over SUM_N's li1, so such a point is meant for the sweep and not for routing. Every point of the 19 x 19 grid of K_C1 and K_C2 was generated with its schematic and LEF and run through `signoff run --only drc,lvs` in a scratch configuration on commit "Carry devices of the mirror adder in fingers": all 361 pass both. The scratch configuration is not committed, because the sweep will bring its own.
 
 Every other cell of the library is listed in the signoff configuration from the start, and its rows in `signoff/pending` say why it is not built yet.
 
