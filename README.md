@@ -154,6 +154,6 @@ These tests are marked `xfail` and stay in the suite.
 
 | Run | Commit | Two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, clean clone) |
 |---|---|---|
-| Release 1 cells without abr_fa_cmc_1 | "Row template, abr_inv_1 and sign-off in CI" | 1 min 4 s |
+| abr_inv_1 drawn and signed off, without Liberty | "Row template, abr_inv_1 and sign-off in CI" | 1 min 4 s |
 | abr_inv_1 with the characteriser | "Characteriser and Liberty for abr_inv_1 at tt and ss" | 2 min 29 s |
 | all four Release 1 cells and the driver block | "abr_fa_cmc_1, the mirror adder with inverted outputs" | 17 min 45 s |
