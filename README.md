@@ -21,7 +21,7 @@ The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspic
 | Rails | met1, 0.48 um wide, at y = 0 (VGND), 2.72 (VPWR) and 5.44 (VGND), with li1 and mcon under each |
 | N-well | 1.305 to 4.135 um, continuing the wells of the hd rows above and below |
 | Implants | nsdm to 1.015 um and from 4.425 um, psdm 1.355 to 4.085 um, hvtp 1.25 to 4.19 um, over the whole width |
-| Pins | li1, each covering an li1 track (x = 0.23 + 0.46 k um), labelled in the top cell |
+| Pins | li1, labelled in the top cell, covering an li1 track (x = 0.23 + 0.46 k um) where the layout allows; abr_fa_cmc_1's B and CIN are on met1 and its SUM_N misses the grid (see `signoff/pending`) |
 | Taps | none in the cells; the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 in the hd rows |
 
 The two VGND rails are separate pieces that the row joins, so the configuration lists VGND under `joined`.
