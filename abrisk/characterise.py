@@ -119,14 +119,10 @@ def slowest(values):
     return max(values.items(), key=lambda item: item[1])
 
 
-def edge_of(start, edge):
-    return edge if start == 0 else {"rise": "fall", "fall": "rise"}[edge]
-
-
 class Run:
     """One ngspice process: one cell, one switching pin, one corner."""
 
-    def __init__(self, cell, pin, corner_name, netlist, folder, points, leakage=False, capacitance_at=None):
+    def __init__(self, cell, pin, corner_name, netlist, folder, points, leakage=False):
         self.cell, self.pin, self.corner_name = cell, pin, corner_name
         self.corner = corner(corner_name)
         self.netlist = pathlib.Path(netlist)
@@ -138,7 +134,6 @@ class Run:
         self.folder = pathlib.Path(folder)
         self.points = points
         self.leakage = leakage
-        self.capacitance_at = capacitance_at
         self.expected = {}
 
     def deck(self):
@@ -189,7 +184,7 @@ class Run:
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
         for n, (window, edge_in) in enumerate(((t1, "rise" if start == 0 else "fall"), (t2, "fall" if start == 0 else "rise"))):
             for output, edge in point["outputs"].items():
-                out_edge = edge if edge_in == "rise" else {"rise": "fall", "fall": "rise"}[edge]
+                out_edge = edge if edge_in == "rise" else OPPOSITE[edge]
                 node = output.lower()
                 lines += self._measure(index, f"d{n}_{node}", f"trig v({self.pin.lower()}) val={half} {edge_in}=1 "
                                                             f"targ v({node}) val={half} {out_edge}=1")
@@ -249,7 +244,7 @@ class Run:
         return values
 
 
-def plan(cell, pin, load_tops, slew_models, corner_name):
+def plan(cell, pin, load_tops, slew_models):
     """The points of one pin: every side state, input slew and load, each run once from each start level."""
     points = []
     found = arcs(cell["inputs"], cell["outputs"], pin)
@@ -312,11 +307,7 @@ class Linear:
         return max(self.slow + self.gain * (load - self.low), 20e-12)
 
 
-def linear(loads, slews):
-    return Linear(loads, slews)
-
-
-def tables(cell, pin, corner_name, points, values, vdd):
+def tables(cell, pin, points, values, vdd):
     """Liberty tables of one pin from the parsed values."""
     out = {}
     for output in cell["outputs"]:
@@ -328,7 +319,7 @@ def tables(cell, pin, corner_name, points, values, vdd):
             node = output.lower()
             start_edge = point["outputs"][output]
             for n in (0, 1):
-                edge = start_edge if n == 0 else {"rise": "fall", "fall": "rise"}[start_edge]
+                edge = start_edge if n == 0 else OPPOSITE[start_edge]
                 key = (point["row"], point["column"], edge)
                 state = tuple(sorted(point["side"].items()))
                 grid.setdefault(key, {})[state] = (values[(index, f"d{n}_{node}")], values[(index, f"s{n}_{node}")],
@@ -387,10 +378,10 @@ def characterise(names, corners, extracted, out, build, jobs):
     runs = []
     for one in cells:
         tops = {output: load_top(*pair, SLEW_INDEX[-1] * 1e-9) * 1e12 for output, pair in limits[one["name"]].items()}
-        models_of = {output: linear(*pair) for output, pair in limits[one["name"]].items()}
+        models_of = {output: Linear(*pair) for output, pair in limits[one["name"]].items()}
         for corner_name in corners:
             for position, pin in enumerate(one["inputs"]):
-                points, indices = plan(one, pin, tops, models_of, corner_name)
+                points, indices = plan(one, pin, tops, models_of)
                 run = Run(one, pin, corner_name, netlists[one["name"]], pathlib.Path(build) / one["name"] / f"{pin}_{corner_name}",
                           points, leakage=position == 0)
                 runs.append((one, pin, corner_name, points, indices, run))
@@ -415,7 +406,7 @@ def characterise(names, corners, extracted, out, build, jobs):
             pins, leakage, timing, index_of = {}, {}, {}, {}
             for position, pin in enumerate(one["inputs"]):
                 points, indices, values = results[(one["name"], pin, corner_name)]
-                timing[pin] = tables(one, pin, corner_name, points, values, vdd)
+                timing[pin] = tables(one, pin, points, values, vdd)
                 index_of.update(indices)
                 light = next(index for index, point in enumerate(points) if point["row"] == 2 and point["column"] == 0)
                 pins[pin] = capacitance(points[light], values, light, vdd)

@@ -1,13 +1,12 @@
-import argparse
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from cells.stages import W_MIN, Layout, Stage  # noqa: E402
+from cells.stages import W_MIN, Layout, Stage, drive_main  # noqa: E402
 from tech import Tech, TechError  # noqa: E402
 
-# drive: (first stage, output stage); delays balanced at 50 fF
+# drive: (first stage, output stage), sized so that the rise and fall delays balance
 DRIVES = {8: (Stage(3, W_MIN, 1000, upper=True), Stage(8, 550, 1000))}
 
 
@@ -23,7 +22,7 @@ def generate(drive=8, tech=None):
     first, last = DRIVES[drive]
     riser_column = 1 + max(first.fingers, last.fingers) + 1
     layout = Layout(name_of(drive), tech, riser_column + 1)
-    band, rules = tech.row["gate_contact"], tech.rules
+    rules = tech.rules
 
     inner = layout.stage(first, 1, input_pin="A")
     outer = layout.stage(last, 1)
@@ -41,7 +40,7 @@ def generate(drive=8, tech=None):
     middle = inner["output"]
     layout.shape([middle[0], [reach[1][0], middle[1][1]]], "li1", True)
 
-    # x reaches the last li1 track before the riser
+    # output and ports
     output = outer["output"]
     layout.shape(output, "li1", False)
     layout.label("A", inner["input"], "li1", True)
@@ -51,15 +50,7 @@ def generate(drive=8, tech=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the GDS of an abr_clkbuf cell")
-    parser.add_argument("--drive", type=int, default=8)
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    try:
-        path = generate(args.drive).write(args.out)
-    except TechError as error:
-        sys.exit(f"abr_clkbuf: {error}")
-    print(f"wrote {path}")
+    drive_main("abr_clkbuf", generate, 8, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
-import argparse
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from cells.stages import W_MIN, Layout, Stage  # noqa: E402
+from cells.stages import W_MIN, Layout, Stage, drive_main  # noqa: E402
 from tech import Tech, TechError  # noqa: E402
 
 # drive: (fingers, finger width in nm), the width of abr_inv_1 times drive in equal fingers
@@ -36,15 +35,7 @@ def generate(drive=1, tech=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the GDS of an abr_inv cell")
-    parser.add_argument("--drive", type=int, default=1)
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    try:
-        path = generate(args.drive).write(args.out)
-    except TechError as error:
-        sys.exit(f"abr_inv: {error}")
-    print(f"wrote {path}")
+    drive_main("abr_inv", generate, 1, argv)
 
 
 if __name__ == "__main__":

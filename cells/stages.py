@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import pathlib
 import sys
@@ -127,3 +128,16 @@ class Layout:
         folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         return write_gds(self.design, self.tech, folder / f"{self.name}.gds", self.name)
+
+
+def drive_main(family, generate, default, argv=None):
+    """Command line of a generator that takes a drive: writes the GDS of one cell."""
+    parser = argparse.ArgumentParser(description=f"write the GDS of an {family} cell")
+    parser.add_argument("--drive", type=int, default=default)
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    try:
+        path = generate(args.drive).write(args.out)
+    except TechError as error:
+        sys.exit(f"{family}: {error}")
+    print(f"wrote {path}")

@@ -1,5 +1,3 @@
-import os
-import pathlib
 import subprocess
 
 import pytest
