@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 carry block picture signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 carry block picture grid signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -33,7 +33,7 @@ build/gds/abr_inv_%.gds: cells/abr_inv.py cells/stages.py $(TECH) | setup
 build/gds/abr_clkbuf_%.gds: cells/abr_clkbuf.py cells/stages.py $(TECH) | setup
 	$(PY) cells/abr_clkbuf.py --drive $* --out build/gds
 
-build/gds/abr_fa_cmc_1.gds: cells/abr_fa_cmc.py cells/stages.py $(TECH) | setup
+build/gds/abr_fa_cmc_1.gds: cells/abr_fa_cmc.py cells/adder_rows.py cells/stages.py $(TECH) | setup
 	$(PY) cells/abr_fa_cmc.py --k-c1 1 --k-c2 1 --out build/gds
 
 # schematics filled from a template, compared with the committed ones
@@ -105,6 +105,20 @@ picture: $(BLOCK_GDS)
 	@mkdir -p build/placement
 	openroad -python -exit flow/dump_placement.py $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/3_place.odb build/placement/$(BLOCK)_3_place.json
 	$(PY) -m abrisk.placement_plot build/placement/$(BLOCK)_3_place.json doc/$(BLOCK)_placement.png
+
+# drc, lvs and lef of every point of the mirror adder's K grid, in a configuration of its own
+GRID := build/grid
+
+grid: | setup
+	rm -rf $(GRID)
+	$(PY) cells/cmc_grid.py --out $(GRID)
+	@mkdir -p $(GRID)/lef
+	xargs -P $(NPROC) -I {} sh -c 'CELL={} GDS=$(GRID)/gds/{}.gds SPICE=$(GRID)/cells/{}.spice OUT=$(GRID)/lef/{}.lef \
+		magic -dnull -noconsole -rcfile $(MAGICRC) tech/write_lef.tcl > $(GRID)/lef/{}.log 2>&1; \
+		test -s $(GRID)/lef/{}.lef || (echo "magic wrote no LEF for {}"; tail -5 $(GRID)/lef/{}.log; exit 1)' < $(GRID)/cells.txt
+	$(PY) -m abrisk.pins $(GRID)/lef/*.lef > $(GRID)/pins.txt || (grep -v ": pass" $(GRID)/pins.txt; exit 1)
+	@echo "grid: the pin rule holds on every point ($(GRID)/pins.txt)"
+	signoff run $(GRID)/grid.toml --only drc,lvs,lef
 
 # sign-off of what was just built
 signoff: cells lef lib block $(SCHEMATICS)

@@ -5,25 +5,32 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from cells.stages import W_MIN, Layout  # noqa: E402
+from cells.adder_rows import Floorplan, Row, chain_x  # noqa: E402
+from cells.stages import W_MIN  # noqa: E402
 from tech import Tech, TechError  # noqa: E402
-from tech.templates import contact_column  # noqa: E402
-
-# the carry stage sits in the lower half and the sum stage in the upper half; gates 0 to 4 run through both
-CARRY_NODES = ["x", "COUT_N", None, "GND", "x", "GND"]
-SUM_NODES = ["z", "GND", "z", "GND", None, None, "SUM_N", "z"]
-GATES = ["CIN", "B", "A", "A", "B", "CIN", "COUT_N"]
-# centre distance before each element, from column 0: gate, column, gate, ... in nm
-STEPS = [230, 240, 240, 230, 230, 230, 230, 230, 230, 240, 240, 460, 230, 230]
-ORIGIN = 270
-# carry copies for the second and later fingers stand past the sum stage
-COPY_START = 4550
-COPY_PITCH = 2990
-# the lower band holds two rows of contacts, A's below the carry output's, so the carry pMOS starts higher
-CARRY_P_BOTTOM = 1820
-COUT_ROW = 1500
 
 K_LOW, K_HIGH, K_STEP = 1.0, 10.0, 0.5
+
+# sum stage in the upper half: z N S C2 v B2 u A2 G A1 z B1 G C1 z
+SUM_GATES = ["COUT_N", "CIN", "B", "A", "A", "B", "CIN"]
+SUM_N_NODES = ["z", "SUM_N", None, None, "VGND", "z", "VGND", "z"]
+SUM_P_NODES = ["zp", "SUM_N", None, None, "VPWR", "zp", "VPWR", "zp"]
+SUM_X = [475, 1030, 1470, 1900, 2330, 2760, 3200]
+SUM_COLUMNS = [260, 690, 1250, 1685, 2115, 2545, 2975, 3415]
+# lower-half frame of the upper half: the sum pMOS sits low, leaving two contact rows in the channel
+SUM_P_EDGE = 1935
+
+# carry stage in the lower half: G B x A G A y B COUT_N CIN x
+CARRY_GATES = ["B", "A", "A", "B", "CIN"]
+CARRY_N_NODES = ["VGND", "x", "VGND", None, "COUT_N", "x"]
+CARRY_P_NODES = ["VPWR", "xp", "VPWR", None, "COUT_N", "xp"]
+# the carry pMOS starts high, leaving two contact rows in the channel
+CARRY_P_EDGE = 1820
+
+# channel rows (y in the frame of each half)
+ROW_A, ROW_COUT = 1160, 1500
+ROW_CIN, ROW_B, ROW_A_UPPER = 1160, 1615, 660
+
 
 
 def check_k(name, value):
@@ -61,27 +68,9 @@ def fingers(total, limit, what):
 def widths(k_c1, k_c2, tech):
     """Finger widths (nm) of the carry nMOS and pMOS; each finger is a copy of the carry network."""
     limit_n = tech.row["nmos_band"][1] - tech.row["nmos_band"][0]
-    limit_p = tech.row["pmos_band"][1] - CARRY_P_BOTTOM
+    limit_p = tech.row["pmos_band"][1] - CARRY_P_EDGE
     return (fingers(round(k_c1 * W_MIN), limit_n, "a carry nMOS"),
             fingers(round(k_c2 * W_MIN), limit_p, "a carry pMOS"))
-
-
-def positions():
-    """x of columns 0 to 7 and gates 0 to 6, in nm from the cell's left edge."""
-    xs, x = [], ORIGIN
-    xs.append(x)
-    for step in STEPS:
-        x += step
-        xs.append(x)
-    return xs[0::2], xs[1::2]
-
-
-def copy_columns(copy, columns, gates):
-    """x of the six columns and five gates of carry copy number copy."""
-    if copy == 0:
-        return columns[:6], gates[:5]
-    shift = COPY_START + (copy - 1) * COPY_PITCH - columns[0]
-    return [x + shift for x in columns[:6]], [x + shift for x in gates[:5]]
 
 
 def generate(k_c1=1.0, k_c2=1.0, tech=None):
@@ -89,163 +78,122 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
     tech = tech or Tech()
     rules, row = tech.rules, tech.row
     widths_n, widths_p = widths(k_c1, k_c2, tech)
-    count_n, count_p = len(widths_n), len(widths_p)
-    copies = max(count_n, count_p)
-    columns, gates = positions()
+    carry = Row(CARRY_GATES, CARRY_N_NODES, CARRY_P_NODES, widths_n, widths_p)
+    compact = carry.copies == 1
+    # a chain of copies starts past the sum stage, so that its gates can rise into the free upper half
     enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
-    last = copy_columns(copies - 1, columns, gates)[0][-1] if copies > 1 else columns[-1]
-    end = last + enclosure + rules["diff_space"] // 2
-    sites = -(-end // row["site_width"])
-    layout = Layout(name_of(k_c1, k_c2), tech, sites)
-    height, half = row["height"], row["half"]
-    licon = rules["licon_size"] // 2
-    li_end = rules["li_licon_enclosure_end"]
-    endcap = rules["poly_endcap"]
+    rise = SUM_COLUMNS[-1] + enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2
+    carry_x = SUM_X[2:] if compact else chain_x(tech, carry, rise)
+    end = carry_x[-1] + 215 + rules["licon_size"] // 2 + rules["diff_licon_enclosure"] + rules["diff_space"] // 2
+    sites = max(-(-end // row["site_width"]), 8)
+    plan = Floorplan(name_of(k_c1, k_c2), tech, sites)
+    height = row["height"]
+    width = sites * row["site_width"]
     poly = rules["poly_width"] // 2
+    li = rules["li_width"] // 2
+    licon = rules["licon_size"] // 2
+    pad = licon + rules["licon_poly_enclosure_end"]
+    overhang = rules["li_licon_enclosure_end"]
 
-    def mirror(y):
-        return height - y
+    # stage rows
+    total = plan.row(Row(SUM_GATES, SUM_N_NODES, SUM_P_NODES, [W_MIN], [W_MIN]), SUM_X, True, SUM_P_EDGE, SUM_COLUMNS)
+    stage = plan.row(carry, carry_x, False, CARRY_P_EDGE)
+    sum_bottom = height - total["lines"][0][1][1]
 
-    sum_n = (row["nmos_band"][1] - W_MIN, row["nmos_band"][1])
-    row1, row2 = 1175, 1610
-    sum_p = (1935, 1935 + W_MIN)
-    band = row["gate_contact"]
-    pad_y = (band[0] + band[1]) // 2
-    tall = licon + rules["licon_poly_enclosure_end"]
+    def rising(index):
+        return stage["lines"][index][1][1]
 
-    def pad(x, y, upper):
-        """Poly contact at (x, y): licon, poly pad and li pad; returns the li pad."""
-        layout.shape([[x - licon, y - licon], [x + licon, y + licon]], "licon", upper)
-        side = licon + rules["licon_poly_enclosure"]
-        layout.shape([[x - side, y - tall], [x + side, y + tall]], "poly", upper)
-        box = [[x - licon, y - licon - li_end], [x + licon, y + licon + li_end]]
-        layout.shape(box, "li1", upper)
-        return box
+    # lines through the VPWR rail: shared gates where the carry sits under the sum, A and COUT_N otherwise
+    descending = [0, 3, 4] if not compact else [0]
+    if compact:
+        for index in range(len(carry_x)):
+            plan.line(carry_x[index], rising(index), sum_bottom)
+    for index in descending:
+        low = ROW_COUT - pad if index == 0 else ROW_A - pad
+        plan.line(SUM_X[index], low, sum_bottom)
 
-    def mcon(x, y, upper):
-        half_mcon = rules["mcon_size"] // 2
-        layout.shape([[x - half_mcon, y - half_mcon], [x + half_mcon, y + half_mcon]], "mcon", upper)
+    # A: bridge of the two A gates of the sum, on the first channel row of the lower half
+    a_x = SUM_COLUMNS[4]
+    plan.contact(a_x, ROW_A, poly_left=SUM_X[3] - poly, poly_right=SUM_X[4] + poly)
+    a_pin = plan.strap(a_x - overhang, a_x + overhang, ROW_A)
 
-    def bar(x0, x1, y, upper, y1=None):
-        half_mcon = rules["mcon_size"] // 2
-        top = y if y1 is None else y1
-        layout.shape([[x0 - half_mcon - 60, y - half_mcon - 30], [x1 + half_mcon + 60, top + half_mcon + 30]], "met1", upper)
+    # COUT_N: the sum's COUT_N gate comes down to the second row, which runs past every carry output
+    plan.contact(SUM_X[0], ROW_COUT)
+    couts = [box for key, (node, box) in stage["islands"].items() if node == "COUT_N"]
+    cout_x = sorted({(box[0][0] + box[1][0]) // 2 for box in couts})
+    cout_pin = plan.strap(SUM_X[0] - overhang, cout_x[-1], ROW_COUT)
+    for x in cout_x:
+        boxes = [box for box in couts if (box[0][0] + box[1][0]) // 2 == x]
+        low = min([box[1][1] for box in boxes if box[1][1] < ROW_COUT] + [ROW_COUT])
+        high = max([box[0][1] for box in boxes if box[0][1] > ROW_COUT] + [ROW_COUT])
+        plan.shape([[x - li, min(low, ROW_COUT)], [x + li, high]], "li1", False)
+    plan.npc(0, width, row["npc"][0], ROW_COUT + licon + 100)
 
-    def islands(nodes, xs, n_range, p_range, upper, found):
-        """Licons and li of each diffusion column; adds (x, n mcon y, p mcon y) of the nodes to join to found."""
-        for x, node in zip(xs, nodes):
-            if node is None:
+    # CIN and B on the two rows of the sum's channel
+    cin = [SUM_X[1], SUM_X[6]]
+    b = [SUM_X[2], SUM_X[5]]
+    for x in cin:
+        plan.contact(x, ROW_CIN, True)
+    for x in b:
+        plan.contact(x, ROW_B, True)
+    plan.npc(0, width, row["npc"][0], ROW_B + licon + 100, True)
+
+    # SUM_N: its two islands joined across the channel
+    sum_islands = [box for node, box in total["islands"].values() if node == "SUM_N"]
+    x = SUM_COLUMNS[1]
+    plan.shape([[x - li, min(box[1][1] for box in sum_islands)], [x + li, max(box[0][1] for box in sum_islands)]],
+               "li1", True)
+    sum_pin = [[x - li, min(box[0][1] for box in sum_islands)], [x + li, max(box[1][1] for box in sum_islands)]]
+
+    # the first A pin of the chain, and every gate of the chain up to its own row in the upper half
+    if not compact:
+        gates = stage["gates"]
+        first = [index for index, net in enumerate(gates) if net == "A"][:2]
+        bridge_x = stage["columns"][first[1]]
+        plan.contact(bridge_x, ROW_A, poly_left=carry_x[first[0]] - poly, poly_right=carry_x[first[1]] + poly)
+        plan.strap(a_x, bridge_x + overhang, ROW_A)
+        upper_rows = {"A": ROW_A_UPPER, "B": ROW_B, "CIN": ROW_CIN}
+        index = 0
+        while index < len(gates):
+            net = gates[index]
+            if net is None:
+                index += 1
                 continue
-            boxes = {}
-            for side, span in (("n", n_range), ("p", p_range)):
-                if span is None:
-                    continue
-                cuts = contact_column(tech, x, *span)
-                for cut in cuts:
-                    layout.shape(cut, "licon", upper)
-                boxes[side] = (cuts[0][0][1] - li_end, cuts[-1][1][1] + li_end, (cuts[0][0][1] + cuts[-1][1][1]) // 2)
-            n_low, n_high, n_mid = boxes.get("n", (None, None, None))
-            p_low, p_high, p_mid = boxes.get("p", (None, None, None))
-            if node == "GND":
-                if "n" in boxes:
-                    layout.shape([[x - licon, 0], [x + licon, n_high]], "li1", upper)
-                if "p" in boxes:
-                    layout.shape([[x - licon, p_low], [x + licon, half]], "li1", upper)
-            elif node in ("COUT_N", "SUM_N"):
-                low = n_low if "n" in boxes else COUT_ROW - licon
-                high = p_high if "p" in boxes else COUT_ROW + licon
-                layout.shape([[x - licon, low], [x + licon, high]], "li1", upper)
-                found.setdefault(node, []).append((x, low, high))
-            else:
-                for side in boxes:
-                    box_low, box_high, middle = boxes[side]
-                    layout.shape([[x - licon, box_low], [x + licon, box_high]], "li1", upper)
-                    found.setdefault(f"{node}_{side}", []).append((x, middle))
-        return found
+            group = [index]
+            while group[-1] + 1 < len(gates) and gates[group[-1] + 1] == net:
+                group.append(group[-1] + 1)
+            y = upper_rows[net]
+            for member in group:
+                plan.line(carry_x[member], rising(member), height - y + pad)
+            centre = (carry_x[group[0]] + carry_x[group[-1]]) // 2
+            plan.contact(centre, y, True, poly_left=carry_x[group[0]] - poly, poly_right=carry_x[group[-1]] + poly)
+            index = group[-1] + 1
+        last = {net: max(carry_x[i] for i, one in enumerate(gates) if one == net) for net in upper_rows}
+        first_a = min(carry_x[i] for i, one in enumerate(gates) if one == "A")
+        plan.strap(first_a - overhang, last["A"] + overhang, ROW_A_UPPER, True)
+        plan.npc(SUM_COLUMNS[-1] + licon + rules["licon_npc_space"], width, ROW_A_UPPER - licon - 100, ROW_B + licon + 100, True)
+        cin_end, b_end = last["CIN"] + overhang, last["B"] + overhang
+    else:
+        cin_end, b_end = cin[-1] + overhang, b[-1] + overhang
 
-    # carry copies in the lower half; the first lies under the sum stage, its gates running up through it
-    carry = {}
-    a_pads = []
-    for copy in range(copies):
-        xs, gs = copy_columns(copy, columns, gates)
-        has_n, has_p = copy < count_n, copy < count_p
-        carry_n = (row["nmos_band"][1] - widths_n[copy], row["nmos_band"][1]) if has_n else None
-        carry_p = (CARRY_P_BOTTOM, CARRY_P_BOTTOM + widths_p[copy]) if has_p else None
-        spans = [span for span in (carry_n, carry_p) if span]
-        for low, high in spans:
-            layout.shape([[xs[0] - enclosure, low], [xs[5] + enclosure, high]], "diff", False)
-        islands(CARRY_NODES, xs, carry_n, carry_p, False, carry)
-        bottom = min([low - endcap for low, _ in spans] + [pad_y - tall])
-        top = max([high + endcap for _, high in spans] + [pad_y + tall])
-        if copy == 0:
-            top = mirror(sum_n[0] - endcap)
-            for x in gs:
-                layout.shape([[x - poly, bottom], [x + poly, top]], "poly", False)
-        else:
-            reach = {"CIN": mirror(row1 - tall), "B": mirror(row2 - tall), "A": top}
-            for x, net in zip(gs, GATES[:5]):
-                layout.shape([[x - poly, bottom], [x + poly, reach[net]]], "poly", False)
-            pad(gs[0], row1, True)
-            mcon(gs[0], row1, True)
-            for x in (gs[1], gs[4]):
-                pad(x, row2, True)
-                mcon(x, row2, True)
+    # C2's contact stands beside SUM_N's column, so its li1 reaches up and down instead of left
+    cin_pin = plan.strap(cin[0], cin_end, ROW_CIN, True)
+    plan.shape([[cin[0] - li, ROW_CIN - licon - overhang], [cin[0] + li, ROW_CIN + licon + overhang]], "li1", True)
+    b_pin = plan.strap(b[0] - overhang, b_end, ROW_B, True)
 
-        # A on the bridge of its two gates in the lower band
-        layout.shape([[gs[2] - poly, pad_y - tall], [gs[3] + poly, pad_y + tall]], "poly", False)
-        layout.shape([[xs[3] - licon, pad_y - licon], [xs[3] + licon, pad_y + licon]], "licon", False)
-        a_pads.append([[xs[3] - licon - li_end, pad_y - licon], [xs[3] + licon + li_end, pad_y + licon]])
-        layout.shape(a_pads[-1], "li1", False)
-
-    # sum stage in the upper half
-    for low, high in (sum_n, sum_p):
-        layout.shape([[columns[0] - enclosure, low], [columns[7] + enclosure, high]], "diff", True)
-    highest = mirror(sum_n[0] - endcap)
-    layout.shape([[gates[5] - poly, mirror(sum_p[1] + endcap)], [gates[5] + poly, highest]], "poly", False)
-    layout.shape([[gates[6] - poly, COUT_ROW], [gates[6] + poly, highest]], "poly", False)
-    total = islands(SUM_NODES, columns, sum_n, sum_p, True, {})
-
-    # inner nodes joined on met1 over their own diffusion, the n side and the p side apart
-    for found, node, upper in ((carry, "x", False), (total, "z", True)):
-        for side in ("n", "p"):
-            points = found[f"{node}_{side}"]
-            for x, middle in points:
-                mcon(x, middle, upper)
-            ys = [middle for _, middle in points]
-            bar(min(x for x, _ in points), max(x for x, _ in points), min(ys), upper, max(ys))
-
-    # carry output: li in the lower band through every copy's output column to the COUT_N gate
-    couts = [x for x, _, _ in carry["COUT_N"]]
-    pad(gates[6], COUT_ROW, False)
-    layout.shape([[min(couts) - licon, COUT_ROW - licon], [max(couts + [gates[6]]) + licon, COUT_ROW + licon]], "li1", False)
-    layout.shape([[0, row["npc"][0]], [sites * row["site_width"], COUT_ROW + licon + 100]], "npc", False)
-    if copies > 1:
-        for box in a_pads:
-            mcon((box[0][0] + box[1][0]) // 2, pad_y, False)
-        bar(columns[3], copy_columns(copies - 1, columns, gates)[0][3], pad_y, False)
-
-    # CIN on the first row of the sum stage's channel, B on the second, each joined on met1
-    cin = [pad(gates[0], row1, True), pad(gates[5], row1, True)]
-    b = [pad(gates[1], row2, True), pad(gates[4], row2, True)]
-    far = copy_columns(copies - 1, columns, gates)[1]
-    for x in (gates[0], gates[5]):
-        mcon(x, row1, True)
-    bar(gates[0], max(gates[5], far[0]), row1, True)
-    for x in (gates[1], gates[4]):
-        mcon(x, row2, True)
-    bar(gates[1], max(gates[4], far[4]), row2, True)
-    layout.shape([[0, row["npc"][0]], [sites * row["site_width"], row2 + licon + 100 + 5]], "npc", True)
+    # inner nodes on met1, each on the track beside its islands away from the channel
+    for found, upper in ((total, True), (stage, False)):
+        for node, outward in (("z" if upper else "x", -1), ("zp" if upper else "xp", 1)):
+            plan.met1_join([box for one, box in found["islands"].values() if one == node], upper, outward)
 
     # ports
-    layout.label("A", a_pads[0], "li1", False)
-    layout.label("B", b[0], "li1", True)
-    layout.label("CIN", cin[0], "li1", True)
-    x, low, high = carry["COUT_N"][0]
-    layout.label("COUT_N", [[x - licon, low], [x + licon, high]], "li1", False)
-    x, low, high = total["SUM_N"][0]
-    layout.label("SUM_N", [[x - licon, low], [x + licon, high]], "li1", True)
-    layout.supplies()
-    return layout
+    plan.label("A", a_pin, "li1", False)
+    plan.label("B", b_pin, "li1", True)
+    plan.label("CIN", cin_pin, "li1", True)
+    plan.label("COUT_N", cout_pin, "li1", False)
+    plan.label("SUM_N", sum_pin, "li1", True)
+    plan.supplies()
+    return plan
 
 
 def main(argv=None):

@@ -125,3 +125,51 @@ A second review of the fixed plan against the library requirements found four mo
      - medium
      - The form D(n) = c + a n^p replaces the log-space fit of a n^p. Its test uses offsets of plus and minus one stage delay.
      - Not built yet (chains), listed in signoff/pending as ``project:case:4``.
+
+Review of the changes of the second turn
+----------------------------------------
+
+The second turn changed the plan: adders on shared stage rows with li1 pins on the hd grid, rings as signoff cells of their own, the ring-delay ratio, one simulation layer and a new order of work. One reviewer read the requirements and the changed plan, and the findings keep the numbers of Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The flow changes the netlist of a ring
+     - With the sky130hd defaults, ORFS maps the ties of ring_cmc31 to one HI and one LO cell, ``repair_tie_fanout`` then gives each of the 62 tied pins its own conb_1, ``buffer_ports`` adds a kit buffer on the output, and timing-driven placement runs ``remove_buffers``, which can take out abr_clkbuf_8. The schematic generated from the description has none of this, so lvs fails on every ring.
+     - high
+     - Every structure's config.mk sets SKIP_REPAIR_TIE_FANOUT=1, DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0. The tie cells are instances of the description, placed by the structure's script, and a test holds the final netlist equal to the description.
+     - The lvs item of each ring and the netlist test. Not built yet (rings), listed in signoff/pending as ``project:review:13``.
+   * - 14
+     - Every ring in every CI run breaks the budget from Release 2
+     - At 17 minutes before the rings, characterisation of the four Release 2 cells (9 minutes or more), six ring blocks and a chain block through ORFS (3 minutes each), twelve ring benches two at a time (18 minutes), the ring faults (10) and four sweep topologies (8) add up to about 83 minutes on two cores.
+     - high
+     - The budget table is kept per release and measured on two cores. Release 1 keeps its three rings in CI with a lean bench and faults on the project's own oscillation check. From Release 2 on, CI signs off the library, the routed block and one ring of each kind, and the other rings are signed off by a make target whose short report is committed.
+     - The CI time on two cores in the README, for each release. Not built yet (rings and Release 2), listed in signoff/pending as ``project:review:14``.
+   * - 15
+     - The 100-period CPL check cannot finish in a signoff run
+     - At 0.56 to 0.83 minutes of one core per period at ss, 100 periods of ring_cpl take 56 to 83 minutes, past the 30-minute run limit of signoff and the 60 minutes of CI.
+     - high
+     - CI measures the drift of the rail phase over periods 3 to 12 and holds its extrapolation to 100 periods within the limit. The 100-period run at ss, started with both rails equal, is a make target whose result is committed.
+     - The CPL rail test. Not built yet (ring_cpl), listed in signoff/pending as ``project:review:15``.
+   * - 16
+     - The routed block misses row cells from Release 2
+     - A chain block of CMC and LP chains driven by abr_inv_1 holds no abr_inv_4, abr_clkbuf_8, abr_clkbuf_16, abr_fa_tgdc_1 or abr_fa_cpl_1, and the Release 3 array holds no abr_inv_4 or abr_clkbuf_8, so the routed check fails in both releases.
+     - medium
+     - The driver block stays the ``[routed]`` block in every release and gains one instance of every new row cell. Chains and the array are checked as cells of their own.
+     - The routed item, which passes today on the driver block with all four Release 1 row cells. The case itself arises with the first Release 2 row cell, so the finding is listed in signoff/pending as ``project:review:16``.
+   * - 17
+     - Shared finger copies cannot draw the CMC grid
+     - At (K_C1, K_C2) = (10, 1) the carry nMOS needs seven copies. If the pMOS shared that count, each pMOS finger would be 0.06 um, below the 0.42 um where the models have a bin. 182 of the 361 points have such a finger.
+     - medium
+     - A stage row counts nMOS and pMOS copies apart, and a copy without its pMOS (or nMOS) leaves that side empty.
+     - ``cells/adder_rows.py`` takes one width list for each side. ``make grid`` runs drc, lvs and lef over all 361 points of the grid and the pin rule over their LEF (README, Mirror adder).
+
+The reviewer also noted, as low, that the characteriser predates the simulation layer. When the characteriser moves onto that layer, its Liberty must stay within the ``[[rebuilt]]`` tolerance, or the change is explained and the Liberty committed again. The layer is not built yet, so the note is listed in signoff/pending as ``project:review:simulation_layer``.

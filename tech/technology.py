@@ -11,7 +11,7 @@ SECTIONS = {
                "via", "met2", "areaid_sc", "prBoundary"],
     "rules": ["diff_width", "diff_space", "diff_licon_enclosure", "diff_licon_enclosure_end", "poly_width", "poly_space", "poly_endcap",
               "poly_diff_space", "licon_size", "licon_space", "licon_gate_space", "licon_poly_enclosure",
-              "licon_poly_enclosure_end", "poly_licon_diff_space", "npc_licon_enclosure", "li_width", "li_space",
+              "licon_poly_enclosure_end", "poly_licon_diff_space", "npc_licon_enclosure", "licon_npc_space", "li_width", "li_space",
               "li_licon_enclosure_end", "li_area", "mcon_size", "met1_width", "met1_space",
               "implant_diff_enclosure", "nwell_pdiff_enclosure", "nwell_ndiff_space"],
     "row": ["site", "site_width", "height", "half", "rail_met1_width", "rail_li1_width", "rail_mcon_pitch", "nwell",

@@ -44,6 +44,7 @@ class Templates:
         self.mos = UserDefinedTemplate(self._mos_bbox, self._mos_pins, self._mos_generate, name="mos")
         self.poly_contact = UserDefinedTemplate(self._pc_bbox, self._pc_pins, self._pc_generate, name="poly_contact")
         self.frame = UserDefinedTemplate(self._frame_bbox, self._frame_pins, self._frame_generate, name="frame")
+        self.stage = UserDefinedTemplate(self._stage_bbox, self._stage_pins, self._stage_generate, name="stage")
 
     # row device
     def mos_geometry(self, params):
@@ -179,4 +180,111 @@ class Templates:
         elements["areaid"] = rect([[0, 0], [width, height]], "areaid_sc")
         elements["boundary"] = rect([[0, 0], [width, height]], "prBoundary")
         return _instance(name, f"frame_{params['sites']}", elements, self._frame_pins(params), width, height,
+                         transform, params)
+
+    # stage row of an adder: one diffusion path on each side, gates at given x, devices only where a width is given
+    def stage_geometry(self, params):
+        tech, rules, row = self.tech, self.tech.rules, self.tech.row
+        columns, gates = params["columns"], params["gates"]
+        if len(columns) != len(gates) + 1:
+            raise TechError(f"a stage row of {len(gates)} gates needs {len(gates) + 1} columns, not {len(columns)}")
+        enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
+        sides = {}
+        for kind in ("nmos", "pmos"):
+            side = params.get(kind)
+            if side is None:
+                continue
+            nodes, widths = side["nodes"], side["widths"]
+            if len(nodes) != len(columns) or len(widths) != len(gates):
+                raise TechError(f"{kind} side of the stage row: {len(nodes)} nodes and {len(widths)} widths "
+                                f"for {len(columns)} columns")
+            band = row[f"{kind}_band"]
+            edge = side.get("edge", band[1] if kind == "nmos" else band[0])
+            spans = []
+            for width in widths:
+                if width is None:
+                    spans.append(None)
+                    continue
+                if width < 420:
+                    raise TechError(f"{kind} finger of {width} nm is below 420 nm, the least width with a model bin")
+                tech.on_grid(width, 5, "finger width")
+                span = (edge - width, edge) if kind == "nmos" else (edge, edge + width)
+                if span[0] < band[0] or span[1] > band[1]:
+                    raise TechError(f"{kind} finger of {width} nm leaves the {band[0]} to {band[1]} nm band of the row")
+                spans.append(span)
+            diffusion, contacts = [], []
+            for index, x in enumerate(columns):
+                left = spans[index - 1] if index > 0 else None
+                right = spans[index] if index < len(gates) else None
+                if left is None and right is None:
+                    contacts.append(None)
+                    continue
+                if left is not None:
+                    diffusion.append([[columns[index - 1], left[0]], [x, left[1]]])
+                else:
+                    diffusion.append([[x - enclosure, right[0]], [x, right[1]]])
+                if right is None:
+                    diffusion.append([[x, left[0]], [x + enclosure, left[1]]])
+                present = [span for span in (left, right) if span is not None]
+                low, high = max(span[0] for span in present), min(span[1] for span in present)
+                contacts.append(None if nodes[index] is None else (low, high))
+            sides[kind] = dict(nodes=nodes, spans=spans, diffusion=diffusion, contacts=contacts)
+        if not sides:
+            raise TechError("a stage row needs an nmos or a pmos side")
+        lines = []
+        endcap = rules["poly_endcap"]
+        for index, x in enumerate(gates):
+            spans = [sides[kind]["spans"][index] for kind in sides if sides[kind]["spans"][index] is not None]
+            if not spans:
+                lines.append(None)
+                continue
+            lines.append([[x - rules["poly_width"] // 2, min(s[0] for s in spans) - endcap],
+                          [x + rules["poly_width"] // 2, max(s[1] for s in spans) + endcap]])
+        return dict(sides=sides, lines=lines, columns=columns)
+
+    def stage_islands(self, geometry):
+        """li1 over each contact column, run to its rail where the node is the side's supply."""
+        tech, rules, row = self.tech, self.tech.rules, self.tech.row
+        rails = {"nmos": ("VGND", 0), "pmos": ("VPWR", row["half"])}
+        islands = {}
+        for kind, side in geometry["sides"].items():
+            for index, (x, node, span) in enumerate(zip(geometry["columns"], side["nodes"], side["contacts"])):
+                if span is None:
+                    continue
+                cuts = contact_column(tech, x, *span)
+                low = cuts[0][0][1] - rules["li_licon_enclosure_end"]
+                high = cuts[-1][1][1] + rules["li_licon_enclosure_end"]
+                supply, rail = rails[kind]
+                if node == supply:
+                    low, high = min(low, rail), max(high, rail)
+                islands[f"{kind[0]}{index}"] = (node, cuts, [[x - rules["li_width"] // 2, low], [x + rules["li_width"] // 2, high]])
+        return islands
+
+    def _stage_bbox(self, params):
+        g = self.stage_geometry(params)
+        boxes = [box for side in g["sides"].values() for box in side["diffusion"]] + [line for line in g["lines"] if line]
+        return np.array([[min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)],
+                         [max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)]])
+
+    def _stage_pins(self, params):
+        islands = self.stage_islands(self.stage_geometry(params))
+        return {key: pin(box, "li1", node) for key, (node, _, box) in islands.items()}
+
+    def _stage_generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        g = self.stage_geometry(params)
+        elements = {}
+        for kind, side in g["sides"].items():
+            for number, box in enumerate(side["diffusion"]):
+                elements[f"{kind}_diff{number}"] = rect(box, "diff")
+        for number, box in enumerate(g["lines"]):
+            if box is not None:
+                elements[f"gate{number}"] = rect(box, "poly")
+        islands = self.stage_islands(g)
+        for key, (_, cuts, box) in islands.items():
+            elements[f"li_{key}"] = rect(box, "li1")
+            for number, cut in enumerate(cuts):
+                elements[f"licon_{key}_{number}"] = rect(cut, "licon")
+        pins = {key: pin(box, "li1", node) for key, (node, _, box) in islands.items()}
+        box = self._stage_bbox(params)
+        return _instance(name, f"stage_{len(g['columns'])}", elements, pins, box[1][0] - box[0][0], box[1][1] - box[0][1],
                          transform, params)
