@@ -17,12 +17,12 @@ module abr_fa_cmc_1 (
     assign SUM_N = ~(A ^ B ^ CIN);
     // specify from lib/abr__tt_025C_1v80.lib by cells/specify.py, table entry [3][3]
     specify
-        (A => COUT_N) = (0.3448, 0.1077);
-        (B => COUT_N) = (0.3461, 0.1094);
-        (CIN => COUT_N) = (0.3052, 0.1031);
-        (A => SUM_N) = (0.4260, 0.4264);
-        (B => SUM_N) = (0.4153, 0.4266);
-        (CIN => SUM_N) = (0.4189, 0.3949);
+        (A => COUT_N) = (0.3434, 0.1074);
+        (B => COUT_N) = (0.3455, 0.1092);
+        (CIN => COUT_N) = (0.3025, 0.1026);
+        (A => SUM_N) = (0.4181, 0.4233);
+        (B => SUM_N) = (0.4075, 0.4243);
+        (CIN => SUM_N) = (0.4005, 0.3906);
     endspecify
 endmodule
 `endcelldefine

@@ -21,7 +21,7 @@ The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspic
 | Rails | met1, 0.48 um wide, at y = 0 (VGND), 2.72 (VPWR) and 5.44 (VGND), with li1 and mcon under each |
 | N-well | 1.305 to 4.135 um, continuing the wells of the hd rows above and below |
 | Implants | nsdm to 1.015 um and from 4.425 um, psdm 1.355 to 4.085 um, hvtp 1.25 to 4.19 um, over the whole width |
-| Pins | li1, labelled in the top cell, covering an li1 track (x = 0.23 + 0.46 k um) where the layout allows; abr_fa_cmc_1's B and CIN are on met1 and its SUM_N misses the grid (see `signoff/pending`) |
+| Pins | li1 only, labelled in the top cell, each covering an li1 track (x = 0.23 + 0.46 k um) where an mcon and its met1 keep 0.14 um from every other net's met1 |
 | Taps | none in the cells; the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 in the hd rows |
 
 The two VGND rails are separate pieces that the row joins, so the configuration lists VGND under `joined`.
@@ -33,11 +33,11 @@ The two VGND rails are separate pieces that the row joins, so the configuration 
 | abr_inv_1 | Y = !A | 7.507 | sky130_fd_sc_hd__inv_1 | 3.75 | every signoff item passes |
 | abr_inv_4 | Y = !A | 12.51 | sky130_fd_sc_hd__inv_4 | 6.26 | every signoff item passes |
 | abr_clkbuf_8 | X = A | 27.53 | sky130_fd_sc_hd__clkbuf_8 | 13.76 | every signoff item passes |
-| abr_fa_cmc_1 | COUT_N = !maj(A, B, CIN), SUM_N = !(A ^ B ^ CIN) | 22.52 | sky130_fd_sc_hd__fa_1 | 20.02 | every signoff item passes |
+| abr_fa_cmc_1 | COUT_N = !maj(A, B, CIN), SUM_N = !(A ^ B ^ CIN) | 20.02 | sky130_fd_sc_hd__fa_1 | 20.02 | every signoff item passes |
 
 The single-stage inverters use only the lower half of their double-height frame, so they take about twice the area of the kit's single-height cells. abr_inv_4 carries four times the width of abr_inv_1 in three fingers of 0.56 um. abr_clkbuf_8 has its first stage (three fingers of 0.42 um nMOS and 1.0 um pMOS) in the upper half and its output stage (eight fingers of 0.55 um nMOS and 1.0 um pMOS) in the lower half, joined by a poly riser past the output stage that crosses under the VPWR rail. Its stage sizes were chosen to balance the rise and fall delays, which agree within 2 % at FO4 (below). The areas are the `CELL.area_um2` figures of `signoff run signoff/abr.toml` on commit "abr_inv_4 and abr_clkbuf_8: layouts, schematics, models, LEF and Liberty". The kit areas are those of their LEF views.
 
-abr_fa_cmc_1 is the 24-transistor mirror adder without output inverters, all devices at W_min. Its carry stage (five nMOS and five pMOS) sits in the lower half and its sum stage (seven and seven) in the upper half. The gates are ordered CIN, B, A, A, B in both stages, so these five gates run as single poly lines through both halves and under the VPWR rail. The sum stage adds a second CIN gate and the COUT_N gate, which comes down into the lower half to meet the carry output on li1. Nodes inside each stage are joined on met1 over their own diffusion, and the CIN and B gates of the sum stage are joined on met1 in its channel, where they are the pins. A has its pin on li1 in the lower band, on the poly bridge of its two gates, under the carry output's row. `cells/abr_fa_cmc.py` takes K_C1 and K_C2 (1 to 10 in steps of 0.5) and checks them, and `cells/schematic.py` fills the schematic template `cells/abr_fa_cmc.spice.template` with the same K values. A carry device wider than its diffusion row (0.65 um for nMOS, 0.665 um for pMOS) is split into fingers, equal where the 5 nm grid allows it and otherwise 5 nm apart, and each finger is a copy of the carry network. The first copy lies under the sum stage, and the others follow past it in the lower half. Their gates rise into the free upper half to meet the CIN and B rails, A joins on met1 in the lower band, and the copies' inner node x and carry output join the first copy's. Each copy keeps its own series node, and `cells/schematic.py` writes the same copies, using the same rule for the split. K_C1 = K_C2 = 10 gives seven copies in a cell 22.54 um wide. Past K = 1.5, the CIN and B rails pass over SUM_N's li1, so such a point is meant for the sweep and not for routing. Every point of the 19 x 19 grid of K_C1 and K_C2 was generated with its schematic and LEF and run through `signoff run --only drc,lvs` in a scratch configuration on commit "Carry devices of the mirror adder in fingers": all 361 pass both. The scratch configuration is not committed, because the sweep will bring its own.
+abr_fa_cmc_1 is the 24-transistor mirror adder without output inverters, all devices at W_min, in eight sites (3.68 x 5.44 um). It takes the same area as the kit fa_1. Its description and drawing are covered in Mirror adder below.
 
 Every other cell of the library is listed in the signoff configuration from the start, and its rows in `signoff/pending` say why it is not built yet.
 
@@ -45,9 +45,37 @@ Every other cell of the library is listed in the signoff configuration from the 
 
 `tech/sky130.yaml` holds the layer map (the kit's GDS numbers), the design rules the templates use, the row bands and the grids. `tech.Tech` reads and checks it, and builds laygo2's placement grid (0.46 um by 0.005 um) and routing grids for li1, met1 and met2. `tech.Templates` holds laygo2 `UserDefinedTemplate`s for a row device of nMOS or pMOS with any finger count (diffusion, gates and contact columns), a poly contact, and the frame of rails, wells, implants, `areaid.standardc` and prBoundary. A device's finger width must lie between W_min and the height of its diffusion band (0.65 um for nMOS, 1.0 um for pMOS), so a wider device is given more fingers.
 
-Cell generators in `cells/` place template instances on the placement grid of a laygo2 `Design`, add the li1 straps and the pins, and write GDS. `make cells` builds every library layout into `build/gds/`, and `make lef` writes the abstracts into `build/lef/` with Magic (`tech/write_lef.tcl`). The committed `lef/` files must equal the rebuilt ones.
+Cell generators in `cells/` place template instances on the placement grid of a laygo2 `Design`, add the li1 straps and the pins, and write GDS. The adders place one instance of the `stage` template for each row (Mirror adder, below). `make cells` builds every library layout into `build/gds/`, and `make lef` writes the abstracts into `build/lef/` with Magic (`tech/write_lef.tcl`). The committed `lef/` files must equal the rebuilt ones.
 
 laygo2 0.6.9 writes GDS only through gdspy, which is not in the pinned set, so `tech/export.py` writes the GDS with gdstk from the laygo2 design. This is the one use of the gdstk fallback, and every cell goes through it. laygo2 also imports matplotlib at start-up, so matplotlib is pinned too.
+
+## Mirror adder
+
+The adder is drawn from stage rows (`cells/adder_rows.py`). A row is data: its gates in diffusion order (an Euler path), the node of each column between them (none for a series node, which gets no contact) and one finger width per copy on each side. Copies repeat the path, every other one reversed, and share their end column. Copies of unequal widths do not share a column, because a step in the diffusion beside a gate breaks its overhang, so a gap of 0.52 um parts them. The laygo2 template `stage` of `tech/templates.py` draws a row at given gate positions with its diffusion, gates, licons and li1 islands, and runs the islands of supply nodes to their rails. The generator `cells/abr_fa_cmc.py` reads as a floorplan of two rows and the joins between their nets.
+
+| Row | Half | Path (columns and gates) | Widths |
+|---|---|---|---|
+| sum | upper | z, COUT_N, SUM_N, CIN, v, B, u, A, G, A, z, B, G, CIN, z | 0.42 um, one copy |
+| carry | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | K_C1 x 0.42 um (nMOS), K_C2 x 0.42 um (pMOS), in fingers |
+
+A carry device wider than its row (0.65 um for nMOS, 0.665 um for pMOS) is split into fingers, equal where the 5 nm grid allows it and otherwise 5 nm apart, and each finger is a copy of the carry network with its own series node y. nMOS and pMOS copies are counted apart, and a copy without one side leaves that side empty. `cells/schematic.py` writes the same copies from the same rule.
+
+Each channel holds two rows of poly contacts and li1 straps, and every net that a pin carries is joined on li1 and poly alone.
+
+| Net | Joined by | Pin |
+|---|---|---|
+| A | poly bridge of the two A gates, contact in the lower channel at y = 1.16 um | li1 pad on track 2.07 um |
+| B | li1 strap in the upper channel at y = 3.825 um | the strap |
+| CIN | li1 strap in the upper channel at y = 4.28 um | the strap |
+| COUT_N | the COUT_N gate of the sum stage comes down under the VPWR rail to an li1 strap in the lower channel at y = 1.5 um, which runs past every carry output | the strap |
+| SUM_N | li1 across the upper channel between its two contacts | the column, on track 0.69 um |
+| x, xp, z, zp | met1, one horizontal met1 track each, beside their islands away from the channel | |
+
+With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under the sum row, and the five carry gates run on as gates of the sum stage through the VPWR rail. With more copies the carry row starts past the sum stage, and its gates rise into the free upper half to a third row of contacts (A at y = 4.78 um) and to the B and CIN straps, which run on from the sum's channel. The A gates of the sum stage then come down to the lower channel, whose A strap reaches the first copy. The cell is 8 sites wide up to K = 1.5 and 18 to 44 sites from K = 2 on (45.0 um2 at K_C1 = K_C2 = 2, 57.6 um2 at 4 and 4, 105.1 um2 at 10 and 10, from the `CELL.area_um2` figures of the grid run below).
+
+The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. The same command counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp.
+
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points hold the pin rule with 8 free met1 tracks each and pass drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores.
 
 ## Characterisation
 
@@ -96,10 +124,10 @@ abr_inv_4 has about half the input capacitance of the kit inv_4, whose devices a
 
 | Cell (tt_025C_1v80) | Carry output | Carry rise (ps) | Carry fall (ps) | Mean (ps) | Energy per carry transition (fJ) |
 |---|---|---|---|---|---|
-| abr_fa_cmc_1 | COUT_N | 322.1 | 196.4 | 259.3 | 17.02 |
+| abr_fa_cmc_1 | COUT_N | 312.3 | 191.1 | 251.7 | 16.39 |
 | sky130_fd_sc_hd__fa_1 | COUT | 193.9 | 379.1 | 286.5 | 34.72 |
 
-Both rows come from `runs/carry_tt.txt`, whose first line gives the command that made it, on the layout of commit "abr_fa_cmc_1, the mirror adder with inverted outputs". The energy of each cell agrees with C_sw VDD^2 / 2 of its switched capacitance within 10 % (`tests/test_carry.py`). abr_fa_cmc_1's carry stage is 9 % faster than the kit fa_1's in this bench and draws half the energy, because it has no output inverter and its devices are at W_min.
+Both rows come from `runs/carry_tt.txt`, whose first line gives the command that made it, run by `make carry` on the layout of commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K". The layout before the stage rows gave 259.3 ps and 17.02 fJ in the same bench (commit "abr_fa_cmc_1, the mirror adder with inverted outputs"), so the new layout is 2.9 % faster and draws 3.7 % less energy. The energy of each cell agrees with C_sw VDD^2 / 2 of its switched capacitance within 11 % (`tests/test_carry.py`). abr_fa_cmc_1's carry stage is 12 % faster than the kit fa_1's in this bench and draws less than half its energy, because it has no output inverter and its devices are at W_min.
 
 ## Blocks
 
@@ -111,7 +139,7 @@ The driver block (`drivers`) takes its input through a kit buf_2, then abr_inv_1
 
 ![placement of the driver block](doc/drivers_placement.png)
 
-The picture is made by `make picture` from the placed database (`3_place.odb`) of the run below. `signoff run signoff/abr.toml` passes the routed item on it: the block uses every row cell as now drawn, KLayout's and Magic's DRC find no violation and LVS matches 38 devices.
+The picture is made by `make picture` from the placed database (`3_place.odb`) of the block with the stage-row mirror adder (commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K"). `signoff run signoff/abr.toml` passes the routed item on that block: it uses every row cell as now drawn, KLayout's and Magic's DRC find no violation, LVS matches 82 devices, and the router reaches all five pins of abr_fa_cmc_1 on li1.
 
 | Run | Two cores (`taskset -c 0,1 make block`) |
 |---|---|
