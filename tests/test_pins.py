@@ -62,3 +62,11 @@ def test_pin_rule_holds_on_the_generated_cell(tmp_path, k_c1, k_c2):
     rules = pins.Rules()
     assert pins.problems(macro, rules) == []
     assert len(pins.free_tracks(macro, rules)) == 8
+
+
+@pytest.mark.parametrize("cell, tracks", [("abr_inv_1", 12), ("abr_inv_4", 12), ("abr_clkbuf_8", 12), ("abr_fa_cmc_1", 8)])
+def test_pin_rule_holds_on_the_committed_abstracts(cell, tracks):
+    macro = pins.read_lef(ROOT / "lef" / f"{cell}.lef")[cell]
+    rules = pins.Rules()
+    assert pins.problems(macro, rules) == []
+    assert len(pins.free_tracks(macro, rules)) == tracks

@@ -73,7 +73,7 @@ Each channel holds two rows of poly contacts and li1 straps, and every net that 
 
 With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under the sum row, and the five carry gates run on as gates of the sum stage through the VPWR rail. With more copies the carry row starts past the sum stage, and its gates rise into the free upper half to a third row of contacts (A at y = 4.78 um) and to the B and CIN straps, which run on from the sum's channel. The A gates of the sum stage then come down to the lower channel, whose A strap reaches the first copy. The cell is 8 sites wide up to K = 1.5 and 18 to 44 sites from K = 2 on (45.0 um2 at K_C1 = K_C2 = 2, 57.6 um2 at 4 and 4, 105.1 um2 at 10 and 10, from the `CELL.area_um2` figures of the grid run below).
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. The same command counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp.
+The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. The same command counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. The rule also holds on the committed LEF of abr_inv_1, abr_inv_4 and abr_clkbuf_8, which leave 12 of 16 tracks free (`tests/test_pins.py`).
 
 `make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points hold the pin rule with 8 free met1 tracks each and pass drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores.
 
