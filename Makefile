@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 carry block picture grid signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 carry block rings rings-table picture grid signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -85,6 +85,10 @@ carry: build/extracted/abr_fa_cmc_1.spice | setup
 	signoff extract signoff/abr.toml sky130_fd_sc_hd__fa_1
 	$(PY) -m abrisk.carry --corner tt_025C_1v80 --out runs/carry_tt.txt
 
+# ring frequency table from the last sign-off run
+rings-table: | setup
+	$(PY) -m abrisk.rings build/signoff/abr/report.json --out runs/rings.md
+
 # routed block on abr_dbl and hd rows, from a clean folder
 BLOCK := drivers
 BLOCK_DIR := build/flow/$(BLOCK)
@@ -99,6 +103,22 @@ $(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow
 	cd $(BLOCK_DIR) && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/$(BLOCK)/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK_DIR) NUM_CORES=$(NPROC) > flow.log 2>&1 || (tail -30 flow.log; exit 1)
 	@test -s $@ || (echo "block: the flow wrote no $@"; exit 1)
+
+# ring oscillators, each routed as a block of its own
+RINGS := ring_cmc31 ring_kitfa31 ring_kitinv31
+
+rings: $(RINGS:%=build/rings/%.gds)
+
+build/rings/%.gds: $(CELLS:%=build/gds/%.gds) lef/abr_site.lef $(CELLS:%=lef/%.lef) lib/abr__tt_025C_1v80.lib flow/rings/config.mk \
+		flow/rings/constraint.sdc flow/rings/dont_touch.tcl flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl flow/pin_shapes.py abrisk/structures.py | setup
+	rm -rf build/flow/$*
+	$(PY) -m abrisk.structures $* --out build/flow/$*/src
+	@echo "rings: OpenROAD flow for $* on $(NPROC) cores, log in build/flow/$*/flow.log"
+	cd build/flow/$* && MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/rings/config.mk \
+		RING=$* WORK_HOME=$(CURDIR)/build/flow/$* NUM_CORES=$(NPROC) > flow.log 2>&1 || (tail -30 flow.log; exit 1)
+	@mkdir -p build/rings
+	$(PY) flow/pin_shapes.py build/flow/$*/results/sky130hd/$*/base/6_final.gds $@ --top $*
+	cp build/flow/$*/src/$*.spice build/rings/$*.spice
 
 # picture of the placed block
 picture: $(BLOCK_GDS)

@@ -1,17 +1,25 @@
 import argparse
 import dataclasses
+import os
 import pathlib
 import re
 import sys
 
-from .library import ROOT
+from .library import CELLS, ROOT
+from .logic import Function
 
 SITE = 0.46
 ROW = 2.72
-TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-FILL = "sky130_fd_sc_hd__fill_1"
+KIT = "sky130_fd_sc_hd"
+TAP = f"{KIT}__tapvpwrvgnd_1"
+FILL = f"{KIT}__fill_1"
+TIE = f"{KIT}__conb_1"
+# supply pins of every cell and the block nets that the platform's power grid joins them to
+SUPPLY_NETS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 # the kit's limit is 15 um; the platform's tapcell keeps 14, and so do the slots
 TAP_DISTANCE = 14.0
+# stage rows of a ring block, as long as its core is wide
+RING_ROW = 88.32
 
 
 class StructureError(ValueError):
@@ -26,12 +34,21 @@ class Instance:
 
 
 @dataclasses.dataclass
+class Ring:
+    """The loop of a ring: its instances in signal order, the adder count N and the node that starts it."""
+    loop: list
+    adders: int
+    start: str
+
+
+@dataclasses.dataclass
 class Structure:
     name: str
     ports: dict
     stages: list
     others: list = dataclasses.field(default_factory=list)
     row_length: float = None
+    ring: Ring = None
 
 
 def chain(*cells):
@@ -42,6 +59,41 @@ def chain(*cells):
         target = "out" if number == len(cells) - 1 else f"n{number + 1}"
         instances.append(Instance(name, cell, {pins[0]: source, pins[1]: target}))
     return instances
+
+
+def observation(node):
+    """The chain that every ring drives from the CIN node of its first stage to the port out."""
+    return [Instance("o_inv_1", "abr_inv_1", {"A": node, "Y": "o1"}),
+            Instance("o_inv_4", "abr_inv_4", {"A": "o1", "Y": "o2"}),
+            Instance("o_clkbuf_8", "abr_clkbuf_8", {"A": "o2", "X": "out"})]
+
+
+def ring(name, cell, count, carry, ties=None, closing=None, length=RING_ROW):
+    """A ring of count stages of cell, whose carry (input, output) pins run from c1 round to c1.
+
+    ties holds the side inputs and their levels, driven by one kit tie cell; closing is an inverting cell with
+    pins (A, Y) that closes the loop after the last stage."""
+    carry_in, carry_out = carry
+    others, stages, loop = [], [], []
+    if ties:
+        others.append(Instance("u_tie", TIE, {"HI": "one", "LO": "zero"}))
+        stages.append("u_tie")
+    for number in range(1, count + 1):
+        following = "c1" if number == count and closing is None else f"c{number + 1}"
+        pins = {carry_in: f"c{number}", carry_out: following}
+        for pin, level in (ties or {}).items():
+            pins[pin] = "one" if level else "zero"
+        others.append(Instance(f"s{number}", cell, pins))
+        stages.append(f"s{number}")
+        loop.append(f"s{number}")
+    if closing is not None:
+        others.append(Instance("u_close", closing, {"A": f"c{count + 1}", "Y": "c1"}))
+        stages.append("u_close")
+        loop.append("u_close")
+    others += observation("c1")
+    stages += [one.name for one in observation("c1")]
+    return Structure(name=name, ports={"out": "output"}, stages=stages, others=others, row_length=length,
+                     ring=Ring(loop=loop, adders=count, start="c1"))
 
 
 STRUCTURES = {
@@ -58,6 +110,10 @@ STRUCTURES = {
            Instance("u_total", "sky130_fd_sc_hd__inv_1", {"A": "sn", "Y": "total"})],
         row_length=49.22,
     ),
+    "ring_cmc31": ring("ring_cmc31", "abr_fa_cmc_1", 31, ("CIN", "COUT_N"), ties={"A": 1, "B": 0}),
+    "ring_kitfa31": ring("ring_kitfa31", f"{KIT}__fa_1", 31, ("CIN", "COUT"), ties={"A": 1, "B": 0},
+                         closing=f"{KIT}__clkinv_1"),
+    "ring_kitinv31": ring("ring_kitinv31", f"{KIT}__clkinv_1", 31, ("A", "Y")),
 }
 
 
@@ -111,6 +167,168 @@ def plan(stages, sizes, distance=TAP_DISTANCE, row_length=None):
         slot(reach - last_tap > distance)
         x += SITE
     return placed
+
+
+def kit_path(kind):
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / KIT
+    return {"lef": root / "lef" / f"{KIT}.lef", "spice": root / "spice" / f"{KIT}.spice",
+            "lib": root / "lib" / f"{KIT}__tt_025C_1v80.lib"}[kind]
+
+
+def kit_sizes(cells, path=None):
+    """{cell: (width, height)} of kit cells, from the kit's LEF."""
+    path = pathlib.Path(path or kit_path("lef"))
+    if not path.is_file():
+        raise StructureError(f"kit LEF {path} not found")
+    text = path.read_text()
+    sizes = {}
+    for cell in cells:
+        found = re.search(rf"^MACRO {cell}\s*$.*?^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.M | re.S)
+        if not found:
+            raise StructureError(f"{cell} has no SIZE in {path}")
+        sizes[cell] = (float(found.group(1)), float(found.group(2)))
+    return sizes
+
+
+def subckt_ports(cell, folder=ROOT / "cells"):
+    """Port order of a cell's schematic: the library's own, or the kit's."""
+    path = pathlib.Path(folder) / f"{cell}.spice" if cell in CELLS else kit_path("spice")
+    if not path.is_file():
+        raise StructureError(f"no schematic for {cell} at {path}")
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", path.read_text(), re.M | re.I)
+    if not found:
+        raise StructureError(f"{path} holds no .subckt {cell}")
+    return found.group(1).split()
+
+
+def functions(cell):
+    """{output pin: Function} of a library or kit cell; the kit's come from its tt Liberty."""
+    if cell in CELLS:
+        return {pin: Function(text) for pin, text in CELLS[cell]["outputs"].items()}
+    if not cell.startswith(f"{KIT}__"):
+        raise StructureError(f"{cell} is neither a library cell nor a {KIT} cell")
+    path = kit_path("lib")
+    text = path.read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise StructureError(f"{cell} is not in {path}")
+    end = text.find("\n    cell (", start + 1)
+    block = text[start:end if end > 0 else len(text)]
+    found = re.findall(r'pin \("(\w+)"\) \{[^{}]*?direction : "output";[^{}]*?function : "([^"]+)"', block, re.S)
+    if not found:
+        found = re.findall(r'pin \("(\w+)"\) \{(?:[^{}]|\{[^{}]*\})*?function : "([^"]+)"', block, re.S)
+    if not found:
+        raise StructureError(f"{cell} has no output function in {path}")
+    return {pin: Function(text) for pin, text in found}
+
+
+def inversions(structure):
+    """The number of inverting elements round a ring's loop, from the cells' functions and the ties."""
+    if structure.ring is None:
+        raise StructureError(f"{structure.name} is no ring")
+    instances = {one.name: one for one in structure.others}
+    levels = {}
+    for one in structure.others:
+        for pin, function in functions(one.cell).items():
+            if not function.inputs and pin in one.pins:
+                levels[one.pins[pin]] = int(function({}))
+    loop = [instances[name] for name in structure.ring.loop]
+    count = 0
+    for number, one in enumerate(loop):
+        driver = loop[number - 1]
+        feeds = {net for pin, net in driver.pins.items() if pin in functions(driver.cell)}
+        inputs = [pin for pin, net in one.pins.items() if net in feeds]
+        outputs = [pin for pin in functions(one.cell) if pin in one.pins
+                   and one.pins[pin] in {net for other in loop for net in other.pins.values()}
+                   and one.pins[pin] in set(loop[(number + 1) % len(loop)].pins.values())]
+        if len(inputs) != 1 or len(outputs) != 1:
+            raise StructureError(f"{one.name} of {structure.name} does not carry the loop from {driver.name}")
+        function = functions(one.cell)[outputs[0]]
+        values = {}
+        for pin in function.inputs:
+            if pin == inputs[0]:
+                continue
+            net = one.pins.get(pin)
+            if net not in levels:
+                raise StructureError(f"{one.name}.{pin} of {structure.name} is neither tied nor in the loop")
+            values[pin] = levels[net]
+        low, high = (int(function({**values, inputs[0]: level})) for level in (0, 1))
+        if low == high:
+            raise StructureError(f"{one.name} of {structure.name} holds its output at {low}, so the loop is stuck")
+        count += low == 1
+    return count
+
+
+def parity(structure):
+    """Refuses a ring whose loop holds an even number of inverting elements."""
+    count = inversions(structure)
+    if count % 2 == 0:
+        raise StructureError(f"{structure.name} has {count} inverting elements round its loop, an even number, "
+                             f"so it latches instead of oscillating")
+    return count
+
+
+CONNECTION = re.compile(r"^\.(\w+)\((\S*)\)$")
+
+
+def read_netlist(path):
+    """{instance: (cell, {pin: net})} of a flat structural Verilog netlist, such as the flow's 6_final.v."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StructureError(f"netlist {path} not found")
+    text = re.sub(r"//.*", "", path.read_text())
+    body = re.search(r"^\s*module\s+\w+\s*\([^)]*\)\s*;(.*?)^\s*endmodule", text, re.M | re.S)
+    if not body:
+        raise StructureError(f"{path} holds no module")
+    statements = [one.strip() for one in body.group(1).split(";") if one.strip()]
+    instances = {}
+    for statement in statements:
+        if re.match(r"(input|output|inout|wire)\b", statement):
+            continue
+        found = re.match(r"(\S+)\s+(\S+)\s*\((.*)\)$", statement, re.S)
+        if not found:
+            raise StructureError(f"{path}: cannot read '{' '.join(statement.split())[:80]}'")
+        cell, name, connections = found.groups()
+        pins = {}
+        for one in connections.split(","):
+            connection = CONNECTION.match("".join(one.split()))
+            if not connection:
+                raise StructureError(f"{path}: cannot read connection '{one.strip()}' of {name}")
+            if connection.group(2):
+                pins[connection.group(1)] = connection.group(2)
+        instances[name] = (cell, pins)
+    return instances
+
+
+def differences(structure, path):
+    """How a final netlist departs from the description: instances added, lost, of another cell or rewired."""
+    final = read_netlist(path)
+    described = {one.name: (one.cell, one.pins) for one in structure.others}
+    found = [f"{name} ({final[name][0]}) is not in the description" for name in sorted(set(final) - set(described))]
+    found += [f"{name} ({described[name][0]}) is missing" for name in sorted(set(described) - set(final))]
+    for name in sorted(set(final) & set(described)):
+        if final[name][0] != described[name][0]:
+            found.append(f"{name} is a {final[name][0]}, described as a {described[name][0]}")
+        elif final[name][1] != described[name][1]:
+            found.append(f"{name} is wired {final[name][1]}, described as {described[name][1]}")
+    return found
+
+
+def schematic(structure):
+    """The structure as a SPICE subcircuit of its cells, written from its description."""
+    ports = list(structure.ports) + ["VDD", "VSS"]
+    lines = [f"* generated by python -m abrisk.structures from the description of {structure.name}",
+             f".subckt {structure.name} {' '.join(ports)}"]
+    for one in structure.others:
+        nodes = []
+        for pin in subckt_ports(one.cell):
+            if pin in SUPPLY_NETS:
+                nodes.append(SUPPLY_NETS[pin])
+            else:
+                nodes.append(one.pins.get(pin, f"{one.name}_{pin}".lower()))
+        lines.append(f"X{one.name} {' '.join(nodes)} {one.cell}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
 
 
 def verilog(structure):
@@ -184,11 +402,14 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        sizes = lef_sizes()
+        sizes.update(kit_sizes({one.cell for one in structure.others if one.cell not in sizes}))
         (out / f"{structure.name}.v").write_text(verilog(structure))
-        (out / "tapcell.tcl").write_text(tapcell_tcl(structure, lef_sizes()))
+        (out / "tapcell.tcl").write_text(tapcell_tcl(structure, sizes))
+        (out / f"{structure.name}.spice").write_text(schematic(structure))
     except StructureError as error:
         sys.exit(f"structures: {error}")
-    print(f"structures: wrote {out / (structure.name + '.v')} and {out / 'tapcell.tcl'}")
+    print(f"structures: wrote {structure.name}.v, {structure.name}.spice and tapcell.tcl in {out}")
 
 
 if __name__ == "__main__":

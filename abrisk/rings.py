@@ -1,0 +1,231 @@
+import argparse
+import csv
+import json
+import math
+import pathlib
+import sys
+from dataclasses import dataclass, fields
+
+RINGS = ("ring_cmc31", "ring_kitfa31", "ring_kitinv31")
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+MIRROR, KIT = "ring_cmc31", "ring_kitfa31"
+
+# spec row of each figure (RING_SUFFIX) and the unit that the row carries
+ROWS = {"freq_mhz": ("freq", "MHz"), "stage_ps": ("stage", "ps"), "energy_fj": ("energy", "fJ")}
+
+# signoff writes the value of each row at each corner here, beside report.json
+VALUES = pathlib.Path("spec") / "values.csv"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+class RingsError(Exception):
+    pass
+
+
+class MissingReport(RingsError):
+    pass
+
+
+class UnreadableReport(RingsError):
+    pass
+
+
+class MissingSection(RingsError):
+    pass
+
+
+class MissingRing(RingsError):
+    pass
+
+
+class MissingCorner(RingsError):
+    pass
+
+
+class MissingFigure(RingsError):
+    pass
+
+
+class BadFigure(RingsError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figures:
+    freq_mhz: float
+    stage_ps: float
+    energy_fj: float
+
+
+def row_name(ring, figure):
+    return f"{ring}_{ROWS[figure][0]}"
+
+
+def load(path):
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MissingReport(f"there is no report at {path}; run 'signoff run signoff/abr.toml' first") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise UnreadableReport(f"cannot read {path}: {error}") from None
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise UnreadableReport(f"{path} is not JSON: {error}") from None
+    if not isinstance(report, dict):
+        raise UnreadableReport(f"{path} holds no JSON object")
+
+    checks = report.get("checks")
+    if not isinstance(checks, dict) or not isinstance(checks.get("spec"), dict):
+        left_out = "spec" in (report.get("not_run") or [])
+        raise MissingSection(f"{path} has no checks.spec section, which holds the ring benches"
+                             + (" (that run left the spec check out)" if left_out else ""))
+    return report
+
+
+def read_values(path):
+    """{row: {where: [(line number, entry)]}} of the values table beside the report."""
+    source = path.parent / VALUES
+    try:
+        with open(source, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except FileNotFoundError:
+        raise MissingSection(f"{path}: there is no {source}, which the spec check writes beside the report") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise UnreadableReport(f"{path}: cannot read {source}: {error}") from None
+    if not lines or lines[0] != HEADER:
+        raise UnreadableReport(f"{source} does not begin with the header {','.join(HEADER)}")
+
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(HEADER):
+            raise UnreadableReport(f"{source}:{number}: {len(line)} fields, expected {len(HEADER)}")
+        entry = dict(zip(HEADER, line))
+        values.setdefault(entry["row"], {}).setdefault(entry["where"], []).append((number, entry))
+    return source, values
+
+
+def reason(report, rows):
+    """What the report says about the first of these rows that it mentions, or ""."""
+    spec = report["checks"]["spec"]
+    for row in rows:
+        for item in spec.get("items") or []:
+            if isinstance(item, dict) and item.get("name") == row and item.get("text"):
+                return f"; signoff says of {row}: {item['text']}"
+        for note in spec.get("notes") or []:
+            if isinstance(note, str) and note.startswith(f"stretch row {row}, "):
+                return f"; signoff says: {note}"
+    return ""
+
+
+def figure_value(source, values, ring, corner, figure):
+    row = row_name(ring, figure)
+    unit = ROWS[figure][1]
+    if corner not in values[row]:
+        found = ", ".join(values[row]) or "none"
+        raise MissingCorner(f"{source}: {row} ({ring}.{figure}) has no value at {corner} (it has {found})")
+
+    entries = values[row][corner]
+    if len(entries) > 1:
+        lines = ", ".join(str(number) for number, _ in entries)
+        raise BadFigure(f"{source}: {row} has {len(entries)} values at {corner} (lines {lines}); "
+                        f"the bench must print {figure} once a run")
+
+    number, entry = entries[0]
+    where = f"{source}:{number}: {row} at {corner}"
+    if entry["unit"] != unit:
+        raise BadFigure(f"{where} is in '{entry['unit']}', expected {unit}; the row may measure another figure")
+    if entry["netlist"] != "layout":
+        raise BadFigure(f"{where} comes from the {entry['netlist'] or 'unnamed'} netlist, and the table needs the "
+                        "extracted layout")
+    try:
+        value = float(entry["value"])
+    except ValueError:
+        raise BadFigure(f"{where} is '{entry['value']}', not a number") from None
+    if not math.isfinite(value):
+        raise BadFigure(f"{where} is {entry['value']}, not a finite number")
+    if value <= 0:
+        raise BadFigure(f"{where} is {entry['value']}, and {figure} must be positive")
+    return value
+
+
+def read_report(path):
+    """{ring: {corner: Figures}} from a sign-off report and the values table beside it."""
+    path = pathlib.Path(path)
+    report = load(path)
+    source, values = read_values(path)
+
+    table = {}
+    for ring in RINGS:
+        rows = {figure: row_name(ring, figure) for figure in ROWS}
+        if not any(row in values for row in rows.values()):
+            said = reason(report, rows.values()) or "; the report names none of them either, so the configuration may lack those [[spec]] rows"
+            raise MissingRing(f"{path}: {source} holds no row of {ring} ({', '.join(rows.values())}){said}")
+        for figure, row in rows.items():
+            if row not in values:
+                raise MissingFigure(f"{path}: {source} holds no row {row}, so {ring}.{figure} is missing"
+                                    + reason(report, [row]))
+        table[ring] = {corner: Figures(**{figure: figure_value(source, values, ring, corner, figure) for figure in ROWS})
+                       for corner in CORNERS}
+    return table
+
+
+def ratios(table):
+    """{corner: Figures} of the mirror adder's ring over the kit fa_1 ring."""
+    return {corner: Figures(**{field.name: getattr(table[MIRROR][corner], field.name) / getattr(table[KIT][corner], field.name)
+                               for field in fields(Figures)})
+            for corner in CORNERS}
+
+
+def markdown(table, command):
+    lines = [
+        f"Generated by `{command}` from the spec rows of that sign-off run ({VALUES} beside the report).",
+        "",
+        "Every figure is measured on the extracted ring at the corner named, as its bench prints it.",
+        "",
+        "| Ring | Corner | Frequency (MHz) | Stage delay (ps) | Energy per stage transition (fJ) |",
+        "|---|---|---|---|---|",
+    ]
+    for ring in RINGS:
+        for corner in CORNERS:
+            figures = table[ring][corner]
+            lines.append(f"| {ring} | {corner} | {figures.freq_mhz:.1f} | {figures.stage_ps:.2f} | {figures.energy_fj:.2f} |")
+
+    lines += [
+        "",
+        f"abr_fa_cmc_1 against the kit fa_1, as {MIRROR} over {KIT}:",
+        "",
+        "| Corner | Frequency | Stage delay | Energy per stage transition |",
+        "|---|---|---|---|",
+    ]
+    for corner, ratio in ratios(table).items():
+        lines.append(f"| {corner} | {ratio.freq_mhz:.3f} | {ratio.stage_ps:.3f} | {ratio.energy_fj:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_table(table, out, command):
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(markdown(table, command))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abrisk.rings",
+                                     description="ring frequency table from a sign-off report")
+    parser.add_argument("report", help="report.json of a sign-off run, such as build/signoff/abr/report.json")
+    parser.add_argument("--out", required=True, help="Markdown file to write, such as runs/rings.md")
+    args = parser.parse_args(argv)
+
+    try:
+        table = read_report(args.report)
+    except RingsError as error:
+        sys.exit(f"rings: {error}")
+    try:
+        write_table(table, args.out, f"python -m abrisk.rings {args.report} --out {args.out}")
+    except OSError as error:
+        sys.exit(f"rings: cannot write {args.out}: {error}")
+    print(f"rings: wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
