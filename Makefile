@@ -62,6 +62,12 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/abr.toml
 	signoff extract signoff/abr.toml $*
 
+# the kit's tie cell, which the oscillation check stitches into the rings
+TIE_EXTRACTED := build/extracted/sky130_fd_sc_hd__conb_1.spice
+
+$(TIE_EXTRACTED): signoff/abr.toml
+	signoff extract signoff/abr.toml sky130_fd_sc_hd__conb_1
+
 lib: $(LIBS)
 
 $(LIBS) &: $(EXTRACTED) abrisk/characterise.py abrisk/liberty.py abrisk/library.py abrisk/logic.py lef/*.lef | setup
@@ -141,7 +147,7 @@ grid: | setup
 	signoff run $(GRID)/grid.toml --only drc,lvs,lef
 
 # sign-off of what was just built
-signoff: cells lef lib block $(SCHEMATICS)
+signoff: cells lef lib block rings $(SCHEMATICS) $(EXTRACTED) $(TIE_EXTRACTED)
 	signoff run signoff/abr.toml
 
 pending:
@@ -151,7 +157,7 @@ pending:
 pytest: setup
 	$(PY) -m pytest -q tests
 
-test: signoff pending pytest
+test: signoff pending rings-table pytest
 
 clean:
 	rm -rf build

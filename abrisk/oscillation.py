@@ -33,7 +33,8 @@ MIN_SAMPLES = 50
 # safety net for a hung ngspice, never a limit on a healthy run; reaching it fails the check
 TIMEOUT = 3600
 
-FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such)\b", re.I)
+# ngspice drops a garbled instance line with no more than a warning, so every warning fails the run too
+FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such|warning|ignored)\b", re.I)
 POINTS = re.compile(r"^RESULT points (\S+)\s*$", re.M)
 
 # report units
@@ -181,11 +182,11 @@ def run(deck):
         raise OscillationError(f"ngspice did not finish within {TIMEOUT} s for {deck}") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    if done.returncode:
-        raise OscillationError(f"ngspice exited with {done.returncode} for {log}")
     for line in text.splitlines():
         if FATAL.search(line):
             raise OscillationError(f"ngspice failed for {log}: {line.strip()}")
+    if done.returncode:
+        raise OscillationError(f"ngspice exited with {done.returncode} for {log}")
     return text
 
 
@@ -201,7 +202,7 @@ def samples(text):
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if len(words) != 2:
-            raise OscillationError(f"line {number} of the waveform holds {len(words)} columns, not 2")
+            raise OscillationError(f"line {number} of the waveform is not a time and a value: '{line.strip()}'")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
@@ -236,9 +237,9 @@ def measure(text, vdd):
     ups = edges[rising]
     needed = SETTLING + MEASURED + 1
     if len(ups) < needed:
-        raise OscillationError(f"does not oscillate: {len(ups)} rising edges through VDD/2 in "
-                               f"{times[-1] * NS:.4g} ns, {needed} needed for periods {SETTLING + 1} to "
-                               f"{SETTLING + MEASURED}")
+        raise OscillationError(f"does not oscillate: {len(ups)} rising edge{'' if len(ups) == 1 else 's'} "
+                               f"through VDD/2 in {times[-1] * NS:.4g} ns, where periods {SETTLING + 1} to "
+                               f"{SETTLING + MEASURED} need {needed}")
     first, last = ups[SETTLING], ups[SETTLING + MEASURED]
     window = (times >= first) & (times <= last)
     swing = values[window].max() - values[window].min()

@@ -20,15 +20,17 @@ meas tran f5 when v(xring.c1)=$&half fall=5
 meas tran r6 when v(xring.c1)=$&half rise=6
 meas tran f6 when v(xring.c1)=$&half fall=6
 meas tran r7 when v(xring.c1)=$&half rise=7
-let halves = vector(8)
-let halves[0] = f3 - r3
-let halves[1] = r4 - f3
-let halves[2] = f4 - r4
-let halves[3] = r5 - f4
-let halves[4] = f5 - r5
-let halves[5] = r6 - f5
-let halves[6] = f6 - r6
-let halves[7] = r7 - f6
+* high and low halves apart, because a ring of unequal edges has an unequal duty cycle
+let highs = vector(4)
+let highs[0] = f3 - r3
+let highs[1] = f4 - r4
+let highs[2] = f5 - r5
+let highs[3] = f6 - r6
+let lows = vector(4)
+let lows[0] = r4 - f3
+let lows[1] = r5 - f4
+let lows[2] = r6 - f5
+let lows[3] = r7 - f6
 
 meas tran high max v(xring.c1) from=$&r3 to=$&r7
 meas tran low min v(xring.c1) from=$&r3 to=$&r7
@@ -40,7 +42,12 @@ let freq_mhz = 1e-6 / period
 let stage_ps = 1e12 * (period / 2 - t_other) / stages
 let t_other_ps = 1e12 * t_other
 let swing_pct = 100 * (high - low) / (2 * half)
-let spread_pct = 100 * (vecmax(halves) - vecmin(halves)) / mean(halves)
+let spread_high = 100 * (vecmax(highs) - vecmin(highs)) / mean(highs)
+let spread_low = 100 * (vecmax(lows) - vecmin(lows)) / mean(lows)
+let spread_pct = spread_high
+if spread_low > spread_high
+  let spread_pct = spread_low
+end
 let energy_fj = -1e15 * charge * 2 * half / (4 * 2 * stages)
 echo "freq_mhz = $&freq_mhz"
 echo "stage_ps = $&stage_ps"

@@ -23,7 +23,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - ORFS inserts taps at step 2_3 with ``tapcell -distance 14``. The 31 abutted stages of ring_kitfa31 span 228 um, so a FIRM row overlaps about eight taps, or without taps its middle stage lies about 114 um from one against the kit's 15 um.
      - high
      - The block's TAPCELL_TCL places the stages, each followed by a one-site slot that holds a tap or a fill_1 in each hd row. ``tapcell`` then fills the rest, and the routed check's Magic rules hold the distance.
-     - The slot placement script (``abrisk/structures.py``) is exercised by the routed driver block, whose routed check passes. The failing case itself, a 31-stage ring, comes with the rings, so the finding stays listed in signoff/pending as ``project:review:1``.
+     - The slot placement script (``abrisk/structures.py``) places the 31 stages of each Release 1 ring with a tap or fill slot after each, and the drc item of every ring passes, whose Magic rules include the 15 um tap distance (LU.2). The routed driver block passes its routed check too.
    * - 2
      - CI misses 60 minutes on two cores
      - Rings run by the project and again by signoff, two ring faults, characterisation of abr_fa_cmc_1 and four ORFS blocks add up to at least 148 core-minutes in Release 1. That is at least 74 minutes on two cores, and about 165 minutes in Release 2.
@@ -35,7 +35,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - Periods 10 to 20 of a 31-stage kit fa_1 ring at ss (period 17.1 ns) need 351 ns of simulation at 3 s per simulated ns with a 10 ps step, about 17.5 minutes for one run.
      - high
      - The bench settles for two periods, measures periods 3 to 6 and uses a largest step of 30 ps. Half-periods agreed within 0.1 % by period 3, and 30 ps moved the period by 0.3 % against 10 ps.
-     - The ring bench and its time in the budget table. Not built yet (rings), listed in signoff/pending as ``project:review:3``.
+     - The ring benches (``benches/ring_*.sp``) settle for two periods and measure periods 3 to 6 with a largest step of 30 ps and KLU. Their run times are in the README (Rings).
    * - 4
      - Characterisation load axis and process split
      - With the load index of the kit fa_1 (top 157 fF at tt), a K = 1 CMC carry output needs 6.5 ns at tt and 23.5 ns at ss, five to six times the top input slew. One process for abr_fa_cmc_1 at ss runs about 19 minutes on one thread.
@@ -94,7 +94,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
 Second review
 -------------
 
-A second review of the fixed plan against the library requirements found four more cases. They were found by reading alone, and nothing has been simulated for them yet. The parts they concern (the rings, the sweep, the chains and bring-up) do not exist yet, so each case is held open in signoff/pending until its part and test are built.
+A second review of the fixed plan against the library requirements found four more cases, by reading alone. Case 1 is covered by the ratio of the Release 1 rings. The parts that cases 2 to 4 concern (ring_cpl, the sweep and the chains) do not exist yet, so each of them is held open in signoff/pending until its part and test are built.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ A second review of the fixed plan against the library requirements found four mo
      - Each stage of the abr_fa_cmc_1 ring drives a routed net across a cell and a slot, which the directly connected extracted copies of the sweep lack. An estimated 1 to 1.5 fF on a node of about 10 fF makes the ring stage about 10 % slower than the sweep's figure, even on an exactly tt die. The inverter ring gives s = 1 and removes none of it, so the K = 1 cell is marked away from its own point, possibly beyond the end of the curve. The single comparison with the extracted ring has no limit and corrects nothing.
      - high
      - The ratio of the sweep's ring delay to the extracted ring stage delay at tt for the same cell is applied before a point is placed. That ratio has a limit.
-     - Not built yet (sweep, rings and bring-up), listed in signoff/pending as ``project:case:1``.
+     - ``make rings-table`` reports the stage delay of ring_cmc31 at tt over the mean carry delay of abr_fa_cmc_1 in the carry bench and fails outside 1.0 to 1.5 (``abrisk/rings.py`` gives the reason for each bound). The bring-up, which divides by the ratio, is not built yet.
    * - 2
      - With A and B static and an inverting output stage, COUT follows CIN_N and COUT_N follows CIN. After 31 stages and one crossing each path closes on itself with 31 inversions and can oscillate alone. ring_cpl has no enable, so both rails can power up equal on silicon and run in phase. The bench starts from complementary ``.ic`` values without noise, and two nearly matched loops can stay complementary for 100 periods with no locking at all.
      - high
@@ -146,7 +146,7 @@ The second turn changed the plan: adders on shared stage rows with li1 pins on t
      - With the sky130hd defaults, ORFS maps the ties of ring_cmc31 to one HI and one LO cell, ``repair_tie_fanout`` then gives each of the 62 tied pins its own conb_1, ``buffer_ports`` adds a kit buffer on the output, and timing-driven placement runs ``remove_buffers``, which can take out abr_clkbuf_8. The schematic generated from the description has none of this, so lvs fails on every ring.
      - high
      - Every structure's config.mk sets SKIP_REPAIR_TIE_FANOUT=1, DONT_BUFFER_PORTS=1 and GPL_TIMING_DRIVEN=0. The tie cells are instances of the description, placed by the structure's script, and a test holds the final netlist equal to the description.
-     - The lvs item of each ring and the netlist test. Not built yet (rings), listed in signoff/pending as ``project:review:13``.
+     - Every ring's config.mk (``flow/rings/config.mk``) sets the three variables, skips incremental and clock-tree repair, and marks every instance and net dont-touch before the floorplan. The lvs item of each ring passes, and ``tests/test_structures.py`` holds the final netlist of each ring equal to its description.
    * - 14
      - Every ring in every CI run breaks the budget from Release 2
      - At 17 minutes before the rings, characterisation of the four Release 2 cells (9 minutes or more), six ring blocks and a chain block through ORFS (3 minutes each), twelve ring benches two at a time (18 minutes), the ring faults (10) and four sweep topologies (8) add up to about 83 minutes on two cores.

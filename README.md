@@ -149,6 +149,40 @@ The time was measured on commit "Routed driver block on abr_dbl and hd rows, wit
 
 Two settings work around OpenROAD 26Q2. Its pdngen takes the followpin pitch from the abr_dbl rows and puts VDD on every second VGND rail, so `flow/pdn_rows_off.tcl` and `flow/pdn_rows_on.tcl` take the abr_dbl rows out while the power grid is built and lay them again after it. Global placement of the small driver block diverges at a target density of 0.5 or more, so the block uses 0.3 with timing- and routability-driven placement off.
 
+## Rings
+
+Each ring of Release 1 is described once in `abrisk/structures.py`. Its Verilog netlist, its schematic and its placement script are generated from that description by `python -m abrisk.structures RING`, and the schematic is never made from the layout. Every ring drives the same observation chain from the CIN node of its first stage (net c1): abr_inv_1, abr_inv_4 and abr_clkbuf_8 to the port `out`.
+
+| Ring | Stages | Ties | Inverting elements in the loop |
+|---|---|---|---|
+| ring_cmc31 | 31 abr_fa_cmc_1, CIN from the previous COUT_N | A = 1, B = 0 from one sky130_fd_sc_hd__conb_1 | 31 |
+| ring_kitfa31 | 31 sky130_fd_sc_hd__fa_1 and one sky130_fd_sc_hd__clkinv_1 that closes the loop | A = 1, B = 0 from one conb_1 | 1 |
+| ring_kitinv31 | 31 sky130_fd_sc_hd__clkinv_1 | none | 31 |
+
+`tests/test_structures.py` counts the inverting elements of each loop from the cells' functions (the library's own, and the kit's from its tt Liberty) and the tie levels, and refuses an even count, a stage whose output the ties hold still, and an unknown cell.
+
+`make rings` routes each ring as a block of its own in `build/flow/RING/`, with `flow/rings/config.mk` on a 100 x 54.4 um die. The placement script puts the tie cell, the stages, the closing inverter and the observation chain in that order on the R0 abr_dbl rows, each followed by a one-site slot, and single-height kit stages sit in the lower hd row of their abr_dbl row. The flow must leave the described netlist alone, so the configuration sets SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and SKIP_CTS_REPAIR_TIMING, turns timing-driven placement and buffer removal off, and marks every instance and net dont-touch before the floorplan (`flow/rings/dont_touch.tcl`). Fill uses the kit's fill cells, which hold no devices. `tests/test_structures.py` holds each final netlist (`6_final.v`) equal to its description. The flow writes port shapes on the pin datatype only, so `flow/pin_shapes.py` copies them onto the drawing layers before the GDS goes to signoff.
+
+Each ring is a `[[cell]]` of `signoff/abr.toml` (row = false) with drc, lvs and pex, and a bench of its own, `benches/RING.sp`, run on its extracted netlist at tt and ss. The bench starts the ring with `.ic` on c1, lets it settle for two periods and measures periods 3 to 6, with a largest step of 30 ps and KLU. The transient's length is a count of expected periods, scaled at ss by the corner parameter `ring_span`.
+
+| Figure | Definition |
+|---|---|
+| freq_mhz | 4 over the time from the 3rd to the 7th rise of c1 through VDD / 2 |
+| stage_ps | (1 / (2 f) - t_other) / 31, where t_other is the mean delay of the other inverting elements of the loop in the same run (the closing clkinv_1 of ring_kitfa31, none in the others) |
+| swing_pct | highest less lowest voltage of c1 over periods 3 to 6, as a share of VDD |
+| spread_pct | the larger spread of the four high halves and of the four low halves over periods 3 to 6, each against its own mean |
+| energy_fj | supply energy over periods 3 to 6 divided by 4 x 2 x 31 stage transitions |
+
+The high and low halves are compared apart because the kit fa_1 ring has unequal rising and falling stage delays, so its duty cycle is far from half. The energy includes the observation chain, which every ring drives from the same node, so every ring's figure carries the same energy per period of the chain. The binding rows are the swing (at least 90 % of VDD) and the spread (at most 1 %) at both corners.
+
+RINGS_TABLE
+
+Case 1 of the second review asks how far the routed ring stage lies from the directly connected stage of the sweep. `make rings-table` divides the stage delay of ring_cmc31 at tt by the mean carry delay of abr_fa_cmc_1 in the carry bench and fails outside 1.0 to 1.5. A ring stage cannot be faster than the same stage driven and loaded directly, and the upper bound leaves room for the routed net between stages, about 1.1 fF on each c net of about 10 fF in the extraction, and for the routes over the cells. The bring-up will divide by this ratio.
+
+The project's own oscillation check, `python -m abrisk.oscillation RING`, stitches the extracted cells of a ring from its description at tt, without routed wires, and fails on a swing under 90 % of VDD or on too few crossings of VDD / 2 for periods 3 to 6. Two deliberate faults, `[[fault]]` entries of the configuration, must make it fail: `tests/faults/even_ring.patch` builds ring_cmc31 with 30 stages, and `tests/faults/tied_ab.patch` puts A and B of one stage on one net, which holds its carry still. `tests/test_oscillation.py` tests the measurement at the swing limit and on flat and garbled waveforms, and runs the check once on ring_cmc31.
+
+PARASITICS_TEXT
+
 ## Checks of the project's own figures
 
 signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall energy of every Liberty table again. The figures that it does not simulate again are compared at one point by the tests:
@@ -185,3 +219,4 @@ These tests are marked `xfail` and stay in the suite.
 | abr_inv_1 drawn and signed off, without Liberty | "Row template, abr_inv_1 and sign-off in CI" | 1 min 4 s |
 | abr_inv_1 with the characteriser | "Characteriser and Liberty for abr_inv_1 at tt and ss" | 2 min 29 s |
 | all four Release 1 cells and the driver block | "abr_fa_cmc_1, the mirror adder with inverted outputs" | 17 min 45 s |
+| the mirror adder on stage rows, with the pin rule (134 tests passed, 1 listed miss) | "Views of the stage-row mirror adder: LEF, Liberty, specify, carry bench and block picture" | 17 min 10 s |
