@@ -175,13 +175,36 @@ Each ring is a `[[cell]]` of `signoff/abr.toml` (row = false) with drc, lvs and 
 
 The high and low halves are compared apart because the kit fa_1 ring has unequal rising and falling stage delays, so its duty cycle is far from half. The energy includes the observation chain, which every ring drives from the same node, so every ring's figure carries the same energy per period of the chain. The binding rows are the swing (at least 90 % of VDD) and the spread (at most 1 %) at both corners.
 
-RINGS_TABLE
+The figures below come from `runs/rings.md`, which `make rings-table` wrote from the `signoff run signoff/abr.toml` of commit "Ring benches, frequency table, oscillation check and ring faults", with "c" parasitics.
+
+| Ring | Corner | Frequency (MHz) | Stage delay (ps) | Energy per stage transition (fJ) |
+|---|---|---|---|---|
+| ring_cmc31 | tt_025C_1v80 | 49.1 | 328.50 | 22.80 |
+| ring_cmc31 | ss_100C_1v60 | 27.4 | 588.55 | 17.99 |
+| ring_kitfa31 | tt_025C_1v80 | 45.3 | 350.78 | 46.53 |
+| ring_kitfa31 | ss_100C_1v60 | 26.6 | 596.72 | 36.83 |
+| ring_kitinv31 | tt_025C_1v80 | 323.6 | 49.83 | 12.29 |
+| ring_kitinv31 | ss_100C_1v60 | 202.0 | 79.84 | 9.79 |
+
+| Corner | ring_cmc31 over ring_kitfa31: frequency | stage delay | energy per stage transition |
+|---|---|---|---|
+| tt_025C_1v80 | 1.085 | 0.937 | 0.490 |
+| ss_100C_1v60 | 1.029 | 0.986 | 0.488 |
+
+The mirror adder's ring runs 8.5 % faster than the kit fa_1 ring at tt and 2.9 % faster at ss, and draws half the energy per stage transition. Its stage is slower than in the carry bench (328.5 against 251.7 ps at tt), which is case 1 below.
 
 Case 1 of the second review asks how far the routed ring stage lies from the directly connected stage of the sweep. `make rings-table` divides the stage delay of ring_cmc31 at tt by the mean carry delay of abr_fa_cmc_1 in the carry bench and fails outside 1.0 to 1.5. A ring stage cannot be faster than the same stage driven and loaded directly, and the upper bound leaves room for the routed net between stages, about 1.1 fF on each c net of about 10 fF in the extraction, and for the routes over the cells. The bring-up will divide by this ratio.
 
 The project's own oscillation check, `python -m abrisk.oscillation RING`, stitches the extracted cells of a ring from its description at tt, without routed wires, and fails on a swing under 90 % of VDD or on too few crossings of VDD / 2 for periods 3 to 6. Two deliberate faults, `[[fault]]` entries of the configuration, must make it fail: `tests/faults/even_ring.patch` builds ring_cmc31 with 30 stages, and `tests/faults/tied_ab.patch` puts A and B of one stage on one net, which holds its carry still. `tests/test_oscillation.py` tests the measurement at the swing limit and on flat and garbled waveforms, and runs the check once on ring_cmc31.
 
-PARASITICS_TEXT
+The ring benches use "c" parasitics. Both were run on ring_cmc31 at tt with `signoff sim signoff/abr.toml ring_cmc31 --corner tt_025C_1v80` over the same 135 ns window:
+
+| Parasitics | Frequency (MHz) | Stage delay (ps) | Run time (one thread) |
+|---|---|---|---|
+| c | 49.10 (periods 3 to 6) | 328.5 | 137 s |
+| rc | 44.57 (periods 3 to 5; the window ended before the 7th rise) | 361.9 | 463 s |
+
+With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44, still within the bounds. The run took 3.4 times as long for the same window, and the window must grow by the same 10 %. The "c" benches of all three rings took 137 s and 226 s (ring_cmc31, tt and ss), 180 s and 301 s (ring_kitfa31) and under 10 s each (ring_kitinv31), measured with `signoff sim` four at a time. At 3.4 times those of the adder rings, the "rc" benches would need about 50 minutes of one core, which the CI budget of 60 minutes on two cores cannot hold beside the rest of the build, so "c" is kept. This is an estimate from the one "rc" run above, not a run of all four.
 
 ## Checks of the project's own figures
 
@@ -212,7 +235,7 @@ These tests are marked `xfail` and stay in the suite.
 
 ## CI time
 
-`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block through the flow, runs `signoff run signoff/abr.toml`, prints `signoff/pending` and runs pytest.
+`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and the three rings through the flow, runs `signoff run signoff/abr.toml` (with the ring benches and the two ring faults), prints `signoff/pending`, writes `runs/rings.md` and runs pytest.
 
 | Run | Commit | Two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, clean clone) |
 |---|---|---|
