@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import functools
 import os
 import pathlib
 import re
@@ -201,6 +202,7 @@ def subckt_ports(cell, folder=ROOT / "cells"):
     return found.group(1).split()
 
 
+@functools.lru_cache(maxsize=None)
 def functions(cell):
     """{output pin: Function} of a library or kit cell; the kit's come from its tt Liberty."""
     if cell in CELLS:
@@ -236,11 +238,10 @@ def inversions(structure):
     count = 0
     for number, one in enumerate(loop):
         driver = loop[number - 1]
+        following = loop[(number + 1) % len(loop)]
         feeds = {net for pin, net in driver.pins.items() if pin in functions(driver.cell)}
         inputs = [pin for pin, net in one.pins.items() if net in feeds]
-        outputs = [pin for pin in functions(one.cell) if pin in one.pins
-                   and one.pins[pin] in {net for other in loop for net in other.pins.values()}
-                   and one.pins[pin] in set(loop[(number + 1) % len(loop)].pins.values())]
+        outputs = [pin for pin in functions(one.cell) if one.pins.get(pin) in set(following.pins.values())]
         if len(inputs) != 1 or len(outputs) != 1:
             raise StructureError(f"{one.name} of {structure.name} does not carry the loop from {driver.name}")
         function = functions(one.cell)[outputs[0]]
