@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 carry block rings rings-table picture grid signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -95,6 +95,22 @@ carry: build/extracted/abr_fa_cmc_1.spice | setup
 rings-table: | setup
 	$(PY) -m abrisk.rings build/signoff/abr/report.json --out runs/rings.md
 
+# energy-delay sweep of the mirror adder after extraction, and the three points that CI simulates again
+SWEEP := runs/sweep_cmc_tt.csv
+
+sweep-cmc: $(EXTRACTED) | setup
+	$(PY) -m abrisk.sweep --corner tt_025C_1v80 --out $(SWEEP)
+	$(PY) -m abrisk.eec $(SWEEP) --delay d --out-dir runs
+	$(PY) -m abrisk.eec $(SWEEP) --delay ring_d --out-dir runs
+
+sweep-check: $(EXTRACTED) | setup
+	$(PY) -m abrisk.sweep --points 1,1 4,4 10,10 --corner tt_025C_1v80 --compare $(SWEEP)
+
+# example of the fit on points generated from the curve's equation
+eec-example: | setup
+	$(PY) tests/cases/eec/make_cases.py
+	$(PY) -m abrisk.eec tests/cases/eec/eec_example.csv --out-dir doc
+
 # routed block on abr_dbl and hd rows, from a clean folder
 BLOCK := drivers
 BLOCK_DIR := build/flow/$(BLOCK)
@@ -102,7 +118,7 @@ BLOCK_GDS := $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/6_final.gds
 
 block: $(BLOCK_GDS)
 
-$(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow/$(BLOCK)/config.mk flow/$(BLOCK)/constraint.sdc flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl abrisk/structures.py
+$(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow/$(BLOCK)/config.mk flow/library.mk flow/$(BLOCK)/constraint.sdc flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl abrisk/structures.py
 	rm -rf $(BLOCK_DIR)
 	$(PY) -m abrisk.structures $(BLOCK) --out $(BLOCK_DIR)/src
 	@echo "block: OpenROAD flow for $(BLOCK) on $(NPROC) cores, log in $(BLOCK_DIR)/flow.log"
@@ -115,7 +131,7 @@ RINGS := ring_cmc31 ring_kitfa31 ring_kitinv31
 
 rings: $(RINGS:%=build/rings/%.gds)
 
-build/rings/%.gds: $(CELLS:%=build/gds/%.gds) lef/abr_site.lef $(CELLS:%=lef/%.lef) lib/abr__tt_025C_1v80.lib flow/rings/config.mk \
+build/rings/%.gds: $(CELLS:%=build/gds/%.gds) lef/abr_site.lef $(CELLS:%=lef/%.lef) lib/abr__tt_025C_1v80.lib flow/rings/config.mk flow/library.mk \
 		flow/rings/constraint.sdc flow/rings/dont_touch.tcl flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl flow/pin_shapes.py abrisk/structures.py | setup
 	rm -rf build/flow/$*
 	$(PY) -m abrisk.structures $* --out build/flow/$*/src

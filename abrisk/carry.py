@@ -6,8 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import partial
 
-from abrisk import fo4
-from abrisk.fo4 import FF, FIRST_EDGE, FJ, HALF_PERIOD, LIMITS, MAX_STEP, PS, RAMP, ROOT, SETTLED, SIMULATIONS
+from . import spice
+from .fo4 import Fo4Error
+from .spice import LIMITS, ROOT
 
 RUNS = ROOT / "build" / "carry"
 CELLS = ("abr_fa_cmc_1", "sky130_fd_sc_hd__fa_1")
@@ -19,6 +20,13 @@ CARRIES = {"COUT_N": True, "COUT": False}
 SUMS = {"SUM_N": True, "SUM": False}
 COPIES = ("driver", "dut", "load")
 
+# stimulus (s)
+FIRST_EDGE = 0.5e-9
+HALF_PERIOD = 4e-9
+RAMP = 100e-12
+MAX_STEP = 2e-12
+SETTLED = 0.01
+
 # charge deck (s)
 HOLD = 20e-12
 STEP = 1e-12
@@ -27,21 +35,15 @@ CHARGE_STEP = 0.05e-12
 
 # largest relative gap between the energy and C_sw VDD^2 / 2 that the tests accept
 BOUND = 0.25
-# report unit
-FC = 1e15
+# report units
+PS, FF, FJ, FC = 1e12, 1e15, 1e15, 1e15
 
 
-class CarryError(fo4.Fo4Error):
+class CarryError(Fo4Error):
     pass
 
 
-@dataclass(frozen=True)
-class Netlist:
-    path: pathlib.Path
-    cell: str
-    ports: tuple
-    internal: tuple
-
+class Netlist(spice.Netlist):
     @property
     def carry(self):
         return next(port for port in self.ports if port in CARRIES)
@@ -58,7 +60,7 @@ class Netlist:
 @dataclass(frozen=True)
 class Result:
     cell: str
-    corner: fo4.Corner
+    corner: spice.Corner
     carry: str
     inverting: bool
     rise: float
@@ -91,59 +93,16 @@ class Result:
 
 
 def read_netlist(path, cell):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CarryError(f"extracted netlist of {cell} is missing at {path}; "
-                         f"run 'signoff extract signoff/abr.toml {cell}'")
-    ports, ended, inside, nodes, devices = None, False, False, {}, 0
-    for index, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        where = f"{path}:{index}"
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 3:
-                raise CarryError(f"{where}: .subckt without ports")
-            inside = words[1] == cell
-            if inside:
-                ports = words[2:]
-            continue
-        if head == ".ends":
-            ended = ended or inside
-            inside = False
-            continue
-        if not inside:
-            continue
-        if head[0] in "cr":
-            if len(words) != 4:
-                raise CarryError(f"{where}: garbled line '{line.strip()}' (expected name, two nodes and a value)")
-            try:
-                fo4.number(words[3])
-            except ValueError:
-                raise CarryError(f"{where}: garbled value '{words[3]}'") from None
-            nodes.update(dict.fromkeys(words[1:3]))
-        elif head[0] == "x":
-            first = next((k for k, word in enumerate(words) if "=" in word), len(words))
-            if first < 3 or any("=" not in word for word in words[first:]):
-                raise CarryError(f"{where}: garbled instance '{line.strip()}'")
-            nodes.update(dict.fromkeys(words[1:first - 1]))
-            devices += 1
-        else:
-            raise CarryError(f"{where}: garbled line '{line.strip()}'")
-
-    if ports is None or not ended:
-        raise CarryError(f"{path} holds no complete .subckt {cell}")
+    with spice.errors_as(CarryError):
+        found = spice.read_netlist(path, cell)
+    ports = found.ports
     carries = [port for port in ports if port in CARRIES]
     sums = [port for port in ports if port in SUMS]
     if len(carries) != 1 or len(sums) != 1 or sorted(ports) != sorted([*INPUTS, *GROUNDS, *SUPPLIES, *carries, *sums]):
         raise CarryError(f"{path}: ports of {cell} are {' '.join(ports)}, expected "
                          f"{', '.join(INPUTS + GROUNDS + SUPPLIES)}, one carry output ({' or '.join(CARRIES)}) "
                          f"and one sum output ({' or '.join(SUMS)})")
-    if not devices:
-        raise CarryError(f"{path}: {cell} has no devices")
-    internal = tuple(node for node in nodes if node not in ports and node != "0")
-    return Netlist(path, cell, tuple(ports), internal)
+    return Netlist(found.path, cell, ports, found.internal)
 
 
 def nets(copy):
@@ -197,15 +156,8 @@ def write_deck(netlist, corner, folder):
     half = vdd / 2
     moments = times()
     pulse = f"pulse(0 {vdd} {FIRST_EDGE:g} {RAMP:g} {RAMP:g} {HALF_PERIOD - RAMP:g} {4 * HALF_PERIOD:g})"
-    lines = [
-        f"* carry bench of {netlist.cell} at {corner.name}",
-        f".lib \"{corner.models}\" {corner.process}",
-        f".include \"{netlist.path.resolve()}\"",
-        f".temp {corner.temp:g}",
-        ".options method=gear reltol=1e-4",
-        "",
-        "* supplies of each copy",
-    ]
+    lines = spice.header(f"carry bench of {netlist.cell} at {corner.name}", corner, [netlist.path])
+    lines += ["", "* supplies of each copy"]
     for copy in COPIES:
         lines += [f"v{copy} vdd_{copy} 0 {vdd}", f"vgnd_{copy} gnd_{copy} 0 0"]
 
@@ -220,7 +172,6 @@ def write_deck(netlist, corner, folder):
     ]
 
     control = [
-        "", ".control", "set num_threads=1",
         f"tran {MAX_STEP / 2:g} {moments['stop']:g} 0 {MAX_STEP:g}",
         "let p_supply = -v(vdd_dut)*i(vdut)",
         "let p_ground = -v(gnd_dut)*i(vgnd_dut)",
@@ -244,12 +195,11 @@ def write_deck(netlist, corner, folder):
             measures[f"{node}_{moment}"] = f"find {vector} at={moments[moment]:g}"
     for name, text in measures.items():
         control += [f"meas tran {name} {text}", f"echo RESULT {name} $&{name}"]
-    control += ["quit", ".endc", ".end", ""]
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "carry.sp"
-    deck.write_text("\n".join(lines + control))
+    deck.write_text("\n".join(lines + spice.control(control)))
     return deck
 
 
@@ -284,15 +234,9 @@ def write_charge_deck(netlist, corner, folder, values):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     probed = write_probed(netlist, folder)
-    lines = [
-        f"* charge over swing of {netlist.cell} at {corner.name}",
-        f".lib \"{corner.models}\" {corner.process}",
-        f".include \"{probed.resolve()}\"",
-        f".temp {corner.temp:g}",
-        ".options method=gear reltol=1e-4",
-        "",
-        "* every net held at its settled level with the carry low, then stepped to its level with the carry high",
-    ]
+    lines = spice.header(f"charge over swing of {netlist.cell} at {corner.name}", corner, [probed])
+    lines += ["", "* every net held at its settled level with the carry low, then stepped to its level with the "
+                  "carry high"]
     for copy in ("dut", "load"):
         lines += [f"v{copy} vdd_{copy} 0 {vdd}", f"vgnd_{copy} gnd_{copy} 0 0"]
     for node in probed_nodes(netlist):
@@ -302,14 +246,13 @@ def write_charge_deck(netlist, corner, folder, values):
     lines += ["", instance(netlist, "dut", probed=True), instance(netlist, "load", probed=True)]
 
     # the step is short so that channel current while it lasts adds well under a percent to the charge
-    control = ["", ".control", "set num_threads=1", f"tran {CHARGE_STEP:g} {SPAN:g} 0 {CHARGE_STEP:g}"]
+    control = [f"tran {CHARGE_STEP:g} {SPAN:g} 0 {CHARGE_STEP:g}"]
     for node in switching(netlist, values, vdd):
         control += [f"let i_{node} = -i(v{node})",
                     f"meas tran q_{node} integ i_{node} from={HOLD / 2:g} to={SPAN - HOLD / 2:g}",
                     f"echo RESULT q_{node} $&q_{node}"]
-    control += ["quit", ".endc", ".end", ""]
     deck = folder / "charge.sp"
-    deck.write_text("\n".join(lines + control))
+    deck.write_text("\n".join(lines + spice.control(control)))
     return deck
 
 
@@ -351,16 +294,26 @@ def say(text):
     sys.stdout.flush()
 
 
+def corner(name, limits=LIMITS):
+    with spice.errors_as(CarryError):
+        return spice.corner(name, limits)
+
+
+def run_deck(deck, names):
+    with spice.errors_as(CarryError):
+        return spice.run(deck, names)
+
+
 def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
-    chosen = fo4.corner(corner_name, limits)
-    netlist = read_netlist(netlist or fo4.extracted(cell), cell)
+    chosen = corner(corner_name, limits)
+    netlist = read_netlist(netlist or spice.extracted(cell), cell)
     folder = pathlib.Path(folder or RUNS / f"{cell}_{chosen.name}")
     vdd = chosen.vdd
 
     say(f"{cell} at {chosen.name}, bench ...")
     began = time.monotonic()
     deck = write_deck(netlist, chosen, folder / "bench")
-    values = fo4.run_deck(deck, expected_names(netlist))
+    values = run_deck(deck, expected_names(netlist))
     where = deck.with_suffix(".log")
     check_sense(netlist, values, vdd, where)
     settled(netlist, values, vdd, where)
@@ -374,7 +327,7 @@ def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
     began = time.monotonic()
     swings = switching(netlist, values, vdd)
     deck = write_charge_deck(netlist, chosen, folder / "charge", values)
-    charges = fo4.run_deck(deck, [f"q_{node}" for node in swings])
+    charges = run_deck(deck, [f"q_{node}" for node in swings])
     # each net takes its charge from the supply on its own rising edge. a net whose charge moves against its
     # swing is a floating net pushed by coupling, which takes its charge from the falling side instead
     delivered = {node: max(0.0, charges[f"q_{node}"] * (1 if swing > 0 else -1)) for node, swing in swings.items()}
@@ -458,7 +411,7 @@ def report(results, command):
 
 
 def measure_all(cells, chosen):
-    with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.SIMULATIONS) as pool:
         return dict(zip(cells, pool.map(partial(simulate, corner_name=chosen.name), cells)))
 
 
@@ -469,11 +422,11 @@ def main(argv=None):
     parser.add_argument("--out", help="report path, runs/carry_PROCESS.txt by default")
     args = parser.parse_args(argv)
     try:
-        chosen = fo4.corner(args.corner)
+        chosen = corner(args.corner)
         for cell in CELLS:
-            read_netlist(fo4.extracted(cell), cell)
+            read_netlist(spice.extracted(cell), cell)
         results = measure_all(CELLS, chosen)
-    except fo4.Fo4Error as error:
+    except spice.SpiceError as error:
         sys.exit(f"carry: {error}")
     command = f"python -m abrisk.carry --corner {chosen.name}"
     if args.out:

@@ -1,21 +1,16 @@
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 import time
 
-from . import liberty
+from . import liberty, spice
 from .library import ROOT, SUPPLIES, cell as library_cell, lef_area
 from .logic import arcs, states
 
-CORNERS = {
-    "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25},
-    "ss_100C_1v60": {"process": "ss", "vdd": 1.60, "temp": 100},
-}
+# corners of signoff/abr.limits.toml that have a Liberty file
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 SLOWEST = "ss_100C_1v60"
 
 # the kit's input transition index (ns)
@@ -25,28 +20,18 @@ PROBE_LOADS = [0.005, 0.02, 0.08]
 RAMP_SHARE = 0.6
 START = 0.2e-9
 
-LINE = re.compile(r"^RESULT (\d+) (\w+) (\S+)\s*$")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
-class CharError(RuntimeError):
+class CharError(spice.SpiceError):
     pass
 
 
 def corner(name):
     if name not in CORNERS:
         raise CharError(f"corner '{name}' is not characterised here; the corners are {', '.join(CORNERS)}")
-    return CORNERS[name]
-
-
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set")
-    path = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise CharError(f"no device models at {path}")
-    return path
+    with spice.errors_as(CharError):
+        return spice.corner(name)
 
 
 def read_netlist(path, name):
@@ -54,38 +39,8 @@ def read_netlist(path, name):
     path = pathlib.Path(path)
     if not path.is_file():
         raise CharError(f"no extracted netlist for {name} at {path}; run 'signoff extract signoff/abr.toml {name}'")
-    ports, ended = None, False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 3:
-                raise CharError(f"{path}:{number}: .subckt line without ports")
-            if words[1] == name:
-                ports = words[2:]
-        elif head == ".ends":
-            ended = True
-        elif head[0] == "x" and len(words) >= 8 and all("=" in word for word in words[6:]):
-            sizes = dict(word.split("=", 1) for word in words[6:])
-            if not {"w", "l"} <= set(sizes):
-                raise CharError(f"{path}:{number}: cannot read line '{line.strip()}' (a device without w and l)")
-            for key, value in sizes.items():
-                try:
-                    float(value)
-                except ValueError:
-                    raise CharError(f"{path}:{number}: cannot read parameter '{key}={value}'") from None
-        elif head[0] in "cr" and len(words) == 4:
-            try:
-                float(words[3])
-            except ValueError:
-                raise CharError(f"{path}:{number}: cannot read value '{words[3]}'") from None
-        else:
-            raise CharError(f"{path}:{number}: cannot read line '{line.strip()}'")
-    if ports is None or not ended:
-        raise CharError(f"{path} holds no complete .subckt {name}")
-    return ports
+    with spice.errors_as(CharError):
+        return list(spice.read_netlist(path, name).ports)
 
 
 def load_top(loads, slews, limit):
@@ -137,28 +92,23 @@ class Run:
         self.expected = {}
 
     def deck(self):
-        vdd = self.corner["vdd"]
+        vdd = self.corner.vdd
         pin = self.pin.lower()
-        lines = [f"* {self.cell['name']} {self.pin} {self.corner_name}",
-                 f".lib \"{models()}\" {self.corner['process']}",
-                 f".include \"{self.netlist.resolve()}\"",
-                 f".temp {self.corner['temp']}",
-                 ".options method=gear reltol=1e-4",
-                 f"VVPWR vpwr 0 {vdd}", f"VVPB vpb 0 {vdd}", "VVGND vgnd 0 0", "VVNB vnb 0 0",
-                 f"V{pin} {pin} 0 PWL(0 0 1e-9 0)"]
+        lines = spice.header(f"{self.cell['name']} {self.pin} {self.corner_name}", self.corner, [self.netlist])
+        lines += [f"VVPWR vpwr 0 {vdd}", f"VVPB vpb 0 {vdd}", "VVGND vgnd 0 0", "VVNB vnb 0 0",
+                  f"V{pin} {pin} 0 PWL(0 0 1e-9 0)"]
         for name in self.cell["inputs"]:
             if name != self.pin:
                 lines.append(f"V{name.lower()} {name.lower()} 0 0")
         lines.append(f"XDUT {' '.join(port.lower() for port in self.ports)} {self.cell['name']}")
         for output in self.cell["outputs"]:
             lines.append(f"C{output.lower()} {output.lower()} 0 1e-15")
-        lines += [".control", "set num_threads=1"]
+        control = []
         for index, point in enumerate(self.points):
-            lines += self._point(index, point, vdd)
+            control += self._point(index, point, vdd)
         if self.leakage:
-            lines += self._leakage(len(self.points), vdd)
-        lines += ["quit", ".endc", ".end", ""]
-        return "\n".join(lines)
+            control += self._leakage(len(self.points), vdd)
+        return "\n".join(lines + spice.control(control))
 
     def _levels(self, state, vdd):
         """alter lines that set the inputs other than the switching one (models load once, so no reset)."""
@@ -210,37 +160,35 @@ class Run:
             self.expected.setdefault(index + number, []).append("leak")
         return lines
 
+    @property
+    def where(self):
+        return f"{self.cell['name']} {self.pin} {self.corner_name} ({self.folder / 'deck.log'})"
+
     def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / "deck.sp"
         deck.write_text(self.deck())
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, env=env)
-        except FileNotFoundError:
-            raise CharError("ngspice is not on PATH") from None
-        (self.folder / "ngspice.log").write_text(done.stdout + done.stderr)
-        return self.parse(done.stdout + done.stderr, done.returncode)
+        with spice.errors_as(CharError):
+            found = spice.run(deck, where=self.where)
+        return self.values(found)
 
     def parse(self, text, returncode=0):
-        where = f"{self.cell['name']} {self.pin} {self.corner_name} ({self.folder / 'ngspice.log'})"
-        if returncode:
-            raise CharError(f"ngspice exited with {returncode} for {where}")
-        for line in text.splitlines():
-            if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower():
-                raise CharError(f"ngspice failed for {where}: {line.strip()}")
+        with spice.errors_as(CharError):
+            found = spice.parse(text, returncode, self.where)
+        return self.values(found)
+
+    def values(self, found):
+        """Parsed values keyed by (point, name), each expected one present."""
         values = {}
-        for line in text.splitlines():
-            found = LINE.match(line.strip())
-            if found:
-                try:
-                    values[(int(found.group(1)), found.group(2))] = float(found.group(3))
-                except ValueError:
-                    raise CharError(f"cannot read '{line.strip()}' for {where}") from None
+        for key, value in found.items():
+            index, _, name = key.partition(" ")
+            if not index.isdigit() or not name:
+                raise CharError(f"cannot read result '{key}' for {self.where}")
+            values[(int(index), name)] = value
         for index, names in self.expected.items():
             for name in names:
-                if (index, name) not in values or not math.isfinite(values[(index, name)]):
-                    raise CharError(f"no value of {name} for point {index} of {where}")
+                if (index, name) not in values:
+                    raise CharError(f"no value of {name} for point {index} of {self.where}")
         return values
 
 
@@ -400,7 +348,8 @@ def characterise(names, corners, extracted, out, build, jobs):
 
     written = []
     for corner_name in corners:
-        vdd = CORNERS[corner_name]["vdd"]
+        chosen = corner(corner_name)
+        vdd = chosen.vdd
         entries = []
         for one in cells:
             pins, leakage, timing, index_of = {}, {}, {}, {}
@@ -418,7 +367,8 @@ def characterise(names, corners, extracted, out, build, jobs):
                                         leakage=leakage, outputs=one["outputs"]))
         path = pathlib.Path(out) / f"abr__{corner_name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty.write(f"abr__{corner_name}", CORNERS[corner_name], SLEW_INDEX, entries))
+        conditions = {"vdd": chosen.vdd, "temp": chosen.temp}
+        path.write_text(liberty.write(f"abr__{corner_name}", conditions, SLEW_INDEX, entries))
         written.append(path)
         print(f"characterise: wrote {path}", flush=True)
     return written
@@ -429,14 +379,14 @@ def main(argv=None):
                                      description="characterise extracted cells with ngspice and write Liberty")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
-    parser.add_argument("--extracted", default=str(ROOT / "build/extracted"))
+    parser.add_argument("--extracted", default=str(spice.EXTRACTED))
     parser.add_argument("--out", default=str(ROOT / "build/lib"))
     parser.add_argument("--build", default=str(ROOT / "build/characterise"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
         characterise(args.cells, args.corners, args.extracted, args.out, args.build, args.jobs)
-    except (CharError, ValueError) as error:
+    except (spice.SpiceError, ValueError) as error:
         sys.exit(f"characterise: {error}")
 
 

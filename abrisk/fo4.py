@@ -1,9 +1,7 @@
 import argparse
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -13,10 +11,10 @@ from functools import partial
 
 from scipy.optimize import brentq
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "abr.limits.toml"
+from . import spice
+from .spice import LIMITS, ROOT
+
 LIBRARY = ROOT / "signoff" / "abr.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "fo4"
 CELLS = ("abr_inv_1", "sky130_fd_sc_hd__inv_1")
 INPUT = "A"
@@ -24,10 +22,6 @@ GROUNDS = ("VGND", "VNB")
 SUPPLIES = ("VPB", "VPWR")
 # output port names of the kit, and whether each inverts
 OUTPUTS = {"Y": True, "X": False}
-KITS = {"sky130": "sky130A"}
-MODELS = "libs.tech/combined/sky130.lib.spice"
-# ngspice processes at a time
-SIMULATIONS = 2
 
 FANOUT = 4
 # gate drives of the alpha-power fit, as fractions of VDD
@@ -40,10 +34,6 @@ HALF_PERIOD = 4e-9
 RAMP = 100e-12
 MAX_STEP = 2e-12
 SETTLED = 0.01
-
-RESULT = re.compile(r"^RESULT (\w+) (\S+)$")
-FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such)\b", re.I)
-NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?$", re.I)
 
 # report units
 PS, FF, FJ, UA = 1e12, 1e15, 1e15, 1e6
@@ -73,17 +63,8 @@ FIGURES = [
 ]
 
 
-class Fo4Error(RuntimeError):
+class Fo4Error(spice.SpiceError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    models: pathlib.Path
 
 
 @dataclass(frozen=True)
@@ -141,7 +122,7 @@ class Estimate:
 @dataclass(frozen=True)
 class Result:
     cell: str
-    corner: Corner
+    corner: spice.Corner
     rise: float
     fall: float
     energy: float
@@ -165,91 +146,17 @@ class Result:
 
 
 def corner(name, limits=LIMITS):
-    limits = pathlib.Path(limits)
-    if not limits.is_file():
-        raise Fo4Error(f"no corner list at {limits}")
-    try:
-        table = tomllib.loads(limits.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise Fo4Error(f"cannot read {limits}: {error}") from None
-    entries = {entry.get("name"): entry for entry in table.get("corner", [])}
-    if name not in entries:
-        raise Fo4Error(f"unknown corner '{name}', {limits} lists {', '.join(map(str, entries)) or 'none'}")
-    kit = table.get("kit")
-    if kit not in KITS:
-        raise Fo4Error(f"kit '{kit}' of {limits} has no PDK on this machine ({', '.join(KITS)} has)")
-    entry = entries[name]
-    try:
-        process, vdd, temp = str(entry["process"]), float(entry["vdd"]), float(entry["temp"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise Fo4Error(f"corner '{name}' of {limits} lacks process, vdd or temp ({error})") from None
-    models = pdk_root() / KITS[kit] / MODELS
-    if not models.is_file():
-        raise Fo4Error(f"no device models at {models}")
-    if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", models.read_text(), re.M | re.I):
-        raise Fo4Error(f"{models} has no section '{process}' for corner '{name}'")
-    return Corner(name, process, vdd, temp, models)
-
-
-def pdk_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def number(text):
-    found = NUMBER.match(text)
-    if not found:
-        raise ValueError(text)
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-             "f": 1e-15, "a": 1e-18}
-    return float(text[:found.start(3)] if found.group(3) else text) * scale.get((found.group(3) or "").lower(), 1)
+    with spice.errors_as(Fo4Error):
+        return spice.corner(name, limits)
 
 
 def read_ports(path, cell):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise Fo4Error(f"extracted netlist of {cell} is missing at {path}; run 'signoff extract signoff/abr.toml {cell}'")
-    ports, ended, devices = None, False, 0
-    for index, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        where = f"{path}:{index}"
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 3:
-                raise Fo4Error(f"{where}: .subckt without ports")
-            if words[1] == cell:
-                ports = words[2:]
-        elif head == ".ends":
-            ended = True
-        elif head[0] in "cr":
-            if len(words) != 4:
-                raise Fo4Error(f"{where}: garbled line '{line.strip()}' (expected name, two nodes and a value)")
-            try:
-                number(words[3])
-            except ValueError:
-                raise Fo4Error(f"{where}: garbled value '{words[3]}'") from None
-        elif head[0] == "x":
-            first = next((k for k, word in enumerate(words) if "=" in word), len(words))
-            settings = words[first:]
-            if first < 3 or any("=" not in word for word in settings):
-                raise Fo4Error(f"{where}: garbled instance '{line.strip()}'")
-            for setting in settings:
-                try:
-                    number(setting.split("=", 1)[1])
-                except ValueError:
-                    raise Fo4Error(f"{where}: garbled parameter '{setting}'") from None
-            devices += 1
-        else:
-            raise Fo4Error(f"{where}: garbled line '{line.strip()}'")
-    if ports is None or not ended:
-        raise Fo4Error(f"{path} holds no complete .subckt {cell}")
+    with spice.errors_as(Fo4Error):
+        ports = spice.read_netlist(path, cell).ports
     outputs = [port for port in ports if port in OUTPUTS]
     if len(outputs) != 1 or sorted(ports) != sorted([INPUT, *GROUNDS, *SUPPLIES, *outputs]):
         raise Fo4Error(f"{path}: ports of {cell} are {' '.join(ports)}, expected {INPUT}, "
                        f"{', '.join(GROUNDS + SUPPLIES)} and one output, {' or '.join(OUTPUTS)}")
-    if not devices:
-        raise Fo4Error(f"{path}: {cell} has no devices")
     return ports
 
 
@@ -276,12 +183,7 @@ def write_deck(cell, corner, netlist, folder, ports):
     middle = FIRST_EDGE + HALF_PERIOD
     stop = FIRST_EDGE + 2 * HALF_PERIOD
     pulse = f"pulse(0 {vdd} {FIRST_EDGE:g} {RAMP:g} {RAMP:g} {HALF_PERIOD - RAMP:g} {4 * HALF_PERIOD:g})"
-    lines = [
-        f"* fo4 bench of {cell} at {corner.name}",
-        f".lib \"{corner.models}\" {corner.process}",
-        f".include \"{pathlib.Path(netlist).resolve()}\"",
-        f".temp {corner.temp:g}",
-        ".options method=gear reltol=1e-4",
+    lines = spice.header(f"fo4 bench of {cell} at {corner.name}", corner, [netlist]) + [
         f"vdd vdd 0 {vdd}",
         "",
         "* driver, with three side loads so that its edge is an fo4 edge",
@@ -320,7 +222,6 @@ def write_deck(cell, corner, netlist, folder, ports):
 
     # the transient has a fixed stop time and largest step, which bounds its time points
     control = [
-        "", ".control", "set num_threads=1",
         f"tran {MAX_STEP / 2:g} {stop:g} 0 {MAX_STEP:g}",
         "let p_supply = -v(vdd_dut)*i(vdut)",
         "let p_ground = -v(gnd_dut)*i(vgnd_dut)",
@@ -358,12 +259,11 @@ def write_deck(cell, corner, netlist, folder, ports):
         control += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                     f"let c_low = imag(-i(vylow))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_low $&c_low",
                     f"let c_high = imag(-i(vyhigh))/(2*pi*{AC_FREQUENCY:g})", "echo RESULT c_high $&c_high"]
-    control += ["quit", ".endc", ".end", ""]
 
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "fo4.sp"
-    deck.write_text("\n".join(lines + control))
+    deck.write_text("\n".join(lines + spice.control(control)))
     return deck
 
 
@@ -378,44 +278,13 @@ def expected_names(inverting=True):
 
 
 def parse_output(text, returncode, where, names=None):
-    if returncode:
-        raise Fo4Error(f"ngspice exited with {returncode} for {where}")
-    for line in text.splitlines():
-        if FATAL.search(line):
-            raise Fo4Error(f"ngspice failed for {where}: {line.strip()}")
-    values = {}
-    for line in text.splitlines():
-        if not line.startswith("RESULT"):
-            continue
-        found = RESULT.match(line.strip())
-        if not found:
-            raise Fo4Error(f"cannot read '{line.strip()}' for {where}")
-        name, value = found.groups()
-        if name in values:
-            raise Fo4Error(f"{name} is reported twice for {where}")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise Fo4Error(f"cannot read '{line.strip()}' for {where}") from None
-        if not math.isfinite(values[name]):
-            raise Fo4Error(f"{name} is {value} for {where}")
-    missing = [name for name in names or expected_names() if name not in values]
-    if missing:
-        raise Fo4Error(f"no value of {', '.join(missing)} for {where}")
-    return values
+    with spice.errors_as(Fo4Error):
+        return spice.parse(text, returncode, where, names or expected_names())
 
 
 def run_deck(deck, names=None):
-    deck = pathlib.Path(deck)
-    log = deck.with_suffix(".log")
-    log.unlink(missing_ok=True)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=env)
-    except FileNotFoundError:
-        raise Fo4Error("ngspice is not on PATH") from None
-    log.write_text(done.stdout + done.stderr)
-    return parse_output(done.stdout + done.stderr, done.returncode, log, names)
+    with spice.errors_as(Fo4Error):
+        return spice.run(deck, names or expected_names())
 
 
 def alpha_power(currents, drives=DRIVES):
@@ -452,13 +321,9 @@ def settled(values, corner, where, inverting=True):
             raise Fo4Error(f"{name} is {values[name]:.4g} V, not settled at {rail:g} V, for {where}")
 
 
-def extracted(cell):
-    return EXTRACTED / f"{cell}.spice"
-
-
 def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
     chosen = corner(corner_name, limits)
-    netlist = pathlib.Path(netlist or extracted(cell))
+    netlist = pathlib.Path(netlist or spice.extracted(cell))
     ports = read_ports(netlist, cell)
     inverting = inverts(ports)
     folder = pathlib.Path(folder or RUNS / f"{cell}_{chosen.name}")
@@ -623,9 +488,9 @@ def library_cells(path=LIBRARY):
 
 def kit_cell(name):
     kit, library = name.split("_", 1)[0], name.split("__", 1)[0]
-    if kit not in KITS:
-        raise Fo4Error(f"kit '{kit}' of {name} has no PDK on this machine ({', '.join(KITS)} has)")
-    cells = pdk_root() / KITS[kit] / "libs.ref" / library / "spice" / f"{library}.spice"
+    if kit not in spice.KITS:
+        raise Fo4Error(f"kit '{kit}' of {name} has no PDK on this machine ({', '.join(spice.KITS)} has)")
+    cells = spice.pdk_root() / spice.KITS[kit] / "libs.ref" / library / "spice" / f"{library}.spice"
     if not cells.is_file():
         raise Fo4Error(f"no cell library {library} for {name} at {cells}")
     if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", cells.read_text(), re.M | re.I):
@@ -645,7 +510,7 @@ def pairs(texts, library=LIBRARY):
             kit_cell(kit)
         except Fo4Error as error:
             raise Fo4Error(f"pair '{text}': {error}") from None
-        if inverts(read_ports(extracted(cell), cell)) != inverts(read_ports(extracted(kit), kit)):
+        if inverts(read_ports(spice.extracted(cell), cell)) != inverts(read_ports(spice.extracted(kit), kit)):
             raise Fo4Error(f"pair '{text}': one cell inverts and the other does not")
         chosen.append((cell, kit))
     return chosen
@@ -669,7 +534,7 @@ def measure(cell, chosen):
 
 
 def measure_all(cells, chosen):
-    with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.SIMULATIONS) as pool:
         return dict(zip(cells, pool.map(partial(measure, chosen=chosen), cells)))
 
 
@@ -691,7 +556,7 @@ def main(argv=None):
             cells = list(CELLS)
             out = pathlib.Path(args.out or ROOT / "runs" / f"fo4_{chosen.process}.txt")
         results = measure_all(cells, chosen)
-    except Fo4Error as error:
+    except spice.SpiceError as error:
         sys.exit(f"fo4: {error}")
     command = f"python -m abrisk.fo4 --corner {chosen.name}"
     if args.pairs:

@@ -1,24 +1,19 @@
 import argparse
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from dataclasses import dataclass
 
 import numpy
 
-from .library import ROOT
+from . import spice
+from .spice import LIMITS, ROOT
 from .structures import STRUCTURES, StructureError, schematic, subckt_ports
 
 RUNS = ROOT / "build" / "oscillation"
-EXTRACTED = ROOT / "build" / "extracted"
-LIMITS = ROOT / "signoff" / "abr.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # the simulated time is a count of expected periods, each twice the loop length times this stage delay
 STAGE_DELAY = 250e-12
@@ -35,23 +30,13 @@ TIMEOUT = 3600
 
 # ngspice drops a garbled instance line with no more than a warning, so every warning fails the run too
 FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such|warning|ignored)\b", re.I)
-POINTS = re.compile(r"^RESULT points (\S+)\s*$", re.M)
 
 # report units
 NS, PS, MHZ = 1e9, 1e12, 1e-6
 
 
-class OscillationError(RuntimeError):
+class OscillationError(spice.SpiceError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    models: pathlib.Path
 
 
 @dataclass(frozen=True)
@@ -72,29 +57,16 @@ class Figures:
 
 def corner(name, limits=LIMITS):
     """A corner of the limits file, by its name or by its process where only one corner has that process."""
-    limits = pathlib.Path(limits)
-    try:
-        table = tomllib.loads(limits.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise OscillationError(f"cannot read the corners of {limits}: {error}") from None
-    entries = table.get("corner", [])
-    chosen = [entry for entry in entries if entry.get("name") == name]
-    if not chosen:
-        chosen = [entry for entry in entries if entry.get("process") == name]
-    if len(chosen) != 1:
-        listed = ", ".join(str(entry.get("name")) for entry in entries) or "none"
-        raise OscillationError(f"corner '{name}' names {len(chosen)} corners of {limits}, which lists {listed}")
-    entry = chosen[0]
-    try:
-        process, vdd, temp = str(entry["process"]), float(entry["vdd"]), float(entry["temp"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise OscillationError(f"corner '{entry.get('name')}' of {limits} lacks process, vdd or temp ({error})") from None
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
-    if not models.is_file():
-        raise OscillationError(f"no device models at {models}")
-    if not re.search(rf"^\.lib\s+{re.escape(process)}\s*$", models.read_text(), re.M | re.I):
-        raise OscillationError(f"{models} has no section '{process}'")
-    return Corner(entry["name"], process, vdd, temp, models)
+    with spice.errors_as(OscillationError):
+        entries = spice.read_limits(limits).get("corner", [])
+        names = [entry.get("name") for entry in entries]
+        if name not in names:
+            chosen = [entry.get("name") for entry in entries if entry.get("process") == name]
+            if len(chosen) != 1:
+                listed = ", ".join(map(str, names)) or "none"
+                raise OscillationError(f"corner '{name}' names {len(chosen)} corners of {limits}, which lists {listed}")
+            name = chosen[0]
+        return spice.corner(name, limits)
 
 
 def ring_structure(name):
@@ -106,23 +78,19 @@ def ring_structure(name):
     return structure
 
 
-def netlists(structure, folder=EXTRACTED):
+def netlists(structure, folder=None):
     """Extracted netlist of every distinct cell, each with the port order of its schematic."""
     paths = []
     for cell in dict.fromkeys(one.cell for one in structure.others):
-        path = pathlib.Path(folder) / f"{cell}.spice"
-        if not path.is_file():
-            raise OscillationError(f"extracted netlist of {cell} is missing at {path}; "
-                                   f"run 'signoff extract signoff/abr.toml {cell}'")
-        found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text(), re.M | re.I)
-        if not found:
-            raise OscillationError(f"{path} holds no .subckt {cell}")
+        path = pathlib.Path(folder or spice.EXTRACTED) / f"{cell}.spice"
+        with spice.errors_as(OscillationError):
+            found = spice.read_netlist(path, cell).ports
         try:
             ports = subckt_ports(cell)
         except StructureError as error:
             raise OscillationError(str(error)) from None
-        if found.group(1).split() != ports:
-            raise OscillationError(f"{path}: ports of {cell} are {found.group(1).strip()}, "
+        if list(found) != ports:
+            raise OscillationError(f"{path}: ports of {cell} are {' '.join(found)}, "
                                    f"its schematic has {' '.join(ports)}")
         paths.append(path)
     return paths
@@ -138,56 +106,27 @@ def write_deck(structure, chosen, paths, folder):
     (folder / "ring.spice").write_text(schematic(structure))
     stop = SIMULATED * expected_period(structure)
     start = f"xring.{structure.ring.start}"
-    lines = [f"* oscillation of {structure.name} at {chosen.name}",
-             f".lib \"{chosen.models}\" {chosen.process}"]
-    lines += [f".include \"{path.resolve()}\"" for path in paths]
-    lines += [".include \"ring.spice\"",
-              f".temp {chosen.temp:g}",
-              ".options klu",
-              "",
+    lines = spice.header(f"oscillation of {structure.name} at {chosen.name}", chosen,
+                         [*paths, folder / "ring.spice"], options="klu")
+    lines += ["",
               f"vdd vdd 0 {chosen.vdd:g}",
               "vss vss 0 0",
               f"xring out vdd vss {structure.name}",
-              f".ic v({start})=0",
-              "",
-              ".control",
-              "set num_threads=1",
-              f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-              "let points = length(time)",
-              "echo RESULT points $&points",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"wrdata start.txt v({start})",
-              "quit",
-              ".endc",
-              ".end",
-              ""]
+              f".ic v({start})=0"]
+    control = [f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+               "let points = length(time)",
+               "echo RESULT points $&points",
+               "set wr_singlescale",
+               "set wr_vecnames",
+               f"wrdata start.txt v({start})"]
     deck = folder / "oscillation.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text("\n".join(lines + spice.control(control)))
     return deck
 
 
-def run(deck):
-    """Runs ngspice on one thread and returns its log."""
-    deck = pathlib.Path(deck)
-    log = deck.with_suffix(".log")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              env=env, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise OscillationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        log.write_text(f"ngspice stopped after {TIMEOUT} s\n")
-        raise OscillationError(f"ngspice did not finish within {TIMEOUT} s for {deck}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    for line in text.splitlines():
-        if FATAL.search(line):
-            raise OscillationError(f"ngspice failed for {log}: {line.strip()}")
-    if done.returncode:
-        raise OscillationError(f"ngspice exited with {done.returncode} for {log}")
-    return text
+def run(deck, names=()):
+    with spice.errors_as(OscillationError):
+        return spice.run(deck, names, fatal=FATAL, timeout=TIMEOUT)
 
 
 def samples(text):
@@ -259,20 +198,17 @@ def check(name, corner_name="tt", folder=None):
         (RUNS / name).mkdir(parents=True, exist_ok=True)
         folder = tempfile.mkdtemp(prefix=f"{chosen.name}_", dir=RUNS / name)
     deck = write_deck(structure, chosen, paths, folder)
-    log = run(deck)
+    points = run(deck, ["points"])["points"]
 
     # a short waveform file would pass for a short run, so its rows must match ngspice's count of points
-    found = POINTS.search(log)
-    if not found:
-        raise OscillationError(f"ngspice reported no count of time points in {deck.with_suffix('.log')}")
     waveform = deck.parent / "start.txt"
     try:
         text = waveform.read_text()
     except OSError as error:
         raise OscillationError(f"cannot read the waveform: {error}") from None
     rows = sum(1 for line in text.splitlines() if line.strip()) - 1
-    if not math.isclose(rows, float(found.group(1))):
-        raise OscillationError(f"{waveform} holds {rows} rows, ngspice reported {found.group(1)} time points")
+    if not math.isclose(rows, points):
+        raise OscillationError(f"{waveform} holds {rows} rows, ngspice reported {points:g} time points")
     try:
         return chosen, measure(text, chosen.vdd)
     except OscillationError as error:

@@ -29,30 +29,36 @@ def grid():
     return [(k_c1, k_c2) for k_c1 in values for k_c2 in values]
 
 
+def write(points, folder, progress=True):
+    """GDS, schematic and signoff configuration of the given (K_C1, K_C2) points; returns {cell: area in um2}."""
+    folder = pathlib.Path(folder)
+    for sub in ("gds", "cells"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    tech = Tech()
+    areas = {}
+    for number, (k_c1, k_c2) in enumerate(points, 1):
+        layout = abr_fa_cmc.generate(k_c1, k_c2, tech)
+        layout.write(folder / "gds")
+        name, text = schematic.fill(k_c1, k_c2)
+        (folder / "cells" / f"{name}.spice").write_text(text)
+        areas[name] = layout.sites * tech.row["site_width"] * tech.row["height"] / 1e6
+        if progress and number % 19 == 0:
+            print(f"cmc_grid: {number} of {len(points)} points written", flush=True)
+    (folder / "grid.toml").write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in areas), folder=folder))
+    (folder / "cells.txt").write_text("\n".join(areas) + "\n")
+    return areas
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write every point of the mirror adder's K grid and its signoff "
                                                  "configuration")
     parser.add_argument("--out", default="build/grid")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(args.out)
-    for sub in ("gds", "cells"):
-        (folder / sub).mkdir(parents=True, exist_ok=True)
-    tech = Tech()
-    names = []
-    points = grid()
-    for number, (k_c1, k_c2) in enumerate(points, 1):
-        try:
-            abr_fa_cmc.generate(k_c1, k_c2, tech).write(folder / "gds")
-            name, text = schematic.fill(k_c1, k_c2)
-        except TechError as error:
-            sys.exit(f"cmc_grid: K_C1 = {k_c1:g}, K_C2 = {k_c2:g}: {error}")
-        (folder / "cells" / f"{name}.spice").write_text(text)
-        names.append(name)
-        if number % 19 == 0:
-            print(f"cmc_grid: {number} of {len(points)} points written", flush=True)
-    (folder / "grid.toml").write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in names), folder=folder))
-    (folder / "cells.txt").write_text("\n".join(names) + "\n")
-    print(f"wrote {folder / 'grid.toml'}")
+    try:
+        write(grid(), args.out)
+    except TechError as error:
+        sys.exit(f"cmc_grid: {error}")
+    print(f"wrote {pathlib.Path(args.out) / 'grid.toml'}")
 
 
 if __name__ == "__main__":

@@ -77,13 +77,13 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - A linear chain D = t0 + n t, with a driver delay t0 of one stage, gives p = 0.84 over n = 2 to 16. A mildly quadratic chain gives p below 1.
      - medium
      - The chain delay is measured from the CIN of the first stage to the carry of the last, and both p and b / a of c + a n + b n^2 are reported. Case 4 of the second review changes the fitted form.
-     - The chain-exponent test with a fixed offset. Not built yet (chains), listed in signoff/pending as ``project:review:10``.
+     - ``tests/test_chain.py`` fits linear chains with offsets of plus and minus one stage delay and finds p = 1.000 with b / a near 0, and p = 2.000 for a chain growing as n^2. The chain delay measured from the first stage's CIN needs the chains, which are not built yet, so the finding stays listed in signoff/pending as ``project:review:10``.
    * - 11
      - The EEC fit is ill-conditioned on narrow curves
      - A CPL-like curve (ratios 1.21 and 1.25, gamma 0.04) with 1 % scatter gives gamma from 0.011 to 0.052 at the 10th and 90th percentiles, and a three-point fit has no residual to show it.
      - medium
      - The fit reports its residual, the condition number and a bootstrap interval with a fixed seed, and marks a three-point fit as determined.
-     - The narrow-curve test with 1 % scatter. Not built yet (fit), listed in signoff/pending as ``project:review:11``.
+     - The fit reports the RMS orthogonal distance, the condition number and bootstrap intervals (200 resamples, seed 1), and marks a three-point fit as determined. ``tests/test_eec.py`` fits the CPL-like curve with 1 % scatter, and each interval covers its true value. The same table passed through the selection first keeps four points, and its intervals miss all three values. That case is kept as a listed miss (README, Energy-delay analysis).
    * - 12
      - Sweep time per point and memory per batch
      - With fingers a CMC point averages about 48 devices and 9 s of simulation before parasitics, extraction and layout, so 361 points take 45 to 60 minutes on two cores. At about 250 MB a point, batches of 45 points need about 11 GB each.
@@ -94,7 +94,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
 Second review
 -------------
 
-A second review of the fixed plan against the library requirements found four more cases, by reading alone. Case 1 is covered by the ratio of the Release 1 rings. The parts that cases 2 to 4 concern (ring_cpl, the sweep and the chains) do not exist yet, so each of them is held open in signoff/pending until its part and test are built.
+A second review of the fixed plan against the library requirements found four more cases, by reading alone. Case 1 is covered by the ratio of the Release 1 rings and case 4 by the chain fit and its test. The parts that cases 2 and 3 concern (ring_cpl, and the sweep's selection on the ring delay) are held open in signoff/pending until their part and test are built.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ A second review of the fixed plan against the library requirements found four mo
      - The chain fit of a n^p has no offset term. A linear chain with an offset of one stage delay (D = 3, 5, 9, 17 at n = 2, 4, 8, 16) gives a least-squares p of 0.84, outside the 0.05 of the test, and a test written with a small offset would still pass.
      - medium
      - The form D(n) = c + a n^p replaces the log-space fit of a n^p. Its test uses offsets of plus and minus one stage delay.
-     - Not built yet (chains), listed in signoff/pending as ``project:case:4``.
+     - ``abrisk/chain.py`` fits D(n) = c + a n^p and c + a n + b n^2. With D = 3, 5, 9, 17 at n = 2, 4, 8 and 16 it finds p = 1.000 where the fit of a n^p gave 0.84 (``tests/test_chain.py``).
 
 Review of the changes of the second turn
 ----------------------------------------

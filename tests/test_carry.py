@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from abrisk import carry, fo4
+from abrisk import carry, spice
 from abrisk.fo4 import Fo4Error
 from conftest import ROOT
 
@@ -23,7 +23,7 @@ Cw0 SUM_N VGND 1e-16
 
 
 def extract(cell):
-    if not fo4.extracted(cell).is_file():
+    if not spice.extracted(cell).is_file():
         subprocess.run(["signoff", "extract", "signoff/abr.toml", cell], cwd=ROOT, check=True)
 
 
@@ -32,7 +32,7 @@ def ring(tmp_path_factory):
     folder = tmp_path_factory.mktemp("carry")
     for cell in carry.CELLS:
         extract(cell)
-    with ThreadPoolExecutor(max_workers=fo4.SIMULATIONS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.SIMULATIONS) as pool:
         results = pool.map(lambda cell: carry.simulate(cell, TT, folder=folder / cell), carry.CELLS)
         return dict(zip(carry.CELLS, results))
 
@@ -100,7 +100,7 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     with pytest.raises(Fo4Error, match="extracted netlist of abr_fa_cmc_1 is missing"):
         carry.simulate(MIRROR, TT, netlist=tmp_path / "abr_fa_cmc_1.spice", folder=tmp_path / "run")
 
-    monkeypatch.setattr(fo4, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
     out = tmp_path / "carry.txt"
     with pytest.raises(SystemExit, match="extracted netlist of abr_fa_cmc_1 is missing"):
         carry.main(["--corner", TT, "--out", str(out)])

@@ -42,7 +42,7 @@ def test_unknown_corner():
 def test_kit_not_on_this_machine(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(ch.CharError, match="no device models"):
-        ch.models()
+        ch.corner("tt_025C_1v80")
 
 
 def test_unknown_cell():

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from abrisk import fo4
+from abrisk import fo4, spice
 from abrisk.fo4 import Fo4Error
 from conftest import ROOT
 
@@ -31,7 +31,7 @@ Cw0 A VGND 1e-15
 
 
 def extract(cell):
-    if not fo4.extracted(cell).is_file():
+    if not spice.extracted(cell).is_file():
         subprocess.run(["signoff", "extract", "signoff/abr.toml", cell], cwd=ROOT, check=True)
 
 

@@ -4,7 +4,7 @@ import subprocess
 import numpy
 import pytest
 
-from abrisk import oscillation
+from abrisk import oscillation, spice
 from abrisk.oscillation import OscillationError
 from abrisk.structures import STRUCTURES
 from conftest import ROOT
@@ -128,7 +128,7 @@ def test_ngspice_time_out_fails(tmp_path, monkeypatch):
 def ngspice_and_extracted_netlists():
     assert shutil.which("ngspice"), "the oscillation check needs ngspice on PATH"
     for cell in dict.fromkeys(one.cell for one in STRUCTURES["ring_cmc31"].others):
-        if not (oscillation.EXTRACTED / f"{cell}.spice").is_file():
+        if not spice.extracted(cell).is_file():
             subprocess.run(["signoff", "extract", "signoff/abr.toml", cell], cwd=ROOT, check=True)
 
 

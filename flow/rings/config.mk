@@ -8,11 +8,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(BLOCK_SRC)/$(RING).v
 export SDC_FILE = $(ROOT)/flow/rings/constraint.sdc
 
-# library views; the site comes before the cells that use it
-export ADDITIONAL_LEFS = $(ROOT)/lef/abr_site.lef $(ROOT)/lef/abr_inv_1.lef $(ROOT)/lef/abr_inv_4.lef $(ROOT)/lef/abr_clkbuf_8.lef $(ROOT)/lef/abr_fa_cmc_1.lef
-export ADDITIONAL_GDS = $(ROOT)/build/gds/abr_inv_1.gds $(ROOT)/build/gds/abr_inv_4.gds $(ROOT)/build/gds/abr_clkbuf_8.gds $(ROOT)/build/gds/abr_fa_cmc_1.gds
-export ADDITIONAL_LIBS = $(ROOT)/lib/abr__tt_025C_1v80.lib
-export ADDITIONAL_SITES = abr_dbl
+include $(ROOT)/flow/library.mk
 
 # four R0 abr_dbl rows of 88.32 um, as long as the stage rows of abrisk/structures.py
 export DIE_AREA = 0 0 100 54.4

@@ -1,0 +1,239 @@
+import contextlib
+import functools
+import math
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "abr.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+KITS = {"sky130": "sky130A"}
+MODELS = "libs.tech/combined/sky130.lib.spice"
+OPTIONS = "method=gear reltol=1e-4"
+# ngspice processes at a time for a bench
+SIMULATIONS = 2
+
+FATAL = re.compile(r"\b(error|fatal|failed|aborted|singular|timestep too small|no such)\b", re.I)
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[tgkmunpfa])?$", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    models: pathlib.Path
+
+
+@dataclass(frozen=True)
+class Netlist:
+    path: pathlib.Path
+    cell: str
+    ports: tuple
+    internal: tuple
+
+
+@contextlib.contextmanager
+def errors_as(kind):
+    """Raise errors of the layer as kind, a subclass of SpiceError, with the same message."""
+    try:
+        yield
+    except SpiceError as error:
+        if isinstance(error, kind):
+            raise
+        raise kind(str(error)) from None
+
+
+def number(text):
+    """A SPICE number, with its scale suffix."""
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(text)
+    suffix = found.group(3)
+    return float(text[:found.start(3)] if suffix else text) * SCALES.get((suffix or "").lower(), 1)
+
+
+def pdk_root():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def models(kit="sky130"):
+    if kit not in KITS:
+        raise SpiceError(f"kit '{kit}' has no PDK on this machine ({', '.join(KITS)} has)")
+    path = pdk_root() / KITS[kit] / MODELS
+    if not path.is_file():
+        raise SpiceError(f"no device models at {path}")
+    return path
+
+
+@functools.cache
+def sections(path):
+    text = pathlib.Path(path).read_text()
+    return {name.lower() for name in re.findall(r"^\.lib\s+(\S+)\s*$", text, re.M | re.I)}
+
+
+def read_limits(limits=LIMITS):
+    limits = pathlib.Path(limits)
+    if not limits.is_file():
+        raise SpiceError(f"no corner list at {limits}")
+    try:
+        return tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"cannot read {limits}: {error}") from None
+
+
+def corner(name, limits=LIMITS):
+    table = read_limits(limits)
+    entries = {entry.get("name"): entry for entry in table.get("corner", [])}
+    if name not in entries:
+        raise SpiceError(f"unknown corner '{name}', {limits} lists {', '.join(map(str, entries)) or 'none'}")
+    kit = table.get("kit")
+    if kit not in KITS:
+        raise SpiceError(f"kit '{kit}' of {limits} has no PDK on this machine ({', '.join(KITS)} has)")
+    entry = entries[name]
+    try:
+        process, vdd, temp = str(entry["process"]), float(entry["vdd"]), float(entry["temp"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"corner '{name}' of {limits} lacks process, vdd or temp ({error})") from None
+    path = models(kit)
+    if process.lower() not in sections(path):
+        raise SpiceError(f"{path} has no section '{process}' for corner '{name}'")
+    return Corner(name, process, vdd, temp, path)
+
+
+def extracted(cell):
+    return EXTRACTED / f"{cell}.spice"
+
+
+def read_netlist(path, cell):
+    """Ports and internal nodes of subckt cell in a netlist of signoff extract, after every line has been read."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceError(f"extracted netlist of {cell} is missing at {path}; "
+                         f"run 'signoff extract signoff/abr.toml {cell}'")
+    ports, ended, inside, nodes, devices = None, False, False, {}, 0
+    for index, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{index}"
+        text = line.strip()
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 3:
+                raise SpiceError(f"{where}: .subckt without ports")
+            inside = words[1] == cell
+            if inside:
+                ports = words[2:]
+            continue
+        if head == ".ends":
+            ended = ended or inside
+            inside = False
+            continue
+
+        if head[0] in "cr":
+            if len(words) != 4:
+                raise SpiceError(f"{where}: garbled line '{text}' (expected name, two nodes and a value)")
+            try:
+                number(words[3])
+            except ValueError:
+                raise SpiceError(f"{where}: cannot read value '{words[3]}'") from None
+            terminals = words[1:3]
+        elif head[0] == "x":
+            first = next((k for k, word in enumerate(words) if "=" in word), len(words))
+            settings = words[first:]
+            if first < 3 or any("=" not in word for word in settings):
+                raise SpiceError(f"{where}: garbled instance '{text}'")
+            for setting in settings:
+                try:
+                    number(setting.split("=", 1)[1])
+                except ValueError:
+                    raise SpiceError(f"{where}: cannot read parameter '{setting}'") from None
+            if not {"w", "l"} <= {setting.split("=", 1)[0].lower() for setting in settings}:
+                raise SpiceError(f"{where}: cannot read device '{text}', which has no w and l")
+            terminals = words[1:first - 1]
+        else:
+            raise SpiceError(f"{where}: garbled line '{text}'")
+        if inside:
+            nodes.update(dict.fromkeys(terminals))
+            devices += head[0] == "x"
+
+    if ports is None or not ended:
+        raise SpiceError(f"{path} holds no complete .subckt {cell}")
+    if not devices:
+        raise SpiceError(f"{path}: {cell} has no devices")
+    internal = tuple(node for node in nodes if node not in ports and node != "0")
+    return Netlist(path, cell, tuple(ports), internal)
+
+
+def header(title, corner, includes, options=OPTIONS):
+    """Title, models, netlists, temperature and options of a deck."""
+    lines = [f"* {title}", f".lib \"{corner.models}\" {corner.process}"]
+    lines += [f".include \"{pathlib.Path(path).resolve()}\"" for path in includes]
+    lines += [f".temp {corner.temp:g}", f".options {options}"]
+    return lines
+
+
+def control(lines):
+    return ["", ".control", "set num_threads=1", *lines, "quit", ".endc", ".end", ""]
+
+
+def parse(text, returncode, where, names=(), fatal=FATAL):
+    """Values of the RESULT lines of an ngspice log, keyed by the words between RESULT and the value."""
+    for line in text.splitlines():
+        if fatal.search(line):
+            raise SpiceError(f"ngspice failed for {where}: {line.strip()}")
+    if returncode:
+        raise SpiceError(f"ngspice exited with {returncode} for {where}")
+
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "RESULT":
+            continue
+        if len(words) < 3:
+            raise SpiceError(f"cannot read '{line.strip()}' for {where}")
+        name = " ".join(words[1:-1])
+        if name in values:
+            raise SpiceError(f"{name} is reported twice for {where}")
+        try:
+            values[name] = float(words[-1])
+        except ValueError:
+            raise SpiceError(f"cannot read '{line.strip()}' for {where}") from None
+        if not math.isfinite(values[name]):
+            raise SpiceError(f"{name} is {words[-1]} for {where}")
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpiceError(f"no value of {', '.join(missing)} for {where}")
+    return values
+
+
+def run(deck, names=(), where=None, fatal=FATAL, timeout=None):
+    """Runs ngspice on one thread, writes its log beside the deck and returns the RESULT values."""
+    deck = pathlib.Path(deck)
+    log = deck.with_suffix(".log")
+    log.unlink(missing_ok=True)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              env=env, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        log.write_text(f"ngspice stopped after {timeout} s\n")
+        raise SpiceError(f"ngspice did not finish within {timeout} s for {deck}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    return parse(text, done.returncode, where or log, names, fatal)

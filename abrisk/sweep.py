@@ -1,0 +1,401 @@
+import argparse
+import dataclasses
+import json
+import os
+import pathlib
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import pattern, points, spice
+from .library import ROOT
+
+sys.path.insert(0, str(ROOT))
+
+from cells import abr_fa_cmc, cmc_grid  # noqa: E402
+
+FOLDER = ROOT / "build" / "sweep" / "cmc"
+EXTRACTED = ROOT / "build" / "extracted"
+FO4 = ROOT / "runs" / "fo4_tt.txt"
+TABLE = ROOT / "runs" / "sweep_cmc_tt.csv"
+REFERENCE = "abr_inv_1"
+# the points that CI simulates again and compares with the committed table, and how far each figure may move
+CHECKED = [(1.0, 1.0), (4.0, 4.0), (10.0, 10.0)]
+AGREE = 0.01
+PS, FJ = 1e12, 1e15
+
+# one transition of the pattern, long enough for the slowest point to settle at ss
+STEP = 6e-9
+RAMP = 100e-12
+MAX_STEP = 30e-12
+# points in one deck, which keeps a batch near 2 GB
+BATCH = 8
+# a point's carry must sit within this share of VDD of its rail at the end of every transition
+SETTLED = 0.1
+
+
+class SweepError(spice.SpiceError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Topology:
+    """How the test circuit drives and loads a cell: its pins, and the side inputs that make a copy follow CIN."""
+    carry: str
+    sum: str
+    inverted: bool
+    follow: dict
+    sum_load: dict
+
+
+CMC = Topology(carry="COUT_N", sum="SUM_N", inverted=True, follow={"A": 1, "B": 0}, sum_load={"B": 0, "CIN": 0})
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    cell: str
+    netlist: pathlib.Path
+    ports: tuple
+
+
+def schedule(walk):
+    """Start time of each transition of the walk; the first state settles for one step before them."""
+    return [STEP * (index + 1) for index in range(len(walk) - 1)]
+
+
+def source(walk, starts, bit, vdd):
+    """PWL text of an ideal source that carries one input bit of the walk."""
+    level = vdd * walk[0][bit]
+    points = [(0.0, level)]
+    for start, (before, after) in zip(starts, zip(walk, walk[1:])):
+        if before[bit] != after[bit]:
+            points += [(start, vdd * before[bit]), (start + RAMP, vdd * after[bit])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def instance(point, name, pins, supply):
+    """An X line of the point's cell: pins maps its signal ports to nets, bodies go to the supply and ground."""
+    nodes = []
+    for port in point.ports:
+        if port in ("VPWR", "VPB"):
+            nodes.append(supply)
+        elif port in ("VGND", "VNB"):
+            nodes.append("0")
+        elif port in pins:
+            nodes.append(pins[port])
+        else:
+            raise SweepError(f"port {port} of {point.cell} has no net in the test circuit")
+    return f"x{name} {' '.join(nodes)} {point.cell}"
+
+
+def circuit(point, tag, walk, starts, vdd, topology=CMC):
+    """The test circuit of one point: sources, driver copies, the device under test and its load copies."""
+    supply, dut = f"vd_{tag}", f"vs_{tag}"
+    lines = [f"* test circuit of {point.cell}", f"v{supply} {supply} 0 {vdd:g}", f"v{dut} {dut} 0 {vdd:g}"]
+    tie = {1: supply, 0: "0"}
+    for bit, name in enumerate(pattern.INPUTS):
+        lines.append(f"vsrc_{name.lower()}_{tag} src_{name.lower()}_{tag} 0 {source(walk, starts, bit, vdd)}")
+        pins = {port: tie[level] for port, level in topology.follow.items()}
+        pins.update({"CIN": f"src_{name.lower()}_{tag}", topology.carry: f"drv_{name.lower()}_{tag}",
+                     topology.sum: f"drvsum_{name.lower()}_{tag}"})
+        lines.append(instance(point, f"drv_{name.lower()}_{tag}", pins, supply))
+        # input energy through a 0 V source at each pin of the device under test
+        lines.append(f"vin_{name.lower()}_{tag} drv_{name.lower()}_{tag} pin_{name.lower()}_{tag} 0")
+    pins = {name: f"pin_{name.lower()}_{tag}" for name in pattern.INPUTS}
+    pins.update({topology.carry: f"carry_{tag}", topology.sum: f"sum_{tag}"})
+    lines.append(instance(point, f"dut_{tag}", pins, dut))
+    load = {port: tie[level] for port, level in topology.follow.items()}
+    load.update({"CIN": f"carry_{tag}", topology.carry: f"loadc_{tag}", topology.sum: f"loadcs_{tag}"})
+    lines.append(instance(point, f"loadc_{tag}", load, supply))
+    load = {port: tie[level] for port, level in topology.sum_load.items()}
+    load.update({"A": f"sum_{tag}", topology.carry: f"loads_{tag}", topology.sum: f"loadss_{tag}"})
+    lines.append(instance(point, f"loads_{tag}", load, supply))
+    return lines
+
+
+def measures(tag, walk, starts, vdd):
+    """meas lines of one point: carry and changed-input crossings of each carry-toggling transition, the energy of
+    the device under test over the pattern, and the carry at the end of every transition."""
+    half = vdd / 2
+    pairs = pattern.transitions(walk)
+    lines = [f"let power_{tag} = -v(vs_{tag})*i(vvs_{tag})"
+             + "".join(f" + v(pin_{name.lower()}_{tag})*i(vin_{name.lower()}_{tag})" for name in pattern.INPUTS)]
+    end = starts[-1] + STEP
+    lines.append(f"meas tran energy_{tag} integ power_{tag} from={starts[0]:.6g} to={end:.6g}")
+    for index in pattern.carry_toggling(pairs):
+        before, after = pairs[index]
+        start = starts[index]
+        lines.append(f"meas tran carry_{tag}_{index} when v(carry_{tag})={half:g} td={start:.6g} cross=1")
+        for bit, name in enumerate(pattern.INPUTS):
+            if before[bit] != after[bit]:
+                lines.append(f"meas tran {name.lower()}_{tag}_{index} when v(pin_{name.lower()}_{tag})={half:g} "
+                             f"td={start:.6g} cross=1")
+    for index, start in enumerate(starts):
+        lines.append(f"meas tran end_{tag}_{index} find v(carry_{tag}) at={start + STEP - RAMP:.6g}")
+        for name in pattern.INPUTS:
+            lines.append(f"meas tran end_{name.lower()}_{tag}_{index} find v(pin_{name.lower()}_{tag}) "
+                         f"at={start + STEP - RAMP:.6g}")
+    return lines
+
+
+def names(tag, walk):
+    pairs = pattern.transitions(walk)
+    found = [f"energy_{tag}"]
+    for index in pattern.carry_toggling(pairs):
+        before, after = pairs[index]
+        found.append(f"carry_{tag}_{index}")
+        found += [f"{name.lower()}_{tag}_{index}" for bit, name in enumerate(pattern.INPUTS) if before[bit] != after[bit]]
+    for index in range(len(pairs)):
+        found += [f"end_{tag}_{index}"] + [f"end_{name.lower()}_{tag}_{index}" for name in pattern.INPUTS]
+    return found
+
+
+def figures(values, tag, walk, starts, vdd, topology=CMC):
+    """D (s), E (J) and the ring delay (s) of one point from the measures of its test circuit."""
+    pairs = pattern.transitions(walk)
+    for index, (before, after) in enumerate(pairs):
+        levels = {f"end_{tag}_{index}": ("the carry", vdd * pattern.majority(after))}
+        for bit, name in enumerate(pattern.INPUTS):
+            levels[f"end_{name.lower()}_{tag}_{index}"] = (f"input {name}", vdd * (after[bit] != topology.inverted))
+        for key, (what, level) in levels.items():
+            if abs(values[key] - level) > SETTLED * vdd:
+                raise SweepError(f"point {tag}: {what} has not settled at the end of transition {index} "
+                                 f"({before} to {after}): {values[key]:.3f} V against {level:g} V")
+    delays = {}
+    for index in pattern.carry_toggling(pairs):
+        before, after = pairs[index]
+        carry = values[f"carry_{tag}_{index}"]
+        if carry > starts[index] + STEP:
+            raise SweepError(f"point {tag}: the carry does not switch within transition {index}")
+        # an input that crosses after the carry has switched did not cause it
+        arrivals = [values[f"{name.lower()}_{tag}_{index}"] for bit, name in enumerate(pattern.INPUTS)
+                    if before[bit] != after[bit]]
+        causes = [carry - arrival for arrival in arrivals if arrival < carry]
+        if not causes:
+            raise SweepError(f"point {tag}: the carry switches before every input that changed in transition {index}")
+        delays[index] = min(causes)
+    # the ring stage has A = 1 and B = 0 at its pins, which inverted data reach as A = 0 and B = 1
+    held = (0, 1) if topology.inverted else (1, 0)
+    ring = [delays[index] for index, (before, after) in enumerate(pairs)
+            if index in delays and before[:2] == held and after[:2] == held]
+    if len(ring) != 2:
+        raise SweepError(f"point {tag}: {len(ring)} CIN transitions at A = 1 and B = 0, where the ring delay needs 2")
+    return {"delay": max(delays.values()), "energy": values[f"energy_{tag}"] / len(pairs),
+            "ring_delay": sum(ring) / 2, "delays": delays}
+
+
+def deck(points, corner, folder, walk=None):
+    """A deck of up to eight points, each with its own supplies and test circuit, in one transient."""
+    walk = walk or pattern.eulerian()
+    starts = schedule(walk)
+    if not 1 <= len(points) <= BATCH:
+        raise SweepError(f"a deck holds 1 to {BATCH} points, not {len(points)}")
+    lines = [f"* sweep batch of {', '.join(point.cell for point in points)} at {corner.name}",
+             f".lib \"{corner.models}\" {corner.process}"]
+    lines += [f".include \"{pathlib.Path(point.netlist).resolve()}\"" for point in points]
+    lines += [f".temp {corner.temp:g}", ".options method=gear klu"]
+    for tag, point in enumerate(points):
+        lines += [""] + circuit(point, tag, walk, starts, corner.vdd)
+    stop = starts[-1] + STEP
+    control = ["", ".control", "set num_threads=1", f"tran {MAX_STEP / 2:g} {stop:.6g} 0 {MAX_STEP:g}"]
+    expected = []
+    for tag in range(len(points)):
+        for line in measures(tag, walk, starts, corner.vdd):
+            control.append(line)
+            if line.startswith("meas "):
+                name = line.split()[2]
+                control.append(f"echo RESULT {name} $&{name}")
+        expected += names(tag, walk)
+    control += ["quit", ".endc", ".end", ""]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "batch.sp"
+    path.write_text("\n".join(lines + control))
+    return path, expected
+
+
+def single(point, corner, before, after, folder):
+    """Carry delay (s) of one transition from a settled state, in a deck of its own: the second simulation that
+    the pattern's D is compared with."""
+    walk = [tuple(before), tuple(after)]
+    if pattern.majority(walk[0]) == pattern.majority(walk[1]):
+        raise SweepError(f"{walk[0]} to {walk[1]} does not change the carry")
+    half = corner.vdd / 2
+    lines = [f"* one transition of {point.cell} at {corner.name}", f".lib \"{corner.models}\" {corner.process}",
+             f".include \"{pathlib.Path(point.netlist).resolve()}\"", f".temp {corner.temp:g}",
+             ".options method=gear klu", ""] + circuit(point, 0, walk, [STEP], corner.vdd)
+    control = ["", ".control", "set num_threads=1", f"tran {MAX_STEP / 2:g} {2 * STEP:.6g} 0 {MAX_STEP:g}"]
+    changed = [name.lower() for bit, name in enumerate(pattern.INPUTS) if walk[0][bit] != walk[1][bit]]
+    for name, node in [("carry", "carry_0")] + [(name, f"pin_{name}_0") for name in changed]:
+        control += [f"meas tran {name} when v({node})={half:g} td={STEP:.6g} cross=1", f"echo RESULT {name} $&{name}"]
+    control += ["quit", ".endc", ".end", ""]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "single.sp"
+    path.write_text("\n".join(lines + control))
+    values = spice.run(path, ["carry"] + changed)
+    causes = [values["carry"] - values[name] for name in changed if values[name] < values["carry"]]
+    if not causes:
+        raise SweepError(f"{point.cell}: no input that changed switches before the carry")
+    return min(causes)
+
+
+def reference(path=FO4):
+    """D_ref (s) and E_ref (J): the FO4 delay and switching energy of the extracted abr_inv_1."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"cannot read the FO4 table {path}: {error}; run 'make fo4'") from None
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells and cells[0] == REFERENCE and len(cells) >= 5:
+            try:
+                delay, energy = float(cells[3]), float(cells[4])
+            except ValueError:
+                raise SweepError(f"{path}: the row of {REFERENCE} holds '{cells[3]}' and '{cells[4]}', not numbers") from None
+            if delay <= 0 or energy <= 0:
+                raise SweepError(f"{path}: the FO4 figures of {REFERENCE} must be positive")
+            return delay / PS, energy / FJ
+    raise SweepError(f"{path} has no row of {REFERENCE}")
+
+
+def say(text):
+    print(f"sweep: {text}", flush=True)
+
+
+def extract(names, folder, jobs):
+    """Extracted netlists of the points, by signoff extract on the points' own configuration, a few calls at once."""
+    chunks = [names[index::jobs] for index in range(jobs) if names[index::jobs]]
+
+    def one(chunk):
+        done = subprocess.run(["signoff", "extract", str(folder / "grid.toml"), *chunk], cwd=ROOT,
+                              capture_output=True, text=True)
+        if done.returncode:
+            raise SweepError(f"signoff extract failed for {chunk[0]} and others: {(done.stdout + done.stderr)[-400:]}")
+
+    with ThreadPoolExecutor(max_workers=len(chunks) or 1) as pool:
+        list(pool.map(one, chunks))
+    missing = [name for name in names if not (EXTRACTED / f"{name}.spice").is_file()]
+    if missing:
+        raise SweepError(f"signoff extract wrote no netlist for {', '.join(missing[:4])}")
+
+
+def simulate(batch, corner, folder):
+    """Run one deck of up to eight points and return their figures, keyed by cell."""
+    walk = pattern.eulerian()
+    starts = schedule(walk)
+    deck_path, expected = deck(batch, corner, folder, walk)
+    values = spice.run(deck_path, expected)
+    return {point.cell: figures(values, tag, walk, starts, corner.vdd) for tag, point in enumerate(batch)}
+
+
+def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
+    """Generate, extract and simulate the chosen (K_C1, K_C2) points; returns the table's points in K order."""
+    jobs = jobs or os.cpu_count() or 1
+    folder = pathlib.Path(folder)
+    corner = spice.corner(corner_name)
+    d_ref, e_ref = reference()
+    cache = folder / "points" / corner.name
+    cache.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    areas = cmc_grid.write(chosen, folder, progress=False)
+    names = list(areas)
+    points_of = dict(zip(names, chosen))
+    todo = [name for name in names if not (cache / f"{name}.json").is_file()]
+    say(f"{len(chosen)} points, {len(names) - len(todo)} cached, {len(todo)} to extract and simulate on {jobs} cores")
+    if todo:
+        extract(todo, folder, jobs)
+        say(f"extracted {len(todo)} points in {time.time() - started:.0f} s")
+    # few points are spread over the cores, many fill decks of BATCH
+    size = max(1, min(BATCH, -(-len(todo) // jobs)))
+    batches = []
+    for index in range(0, len(todo), size):
+        batch = []
+        for name in todo[index:index + size]:
+            netlist = EXTRACTED / f"{name}.spice"
+            batch.append(Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports)))
+        batches.append(batch)
+
+    done = 0
+
+    def one(numbered):
+        nonlocal done
+        number, batch = numbered
+        found = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}")
+        for cell, result in found.items():
+            (cache / f"{cell}.json").write_text(json.dumps({key: value for key, value in result.items() if key != "delays"}))
+        done += len(batch)
+        say(f"{done} of {len(todo)} points simulated, {time.time() - started:.0f} s")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, enumerate(batches)))
+
+    results = {points_of[name]: json.loads((cache / f"{name}.json").read_text()) for name in names}
+    return table_rows(results, {points_of[name]: area for name, area in areas.items()}, d_ref, e_ref)
+
+
+def table_rows(results, areas, d_ref, e_ref):
+    """Rows of the points table in K order: d and ring_d over D_ref, e over E_ref, raw figures in ps and fJ."""
+    rows = []
+    for k, result in sorted(results.items()):
+        rows.append(points.Point(k=k, area=areas[k], d=result["delay"] / d_ref, e=result["energy"] / e_ref,
+                                 ring_d=result["ring_delay"] / d_ref, delay=result["delay"] * PS,
+                                 energy=result["energy"] * FJ, ring_delay=result["ring_delay"] * PS))
+    return rows
+
+
+def compare(found, table, agree=AGREE):
+    """Differences of the points just simulated from the same points of a committed table."""
+    committed = {point.k: point for point in points.read(table).points}
+    problems = []
+    for point in found:
+        if point.k not in committed:
+            problems.append(f"K = {point.k} is not in {table}")
+            continue
+        for name in ("d", "e", "ring_d"):
+            old, new = getattr(committed[point.k], name), getattr(point, name)
+            if abs(new - old) > agree * abs(old):
+                problems.append(f"K = {point.k}: {name} is {new:.4g}, the table has {old:.4g}")
+    return problems
+
+
+def parse_point(text):
+    try:
+        k_c1, k_c2 = (float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not K_C1,K_C2") from None
+    return k_c1, k_c2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abrisk.sweep", description="EEC sweep of the mirror adder")
+    parser.add_argument("--points", nargs="+", type=parse_point, help="K_C1,K_C2 pairs; every grid point if left out")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--out", help="points table to write")
+    parser.add_argument("--compare", help="committed table that the points must agree with")
+    args = parser.parse_args(argv)
+    chosen = args.points or cmc_grid.grid()
+    try:
+        for k_c1, k_c2 in chosen:
+            abr_fa_cmc.check_k("K_C1", k_c1), abr_fa_cmc.check_k("K_C2", k_c2)
+        found = run(chosen, args.corner, args.jobs)
+        if args.out:
+            command = "python -m abrisk.sweep" + (" --points " + " ".join(f"{a:g},{b:g}" for a, b in args.points)
+                                                  if args.points else "") + f" --corner {args.corner} --out {args.out}"
+            points.write(args.out, ("k_c1", "k_c2"), found, command)
+            say(f"wrote {args.out}")
+        if args.compare:
+            problems = compare(found, args.compare)
+            if problems:
+                sys.exit("sweep: " + "; ".join(problems))
+            say(f"{len(found)} points agree with {args.compare} within {AGREE:.0%}")
+    except (SweepError, spice.SpiceError, points.PointsError, abr_fa_cmc.TechError) as error:
+        sys.exit(f"sweep: {error}")
+
+
+if __name__ == "__main__":
+    main()
