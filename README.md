@@ -240,6 +240,25 @@ The narrow-curve interval covers the truth for scatter seed 1. Over scatter seed
 
 The example `doc/eec_example.md` and its plot were made by `make eec-example` (`python tests/cases/eec/make_cases.py`, then `python -m abrisk.eec tests/cases/eec/eec_example.csv --out-dir doc`). Its points come from a 19 x 19 grid generated from the equation with e0 = 1.6, d0 = 2.2 and gamma = 0.7, with 1 % scatter, and are not measured. Its fit gives 1.541, 2.103 and 0.815, and its intervals miss the generating values, for the reason of the listed miss below.
 
+## Sweep
+
+`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. Each point's figures are cached under its cell name in `build/sweep/cmc/points/CORNER/`, so a stopped run goes on where it stopped. Up to eight points share one deck, each with its own supplies and test circuit, and decks run side by side, one ngspice thread each, with a progress line as each deck ends.
+
+The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
+
+The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 6 ns, with a 100 ps ramp on the ideal sources. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition.
+
+| Figure | Definition |
+|---|---|
+| D | the largest, over the 32 carry-toggling transitions of Table 1, of the smallest 50 % to 50 % delay from an input that changed and crossed before the carry, to the carry |
+| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test over the pattern, divided by 56 |
+| ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
+| d, e, ring_d | D, E and the ring delay over D_ref = 115.2 ps and E_ref = 11.09 fJ, the FO4 delay and switching energy of abr_inv_1 in `runs/fo4_tt.txt` |
+
+An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived.
+
+SWEEP_RESULTS
+
 ## Checks of the project's own figures
 
 signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall energy of every Liberty table again. The figures that it does not simulate again are compared at one point by the tests:
@@ -250,6 +269,10 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | leakage of state !A | an operating point in the same run | `tests/test_liberty_figures.py` |
 | table entry behind each `specify` delay | the Liberty entry [3][3] and the independent run | `tests/test_liberty_figures.py` |
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
+| sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own (402.0 against 399.7 ps at tt, within 3 %) | `tests/test_sweep.py` |
+| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (251.0 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
+
+The sweep's energy E is not yet compared with C_sw VDD^2 / 2 of the switched nets, which is listed in `signoff/pending`. The figures of the first two new rows come from `tests/test_sweep.py::test_library_point_agrees_with_decks_of_its_own` as run on commit "Sweep test circuit, pattern and batch runner; points table, selection, EEC and chain fits".
 
 ## Listed misses
 
