@@ -70,7 +70,7 @@ $(TIE_EXTRACTED): signoff/abr.toml
 
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) abrisk/characterise.py abrisk/liberty.py abrisk/library.py abrisk/logic.py lef/*.lef | setup
+$(LIBS) &: $(EXTRACTED) abrisk/characterise.py abrisk/spice.py abrisk/liberty.py abrisk/library.py abrisk/logic.py lef/*.lef | setup
 	$(PY) -m abrisk.characterise $(CELLS) --corners $(CORNERS) --out build/lib
 
 # copy fresh views over the committed ones, after a change that moves them

@@ -39,6 +39,7 @@ BOUND = 0.25
 PS, FF, FJ, FC = 1e12, 1e15, 1e15, 1e15
 
 
+# failures of the carry bench are still caught as Fo4Error by its callers and tests
 class CarryError(Fo4Error):
     pass
 

@@ -288,7 +288,13 @@ def simulate(batch, corner, folder):
     starts = schedule(walk)
     deck_path, expected = deck(batch, corner, folder, walk)
     values = spice.run(deck_path, expected)
-    return {point.cell: figures(values, tag, walk, starts, corner.vdd) for tag, point in enumerate(batch)}
+    found = {}
+    for tag, point in enumerate(batch):
+        try:
+            found[point.cell] = figures(values, tag, walk, starts, corner.vdd)
+        except SweepError as error:
+            raise SweepError(f"{point.cell} at {corner.name}: {error}") from None
+    return found
 
 
 def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):

@@ -172,4 +172,4 @@ The second turn changed the plan: adders on shared stage rows with li1 pins on t
      - A stage row counts nMOS and pMOS copies apart, and a copy without its pMOS (or nMOS) leaves that side empty.
      - ``cells/adder_rows.py`` takes one width list for each side. ``make grid`` runs drc, lvs and lef over all 361 points of the grid and the pin rule over their LEF (README, Mirror adder).
 
-The reviewer also noted, as low, that the characteriser predates the simulation layer. When the characteriser moves onto that layer, its Liberty must stay within the ``[[rebuilt]]`` tolerance, or the change is explained and the Liberty committed again. The layer is not built yet, so the note is listed in signoff/pending as ``project:review:simulation_layer``.
+The reviewer also noted, as low, that the characteriser predates the simulation layer. When the characteriser moves onto that layer, its Liberty must stay within the ``[[rebuilt]]`` tolerance, or the change is explained and the Liberty committed again. The characteriser, the FO4 and carry benches, the oscillation check and the sweep now share one layer (``abrisk/spice.py``), and both Liberty files rebuilt on it are byte-identical to the committed ones.

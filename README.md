@@ -88,7 +88,7 @@ The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin 
 
 Tables are 7 x 7. The input transition index is the kit's (0.01 to 1.5 ns). Each output's load index runs geometrically from 0.5 fF to the load at which its slew at ss, driven by the top input transition, reaches 1.5 ns, found from three probe loads before the tables are run. Delays are taken at 50 %, slews from 20 % to 80 %, and the driver is a straight ramp. A delay is that of the slowest side state of its arc. The internal energy of an edge is the energy drawn from VPWR and VPB less leakage, less the load's CV^2 on a rising output, which is the only edge on which the cell's own supplies charge the load. Leakage is given for every input state, and the pin capacitance is the charge over each swing at 53 ps and the lightest load.
 
-One ngspice process runs for each cell, input pin and corner, with one thread. It loads the models once and steps through its points with `alter` on the input's PWL source, the side inputs and the loads, without `reset`, which would cost about 0.7 s a point on abr_fa_cmc_1. The largest time step follows the expected output edge (a twentieth of it, from 1 ps to 20 ps), because the input ramp's corners are breakpoints anyway. Each output's table is run at its own load index, with every output of the cell carrying the same load, and the internal energy of an edge on which several outputs switch is shared evenly among them. Processes run side by side, one for each core. A failed measurement, an ngspice error or a missing value stops the run before any Liberty file is written.
+The characteriser, the FO4 and carry benches, the ring oscillation check and the sweep share one simulation layer, `abrisk/spice.py`: the corner reader, the reader of the netlists that `signoff extract` writes, the deck header and the ngspice runner, which fails on a fatal line, a non-zero exit or a missing or non-finite result. Both Liberty files rebuilt on the layer are byte-identical to the committed ones, and the FO4 and carry tables are unchanged. KLU was slower on a characterisation deck (280 and 232 s without it, 289 and 251 s with it) and no faster on the carry decks, so only the ring benches, the oscillation check and the sweep use it. One ngspice process runs for each cell, input pin and corner, with one thread. It loads the models once and steps through its points with `alter` on the input's PWL source, the side inputs and the loads, without `reset`, which would cost about 0.7 s a point on abr_fa_cmc_1. The largest time step follows the expected output edge (a twentieth of it, from 1 ps to 20 ps), because the input ramp's corners are breakpoints anyway. Each output's table is run at its own load index, with every output of the cell carrying the same load, and the internal energy of an edge on which several outputs switch is shared evenly among them. Processes run side by side, one for each core. A failed measurement, an ngspice error or a missing value stops the run before any Liberty file is written.
 
 | Run | Two cores (`taskset -c 0,1`) |
 |---|---|
@@ -257,7 +257,20 @@ The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 
 
 An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived.
 
-SWEEP_RESULTS
+The whole grid has not been run yet. A first run of `make sweep-cmc` on six cores (commit "README: sweep, hand checks of the sweep; pending rows of the sweep") generated and extracted all 361 points in 189 s, and then took 852 s for its first deck of eight points, K_C1 = 1 and K_C2 = 1 to 4.5, with about 2 GB in each ngspice process. At that rate the 46 decks need about 80 minutes on eight cores, against the 15 minutes of the architecture's budget, so the run was stopped after the first deck. The 6 ns step sets the rate: with 2 ns the K = 1 point took 30 s alone, but K_C1 = 10 with K_C2 = 1 at ss leaves a pin at 1.27 V of 1.6 V after 3 ns, because its driver copy charges a large input through one W_min pMOS stack, and it settles within 6 ns. The figures of that first deck, at tt:
+
+| K_C2 | D (ps) | E (fJ) | Ring delay (ps) | d | e | ring_d |
+|---|---|---|---|---|---|---|
+| 1 | 402.0 | 18.04 | 251.0 | 3.490 | 1.627 | 2.179 |
+| 1.5 | 301.8 | 18.59 | 206.0 | 2.620 | 1.676 | 1.788 |
+| 2 | 317.4 | 24.36 | 226.5 | 2.755 | 2.196 | 1.966 |
+| 2.5 | 283.1 | 25.26 | 211.0 | 2.457 | 2.278 | 1.832 |
+| 3 | 261.4 | 26.22 | 201.0 | 2.269 | 2.365 | 1.745 |
+| 3.5 | 292.8 | 30.17 | 220.5 | 2.542 | 2.720 | 1.914 |
+| 4 | 294.9 | 31.28 | 215.5 | 2.560 | 2.821 | 1.871 |
+| 4.5 | 296.3 | 32.40 | 212.0 | 2.572 | 2.921 | 1.840 |
+
+The jump from K_C2 = 1.5 to 2 is the change from the compact floorplan to the side-by-side one, whose longer straps load the inputs. The library point agrees with its run alone to the printed digits, so the batching of points in one deck does not move the figures.
 
 ## Checks of the project's own figures
 
