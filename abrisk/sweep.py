@@ -20,8 +20,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 FO4 = ROOT / "runs" / "fo4_tt.txt"
 TABLE = ROOT / "runs" / "sweep_cmc_tt.csv"
 REFERENCE = "abr_inv_1"
-# the points that CI simulates again and compares with the committed table, and how far each figure may move
-CHECKED = [(1.0, 1.0), (4.0, 4.0), (10.0, 10.0)]
+# how far a figure of a point simulated again may lie from the committed table
 AGREE = 0.01
 PS, FJ = 1e12, 1e15
 
@@ -31,7 +30,7 @@ RAMP = 100e-12
 MAX_STEP = 30e-12
 # points in one deck, which keeps a batch near 2 GB
 BATCH = 8
-# a point's carry must sit within this share of VDD of its rail at the end of every transition
+# a point's carry and pins must sit within this share of VDD of their rails at the end of every transition
 SETTLED = 0.1
 
 
@@ -66,12 +65,11 @@ def schedule(walk):
 
 def source(walk, starts, bit, vdd):
     """PWL text of an ideal source that carries one input bit of the walk."""
-    level = vdd * walk[0][bit]
-    points = [(0.0, level)]
+    corners = [(0.0, vdd * walk[0][bit])]
     for start, (before, after) in zip(starts, zip(walk, walk[1:])):
         if before[bit] != after[bit]:
-            points += [(start, vdd * before[bit]), (start + RAMP, vdd * after[bit])]
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+            corners += [(start, vdd * before[bit]), (start + RAMP, vdd * after[bit])]
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in corners) + ")"
 
 
 def instance(point, name, pins, supply):
