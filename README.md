@@ -7,9 +7,9 @@ Abrisk is a SKY130 standard-cell library of one-bit full adders and their driver
 Two commands do all the work on a fresh machine:
 
     make        # installs the Python environment on first use, builds the library and signs it off
-    make test   # builds, signs off, prints signoff/pending and runs pytest
+    make test   # builds, signs off, prints signoff/pending, writes runs/rings.md and runs pytest
 
-`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone.
+`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef and the pin rule), `make sweep-cmc` (the energy-delay sweep), `make carry`, `make fo4` and `make eec-example`.
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
@@ -206,6 +206,38 @@ The ring benches use "c" parasitics. Both were run on ring_cmc31 at tt with `sig
 
 With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44, still within the bounds. The run took 3.4 times as long for the same window, and the window must grow by the same 10 %. The "c" benches of all three rings took 137 s and 226 s (ring_cmc31, tt and ss), 180 s and 301 s (ring_kitfa31) and under 10 s each (ring_kitinv31), measured with `signoff sim` four at a time. At 3.4 times those of the adder rings, the "rc" benches would need about 50 minutes of one core, which the CI budget of 60 minutes on two cores cannot hold beside the rest of the build, so "c" is kept. This is an estimate from the one "rc" run above, not a run of all four.
 
+## Sweep
+
+`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. Each point's figures are cached under its cell name in `build/sweep/cmc/points/CORNER/`, so a stopped run goes on where it stopped. Up to eight points share one deck, each with its own supplies and test circuit, and decks run side by side, one ngspice thread each, with a progress line as each deck ends.
+
+The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
+
+The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 6 ns, with a 100 ps ramp on the ideal sources. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition.
+
+| Figure | Definition |
+|---|---|
+| D | the largest, over the 32 carry-toggling transitions of Table 1, of the smallest 50 % to 50 % delay from an input that changed and crossed before the carry, to the carry |
+| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test over the pattern, divided by 56 |
+| ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
+| d, e, ring_d | D, E and the ring delay over D_ref = 115.2 ps and E_ref = 11.09 fJ, the FO4 delay and switching energy of abr_inv_1 in `runs/fo4_tt.txt` |
+
+An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived.
+
+The whole grid has not been run yet. A first run of `make sweep-cmc` on six cores (commit "README: sweep, hand checks of the sweep; pending rows of the sweep") generated and extracted all 361 points in 189 s, and then took 852 s for its first deck of eight points, K_C1 = 1 and K_C2 = 1 to 4.5, with about 2 GB in each ngspice process. At that rate the 46 decks need about 80 minutes on eight cores, against the 15 minutes of the architecture's budget, so the run was stopped after the first deck. The 6 ns step sets the rate: with 2 ns the K = 1 point took 30 s alone, but K_C1 = 10 with K_C2 = 1 at ss leaves a pin at 1.27 V of 1.6 V after 3 ns, because its driver copy charges a large input through one W_min pMOS stack, and it settles within 6 ns. The figures of that first deck, at tt:
+
+| K_C2 | D (ps) | E (fJ) | Ring delay (ps) | d | e | ring_d |
+|---|---|---|---|---|---|---|
+| 1 | 402.0 | 18.04 | 251.0 | 3.490 | 1.627 | 2.179 |
+| 1.5 | 301.8 | 18.59 | 206.0 | 2.620 | 1.676 | 1.788 |
+| 2 | 317.4 | 24.36 | 226.5 | 2.755 | 2.196 | 1.966 |
+| 2.5 | 283.1 | 25.26 | 211.0 | 2.457 | 2.278 | 1.832 |
+| 3 | 261.4 | 26.22 | 201.0 | 2.269 | 2.365 | 1.745 |
+| 3.5 | 292.8 | 30.17 | 220.5 | 2.542 | 2.720 | 1.914 |
+| 4 | 294.9 | 31.28 | 215.5 | 2.560 | 2.821 | 1.871 |
+| 4.5 | 296.3 | 32.40 | 212.0 | 2.572 | 2.921 | 1.840 |
+
+The jump from K_C2 = 1.5 to 2 is the change from the compact floorplan to the side-by-side one, whose longer straps load the inputs. The library point agrees with its run alone to the printed digits, so the batching of points in one deck does not move the figures.
+
 ## Energy-delay analysis
 
 Every sweep writes its points into one CSV format, read and written by `abrisk/points.py`. The first line is a comment that names the command that wrote the table. The header gives every column as `name [unit]`. A table carries exactly the K factors of its topology, each named `k_` followed by the factor in lower case (`k_c1` and `k_c2` for CMC).
@@ -240,38 +272,6 @@ The narrow-curve interval covers the truth for scatter seed 1. Over scatter seed
 
 The example `doc/eec_example.md` and its plot were made by `make eec-example` (`python tests/cases/eec/make_cases.py`, then `python -m abrisk.eec tests/cases/eec/eec_example.csv --out-dir doc`). Its points come from a 19 x 19 grid generated from the equation with e0 = 1.6, d0 = 2.2 and gamma = 0.7, with 1 % scatter, and are not measured. Its fit gives 1.541, 2.103 and 0.815, and its intervals miss the generating values, for the reason of the listed miss below.
 
-## Sweep
-
-`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. Each point's figures are cached under its cell name in `build/sweep/cmc/points/CORNER/`, so a stopped run goes on where it stopped. Up to eight points share one deck, each with its own supplies and test circuit, and decks run side by side, one ngspice thread each, with a progress line as each deck ends.
-
-The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
-
-The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 6 ns, with a 100 ps ramp on the ideal sources. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition.
-
-| Figure | Definition |
-|---|---|
-| D | the largest, over the 32 carry-toggling transitions of Table 1, of the smallest 50 % to 50 % delay from an input that changed and crossed before the carry, to the carry |
-| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test over the pattern, divided by 56 |
-| ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
-| d, e, ring_d | D, E and the ring delay over D_ref = 115.2 ps and E_ref = 11.09 fJ, the FO4 delay and switching energy of abr_inv_1 in `runs/fo4_tt.txt` |
-
-An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived.
-
-The whole grid has not been run yet. A first run of `make sweep-cmc` on six cores (commit "README: sweep, hand checks of the sweep; pending rows of the sweep") generated and extracted all 361 points in 189 s, and then took 852 s for its first deck of eight points, K_C1 = 1 and K_C2 = 1 to 4.5, with about 2 GB in each ngspice process. At that rate the 46 decks need about 80 minutes on eight cores, against the 15 minutes of the architecture's budget, so the run was stopped after the first deck. The 6 ns step sets the rate: with 2 ns the K = 1 point took 30 s alone, but K_C1 = 10 with K_C2 = 1 at ss leaves a pin at 1.27 V of 1.6 V after 3 ns, because its driver copy charges a large input through one W_min pMOS stack, and it settles within 6 ns. The figures of that first deck, at tt:
-
-| K_C2 | D (ps) | E (fJ) | Ring delay (ps) | d | e | ring_d |
-|---|---|---|---|---|---|---|
-| 1 | 402.0 | 18.04 | 251.0 | 3.490 | 1.627 | 2.179 |
-| 1.5 | 301.8 | 18.59 | 206.0 | 2.620 | 1.676 | 1.788 |
-| 2 | 317.4 | 24.36 | 226.5 | 2.755 | 2.196 | 1.966 |
-| 2.5 | 283.1 | 25.26 | 211.0 | 2.457 | 2.278 | 1.832 |
-| 3 | 261.4 | 26.22 | 201.0 | 2.269 | 2.365 | 1.745 |
-| 3.5 | 292.8 | 30.17 | 220.5 | 2.542 | 2.720 | 1.914 |
-| 4 | 294.9 | 31.28 | 215.5 | 2.560 | 2.821 | 1.871 |
-| 4.5 | 296.3 | 32.40 | 212.0 | 2.572 | 2.921 | 1.840 |
-
-The jump from K_C2 = 1.5 to 2 is the change from the compact floorplan to the side-by-side one, whose longer straps load the inputs. The library point agrees with its run alone to the printed digits, so the batching of points in one deck does not move the figures.
-
 ## Checks of the project's own figures
 
 signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall energy of every Liberty table again. The figures that it does not simulate again are compared at one point by the tests:
@@ -300,8 +300,8 @@ These tests are marked `xfail` and stay in the suite.
 
 | File | Contents |
 |---|---|
-| `signoff/abr.limits.toml` | kind, kit, the corners tt_025C_1v80 and ss_100C_1v60, and the ring swing rows |
-| `signoff/abr.toml` | cells, views, the kit cells for abutment, the rings as blocks, `[[rebuilt]]` for LEF and Liberty |
+| `signoff/abr.limits.toml` | kind, kit, the corners tt_025C_1v80 and ss_100C_1v60 (with the ring benches' `ring_span`), the ring swing and spread rows, and stretch rows for the ring frequency, stage delay and energy |
+| `signoff/abr.toml` | cells, views, the kit cells for abutment, the rings as blocks with their benches, `[[rebuilt]]` for LEF, Liberty and the mirror adder's schematic, and the faults even_ring, tied_ab and swapped_columns |
 | `signoff/pending` | one row for each item that is not met yet, with its reason |
 
 ## CI time
