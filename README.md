@@ -314,3 +314,4 @@ These tests are marked `xfail` and stay in the suite.
 | abr_inv_1 with the characteriser | "Characteriser and Liberty for abr_inv_1 at tt and ss" | 2 min 29 s |
 | all four Release 1 cells and the driver block | "abr_fa_cmc_1, the mirror adder with inverted outputs" | 17 min 45 s |
 | the mirror adder on stage rows, with the pin rule (134 tests passed, 1 listed miss) | "Views of the stage-row mirror adder: LEF, Liberty, specify, carry bench and block picture" | 17 min 10 s |
+| Release 1 whole: the four cells, the driver block, the three rings with their benches and faults, the fits and the sweep's tests (328 tests passed, 2 listed misses) | "README: KLU timings of the simulation layer and the sweep" | 38 min 11 s |
