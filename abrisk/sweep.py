@@ -308,17 +308,17 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
     areas = cmc_grid.write(chosen, folder, progress=False)
     names = list(areas)
     points_of = dict(zip(names, chosen))
-    todo = [name for name in names if not (cache / f"{name}.json").is_file()]
-    say(f"{len(chosen)} points, {len(names) - len(todo)} cached, {len(todo)} to extract and simulate on {jobs} cores")
-    if todo:
-        extract(todo, folder, jobs)
-        say(f"extracted {len(todo)} points in {time.time() - started:.0f} s")
+    remaining = [name for name in names if not (cache / f"{name}.json").is_file()]
+    say(f"{len(chosen)} points, {len(names) - len(remaining)} cached, {len(remaining)} to extract and simulate on {jobs} cores")
+    if remaining:
+        extract(remaining, folder, jobs)
+        say(f"extracted {len(remaining)} points in {time.time() - started:.0f} s")
     # few points are spread over the cores, many fill decks of BATCH
-    size = max(1, min(BATCH, -(-len(todo) // jobs)))
+    size = max(1, min(BATCH, -(-len(remaining) // jobs)))
     batches = []
-    for index in range(0, len(todo), size):
+    for index in range(0, len(remaining), size):
         batch = []
-        for name in todo[index:index + size]:
+        for name in remaining[index:index + size]:
             netlist = EXTRACTED / f"{name}.spice"
             batch.append(Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports)))
         batches.append(batch)
@@ -332,7 +332,7 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
         for cell, result in found.items():
             (cache / f"{cell}.json").write_text(json.dumps({key: value for key, value in result.items() if key != "delays"}))
         done += len(batch)
-        say(f"{done} of {len(todo)} points simulated, {time.time() - started:.0f} s")
+        say(f"{done} of {len(remaining)} points simulated, {time.time() - started:.0f} s")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, enumerate(batches)))
