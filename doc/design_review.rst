@@ -89,7 +89,7 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - With fingers a CMC point averages about 48 devices and 9 s of simulation before parasitics, extraction and layout, so 361 points take 45 to 60 minutes on two cores. At about 250 MB a point, batches of 45 points need about 11 GB each.
      - medium
      - The budget is 20 s a point, with batches of at most eight points. The ring delay is taken from the test circuit instead of a 31-stage ring at every point.
-     - The measured time per point of the sweep, reported with its run. Not built yet (sweep), listed in signoff/pending as ``project:review:12``.
+     - The measured time per point of the sweep, reported with its run. The sweep batches at most eight points a deck, and its first deck of eight took 852 s of one core at about 2 GB, with the 6 ns transition that the slowest points need to settle at ss. That is about 80 minutes on eight cores for the grid, past the 15 of the budget, and the whole run has not been made, so the finding stays listed in signoff/pending as ``project:review:12`` (README, Sweep).
 
 Second review
 -------------
@@ -152,7 +152,7 @@ The second turn changed the plan: adders on shared stage rows with li1 pins on t
      - At 17 minutes before the rings, characterisation of the four Release 2 cells (9 minutes or more), six ring blocks and a chain block through ORFS (3 minutes each), twelve ring benches two at a time (18 minutes), the ring faults (10) and four sweep topologies (8) add up to about 83 minutes on two cores.
      - high
      - The budget table is kept per release and measured on two cores. Release 1 keeps its three rings in CI with a lean bench and faults on the project's own oscillation check. From Release 2 on, CI signs off the library, the routed block and one ring of each kind, and the other rings are signed off by a make target whose short report is committed.
-     - The CI time on two cores in the README, for each release. Not built yet (rings and Release 2), listed in signoff/pending as ``project:review:14``.
+     - The CI time on two cores in the README, for each release. Release 1 takes 38 min 11 s with its three rings, benches and faults. Release 2 is not built yet, so the finding is listed in signoff/pending as ``project:review:14``.
    * - 15
      - The 100-period CPL check cannot finish in a signoff run
      - At 0.56 to 0.83 minutes of one core per period at ss, 100 periods of ring_cpl take 56 to 83 minutes, past the 30-minute run limit of signoff and the 60 minutes of CI.
