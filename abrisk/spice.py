@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 
@@ -177,6 +178,38 @@ def read_netlist(path, cell):
     return Netlist(path, cell, tuple(ports), internal)
 
 
+def device_models(corner):
+    """Lines that load the kit's continuous device models of the corner's section, as the kit's combined library
+    does, without its legacy discrete models (RF devices, vpp caps, SONOS, SRAM and the rescap tables), which the
+    extracted cells do not use and whose loading costs about 5 s a process. A device from those files in a
+    netlist is then an unknown subcircuit, which ngspice reports as an error."""
+    path = pathlib.Path(corner.models)
+    lines, inside, found = [], False, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == corner.process.lower():
+            inside = found = True
+            continue
+        if inside and words[:1] and words[0].lower() == ".endl":
+            inside = False
+        if not inside or not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".param":
+            lines.append(line.strip())
+        elif head == ".include" and len(words) == 2:
+            name = words[1].strip("\"'")
+            if name.startswith("continuous/"):
+                lines.append(f".include \"{path.parent / name}\"")
+        else:
+            raise SpiceError(f"{path}: cannot read line '{line.strip()}' of section {corner.process}")
+    if not found:
+        raise SpiceError(f"{path} has no section '{corner.process}'")
+    if not any(line.startswith(".include") for line in lines):
+        raise SpiceError(f"section {corner.process} of {path} includes no continuous models")
+    return lines
+
+
 def header(title, corner, includes, options=OPTIONS):
     """Title, models, netlists, temperature and options of a deck."""
     lines = [f"* {title}", f".lib \"{corner.models}\" {corner.process}"]
@@ -220,20 +253,39 @@ def parse(text, returncode, where, names=(), fatal=FATAL):
     return values
 
 
-def run(deck, names=(), where=None, fatal=FATAL, timeout=None):
-    """Runs ngspice on one thread, writes its log beside the deck and returns the RESULT values."""
+def run(deck, names=(), where=None, fatal=FATAL, timeout=None, usage=None):
+    """Runs ngspice on one thread, writes its log beside the deck and returns the RESULT values. A dict given as
+    usage receives the process's largest resident memory in bytes under 'memory'."""
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     log.unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              env=env, timeout=timeout)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        log.write_text(f"ngspice stopped after {timeout} s\n")
-        raise SpiceError(f"ngspice did not finish within {timeout} s for {deck}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    return parse(text, done.returncode, where or log, names, fatal)
+    stopped = threading.Event()
+    with open(log, "w") as output:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                       stderr=subprocess.STDOUT, env=env)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on PATH") from None
+
+        def stop():
+            stopped.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, resources = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if stopped.is_set():
+        with open(log, "a") as output:
+            output.write(f"ngspice stopped after {timeout} s\n")
+        raise SpiceError(f"ngspice did not finish within {timeout} s for {deck}")
+    if usage is not None:
+        # ru_maxrss is in kilobytes on Linux
+        usage["memory"] = resources.ru_maxrss * 1024
+    return parse(log.read_text(), process.returncode, where or log, names, fatal)

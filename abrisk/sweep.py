@@ -27,9 +27,19 @@ PS, FJ = 1e12, 1e15
 # one transition of the pattern, long enough for the slowest point to settle at ss
 STEP = 6e-9
 RAMP = 100e-12
-MAX_STEP = 30e-12
-# points in one deck, which keeps a batch near 2 GB
+# The time step is set by the truncation error, with the charge tolerance below the charge of the smallest nets
+# (ngspice's default of 1e-14 C is more than a 1 fF net holds at 1.8 V, which let steps run across edges). A
+# largest step of 1 ns then crosses the settled part of each transition in a few steps. Against decks with a
+# largest step of 5 ps, reltol 1e-5 and chgtol 1e-17, at tt, D, E and the ring delay moved by at most 0.15 %,
+# 0.5 % and 0.2 % at K = (1, 1) and (10, 10) (README, Sweep).
+MAX_STEP = 1e-9
+OPTIONS = "method=gear klu chgtol=1e-16"
+# the one-transition deck that D is checked against
+SINGLE_OPTIONS = "method=gear klu reltol=1e-4 chgtol=1e-17"
+SINGLE_STEP = 5e-12
+# a deck holds at most this many points; the runner puts one point in each deck, which measured faster
 BATCH = 8
+PER_DECK = 1
 # a point's carry and pins must sit within this share of VDD of their rails at the end of every transition
 SETTLED = 0.1
 
@@ -91,6 +101,12 @@ def circuit(point, tag, walk, starts, vdd, topology=CMC):
     """The test circuit of one point: sources, driver copies, the device under test and its load copies."""
     supply, dut = f"vd_{tag}", f"vs_{tag}"
     lines = [f"* test circuit of {point.cell}", f"v{supply} {supply} 0 {vdd:g}", f"v{dut} {dut} 0 {vdd:g}"]
+    # the net power into the device under test, integrated on a 1 F capacitor with the simulator's own time steps;
+    # it starts after the operating point, so the capacitor holds no leakage from it
+    power = f"-v({dut})*i(v{dut})" + "".join(f" + v(pin_{name.lower()}_{tag})*i(vin_{name.lower()}_{tag})"
+                                            for name in pattern.INPUTS)
+    lines += [f"benergy_{tag} 0 energy_{tag} i=u(time-{RAMP / 100:g})*({power})", f"cenergy_{tag} energy_{tag} 0 1",
+              f"renergy_{tag} energy_{tag} 0 1e15"]
     tie = {1: supply, 0: "0"}
     for bit, name in enumerate(pattern.INPUTS):
         lines.append(f"vsrc_{name.lower()}_{tag} src_{name.lower()}_{tag} 0 {source(walk, starts, bit, vdd)}")
@@ -112,28 +128,39 @@ def circuit(point, tag, walk, starts, vdd, topology=CMC):
     return lines
 
 
+def saved(tag):
+    """The vectors that the measures of one point read; ngspice keeps no others."""
+    return ([f"v(energy_{tag})", f"v(carry_{tag})"]
+            + [f"v(pin_{name.lower()}_{tag})" for name in pattern.INPUTS])
+
+
 def measures(tag, walk, starts, vdd):
-    """meas lines of one point: carry and changed-input crossings of each carry-toggling transition, the energy of
-    the device under test over the pattern, and the carry at the end of every transition."""
+    """Control lines of one point, each measure followed by its RESULT line: carry and changed-input crossings of
+    each carry-toggling transition, the energy of the device under test over the pattern, and the carry and pins at
+    the end of every transition. A crossing is reported as its time after the start of its transition, because
+    ngspice prints six digits, which would leave whole picoseconds of a time late in the pattern."""
     half = vdd / 2
     pairs = pattern.transitions(walk)
-    lines = [f"let power_{tag} = -v(vs_{tag})*i(vvs_{tag})"
-             + "".join(f" + v(pin_{name.lower()}_{tag})*i(vin_{name.lower()}_{tag})" for name in pattern.INPUTS)]
     end = starts[-1] + STEP
-    lines.append(f"meas tran energy_{tag} integ power_{tag} from={starts[0]:.6g} to={end:.6g}")
+    lines = [f"meas tran energy_{tag}_from find v(energy_{tag}) at={starts[0]:.6g}",
+             f"meas tran energy_{tag}_to find v(energy_{tag}) at={end:.6g}",
+             f"let energy_{tag} = energy_{tag}_to - energy_{tag}_from", f"echo RESULT energy_{tag} $&energy_{tag}"]
+
+    def crossing(name, node, start):
+        return [f"meas tran {name} when v({node})={half:g} td={start:.6g} cross=1",
+                f"let {name}_after = {name} - {start:.6g}", f"echo RESULT {name} $&{name}_after"]
+
     for index in pattern.carry_toggling(pairs):
         before, after = pairs[index]
         start = starts[index]
-        lines.append(f"meas tran carry_{tag}_{index} when v(carry_{tag})={half:g} td={start:.6g} cross=1")
+        lines += crossing(f"carry_{tag}_{index}", f"carry_{tag}", start)
         for bit, name in enumerate(pattern.INPUTS):
             if before[bit] != after[bit]:
-                lines.append(f"meas tran {name.lower()}_{tag}_{index} when v(pin_{name.lower()}_{tag})={half:g} "
-                             f"td={start:.6g} cross=1")
+                lines += crossing(f"{name.lower()}_{tag}_{index}", f"pin_{name.lower()}_{tag}", start)
     for index, start in enumerate(starts):
-        lines.append(f"meas tran end_{tag}_{index} find v(carry_{tag}) at={start + STEP - RAMP:.6g}")
-        for name in pattern.INPUTS:
-            lines.append(f"meas tran end_{name.lower()}_{tag}_{index} find v(pin_{name.lower()}_{tag}) "
-                         f"at={start + STEP - RAMP:.6g}")
+        for name, node in [(f"end_{tag}_{index}", f"carry_{tag}")] + [
+                (f"end_{pin.lower()}_{tag}_{index}", f"pin_{pin.lower()}_{tag}") for pin in pattern.INPUTS]:
+            lines += [f"meas tran {name} find v({node}) at={start + STEP - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
     return lines
 
 
@@ -160,11 +187,12 @@ def figures(values, tag, walk, starts, vdd, topology=CMC):
             if abs(values[key] - level) > SETTLED * vdd:
                 raise SweepError(f"point {tag}: {what} has not settled at the end of transition {index} "
                                  f"({before} to {after}): {values[key]:.3f} V against {level:g} V")
+    # crossings are times after the start of their transition
     delays = {}
     for index in pattern.carry_toggling(pairs):
         before, after = pairs[index]
         carry = values[f"carry_{tag}_{index}"]
-        if carry > starts[index] + STEP:
+        if carry > STEP:
             raise SweepError(f"point {tag}: the carry does not switch within transition {index}")
         # an input that crosses after the carry has switched did not cause it
         arrivals = [values[f"{name.lower()}_{tag}_{index}"] for bit, name in enumerate(pattern.INPUTS)
@@ -189,21 +217,20 @@ def deck(points, corner, folder, walk=None):
     starts = schedule(walk)
     if not 1 <= len(points) <= BATCH:
         raise SweepError(f"a deck holds 1 to {BATCH} points, not {len(points)}")
-    lines = [f"* sweep batch of {', '.join(point.cell for point in points)} at {corner.name}",
-             f".lib \"{corner.models}\" {corner.process}"]
+    with spice.errors_as(SweepError):
+        models = spice.device_models(corner)
+    lines = [f"* sweep batch of {', '.join(point.cell for point in points)} at {corner.name}"] + models
     lines += [f".include \"{pathlib.Path(point.netlist).resolve()}\"" for point in points]
-    lines += [f".temp {corner.temp:g}", ".options method=gear klu"]
+    lines += [f".temp {corner.temp:g}", f".options {OPTIONS}"]
     for tag, point in enumerate(points):
         lines += [""] + circuit(point, tag, walk, starts, corner.vdd)
     stop = starts[-1] + STEP
-    control = ["", ".control", "set num_threads=1", f"tran {MAX_STEP / 2:g} {stop:.6g} 0 {MAX_STEP:g}"]
+    control = ["", ".control", "set num_threads=1",
+               "save " + " ".join(vector for tag in range(len(points)) for vector in saved(tag)),
+               f"tran {RAMP / 10:g} {stop:.6g} 0 {MAX_STEP:g}"]
     expected = []
     for tag in range(len(points)):
-        for line in measures(tag, walk, starts, corner.vdd):
-            control.append(line)
-            if line.startswith("meas "):
-                name = line.split()[2]
-                control.append(f"echo RESULT {name} $&{name}")
+        control += measures(tag, walk, starts, corner.vdd)
         expected += names(tag, walk)
     control += ["quit", ".endc", ".end", ""]
     folder = pathlib.Path(folder)
@@ -215,15 +242,16 @@ def deck(points, corner, folder, walk=None):
 
 def single(point, corner, before, after, folder):
     """Carry delay (s) of one transition from a settled state, in a deck of its own: the second simulation that
-    the pattern's D is compared with."""
+    the pattern's D is compared with. It loads the kit's whole library and runs with tighter tolerances and a
+    largest step of 5 ps, so it also checks the sweep's model lines and time step."""
     walk = [tuple(before), tuple(after)]
     if pattern.majority(walk[0]) == pattern.majority(walk[1]):
         raise SweepError(f"{walk[0]} to {walk[1]} does not change the carry")
     half = corner.vdd / 2
     lines = [f"* one transition of {point.cell} at {corner.name}", f".lib \"{corner.models}\" {corner.process}",
              f".include \"{pathlib.Path(point.netlist).resolve()}\"", f".temp {corner.temp:g}",
-             ".options method=gear klu", ""] + circuit(point, 0, walk, [STEP], corner.vdd)
-    control = ["", ".control", "set num_threads=1", f"tran {MAX_STEP / 2:g} {2 * STEP:.6g} 0 {MAX_STEP:g}"]
+             f".options {SINGLE_OPTIONS}", ""] + circuit(point, 0, walk, [STEP], corner.vdd)
+    control = ["", ".control", "set num_threads=1", f"tran {SINGLE_STEP / 2:g} {2 * STEP:.6g} 0 {SINGLE_STEP:g}"]
     changed = [name.lower() for bit, name in enumerate(pattern.INPUTS) if walk[0][bit] != walk[1][bit]]
     for name, node in [("carry", "carry_0")] + [(name, f"pin_{name}_0") for name in changed]:
         control += [f"meas tran {name} when v({node})={half:g} td={STEP:.6g} cross=1", f"echo RESULT {name} $&{name}"]
@@ -280,12 +308,17 @@ def extract(names, folder, jobs):
         raise SweepError(f"signoff extract wrote no netlist for {', '.join(missing[:4])}")
 
 
-def simulate(batch, corner, folder):
-    """Run one deck of up to eight points and return their figures, keyed by cell."""
+def simulate(batch, corner, folder, usage=None):
+    """Run one deck of up to eight points and return their figures, keyed by cell. A dict given as usage receives
+    the deck's seconds and the largest resident memory of its ngspice process in bytes."""
     walk = pattern.eulerian()
     starts = schedule(walk)
     deck_path, expected = deck(batch, corner, folder, walk)
-    values = spice.run(deck_path, expected)
+    began = time.monotonic()
+    measured = {}
+    values = spice.run(deck_path, expected, usage=measured)
+    if usage is not None:
+        usage.update(seconds=time.monotonic() - began, memory=measured["memory"])
     found = {}
     for tag, point in enumerate(batch):
         try:
@@ -313,29 +346,38 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
     if remaining:
         extract(remaining, folder, jobs)
         say(f"extracted {len(remaining)} points in {time.time() - started:.0f} s")
-    # few points are spread over the cores, many fill decks of BATCH
-    size = max(1, min(BATCH, -(-len(remaining) // jobs)))
+    # the largest points first, so that no large deck starts last
+    remaining.sort(key=lambda name: -sum(points_of[name]))
     batches = []
-    for index in range(0, len(remaining), size):
+    for index in range(0, len(remaining), PER_DECK):
         batch = []
-        for name in remaining[index:index + size]:
+        for name in remaining[index:index + PER_DECK]:
             netlist = EXTRACTED / f"{name}.spice"
             batch.append(Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports)))
         batches.append(batch)
 
-    done = 0
+    done, decks = 0, []
+    simulating = time.time()
 
     def one(numbered):
         nonlocal done
         number, batch = numbered
-        found = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}")
+        usage = {}
+        found = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}", usage)
         for cell, result in found.items():
-            (cache / f"{cell}.json").write_text(json.dumps({key: value for key, value in result.items() if key != "delays"}))
+            kept = {key: value for key, value in result.items() if key != "delays"}
+            (cache / f"{cell}.json").write_text(json.dumps(kept | {"deck_seconds": usage["seconds"],
+                                                                   "deck_memory": usage["memory"]}))
+        decks.append(usage | {"points": len(batch)})
         done += len(batch)
         say(f"{done} of {len(remaining)} points simulated, {time.time() - started:.0f} s")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, enumerate(batches)))
+    if decks:
+        say(f"{len(remaining)} points in {len(decks)} decks on {jobs} cores: {time.time() - started:.0f} s in all, "
+            f"{time.time() - simulating:.0f} s of simulation, {sum(deck['seconds'] for deck in decks) / done:.1f} s "
+            f"of one core a point, largest deck memory {max(deck['memory'] for deck in decks) / 1e6:.0f} MB")
 
     results = {points_of[name]: json.loads((cache / f"{name}.json").read_text()) for name in names}
     return table_rows(results, {points_of[name]: area for name, area in areas.items()}, d_ref, e_ref)

@@ -135,3 +135,40 @@ def test_result_just_past_the_largest_float_fails(value, fails):
 def test_garbled_result_fails(text, message):
     with pytest.raises(SpiceError, match=message):
         spice.parse(text, 0, "case", ["half"])
+
+
+def test_device_models_keep_the_continuous_models_of_the_section():
+    lines = spice.device_models(spice.corner("tt_025C_1v80"))
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes and all("/continuous/" in line for line in includes)
+    assert any("parameters_fet_tt.spice" in line for line in includes)
+    assert ".param mc_mm_switch=0" in [line.lower() for line in lines]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".lib tt\n.param a=1\n.include continuous/models.spice\n.endl tt\n", "no section 'ss'"),
+    (".lib ss\n.param a=1\n.include corners/ss.spice\n.endl ss\n", "includes no continuous models"),
+    (".lib ss\n.param a=1\n.model odd nmos\n.endl ss\n", "cannot read line '.model odd nmos'"),
+])
+def test_garbled_models_section_fails(tmp_path, text, message):
+    path = tmp_path / "models.lib.spice"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.device_models(spice.Corner("ss_100C_1v60", "ss", 1.6, 100, path))
+
+
+def test_run_reports_the_memory_of_its_process(tmp_path):
+    usage = {}
+    spice.run(deck(tmp_path, ["op", "let half = v(b)", "echo RESULT half $&half"]), ["half"], usage=usage)
+    assert 1e6 < usage["memory"] < 2e9
+
+
+def test_device_outside_the_continuous_models_fails(tmp_path):
+    # sky130_fd_pr__special_nfet_01v8 comes only with the kit's legacy discrete models
+    lines = spice.device_models(spice.corner("tt_025C_1v80")) + [
+        "v1 d 0 1.8", "x1 d d 0 0 sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15"] + spice.control(
+        ["op", "let current = i(v1)", "echo RESULT current $&current"])
+    path = tmp_path / "deck.sp"
+    path.write_text("* legacy device\n" + "\n".join(lines))
+    with pytest.raises(SpiceError):
+        spice.run(path, ["current"])

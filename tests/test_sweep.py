@@ -19,9 +19,10 @@ def settled_values(delay=lambda index: 200e-12, late=()):
         values[f"end_0_{index}"] = VDD * pattern.majority(after)
         for bit, name in enumerate(pattern.INPUTS):
             values[f"end_{name.lower()}_0_{index}"] = VDD * (1 - after[bit])
+    # crossings are times after the start of their transition
     for index in pattern.carry_toggling(PAIRS):
         before, after = PAIRS[index]
-        arrival = STARTS[index] + 60e-12
+        arrival = 60e-12
         values[f"carry_0_{index}"] = arrival + delay(index)
         for bit, name in enumerate(pattern.INPUTS):
             if before[bit] != after[bit]:
@@ -29,10 +30,28 @@ def settled_values(delay=lambda index: 200e-12, late=()):
     return values
 
 
-def test_every_measure_has_its_name():
+def test_every_result_has_its_name():
     lines = sweep.measures(0, WALK, STARTS, VDD)
-    measured = {line.split()[2] for line in lines if line.startswith("meas ")}
-    assert measured == set(sweep.names(0, WALK))
+    reported = [line.split()[2] for line in lines if line.startswith("echo RESULT ")]
+    assert sorted(reported) == sorted(sweep.names(0, WALK))
+
+
+def test_crossings_are_reported_after_the_start_of_their_transition():
+    lines = sweep.measures(0, WALK, STARTS, VDD)
+    index = pattern.carry_toggling(PAIRS)[-1]
+    at = lines.index(f"echo RESULT carry_0_{index} $&carry_0_{index}_after")
+    assert lines[at - 1] == f"let carry_0_{index}_after = carry_0_{index} - {STARTS[index]:.6g}"
+
+
+def test_deck_saves_only_what_its_measures_read(tmp_path):
+    path, _ = sweep.deck([POINT], sweep.spice.corner("tt_025C_1v80"), tmp_path, WALK)
+    text = path.read_text()
+    save = next(line for line in text.splitlines() if line.startswith("save "))
+    read = set()
+    for line in sweep.measures(0, WALK, STARTS, VDD):
+        if line.startswith("meas "):
+            read.add(line.split("v(", 1)[1].split(")", 1)[0])
+    assert {vector[2:-1] for vector in save.split()[1:]} == read
 
 
 def test_figures_take_the_worst_transition_and_the_ring_arc():
