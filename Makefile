@@ -104,7 +104,8 @@ sweep-cmc: $(EXTRACTED) | setup
 	$(PY) -m abrisk.eec $(SWEEP) --delay ring_d --out-dir runs
 
 sweep-check: $(EXTRACTED) | setup
-	$(PY) -m abrisk.sweep --points 1,1 4,4 10,10 --corner tt_025C_1v80 --compare $(SWEEP)
+	rm -rf build/sweep/check
+	$(PY) -m abrisk.sweep --points 1,1 4,4 10,10 --corner tt_025C_1v80 --folder build/sweep/check --compare $(SWEEP)
 
 # example of the fit on points generated from the curve's equation
 eec-example: | setup
@@ -173,7 +174,7 @@ pending:
 pytest: setup
 	$(PY) -m pytest -q tests
 
-test: signoff pending rings-table pytest
+test: signoff pending rings-table pytest sweep-check
 
 clean:
 	rm -rf build

@@ -198,9 +198,9 @@ def figures(values, tag, walk, starts, vdd, topology=CMC):
         arrivals = [values[f"{name.lower()}_{tag}_{index}"] for bit, name in enumerate(pattern.INPUTS)
                     if before[bit] != after[bit]]
         causes = [carry - arrival for arrival in arrivals if arrival < carry]
-        if not causes:
-            raise SweepError(f"point {tag}: the carry switches before every input that changed in transition {index}")
-        delays[index] = min(causes)
+        # A slow input on a strong stack can switch the carry before it reaches half of VDD. The delay is then
+        # taken from the earliest input and is negative, so it never sets D.
+        delays[index] = min(causes) if causes else carry - min(arrivals)
     # the ring stage has A = 1 and B = 0 at its pins, which inverted data reach as A = 0 and B = 1
     held = (0, 1) if topology.inverted else (1, 0)
     ring = [delays[index] for index, (before, after) in enumerate(pairs)
@@ -211,8 +211,10 @@ def figures(values, tag, walk, starts, vdd, topology=CMC):
             "ring_delay": sum(ring) / 2, "delays": delays}
 
 
-def deck(points, corner, folder, walk=None):
-    """A deck of up to eight points, each with its own supplies and test circuit, in one transient."""
+def deck(points, corner, folder, walk=None, probes=()):
+    """A deck of up to eight points, each with its own supplies and test circuit, in one transient. probes are
+    further nets of the deck (such as xdut_0.x, a net inside the device under test of the first point) whose level
+    is measured at the end of every transition, as probe_NUMBER_INDEX for the probe's place in the list."""
     walk = walk or pattern.eulerian()
     starts = schedule(walk)
     if not 1 <= len(points) <= BATCH:
@@ -226,12 +228,18 @@ def deck(points, corner, folder, walk=None):
         lines += [""] + circuit(point, tag, walk, starts, corner.vdd)
     stop = starts[-1] + STEP
     control = ["", ".control", "set num_threads=1",
-               "save " + " ".join(vector for tag in range(len(points)) for vector in saved(tag)),
+               "save " + " ".join([vector for tag in range(len(points)) for vector in saved(tag)]
+                                  + [f"v({probe})" for probe in probes]),
                f"tran {RAMP / 10:g} {stop:.6g} 0 {MAX_STEP:g}"]
     expected = []
     for tag in range(len(points)):
         control += measures(tag, walk, starts, corner.vdd)
         expected += names(tag, walk)
+    for number, probe in enumerate(probes):
+        for index, start in enumerate(starts):
+            name = f"probe_{number}_{index}"
+            control += [f"meas tran {name} find v({probe}) at={start + STEP - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
+            expected.append(name)
     control += ["quit", ".endc", ".end", ""]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -423,12 +431,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--out", help="points table to write")
     parser.add_argument("--compare", help="committed table that the points must agree with")
+    parser.add_argument("--folder", default=FOLDER, type=pathlib.Path,
+                        help="folder of the points' layouts, decks and cache")
     args = parser.parse_args(argv)
     chosen = args.points or cmc_grid.grid()
     try:
         for k_c1, k_c2 in chosen:
             abr_fa_cmc.check_k("K_C1", k_c1), abr_fa_cmc.check_k("K_C2", k_c2)
-        found = run(chosen, args.corner, args.jobs)
+        found = run(chosen, args.corner, args.jobs, args.folder)
         if args.out:
             command = "python -m abrisk.sweep" + (" --points " + " ".join(f"{a:g},{b:g}" for a, b in args.points)
                                                   if args.points else "") + f" --corner {args.corner} --out {args.out}"

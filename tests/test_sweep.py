@@ -75,6 +75,20 @@ def test_input_that_arrives_after_the_carry_is_not_its_cause():
     assert found["delays"][index] == pytest.approx(200e-12)
 
 
+@pytest.mark.parametrize("early", [0, 1])
+def test_carry_before_every_input_takes_the_earliest(early):
+    # two inputs change and both cross half of VDD after the carry, in either order
+    index = next(k for k in pattern.carry_toggling(PAIRS) if sum(a != b for a, b in zip(*PAIRS[k])) == 2)
+    changed = [name for bit, name in enumerate(pattern.INPUTS) if PAIRS[index][0][bit] != PAIRS[index][1][bit]]
+    values = settled_values()
+    carry = values[f"carry_0_{index}"]
+    values[f"{changed[early].lower()}_0_{index}"] = carry + 4e-12
+    values[f"{changed[1 - early].lower()}_0_{index}"] = carry + 20e-12
+    found = sweep.figures(values, 0, WALK, STARTS, VDD)
+    assert found["delays"][index] == pytest.approx(-4e-12)
+    assert found["delay"] == pytest.approx(200e-12)
+
+
 @pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
 def test_input_must_settle_within_a_tenth_of_vdd(offset, passes):
     values = settled_values()
