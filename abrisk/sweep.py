@@ -31,7 +31,7 @@ RAMP = 100e-12
 # (ngspice's default of 1e-14 C is more than a 1 fF net holds at 1.8 V, which let steps run across edges). A
 # largest step of 1 ns then crosses the settled part of each transition in a few steps. Against decks with a
 # largest step of 5 ps, reltol 1e-5 and chgtol 1e-17, at tt, D, E and the ring delay moved by at most 0.15 %,
-# 0.5 % and 0.2 % at K = (1, 1) and (10, 10) (README, Sweep).
+# 0.6 % and 0.2 % at K = (1, 1) and (10, 10) (README, Sweep).
 MAX_STEP = 1e-9
 OPTIONS = "method=gear klu chgtol=1e-16"
 # the one-transition deck that D is checked against

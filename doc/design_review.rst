@@ -89,12 +89,12 @@ Every finding is covered by a part of the library that is not built yet. Until t
      - With fingers a CMC point averages about 48 devices and 9 s of simulation before parasitics, extraction and layout, so 361 points take 45 to 60 minutes on two cores. At about 250 MB a point, batches of 45 points need about 11 GB each.
      - medium
      - The budget is 20 s a point, with batches of at most eight points. The ring delay is taken from the test circuit instead of a 31-stage ring at every point.
-     - The measured time per point of the sweep, reported with its run. The sweep batches at most eight points a deck, and its first deck of eight took 852 s of one core at about 2 GB, with the 6 ns transition that the slowest points need to settle at ss. That is about 80 minutes on eight cores for the grid, past the 15 of the budget, and the whole run has not been made, so the finding stays listed in signoff/pending as ``project:review:12`` (README, Sweep).
+     - The measured time per point of the sweep, reported with its run. ``taskset -c 0-7 make sweep-cmc`` ran the 361 points in 14 min 59 s, 18.4 s of one core a point, and its largest ngspice process held 481 MB (README, Sweep). A deck holds at most eight points, but one point a deck measured faster, because each point's edges set the time step of the whole deck. The charge tolerance of the decks is 1e-16 C with a largest step of 1 ns, within 0.6 % of a reference run in D, E and the ring delay.
 
 Second review
 -------------
 
-A second review of the fixed plan against the library requirements found four more cases, by reading alone. Case 1 is covered by the ratio of the Release 1 rings and case 4 by the chain fit and its test. The parts that cases 2 and 3 concern (ring_cpl, and the sweep's selection on the ring delay) are held open in signoff/pending until their part and test are built.
+A second review of the fixed plan against the library requirements found four more cases, by reading alone. Case 1 is covered by the ratio of the Release 1 rings and case 4 by the chain fit and its test. The parts that cases 2 and 3 concern (ring_cpl, and the ring-delay selection of the topologies after CMC with the bring-up) are held open in signoff/pending until their part and test are built.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ A second review of the fixed plan against the library requirements found four mo
      - Search and selection minimise e^i d^j with d the worst delay over all 32 carry transitions. In the TGDC ring A = 1 and B = 0, so K_X does not speed up the CIN arc, while the fast points for d need a larger K_X, which costs energy. The reported ring curve is therefore not the minimum-energy curve.
      - medium
      - Search, selection and fit run a second time with the normalised ring delay in place of d, and bring-up uses that curve.
-     - Not built yet (sweep and bring-up), listed in signoff/pending as ``project:case:3``.
+     - ``make sweep-cmc`` selects and fits the CMC sweep on d and again on the ring delay (``runs/sweep_cmc_tt_ring_d.md``), whose middle points differ from those on d. The TGDC, CPL and LP sweeps and the bring-up that uses the ring curve are not built yet, so the case stays listed in signoff/pending as ``project:case:3``.
    * - 4
      - The chain fit of a n^p has no offset term. A linear chain with an offset of one stage delay (D = 3, 5, 9, 17 at n = 2, 4, 8, 16) gives a least-squares p of 0.84, outside the 0.05 of the test, and a test written with a small offset would still pass.
      - medium

@@ -1,0 +1,311 @@
+import argparse
+import math
+import pathlib
+import sys
+from dataclasses import dataclass
+
+from . import pattern, spice, sweep
+from .spice import ROOT
+
+POINT = (1.0, 1.0)
+CORNER = "tt_025C_1v80"
+FOLDER = ROOT / "build" / "energy_check"
+EPS0 = 8.8541878128e-12
+MICRON = 1e-6
+FF, FJ = 1e15, 1e15
+DUT = "xdut_0"
+# port of the load copy on each output of the device under test, and the output's net in the deck
+LOADS = {sweep.CMC.carry: "CIN", sweep.CMC.sum: "A"}
+OUTPUTS = {sweep.CMC.carry: "carry_0", sweep.CMC.sum: "sum_0"}
+SETTINGS = ("w", "l", "ad", "as", "pd", "ps")
+
+
+class EnergyCheckError(spice.SpiceError):
+    pass
+
+
+@dataclass(frozen=True)
+class Constants:
+    """BSIM4 capacitance constants of one model bin, in SI units."""
+    toxe: float
+    epsrox: float
+    cgso: float
+    cgdo: float
+    cjs: float
+    cjsws: float
+    cjswgs: float
+
+    @property
+    def oxide(self):
+        return self.epsrox * EPS0 / self.toxe
+
+
+# tt values of the bins that hold w = 0.42 um and l = 0.15 um (nshort_model.48 and phighvt_model.48 of the kit's
+# continuous/models_fet.spice), with the switches of continuous/parameters_fet_tt.spice evaluated
+KIT = {
+    "sky130_fd_pr__nfet_01v8": Constants(toxe=4.148e-9, epsrox=3.9, cgso=2.449068e-10, cgdo=2.449068e-10,
+                                         cjs=1.35e-3, cjsws=3.67354e-11, cjswgs=2.38233e-10),
+    "sky130_fd_pr__pfet_01v8_hvt": Constants(toxe=4.23e-9, epsrox=3.9, cgso=5.93202e-11, cgdo=5.93202e-11,
+                                             cjs=7.46100e-4, cjsws=9.27832e-11, cjswgs=2.47940e-10),
+}
+KIT_PROCESS = "tt"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    settings: dict
+
+    @property
+    def width(self):
+        return self.settings["w"] * MICRON
+
+    @property
+    def length(self):
+        return self.settings["l"] * MICRON
+
+
+@dataclass(frozen=True)
+class Terms:
+    wiring: float
+    gate: float
+    junction: float
+    load: float
+
+    @property
+    def total(self):
+        return self.wiring + self.gate + self.junction + self.load
+
+
+@dataclass(frozen=True)
+class Estimate:
+    energy: float
+    switched: float
+    shares: dict
+
+
+@dataclass(frozen=True)
+class Check:
+    cell: str
+    corner: spice.Corner
+    energy: float
+    estimate: Estimate
+    capacitance: dict
+    levels: dict
+
+    @property
+    def ratio(self):
+        return self.energy / self.estimate.energy
+
+
+def read_elements(path, cell):
+    """Transistors and capacitors (name, nodes, F) of subckt cell in an extracted netlist."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise EnergyCheckError(f"extracted netlist of {cell} is missing at {path}")
+    devices, capacitors, inside, seen = [], [], False, False
+    for index, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{index}"
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+
+        if head[0] == "x":
+            devices.append(read_device(words, where))
+        elif head[0] == "c" and len(words) == 4:
+            try:
+                value = spice.number(words[3])
+            except ValueError:
+                raise EnergyCheckError(f"{where}: cannot read the value of '{line.strip()}'") from None
+            if value < 0:
+                raise EnergyCheckError(f"{where}: negative capacitor '{line.strip()}'")
+            capacitors.append((words[0], (words[1], words[2]), value))
+        else:
+            raise EnergyCheckError(f"{where}: cannot read line '{line.strip()}' (a transistor or capacitor)")
+
+    if not seen:
+        raise EnergyCheckError(f"{path} holds no .subckt {cell}")
+    if not devices:
+        raise EnergyCheckError(f"{path}: {cell} has no transistors")
+    return devices, capacitors
+
+
+def read_device(words, where):
+    text = " ".join(words)
+    if len(words) < 6 or any("=" in word for word in words[:6]):
+        raise EnergyCheckError(f"{where}: garbled transistor '{text}' (drain, gate, source, bulk, model and "
+                               f"settings expected)")
+    settings = {}
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        try:
+            settings[key.lower()] = spice.number(value)
+        except ValueError:
+            raise EnergyCheckError(f"{where}: cannot read setting '{word}' of '{text}'") from None
+    missing = [key for key in SETTINGS if key not in settings]
+    if missing:
+        raise EnergyCheckError(f"{where}: transistor '{text}' lacks {', '.join(missing)}")
+    if settings["w"] <= 0 or settings["l"] <= 0:
+        raise EnergyCheckError(f"{where}: transistor '{text}' has no positive w and l")
+    return Device(words[0], *words[1:6], settings)
+
+
+def constants(devices, corner):
+    if corner.process.lower() != KIT_PROCESS:
+        raise EnergyCheckError(f"the capacitance constants are those of {KIT_PROCESS}, not {corner.process}")
+    missing = sorted({device.model for device in devices if device.model not in KIT})
+    if missing:
+        raise EnergyCheckError(f"no capacitance constants for {', '.join(missing)}")
+    return {device.name: KIT[device.model] for device in devices}
+
+
+def gate(devices, found, net):
+    total = 0.0
+    for device in devices:
+        if device.gate == net:
+            kit = found[device.name]
+            total += (kit.oxide * device.length + kit.cgso + kit.cgdo) * device.width
+    return total
+
+
+def junction(devices, found, net):
+    # permod = 1: the perimeter includes the gate edge, which has a sidewall of its own
+    total = 0.0
+    for device in devices:
+        kit = found[device.name]
+        for terminal, area, perimeter in ((device.drain, "ad", "pd"), (device.source, "as", "ps")):
+            if terminal == net:
+                total += (device.settings[area] * MICRON ** 2 * kit.cjs
+                          + (device.settings[perimeter] * MICRON - device.width) * kit.cjsws
+                          + device.width * kit.cjswgs)
+    return total
+
+
+def wiring(capacitors, net):
+    return sum(value * nodes.count(net) for _, nodes, value in capacitors)
+
+
+def capacitance(devices, capacitors, found, nets, loads=None):
+    """Terms of the capacitance (F) of each net. loads maps a net to the port of the cell that it drives in a load
+    copy, whose gates and wiring it also carries."""
+    loads = loads or {}
+    terms = {}
+    for net in nets:
+        load = 0.0
+        if net in loads:
+            load = gate(devices, found, loads[net]) + wiring(capacitors, loads[net])
+        terms[net] = Terms(wiring(capacitors, net), gate(devices, found, net), junction(devices, found, net), load)
+        if terms[net].total <= 0:
+            raise EnergyCheckError(f"net {net} has no capacitance in the netlist")
+    return terms
+
+
+def steps(levels, count):
+    """Changes of a settled level over each transition of a closed walk."""
+    levels = list(levels)
+    if len(levels) != count:
+        raise EnergyCheckError(f"{len(levels)} levels where the walk has {count} transitions")
+    if not all(math.isfinite(level) for level in levels):
+        raise EnergyCheckError("a level is not a number")
+    # the walk ends in its first state
+    return [level - previous for previous, level in zip(levels[-1:] + levels[:-1], levels)]
+
+
+def estimate(capacitances, levels, vdd, count):
+    """E_est (J per transition), C_sw (F) and each net's share of E_est. The supply gives a net C dV on each
+    rise of dV."""
+    if set(capacitances) != set(levels):
+        extra = sorted(set(capacitances) ^ set(levels))
+        raise EnergyCheckError(f"nets {', '.join(extra)} have a capacitance or levels but not both")
+    if not capacitances:
+        raise EnergyCheckError("no nets to estimate")
+    charges, swung = {}, 0.0
+    for net, value in capacitances.items():
+        if value <= 0:
+            raise EnergyCheckError(f"net {net} has no capacitance")
+        changes = steps(levels[net], count)
+        charges[net] = sum(max(0.0, change) for change in changes) * value
+        swung += sum(abs(change) for change in changes) * value
+    total = sum(charges.values())
+    if total <= 0:
+        raise EnergyCheckError("no net rises over the walk")
+    return Estimate(vdd * total / count, swung / (count * vdd), {net: charge / total for net, charge in charges.items()})
+
+
+def probes(netlist):
+    """Deck nets of the internal nets and outputs of the device under test, keyed by the cell's net. The input pins
+    are left out because the driver copies charge them, and a capacitive input returns over the closed walk what
+    it takes."""
+    missing = [port for port in OUTPUTS if port not in netlist.ports]
+    if missing:
+        raise EnergyCheckError(f"{netlist.path}: {netlist.cell} has no port {', '.join(missing)}")
+    return {net: f"{DUT}.{net}" for net in netlist.internal} | OUTPUTS
+
+
+def check(cell=None, corner_name=CORNER, folder=FOLDER, netlist_path=None):
+    """Simulated E of one point against E_est of its netlist."""
+    cell = cell or sweep.abr_fa_cmc.name_of(*POINT)
+    path = pathlib.Path(netlist_path or spice.extracted(cell))
+    with spice.errors_as(EnergyCheckError):
+        corner = spice.corner(corner_name)
+        netlist = spice.read_netlist(path, cell)
+
+    # switched capacitance
+    devices, capacitors = read_elements(path, cell)
+    found = constants(devices, corner)
+    nets = probes(netlist)
+    terms = capacitance(devices, capacitors, found, nets, LOADS)
+
+    # levels and energy from one sweep deck
+    walk = pattern.eulerian()
+    starts = sweep.schedule(walk)
+    say(f"simulating {cell} at {corner.name} with {len(nets)} nets probed")
+    with spice.errors_as(EnergyCheckError):
+        deck, expected = sweep.deck([sweep.Point(cell, path, netlist.ports)], corner, folder, walk,
+                                    list(nets.values()))
+        values = spice.run(deck, expected)
+        energy = sweep.figures(values, 0, walk, starts, corner.vdd)["energy"]
+    levels = {net: [values[f"probe_{number}_{index}"] for index in range(len(starts))]
+              for number, net in enumerate(nets)}
+    result = estimate({net: value.total for net, value in terms.items()}, levels, corner.vdd, len(starts))
+    return Check(cell, corner, energy, result, terms, levels)
+
+
+def say(text):
+    print(f"energy check: {text}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m abrisk.energy_check",
+                                     description="energy of the sweep against C_sw VDD^2 / 2 of the switched nets")
+    parser.add_argument("--folder", default=FOLDER, type=pathlib.Path)
+    args = parser.parse_args(argv)
+    try:
+        found = check(folder=args.folder)
+    except spice.SpiceError as error:
+        sys.exit(f"energy check: {error}")
+    say(f"{found.cell} at {found.corner.name}: E {found.energy * FJ:.3f} fJ, "
+        f"E_est {found.estimate.energy * FJ:.3f} fJ, C_sw {found.estimate.switched * FF:.3f} fF, "
+        f"E / E_est {found.ratio:.3f}")
+    largest = sorted(found.estimate.shares.items(), key=lambda item: -item[1])[:3]
+    say("largest nets: " + ", ".join(f"{net} {share:.0%} ({found.capacitance[net].total * FF:.2f} fF)"
+                                     for net, share in largest))
+
+
+if __name__ == "__main__":
+    main()

@@ -7,9 +7,9 @@ Abrisk is a SKY130 standard-cell library of one-bit full adders and their driver
 Two commands do all the work on a fresh machine:
 
     make        # installs the Python environment on first use, builds the library and signs it off
-    make test   # builds, signs off, prints signoff/pending, writes runs/rings.md and runs pytest
+    make test   # builds, signs off, prints signoff/pending, writes runs/rings.md, runs pytest and sweep-check
 
-`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef and the pin rule), `make sweep-cmc` (the energy-delay sweep), `make carry`, `make fo4` and `make eec-example`.
+`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef and the pin rule), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make carry`, `make fo4` and `make eec-example`.
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
@@ -208,11 +208,11 @@ With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44
 
 ## Sweep
 
-`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. Each point's figures are cached under its cell name in `build/sweep/cmc/points/CORNER/`, so a stopped run goes on where it stopped. Up to eight points share one deck, each with its own supplies and test circuit, and decks run side by side, one ngspice thread each, with a progress line as each deck ends.
+`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. Each point's figures are cached under its cell name in `build/sweep/cmc/points/CORNER/`, so a stopped run goes on where it stopped. Decks run side by side, one ngspice thread each, with a progress line as each deck ends and the largest points first.
 
 The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
 
-The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 6 ns, with a 100 ps ramp on the ideal sources. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition.
+The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 6 ns, with a 100 ps ramp on the ideal sources. A 3 ns step left a pin of K = (10, 1) at 1.27 V of 1.6 V at ss, because its driver copy charges a large input through one W_min pMOS stack, and 6 ns settles it. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition.
 
 | Figure | Definition |
 |---|---|
@@ -221,22 +221,48 @@ The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 
 | ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
 | d, e, ring_d | D, E and the ring delay over D_ref = 115.2 ps and E_ref = 11.09 fJ, the FO4 delay and switching energy of abr_inv_1 in `runs/fo4_tt.txt` |
 
-An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived.
+An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived. A slow input on a strong stack can still switch the carry before it reaches half of VDD (K = (10, 1.5), where A and B rise together and the carry falls 3.7 ps before A crosses). Such a transition takes its delay from the earliest input, which is negative and never sets D.
 
-The whole grid has not been run yet. A first run of `make sweep-cmc` on six cores (commit "README: sweep, hand checks of the sweep; pending rows of the sweep") generated and extracted all 361 points in 189 s, and then took 852 s for its first deck of eight points, K_C1 = 1 and K_C2 = 1 to 4.5, with about 2 GB in each ngspice process. At that rate the 46 decks need about 80 minutes on eight cores, against the 15 minutes of the architecture's budget, so the run was stopped after the first deck. The 6 ns step sets the rate: with 2 ns the K = 1 point took 30 s alone, but K_C1 = 10 with K_C2 = 1 at ss leaves a pin at 1.27 V of 1.6 V after 3 ns, because its driver copy charges a large input through one W_min pMOS stack, and it settles within 6 ns. The figures of that first deck, at tt:
+### Decks
 
-| K_C2 | D (ps) | E (fJ) | Ring delay (ps) | d | e | ring_d |
-|---|---|---|---|---|---|---|
-| 1 | 402.0 | 18.04 | 251.0 | 3.490 | 1.627 | 2.179 |
-| 1.5 | 301.8 | 18.59 | 206.0 | 2.620 | 1.676 | 1.788 |
-| 2 | 317.4 | 24.36 | 226.5 | 2.755 | 2.196 | 1.966 |
-| 2.5 | 283.1 | 25.26 | 211.0 | 2.457 | 2.278 | 1.832 |
-| 3 | 261.4 | 26.22 | 201.0 | 2.269 | 2.365 | 1.745 |
-| 3.5 | 292.8 | 30.17 | 220.5 | 2.542 | 2.720 | 1.914 |
-| 4 | 294.9 | 31.28 | 215.5 | 2.560 | 2.821 | 1.871 |
-| 4.5 | 296.3 | 32.40 | 212.0 | 2.572 | 2.921 | 1.840 |
+A deck loads the continuous device models of the kit's section for the corner (`spice.device_models`), as the kit's combined library does, and leaves out its legacy discrete models, which the extracted cells do not use. Loading the whole library took about 5.5 s of each process, for an operating point of one resistor. A device from the left-out files is an unknown subcircuit and fails the deck.
 
-The jump from K_C2 = 1.5 to 2 is the change from the compact floorplan to the side-by-side one, whose longer straps load the inputs. The library point agrees with its run alone to the printed digits, so the batching of points in one deck does not move the figures.
+ngspice keeps only the vectors that the measures read. The energy is integrated on a 1 F capacitor fed by a behavioural source that carries the net power, so it uses the simulator's own time steps. Crossings are reported as times after the start of their transition, because ngspice prints six digits and a time late in the pattern would keep only whole picoseconds.
+
+The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. With a largest step of 200 ps D moved from 401.6 to 418.4 ps at K = (1, 1). A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. The decks of the previous commit were run again with only their options and largest step changed.
+
+| K | Options, largest step | D (ps) | E (fJ) | Ring delay (ps) | Seconds |
+|---|---|---|---|---|---|
+| (1, 1) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 400.9 | 17.81 | 251.2 | 106 |
+| (1, 1) | default, 30 ps (previous decks) | 401.6 | 18.04 | 251.1 | 17 |
+| (1, 1) | chgtol 1e-16, 1 ns (this sweep) | 401.5 | 17.72 | 250.7 | 7 |
+| (10, 10) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 238.8 | 81.35 | 123.3 | 438 |
+| (10, 10) | default, 30 ps (previous decks) | 236.4 | 82.49 | 123.8 | 79 |
+| (10, 10) | chgtol 1e-16, 1 ns (this sweep) | 238.6 | 81.01 | 123.2 | 34 |
+
+The sweep's settings stay within 0.15 % of the reference in D, 0.6 % in E and 0.2 % in the ring delay. The reference and previous rows measured the energy by integrating the saved power, and the rows of this sweep by the capacitor. Up to seven runs shared the eight cores, so the seconds compare only roughly.
+
+One point goes in each deck, although a deck holds up to eight. A deck of the four points K_C1 = 1 and K_C2 = 1 to 2.5 took 84 s, against 15 to 19 s for each point alone (both with chgtol 1e-17 and the whole library), because every edge of any point sets the time step of all of them.
+
+### The CMC sweep at tt
+
+`taskset -c 0-7 make sweep-cmc` on commit "Sweep: a carry that crosses before every changed input takes its negative delay from the earliest; sweep-check in make test on a folder of its own" ran all 361 points from an empty cache in 14 min 59 s, under the 15 minutes of the architecture's budget. Generation and extraction took 61 s, and simulation 831 s, which is 18.4 s of one core a point against the 20 s of the budget. The largest ngspice process, K = (10, 10), held 481 MB, against the 2 GB budget of a batch. Both fits took under 10 s.
+
+The table is `runs/sweep_cmc_tt.csv`, and `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check` and holds d, e and ring_d within 1 % of the table.
+
+![EEC of the CMC sweep at tt](runs/sweep_cmc_tt.png)
+
+| Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Ring delay (ps) | d | e | ring_d |
+|---|---|---|---|---|---|---|---|---|---|
+| D_min, (0, 1) | 4.5 | 9.5 | 95.09 | 190.1 | 58.35 | 127.9 | 1.650 | 5.262 | 1.110 |
+| (1, 3) | 3 | 6 | 72.57 | 205.9 | 41.99 | 139.3 | 1.787 | 3.786 | 1.209 |
+| (1, 2) | 1.5 | 3 | 47.55 | 246.6 | 27.10 | 172.0 | 2.140 | 2.444 | 1.493 |
+| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 301.7 | 18.25 | 205.8 | 2.619 | 1.645 | 1.786 |
+| E_min, (1, 0) | 1 | 1 | 20.02 | 401.5 | 17.72 | 250.6 | 3.485 | 1.598 | 2.176 |
+
+The fit on d over the five distinct points gives e0 = 1.217 (10th to 90th percentile 0.754 to 1.446), d0 = 1.534 (1.246 to 1.680) and gamma = 0.331 (0.128 to 1.561), with an RMS orthogonal distance of 0.041 and a condition number of 32.2. The gamma interval is wide, because five distinct points carry the fit. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7).
+
+On the ring delay the selection ends at K = (9, 9.5) (ring_d 1.022, e 6.620), and the fit gives e0 = 1.304 (1.002 to 1.519), d0 = 0.996 (0.912 to 1.050) and gamma = 0.237 (0.083 to 0.669), with an RMS distance of 0.025. Its middle points are (1.5, 1.5) and (4.5, 6), not those of the fit on d, which is case 3 of the second review.
 
 ## Energy-delay analysis
 
@@ -282,10 +308,13 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | leakage of state !A | an operating point in the same run | `tests/test_liberty_figures.py` |
 | table entry behind each `specify` delay | the Liberty entry [3][3] and the independent run | `tests/test_liberty_figures.py` |
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
-| sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own (402.0 against 399.7 ps at tt, within 3 %) | `tests/test_sweep.py` |
-| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (251.0 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
+| sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
+| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.7 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
+| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets (17.72 against 16.83 fJ at tt, C_sw = 10.39 fF, E / E_est within 0.7 to 1.4) | `tests/test_energy_check.py` |
 
-The sweep's energy E is not yet compared with C_sw VDD^2 / 2 of the switched nets, which is listed in `signoff/pending`. The figures of the first two new rows come from `tests/test_sweep.py::test_library_point_agrees_with_decks_of_its_own` as run on commit "Sweep test circuit, pattern and batch runner; points table, selection, EEC and chain fits".
+The three figures of the sweep rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single`, `abrisk.rings.carry_delay` and `python -m abrisk.energy_check` on the commit that added the energy check, and the tests hold them to the bounds in the table.
+
+The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The estimate leaves out short-circuit current, and E lies 5 % above it. The input pins are left out, because the driver copies charge them and a capacitive input returns over the closed walk what it takes.
 
 ## Listed misses
 
