@@ -235,7 +235,7 @@ The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, 
 |---|---|---|---|---|---|
 | (1, 1) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 400.9 | 17.81 | 251.2 | 106 |
 | (1, 1) | default, 30 ps (previous decks) | 401.6 | 18.04 | 251.1 | 17 |
-| (1, 1) | chgtol 1e-16, 1 ns (this sweep) | 401.5 | 17.72 | 250.7 | 7 |
+| (1, 1) | chgtol 1e-16, 1 ns (this sweep) | 401.5 | 17.72 | 250.6 | 7 |
 | (10, 10) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 238.8 | 81.35 | 123.3 | 438 |
 | (10, 10) | default, 30 ps (previous decks) | 236.4 | 82.49 | 123.8 | 79 |
 | (10, 10) | chgtol 1e-16, 1 ns (this sweep) | 238.6 | 81.01 | 123.2 | 34 |
@@ -309,10 +309,10 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | table entry behind each `specify` delay | the Liberty entry [3][3] and the independent run | `tests/test_liberty_figures.py` |
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
 | sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
-| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.7 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
+| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.6 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
 | sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets (17.72 against 16.83 fJ at tt, C_sw = 10.39 fF, E / E_est within 0.7 to 1.4) | `tests/test_energy_check.py` |
 
-The three figures of the sweep rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single`, `abrisk.rings.carry_delay` and `python -m abrisk.energy_check` on the commit that added the energy check, and the tests hold them to the bounds in the table.
+The three figures of the sweep rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single`, `abrisk.rings.carry_delay` and `python -m abrisk.energy_check` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows", and the tests hold them to the bounds in the table.
 
 The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The estimate leaves out short-circuit current, and E lies 5 % above it. The input pins are left out, because the driver copies charge them and a capacitive input returns over the closed walk what it takes.
 
