@@ -66,8 +66,9 @@ def narrow_points(scatter):
     d, e = on_curve(*NARROW, numpy.geomspace(*narrow_span(), NARROW_COUNT))
     if scatter:
         generator = numpy.random.default_rng(SCATTER_SEED)
-        d = d * numpy.exp(SCATTER * generator.standard_normal(NARROW_COUNT))
-        e = e * numpy.exp(SCATTER * generator.standard_normal(NARROW_COUNT))
+        # math.exp in place of numpy.exp, whose vector code gives other last bits on other processors
+        d = d * numpy.array([math.exp(SCATTER * value) for value in generator.standard_normal(NARROW_COUNT)])
+        e = e * numpy.array([math.exp(SCATTER * value) for value in generator.standard_normal(NARROW_COUNT)])
     return [Point(k=(1.0 + 0.5 * index, 1.0), area=20.0 + 4.0 * index, d=float(d[index]), e=float(e[index]),
                   ring_d=float(0.9 * d[index])) for index in range(NARROW_COUNT)]
 
