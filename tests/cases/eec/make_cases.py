@@ -33,6 +33,11 @@ EXAMPLE_SEED = 3
 SELECTION_SEED = 2
 
 
+def geometric(low, high, count):
+    # python's pow in place of numpy.geomspace, for the reason given at the scatter below
+    return [low * (high / low) ** (index / (count - 1)) for index in range(count)]
+
+
 def on_curve(e0, d0, gamma, x):
     x = numpy.asarray(x, dtype=float)
     return d0 * (1 + x), e0 * (1 + gamma / x)
@@ -55,15 +60,14 @@ def narrow_span():
 
 
 def curve_points(e0, d0, gamma, span, count):
-    x = numpy.geomspace(span[0], span[1], count)
-    d, e = on_curve(e0, d0, gamma, x)
+    d, e = on_curve(e0, d0, gamma, geometric(span[0], span[1], count))
     # K grows towards the fast end, so the area does too
     return [Point(k=(1.0 + 0.5 * (count - 1 - index), 1.0), area=20.0 + 4.0 * (count - 1 - index),
                   d=float(d[index]), e=float(e[index]), ring_d=float(0.9 * d[index])) for index in range(count)]
 
 
 def narrow_points(scatter):
-    d, e = on_curve(*NARROW, numpy.geomspace(*narrow_span(), NARROW_COUNT))
+    d, e = on_curve(*NARROW, geometric(*narrow_span(), NARROW_COUNT))
     if scatter:
         generator = numpy.random.default_rng(SCATTER_SEED)
         # math.exp in place of numpy.exp, whose vector code gives other last bits on other processors
