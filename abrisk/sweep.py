@@ -338,7 +338,7 @@ def simulate(batch, corner, folder, usage=None):
 
 def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
     """Generate, extract and simulate the chosen (K_C1, K_C2) points; returns the table's points in K order."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     folder = pathlib.Path(folder)
     corner = spice.corner(corner_name)
     d_ref, e_ref = reference()

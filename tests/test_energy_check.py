@@ -19,6 +19,7 @@ C1 Y A 0.5f
 .ends tiny
 """
 
+
 def rising_once(levels):
     return energy_check.estimate({"n": FEMTO}, {"n": levels}, VDD, COUNT)
 

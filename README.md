@@ -335,7 +335,7 @@ These tests are marked `xfail` and stay in the suite.
 
 ## CI time
 
-`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and the three rings through the flow, runs `signoff run signoff/abr.toml` (with the ring benches and the two ring faults), prints `signoff/pending`, writes `runs/rings.md` and runs pytest.
+`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and the three rings through the flow, runs `signoff run signoff/abr.toml` (with the ring benches and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, writes `runs/rings.md`, runs pytest and simulates three points of the CMC sweep again (`make sweep-check`).
 
 | Run | Commit | Two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, clean clone) |
 |---|---|---|
@@ -344,3 +344,4 @@ These tests are marked `xfail` and stay in the suite.
 | all four Release 1 cells and the driver block | "abr_fa_cmc_1, the mirror adder with inverted outputs" | 17 min 45 s |
 | the mirror adder on stage rows, with the pin rule (134 tests passed, 1 listed miss) | "Views of the stage-row mirror adder: LEF, Liberty, specify, carry bench and block picture" | 17 min 10 s |
 | Release 1 whole: the four cells, the driver block, the three rings with their benches and faults, the fits and the sweep's tests (328 tests passed, 2 listed misses) | "README: KLU timings of the simulation layer and the sweep" | 38 min 11 s |
+| Release 1 with the CMC sweep's three-point check and the energy check (357 tests passed, 2 listed misses) | "EEC cases: points along a curve through python's pow in place of numpy.geomspace; README gives the recovery error of the regenerated cases" | 24 min 6 s |
