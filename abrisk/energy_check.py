@@ -105,64 +105,31 @@ class Check:
 
 def read_elements(path, cell):
     """Transistors and capacitors (name, nodes, F) of subckt cell in an extracted netlist."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise EnergyCheckError(f"extracted netlist of {cell} is missing at {path}")
-    devices, capacitors, inside, seen = [], [], False, False
-    for index, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        where = f"{path}:{index}"
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            seen = seen or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-
-        if head[0] == "x":
-            devices.append(read_device(words, where))
-        elif head[0] == "c" and len(words) == 4:
-            try:
-                value = spice.number(words[3])
-            except ValueError:
-                raise EnergyCheckError(f"{where}: cannot read the value of '{line.strip()}'") from None
-            if value < 0:
-                raise EnergyCheckError(f"{where}: negative capacitor '{line.strip()}'")
-            capacitors.append((words[0], (words[1], words[2]), value))
-        else:
-            raise EnergyCheckError(f"{where}: cannot read line '{line.strip()}' (a transistor or capacitor)")
-
-    if not seen:
-        raise EnergyCheckError(f"{path} holds no .subckt {cell}")
-    if not devices:
-        raise EnergyCheckError(f"{path}: {cell} has no transistors")
-    return devices, capacitors
+    with spice.errors_as(EnergyCheckError):
+        return elements(spice.read_netlist(path, cell))
 
 
-def read_device(words, where):
-    text = " ".join(words)
-    if len(words) < 6 or any("=" in word for word in words[:6]):
-        raise EnergyCheckError(f"{where}: garbled transistor '{text}' (drain, gate, source, bulk, model and "
-                               f"settings expected)")
-    settings = {}
-    for word in words[6:]:
-        key, _, value = word.partition("=")
-        try:
-            settings[key.lower()] = spice.number(value)
-        except ValueError:
-            raise EnergyCheckError(f"{where}: cannot read setting '{word}' of '{text}'") from None
-    missing = [key for key in SETTINGS if key not in settings]
+def elements(netlist):
+    path, cell = netlist.path, netlist.cell
+    if netlist.resistors:
+        raise EnergyCheckError(f"{path}: {cell} has resistors, which split a net that the estimate takes as one node")
+    devices = [transistor(device, path) for device in netlist.devices]
+    for name, nodes, value in netlist.capacitors:
+        if value < 0:
+            raise EnergyCheckError(f"{path}: capacitor {name} of {cell} is negative")
+    return devices, list(netlist.capacitors)
+
+
+def transistor(device, path):
+    if len(device.terminals) != 4:
+        raise EnergyCheckError(f"{path}: transistor {device.name} has {len(device.terminals)} terminals, not drain, "
+                               f"gate, source and bulk")
+    missing = [key for key in SETTINGS if key not in device.settings]
     if missing:
-        raise EnergyCheckError(f"{where}: transistor '{text}' lacks {', '.join(missing)}")
-    if settings["w"] <= 0 or settings["l"] <= 0:
-        raise EnergyCheckError(f"{where}: transistor '{text}' has no positive w and l")
-    return Device(words[0], *words[1:6], settings)
+        raise EnergyCheckError(f"{path}: transistor {device.name} lacks {', '.join(missing)}")
+    if device.settings["w"] <= 0 or device.settings["l"] <= 0:
+        raise EnergyCheckError(f"{path}: transistor {device.name} has no positive w and l")
+    return Device(device.name, *device.terminals, device.model, device.settings)
 
 
 def constants(devices, corner):
@@ -266,7 +233,7 @@ def check(cell=None, corner_name=CORNER, folder=FOLDER, netlist_path=None):
         netlist = spice.read_netlist(path, cell)
 
     # switched capacitance
-    devices, capacitors = read_elements(path, cell)
+    devices, capacitors = elements(netlist)
     found = constants(devices, corner)
     nets = probes(netlist)
     terms = capacitance(devices, capacitors, found, nets, LOADS)

@@ -38,11 +38,23 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Device:
+    name: str
+    terminals: tuple
+    model: str
+    settings: dict
+
+
+@dataclass(frozen=True)
 class Netlist:
     path: pathlib.Path
     cell: str
     ports: tuple
     internal: tuple
+    devices: tuple = ()
+    # (name, nodes, value) of each capacitor and resistor
+    capacitors: tuple = ()
+    resistors: tuple = ()
 
 
 @contextlib.contextmanager
@@ -118,12 +130,14 @@ def extracted(cell):
 
 
 def read_netlist(path, cell):
-    """Ports and internal nodes of subckt cell in a netlist of signoff extract, after every line has been read."""
+    """Ports, internal nodes, devices and parasitics of subckt cell in a netlist of signoff extract, after every line
+    has been read."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SpiceError(f"extracted netlist of {cell} is missing at {path}; "
                          f"run 'signoff extract signoff/abr.toml {cell}'")
-    ports, ended, inside, nodes, devices = None, False, False, {}, 0
+    ports, ended, inside, nodes = None, False, False, {}
+    devices, passives = [], {"c": [], "r": []}
     for index, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -147,35 +161,41 @@ def read_netlist(path, cell):
             if len(words) != 4:
                 raise SpiceError(f"{where}: garbled line '{text}' (expected name, two nodes and a value)")
             try:
-                number(words[3])
+                value = number(words[3])
             except ValueError:
                 raise SpiceError(f"{where}: cannot read value '{words[3]}'") from None
             terminals = words[1:3]
+            element = (words[0], tuple(terminals), value)
         elif head[0] == "x":
             first = next((k for k, word in enumerate(words) if "=" in word), len(words))
-            settings = words[first:]
-            if first < 3 or any("=" not in word for word in settings):
+            settings = {}
+            if first < 3 or any("=" not in word for word in words[first:]):
                 raise SpiceError(f"{where}: garbled instance '{text}'")
-            for setting in settings:
+            for setting in words[first:]:
+                key, value = setting.split("=", 1)
                 try:
-                    number(setting.split("=", 1)[1])
+                    settings[key.lower()] = number(value)
                 except ValueError:
                     raise SpiceError(f"{where}: cannot read parameter '{setting}'") from None
-            if not {"w", "l"} <= {setting.split("=", 1)[0].lower() for setting in settings}:
+            if not {"w", "l"} <= set(settings):
                 raise SpiceError(f"{where}: cannot read device '{text}', which has no w and l")
             terminals = words[1:first - 1]
+            element = Device(words[0], tuple(terminals), words[first - 1], settings)
         else:
             raise SpiceError(f"{where}: garbled line '{text}'")
         if inside:
             nodes.update(dict.fromkeys(terminals))
-            devices += head[0] == "x"
+            if head[0] == "x":
+                devices.append(element)
+            else:
+                passives[head[0]].append(element)
 
     if ports is None or not ended:
         raise SpiceError(f"{path} holds no complete .subckt {cell}")
     if not devices:
         raise SpiceError(f"{path}: {cell} has no devices")
     internal = tuple(node for node in nodes if node not in ports and node != "0")
-    return Netlist(path, cell, tuple(ports), internal)
+    return Netlist(path, cell, tuple(ports), internal, tuple(devices), tuple(passives["c"]), tuple(passives["r"]))
 
 
 def device_models(corner):

@@ -114,12 +114,13 @@ WIRE = "C0 Y VGND 1f"
 
 
 @pytest.mark.parametrize("line, garbled, message", [
-    (NFET, "X0 Y A VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=0.5 l=0.2", "garbled transistor"),
-    (NFET, NFET.replace("l=0.2", "l=0.2x"), "cannot read setting 'l=0.2x'"),
+    (NFET, "X0 Y A VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=0.5 l=0.2", "transistor X0 has 3 terminals"),
+    (NFET, NFET.replace("l=0.2", "l=0.2x"), "cannot read parameter 'l=0.2x'"),
     (NFET, NFET.replace(" as=0.2", ""), "lacks as"),
-    (WIRE, "C0 Y VGND", "cannot read line .C0 Y VGND."),
-    (WIRE, "C0 Y VGND onef", "cannot read the value"),
-    (WIRE, "R0 Y VGND 10", "cannot read line"),
+    (WIRE, "C0 Y VGND", "garbled line .C0 Y VGND."),
+    (WIRE, "C0 Y VGND onef", "cannot read value .onef."),
+    (WIRE, "C0 Y VGND -1f", "capacitor C0 of tiny is negative"),
+    (WIRE, "R0 Y VGND 10", "has resistors"),
 ])
 def test_garbled_netlist_line_fails(tmp_path, line, garbled, message):
     with pytest.raises(EnergyCheckError, match=message):
@@ -129,7 +130,7 @@ def test_garbled_netlist_line_fails(tmp_path, line, garbled, message):
 def test_missing_cell_fails(tmp_path):
     path = tmp_path / "tiny.spice"
     path.write_text(TINY)
-    with pytest.raises(EnergyCheckError, match="holds no .subckt other"):
+    with pytest.raises(EnergyCheckError, match="holds no complete .subckt other"):
         energy_check.read_elements(path, "other")
     with pytest.raises(EnergyCheckError, match="netlist of other is missing"):
         energy_check.read_elements(tmp_path / "other.spice", "other")

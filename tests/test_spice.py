@@ -172,3 +172,13 @@ def test_device_outside_the_continuous_models_fails(tmp_path):
     path.write_text("* legacy device\n" + "\n".join(lines))
     with pytest.raises(SpiceError):
         spice.run(path, ["current"])
+
+
+def test_netlist_gives_devices_and_parasitics(tmp_path):
+    found = spice.read_netlist(netlist(tmp_path, INVERTER), "abr_inv_1")
+    assert [(device.name, device.terminals, device.model) for device in found.devices] == [
+        ("X0", ("Y", "A", "n1", "VPB"), "sky130_fd_pr__pfet_01v8_hvt"),
+        ("X1", ("Y", "A", "VGND", "VNB"), "sky130_fd_pr__nfet_01v8")]
+    assert found.devices[0].settings["w"] == pytest.approx(0.42)
+    assert found.capacitors == (("Cw0", ("A", "VGND"), pytest.approx(39.74e-18)),)
+    assert found.resistors == (("R0", ("n1", "VPWR"), 12.5),)
