@@ -229,7 +229,7 @@ A deck loads the continuous device models of the kit's section for the corner (`
 
 ngspice keeps only the vectors that the measures read. The energy is integrated on a 1 F capacitor fed by a behavioural source that carries the net power, so it uses the simulator's own time steps. Crossings are reported as times after the start of their transition, because ngspice prints six digits and a time late in the pattern would keep only whole picoseconds.
 
-The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. With a largest step of 200 ps D moved from 401.6 to 418.4 ps at K = (1, 1). A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. The decks of the previous commit were run again with only their options and largest step changed.
+The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. With a largest step of 200 ps D moved from 401.6 to 418.4 ps at K = (1, 1). A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. The decks of commit "Design review rows of the sweep budget and the CI of Release 1; pending reason of the sweep" were run again by a script that changed only their options, largest step, model lines and energy measure.
 
 | K | Options, largest step | D (ps) | E (fJ) | Ring delay (ps) | Seconds |
 |---|---|---|---|---|---|
@@ -260,7 +260,7 @@ The table is `runs/sweep_cmc_tt.csv`, and `runs/sweep_cmc_tt.md` and `runs/sweep
 | (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 301.7 | 18.25 | 205.8 | 2.619 | 1.645 | 1.786 |
 | E_min, (1, 0) | 1 | 1 | 20.02 | 401.5 | 17.72 | 250.6 | 3.485 | 1.598 | 2.176 |
 
-The fit on d over the five distinct points gives e0 = 1.217 (10th to 90th percentile 0.754 to 1.446), d0 = 1.534 (1.246 to 1.680) and gamma = 0.331 (0.128 to 1.561), with an RMS orthogonal distance of 0.041 and a condition number of 32.2. The gamma interval is wide, because five distinct points carry the fit. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7).
+The fit on d over the five distinct points gives e0 = 1.217 (10th to 90th percentile 0.754 to 1.446), d0 = 1.534 (1.246 to 1.680) and gamma = 0.331 (0.128 to 1.561), with an RMS orthogonal distance of 0.041 and a condition number of 32.2. Five distinct points carry the fit, and the gamma interval is wide. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7).
 
 On the ring delay the selection ends at K = (9, 9.5) (ring_d 1.022, e 6.620), and the fit gives e0 = 1.304 (1.002 to 1.519), d0 = 0.996 (0.912 to 1.050) and gamma = 0.237 (0.083 to 0.669), with an RMS distance of 0.025. Its middle points are (1.5, 1.5) and (4.5, 6), not those of the fit on d, which is case 3 of the second review.
 
