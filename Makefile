@@ -79,10 +79,11 @@ views: lef lib
 	cp $(LIBS) lib/
 	$(PY) cells/specify.py $(CELLS:%=cells/%.v)
 
-# fo4 delay and switching energy beside the kit inverter
+# fo4 delay and switching energy beside the kit inverter, and the sweep's reference at each corner
 fo4: $(EXTRACTED) | setup
 	signoff extract signoff/abr.toml sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --out runs/fo4_tt.txt
+	$(PY) -m abrisk.fo4 --corner ss_100C_1v60 --out runs/fo4_ss.txt
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
 		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt.txt
 

@@ -94,13 +94,23 @@ class Check:
     cell: str
     corner: spice.Corner
     energy: float
+    input_energy: float
     estimate: Estimate
     capacitance: dict
     levels: dict
 
     @property
+    def supplied(self):
+        """The part of E that the supply gives, which is what E_est estimates."""
+        return self.energy - self.input_energy
+
+    @property
+    def input_share(self):
+        return self.input_energy / self.energy
+
+    @property
     def ratio(self):
-        return self.energy / self.estimate.energy
+        return self.supplied / self.estimate.energy
 
 
 def read_elements(path, cell):
@@ -216,8 +226,8 @@ def estimate(capacitances, levels, vdd, count):
 
 def probes(netlist):
     """Deck nets of the internal nets and outputs of the device under test, keyed by the cell's net. The input pins
-    are left out because the driver copies charge them, and a capacitive input returns over the closed walk what
-    it takes."""
+    are left out because the driver copies charge them; their net energy is measured in the deck and taken out of
+    E before the comparison."""
     missing = [port for port in OUTPUTS if port not in netlist.ports]
     if missing:
         raise EnergyCheckError(f"{netlist.path}: {netlist.cell} has no port {', '.join(missing)}")
@@ -246,11 +256,11 @@ def check(cell=None, corner_name=CORNER, folder=FOLDER, netlist_path=None):
         deck, expected = sweep.deck([sweep.Point(cell, path, netlist.ports)], corner, folder, walk,
                                     list(nets.values()))
         values = spice.run(deck, expected)
-        energy = sweep.figures(values, 0, walk, starts, corner.vdd)["energy"]
+        figures = sweep.figures(values, 0, walk, starts, corner.vdd)
     levels = {net: [values[f"probe_{number}_{index}"] for index in range(len(starts))]
               for number, net in enumerate(nets)}
     result = estimate({net: value.total for net, value in terms.items()}, levels, corner.vdd, len(starts))
-    return Check(cell, corner, energy, result, terms, levels)
+    return Check(cell, corner, figures["energy"], figures["input_energy"], result, terms, levels)
 
 
 def say(text):
@@ -266,9 +276,10 @@ def main(argv=None):
         found = check(folder=args.folder)
     except spice.SpiceError as error:
         sys.exit(f"energy check: {error}")
-    say(f"{found.cell} at {found.corner.name}: E {found.energy * FJ:.3f} fJ, "
-        f"E_est {found.estimate.energy * FJ:.3f} fJ, C_sw {found.estimate.switched * FF:.3f} fF, "
-        f"E / E_est {found.ratio:.3f}")
+    say(f"{found.cell} at {found.corner.name}: E {found.energy * FJ:.3f} fJ, of which the input pins take "
+        f"{found.input_energy * FJ:.3f} fJ ({found.input_share:.1%}) and the supply {found.supplied * FJ:.3f} fJ")
+    say(f"E_est {found.estimate.energy * FJ:.3f} fJ, C_sw {found.estimate.switched * FF:.3f} fF, "
+        f"supplied E / E_est {found.ratio:.3f}")
     largest = sorted(found.estimate.shares.items(), key=lambda item: -item[1])[:3]
     say("largest nets: " + ", ".join(f"{net} {share:.0%} ({found.capacitance[net].total * FF:.2f} fF)"
                                      for net, share in largest))

@@ -16,9 +16,10 @@ UNITS = {
     "delay": "ps",
     "energy": "fJ",
     "ring_delay": "ps",
+    "static_power": "nW",
 }
 REQUIRED = ("area", "d", "e", "ring_d")
-RAW = ("delay", "energy", "ring_delay")
+RAW = ("delay", "energy", "ring_delay", "static_power")
 K_PREFIX = "k_"
 K_UNIT = "1"
 
@@ -39,6 +40,7 @@ class Point:
     delay: float | None = None
     energy: float | None = None
     ring_delay: float | None = None
+    static_power: float | None = None
     line: int | None = None
 
 

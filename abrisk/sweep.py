@@ -1,8 +1,11 @@
 import argparse
 import dataclasses
+import functools
+import hashlib
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -16,13 +19,15 @@ sys.path.insert(0, str(ROOT))
 from cells import abr_fa_cmc, cmc_grid  # noqa: E402
 
 FOLDER = ROOT / "build" / "sweep" / "cmc"
-EXTRACTED = ROOT / "build" / "extracted"
-FO4 = ROOT / "runs" / "fo4_tt.txt"
-TABLE = ROOT / "runs" / "sweep_cmc_tt.csv"
+# the library cells' netlists; a sweep keeps its points' netlists in its own folder
+EXTRACTED = spice.EXTRACTED
+RUNS = ROOT / "runs"
+TABLE = RUNS / "sweep_cmc_tt.csv"
 REFERENCE = "abr_inv_1"
+K_NAMES = ("k_c1", "k_c2")
 # how far a figure of a point simulated again may lie from the committed table
 AGREE = 0.01
-PS, FJ = 1e12, 1e15
+PS, FJ, NW = 1e12, 1e15, 1e9
 
 # one transition of the pattern, long enough for the slowest point to settle at ss
 STEP = 6e-9
@@ -68,9 +73,9 @@ class Point:
     ports: tuple
 
 
-def schedule(walk):
+def schedule(walk, step=STEP):
     """Start time of each transition of the walk; the first state settles for one step before them."""
-    return [STEP * (index + 1) for index in range(len(walk) - 1)]
+    return [step * (index + 1) for index in range(len(walk) - 1)]
 
 
 def source(walk, starts, bit, vdd):
@@ -97,16 +102,20 @@ def instance(point, name, pins, supply):
     return f"x{name} {' '.join(nodes)} {point.cell}"
 
 
+def integrator(name, power):
+    """A 1 F capacitor whose voltage is the energy of the power node, with the simulator's own time steps. It
+    starts after the operating point, so it holds no leakage from it."""
+    return [f"b{name} 0 {name} i=u(time-{RAMP / 100:g})*v({power})", f"c{name} {name} 0 1", f"r{name} {name} 0 1e15"]
+
+
 def circuit(point, tag, walk, starts, vdd, topology=CMC):
     """The test circuit of one point: sources, driver copies, the device under test and its load copies."""
     supply, dut = f"vd_{tag}", f"vs_{tag}"
     lines = [f"* test circuit of {point.cell}", f"v{supply} {supply} 0 {vdd:g}", f"v{dut} {dut} 0 {vdd:g}"]
-    # the net power into the device under test, integrated on a 1 F capacitor with the simulator's own time steps;
-    # it starts after the operating point, so the capacitor holds no leakage from it
-    power = f"-v({dut})*i(v{dut})" + "".join(f" + v(pin_{name.lower()}_{tag})*i(vin_{name.lower()}_{tag})"
-                                            for name in pattern.INPUTS)
-    lines += [f"benergy_{tag} 0 energy_{tag} i=u(time-{RAMP / 100:g})*({power})", f"cenergy_{tag} energy_{tag} 0 1",
-              f"renergy_{tag} energy_{tag} 0 1e15"]
+    # net power into the device under test, and the part of it through the input pins
+    inputs = " + ".join(f"v(pin_{name.lower()}_{tag})*i(vin_{name.lower()}_{tag})" for name in pattern.INPUTS)
+    lines += [f"binput_{tag} input_{tag} 0 v={inputs}", f"bpower_{tag} power_{tag} 0 v=-v({dut})*i(v{dut}) + v(input_{tag})"]
+    lines += integrator(f"energy_{tag}", f"power_{tag}") + integrator(f"inenergy_{tag}", f"input_{tag}")
     tie = {1: supply, 0: "0"}
     for bit, name in enumerate(pattern.INPUTS):
         lines.append(f"vsrc_{name.lower()}_{tag} src_{name.lower()}_{tag} 0 {source(walk, starts, bit, vdd)}")
@@ -130,21 +139,24 @@ def circuit(point, tag, walk, starts, vdd, topology=CMC):
 
 def saved(tag):
     """The vectors that the measures of one point read; ngspice keeps no others."""
-    return ([f"v(energy_{tag})", f"v(carry_{tag})"]
+    return ([f"v(energy_{tag})", f"v(inenergy_{tag})", f"v(power_{tag})", f"v(carry_{tag})"]
             + [f"v(pin_{name.lower()}_{tag})" for name in pattern.INPUTS])
 
 
-def measures(tag, walk, starts, vdd):
+def measures(tag, walk, starts, vdd, step=STEP):
     """Control lines of one point, each measure followed by its RESULT line: carry and changed-input crossings of
-    each carry-toggling transition, the energy of the device under test over the pattern, and the carry and pins at
-    the end of every transition. A crossing is reported as its time after the start of its transition, because
-    ngspice prints six digits, which would leave whole picoseconds of a time late in the pattern."""
+    each carry-toggling transition, the energies of the device under test over the pattern, and the carry, the
+    pins and the power at the end of every transition. A crossing is reported as its time after the start of its
+    transition, because ngspice prints six digits, which would leave whole picoseconds of a time late in the
+    pattern."""
     half = vdd / 2
     pairs = pattern.transitions(walk)
-    end = starts[-1] + STEP
-    lines = [f"meas tran energy_{tag}_from find v(energy_{tag}) at={starts[0]:.6g}",
-             f"meas tran energy_{tag}_to find v(energy_{tag}) at={end:.6g}",
-             f"let energy_{tag} = energy_{tag}_to - energy_{tag}_from", f"echo RESULT energy_{tag} $&energy_{tag}"]
+    end = starts[-1] + step
+    lines = []
+    for name in (f"energy_{tag}", f"inenergy_{tag}"):
+        lines += [f"meas tran {name}_from find v({name}) at={starts[0]:.6g}",
+                  f"meas tran {name}_to find v({name}) at={end:.6g}",
+                  f"let {name} = {name}_to - {name}_from", f"echo RESULT {name} $&{name}"]
 
     def crossing(name, node, start):
         return [f"meas tran {name} when v({node})={half:g} td={start:.6g} cross=1",
@@ -158,26 +170,29 @@ def measures(tag, walk, starts, vdd):
             if before[bit] != after[bit]:
                 lines += crossing(f"{name.lower()}_{tag}_{index}", f"pin_{name.lower()}_{tag}", start)
     for index, start in enumerate(starts):
-        for name, node in [(f"end_{tag}_{index}", f"carry_{tag}")] + [
+        for name, node in [(f"end_{tag}_{index}", f"carry_{tag}"), (f"static_{tag}_{index}", f"power_{tag}")] + [
                 (f"end_{pin.lower()}_{tag}_{index}", f"pin_{pin.lower()}_{tag}") for pin in pattern.INPUTS]:
-            lines += [f"meas tran {name} find v({node}) at={start + STEP - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
+            lines += [f"meas tran {name} find v({node}) at={start + step - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
     return lines
 
 
 def names(tag, walk):
     pairs = pattern.transitions(walk)
-    found = [f"energy_{tag}"]
+    found = [f"energy_{tag}", f"inenergy_{tag}"]
     for index in pattern.carry_toggling(pairs):
         before, after = pairs[index]
         found.append(f"carry_{tag}_{index}")
         found += [f"{name.lower()}_{tag}_{index}" for bit, name in enumerate(pattern.INPUTS) if before[bit] != after[bit]]
     for index in range(len(pairs)):
-        found += [f"end_{tag}_{index}"] + [f"end_{name.lower()}_{tag}_{index}" for name in pattern.INPUTS]
+        found += [f"end_{tag}_{index}", f"static_{tag}_{index}"]
+        found += [f"end_{name.lower()}_{tag}_{index}" for name in pattern.INPUTS]
     return found
 
 
-def figures(values, tag, walk, starts, vdd, topology=CMC):
-    """D (s), E (J) and the ring delay (s) of one point from the measures of its test circuit."""
+def figures(values, tag, walk, starts, vdd, topology=CMC, step=STEP):
+    """D (s), E (J), the ring delay (s), the mean static power (W) and the input pins' net energy (J) of one point
+    from the measures of its test circuit. E is the energy per transition: the static power of each state, taken
+    at the end of its step, times the step is taken out of the pattern's energy."""
     pairs = pattern.transitions(walk)
     for index, (before, after) in enumerate(pairs):
         levels = {f"end_{tag}_{index}": ("the carry", vdd * pattern.majority(after))}
@@ -192,7 +207,7 @@ def figures(values, tag, walk, starts, vdd, topology=CMC):
     for index in pattern.carry_toggling(pairs):
         before, after = pairs[index]
         carry = values[f"carry_{tag}_{index}"]
-        if carry > STEP:
+        if carry > step:
             raise SweepError(f"point {tag}: the carry does not switch within transition {index}")
         # an input that crosses after the carry has switched did not cause it
         arrivals = [values[f"{name.lower()}_{tag}_{index}"] for bit, name in enumerate(pattern.INPUTS)
@@ -207,16 +222,23 @@ def figures(values, tag, walk, starts, vdd, topology=CMC):
             if index in delays and before[:2] == held and after[:2] == held]
     if len(ring) != 2:
         raise SweepError(f"point {tag}: {len(ring)} CIN transitions at A = 1 and B = 0, where the ring delay needs 2")
-    return {"delay": max(delays.values()), "energy": values[f"energy_{tag}"] / len(pairs),
-            "ring_delay": sum(ring) / 2, "delays": delays}
+    static = [values[f"static_{tag}_{index}"] for index in range(len(pairs))]
+    energy = (values[f"energy_{tag}"] - step * sum(static)) / len(pairs)
+    if energy <= 0:
+        raise SweepError(f"point {tag}: the energy per transition is {energy:.4g} J once the static power of "
+                         f"{sum(static) / len(pairs):.4g} W is taken out")
+    return {"delay": max(delays.values()), "energy": energy, "ring_delay": sum(ring) / 2,
+            "static": sum(static) / len(pairs), "input_energy": values[f"inenergy_{tag}"] / len(pairs),
+            "delays": delays, "statics": static}
 
 
-def deck(points, corner, folder, walk=None, probes=()):
-    """A deck of up to eight points, each with its own supplies and test circuit, in one transient. probes are
-    further nets of the deck (such as xdut_0.x, a net inside the device under test of the first point) whose level
-    is measured at the end of every transition, as probe_NUMBER_INDEX for the probe's place in the list."""
+def deck_lines(points, corner, walk=None, probes=(), step=STEP):
+    """Lines of a deck of up to eight points, each with its own supplies and test circuit, in one transient, and
+    the names of its results. probes are further nets of the deck (such as xdut_0.x, a net inside the device under
+    test of the first point) whose level is measured at the end of every transition, as probe_NUMBER_INDEX for the
+    probe's place in the list."""
     walk = walk or pattern.eulerian()
-    starts = schedule(walk)
+    starts = schedule(walk, step)
     if not 1 <= len(points) <= BATCH:
         raise SweepError(f"a deck holds 1 to {BATCH} points, not {len(points)}")
     with spice.errors_as(SweepError):
@@ -226,32 +248,39 @@ def deck(points, corner, folder, walk=None, probes=()):
     lines += [f".temp {corner.temp:g}", f".options {OPTIONS}"]
     for tag, point in enumerate(points):
         lines += [""] + circuit(point, tag, walk, starts, corner.vdd)
-    stop = starts[-1] + STEP
+    stop = starts[-1] + step
     control = ["", ".control", "set num_threads=1",
                "save " + " ".join([vector for tag in range(len(points)) for vector in saved(tag)]
                                   + [f"v({probe})" for probe in probes]),
                f"tran {RAMP / 10:g} {stop:.6g} 0 {MAX_STEP:g}"]
     expected = []
     for tag in range(len(points)):
-        control += measures(tag, walk, starts, corner.vdd)
+        control += measures(tag, walk, starts, corner.vdd, step)
         expected += names(tag, walk)
     for number, probe in enumerate(probes):
         for index, start in enumerate(starts):
             name = f"probe_{number}_{index}"
-            control += [f"meas tran {name} find v({probe}) at={start + STEP - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
+            control += [f"meas tran {name} find v({probe}) at={start + step - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
             expected.append(name)
     control += ["quit", ".endc", ".end", ""]
+    return lines + control, expected
+
+
+def deck(points, corner, folder, walk=None, probes=(), step=STEP):
+    """Write the deck of deck_lines into folder as batch.sp; returns its path and the names of its results."""
+    lines, expected = deck_lines(points, corner, walk, probes, step)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "batch.sp"
-    path.write_text("\n".join(lines + control))
+    path.write_text("\n".join(lines))
     return path, expected
 
 
 def single(point, corner, before, after, folder):
-    """Carry delay (s) of one transition from a settled state, in a deck of its own: the second simulation that
-    the pattern's D is compared with. It loads the kit's whole library and runs with tighter tolerances and a
-    largest step of 5 ps, so it also checks the sweep's model lines and time step."""
+    """Carry delay (s) of one transition from a settled state, and the static power (W) at the end of its step, in
+    a deck of its own: the second simulation that the pattern's figures are compared with. It loads the kit's whole
+    library and runs with tighter tolerances and a largest step of 5 ps, so it also checks the sweep's model lines
+    and time step."""
     walk = [tuple(before), tuple(after)]
     if pattern.majority(walk[0]) == pattern.majority(walk[1]):
         raise SweepError(f"{walk[0]} to {walk[1]} does not change the carry")
@@ -263,25 +292,56 @@ def single(point, corner, before, after, folder):
     changed = [name.lower() for bit, name in enumerate(pattern.INPUTS) if walk[0][bit] != walk[1][bit]]
     for name, node in [("carry", "carry_0")] + [(name, f"pin_{name}_0") for name in changed]:
         control += [f"meas tran {name} when v({node})={half:g} td={STEP:.6g} cross=1", f"echo RESULT {name} $&{name}"]
+    control += [f"meas tran static find v(power_0) at={2 * STEP - RAMP:.6g}", "echo RESULT static $&static"]
     control += ["quit", ".endc", ".end", ""]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "single.sp"
     path.write_text("\n".join(lines + control))
-    values = spice.run(path, ["carry"] + changed)
+    values = spice.run(path, ["carry", "static"] + changed)
     causes = [values["carry"] - values[name] for name in changed if values[name] < values["carry"]]
     if not causes:
         raise SweepError(f"{point.cell}: no input that changed switches before the carry")
-    return min(causes)
+    return {"delay": min(causes), "static": values["static"]}
 
 
-def reference(path=FO4):
-    """D_ref (s) and E_ref (J): the FO4 delay and switching energy of the extracted abr_inv_1."""
-    path = pathlib.Path(path)
+@dataclasses.dataclass(frozen=True)
+class Reference:
+    """D_ref (s) and E_ref (J), the FO4 delay and switching energy of the extracted abr_inv_1 at one corner."""
+    corner: str
+    delay: float
+    energy: float
+    path: pathlib.Path
+
+    @property
+    def digest(self):
+        text = f"{REFERENCE} {self.corner} {self.delay!r} {self.energy!r}"
+        return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+    @property
+    def label(self):
+        return (f"reference {self.digest} ({REFERENCE} at {self.corner}: D_ref {self.delay * PS:g} ps, "
+                f"E_ref {self.energy * FJ:g} fJ)")
+
+
+def fo4_table(corner):
+    return RUNS / f"fo4_{corner.process}.txt"
+
+
+def reference(corner, path=None):
+    """The reference of the sweep's own corner, from the FO4 table of that corner. A table made at another corner
+    is refused."""
+    path = pathlib.Path(path or fo4_table(corner))
     try:
         text = path.read_text()
     except OSError as error:
-        raise SweepError(f"cannot read the FO4 table {path}: {error}; run 'make fo4'") from None
+        raise SweepError(f"no FO4 reference of {REFERENCE} at {corner.name}: cannot read {path} "
+                         f"({error.strerror}); run 'make fo4'") from None
+    made = re.search(r"\bat corner (\S+) \(", text.splitlines()[0] if text else "")
+    if not made:
+        raise SweepError(f"{path}: its first line names no corner")
+    if made.group(1) != corner.name:
+        raise SweepError(f"{path} was made at {made.group(1)}, so it is no reference for a sweep at {corner.name}")
     for line in text.splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if cells and cells[0] == REFERENCE and len(cells) >= 5:
@@ -291,8 +351,49 @@ def reference(path=FO4):
                 raise SweepError(f"{path}: the row of {REFERENCE} holds '{cells[3]}' and '{cells[4]}', not numbers") from None
             if delay <= 0 or energy <= 0:
                 raise SweepError(f"{path}: the FO4 figures of {REFERENCE} must be positive")
-            return delay / PS, energy / FJ
+            return Reference(corner.name, delay / PS, energy / FJ, path)
     raise SweepError(f"{path} has no row of {REFERENCE}")
+
+
+def table_reference(table):
+    """The reference digest that the first line of a points table carries."""
+    found = re.search(r"\breference ([0-9a-f]{16})\b", table.source)
+    if not found:
+        raise SweepError(f"{table.path}: its first line carries no reference digest; make the table again")
+    return found.group(1)
+
+
+def file_digest(path):
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
+
+
+@functools.cache
+def model_digest(path):
+    return file_digest(path)
+
+
+def digest(point, corner, reference, step=STEP):
+    """Digest of what a point's figures follow from: its extracted netlist, its deck with the models it loads,
+    and the reference that normalises them."""
+    lines, _ = deck_lines([point], corner, step=step)
+    netlist = pathlib.Path(point.netlist).resolve()
+    models = [line.split('"')[1] for line in lines if line.startswith(".include") and str(netlist) not in line]
+    text = [line for line in lines if str(netlist) not in line]
+    hashed = hashlib.sha256()
+    for part in [file_digest(netlist)] + [model_digest(model) for model in models] + text + [reference.digest]:
+        hashed.update(part.encode() + b"\n")
+    return hashed.hexdigest()
+
+
+def cached(record, wanted):
+    """The cached figures of a point, or None where the record is missing, garbled or of another digest."""
+    try:
+        found = json.loads(pathlib.Path(record).read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(found, dict) or found.get("digest") != wanted:
+        return None
+    return found
 
 
 def say(text):
@@ -300,28 +401,32 @@ def say(text):
 
 
 def extract(names, folder, jobs):
-    """Extracted netlists of the points, by signoff extract on the points' own configuration, a few calls at once."""
+    """Extracted netlists of the points in folder/extracted, by signoff extract on the points' own configuration,
+    a few calls at once, each with a log folder of its own."""
     chunks = [names[index::jobs] for index in range(jobs) if names[index::jobs]]
+    extracted = folder / "extracted"
 
-    def one(chunk):
-        done = subprocess.run(["signoff", "extract", str(folder / "grid.toml"), *chunk], cwd=ROOT,
-                              capture_output=True, text=True)
+    def one(numbered):
+        number, chunk = numbered
+        done = subprocess.run(["signoff", "extract", str(folder / "grid.toml"), *chunk, "--to", str(extracted),
+                               "--out", str(folder / "extract" / f"chunk{number}")],
+                              cwd=ROOT, capture_output=True, text=True)
         if done.returncode:
             raise SweepError(f"signoff extract failed for {chunk[0]} and others: {(done.stdout + done.stderr)[-400:]}")
 
     with ThreadPoolExecutor(max_workers=len(chunks) or 1) as pool:
-        list(pool.map(one, chunks))
-    missing = [name for name in names if not (EXTRACTED / f"{name}.spice").is_file()]
+        list(pool.map(one, enumerate(chunks)))
+    missing = [name for name in names if not (extracted / f"{name}.spice").is_file()]
     if missing:
         raise SweepError(f"signoff extract wrote no netlist for {', '.join(missing[:4])}")
 
 
-def simulate(batch, corner, folder, usage=None):
+def simulate(batch, corner, folder, usage=None, step=STEP):
     """Run one deck of up to eight points and return their figures, keyed by cell. A dict given as usage receives
     the deck's seconds and the largest resident memory of its ngspice process in bytes."""
     walk = pattern.eulerian()
-    starts = schedule(walk)
-    deck_path, expected = deck(batch, corner, folder, walk)
+    starts = schedule(walk, step)
+    deck_path, expected = deck(batch, corner, folder, walk, step=step)
     began = time.monotonic()
     measured = {}
     values = spice.run(deck_path, expected, usage=measured)
@@ -330,18 +435,20 @@ def simulate(batch, corner, folder, usage=None):
     found = {}
     for tag, point in enumerate(batch):
         try:
-            found[point.cell] = figures(values, tag, walk, starts, corner.vdd)
+            found[point.cell] = figures(values, tag, walk, starts, corner.vdd, step=step)
         except SweepError as error:
             raise SweepError(f"{point.cell} at {corner.name}: {error}") from None
     return found
 
 
-def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
-    """Generate, extract and simulate the chosen (K_C1, K_C2) points; returns the table's points in K order."""
+def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER, step=STEP):
+    """Generate, extract and simulate the chosen (K_C1, K_C2) points; returns the table's points in K order and
+    the reference that normalises them. A point whose cache record carries the digest of its netlist, deck and
+    reference is not simulated again."""
     jobs = jobs or len(os.sched_getaffinity(0))
     folder = pathlib.Path(folder)
     corner = spice.corner(corner_name)
-    d_ref, e_ref = reference()
+    ref = reference(corner)
     cache = folder / "points" / corner.name
     cache.mkdir(parents=True, exist_ok=True)
     started = time.time()
@@ -349,20 +456,22 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
     areas = cmc_grid.write(chosen, folder, progress=False)
     names = list(areas)
     points_of = dict(zip(names, chosen))
-    remaining = [name for name in names if not (cache / f"{name}.json").is_file()]
-    say(f"{len(chosen)} points, {len(names) - len(remaining)} cached, {len(remaining)} to extract and simulate on {jobs} cores")
-    if remaining:
-        extract(remaining, folder, jobs)
-        say(f"extracted {len(remaining)} points in {time.time() - started:.0f} s")
+    say(f"{len(chosen)} points written, extracting on {jobs} cores")
+    extract(names, folder, jobs)
+    found = {}
+    for name in names:
+        netlist = folder / "extracted" / f"{name}.spice"
+        point = Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports))
+        found[name] = (point, digest(point, corner, ref, step))
+    results = {name: cached(cache / f"{name}.json", wanted) for name, (_, wanted) in found.items()}
+    stale = [name for name in names if results[name] is None and (cache / f"{name}.json").is_file()]
+    remaining = [name for name in names if results[name] is None]
+    say(f"{len(chosen)} points extracted in {time.time() - started:.0f} s: {len(names) - len(remaining)} cached, "
+        f"{len(stale)} stale and {len(remaining) - len(stale)} new to simulate on {jobs} cores")
     # the largest points first, so that no large deck starts last
     remaining.sort(key=lambda name: -sum(points_of[name]))
-    batches = []
-    for index in range(0, len(remaining), PER_DECK):
-        batch = []
-        for name in remaining[index:index + PER_DECK]:
-            netlist = EXTRACTED / f"{name}.spice"
-            batch.append(Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports)))
-        batches.append(batch)
+    batches = [[found[name][0] for name in remaining[index:index + PER_DECK]]
+               for index in range(0, len(remaining), PER_DECK)]
 
     done, decks = 0, []
     simulating = time.time()
@@ -371,11 +480,12 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
         nonlocal done
         number, batch = numbered
         usage = {}
-        found = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}", usage)
-        for cell, result in found.items():
-            kept = {key: value for key, value in result.items() if key != "delays"}
-            (cache / f"{cell}.json").write_text(json.dumps(kept | {"deck_seconds": usage["seconds"],
-                                                                   "deck_memory": usage["memory"]}))
+        figures_of = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}", usage, step)
+        for cell, result in figures_of.items():
+            kept = {key: value for key, value in result.items() if key not in ("delays", "statics")}
+            kept |= {"digest": found[cell][1], "deck_seconds": usage["seconds"], "deck_memory": usage["memory"]}
+            (cache / f"{cell}.json").write_text(json.dumps(kept))
+            results[cell] = kept
         decks.append(usage | {"points": len(batch)})
         done += len(batch)
         say(f"{done} of {len(remaining)} points simulated, {time.time() - started:.0f} s")
@@ -387,18 +497,34 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER):
             f"{time.time() - simulating:.0f} s of simulation, {sum(deck['seconds'] for deck in decks) / done:.1f} s "
             f"of one core a point, largest deck memory {max(deck['memory'] for deck in decks) / 1e6:.0f} MB")
 
-    results = {points_of[name]: json.loads((cache / f"{name}.json").read_text()) for name in names}
-    return table_rows(results, {points_of[name]: area for name, area in areas.items()}, d_ref, e_ref)
+    rows = table_rows({points_of[name]: results[name] for name in names},
+                      {points_of[name]: area for name, area in areas.items()}, ref.delay, ref.energy)
+    return rows, ref
 
 
 def table_rows(results, areas, d_ref, e_ref):
-    """Rows of the points table in K order: d and ring_d over D_ref, e over E_ref, raw figures in ps and fJ."""
+    """Rows of the points table in K order: d and ring_d over D_ref, e over E_ref, raw figures in ps, fJ and nW."""
     rows = []
     for k, result in sorted(results.items()):
         rows.append(points.Point(k=k, area=areas[k], d=result["delay"] / d_ref, e=result["energy"] / e_ref,
                                  ring_d=result["ring_delay"] / d_ref, delay=result["delay"] * PS,
-                                 energy=result["energy"] * FJ, ring_delay=result["ring_delay"] * PS))
+                                 energy=result["energy"] * FJ, ring_delay=result["ring_delay"] * PS,
+                                 static_power=result["static"] * NW))
     return rows
+
+
+def comparable(table, chosen, ref):
+    """The committed table that chosen points are compared with, checked before anything is simulated."""
+    found = points.read(table)
+    if found.k_names != K_NAMES:
+        raise SweepError(f"{table} has the K columns {', '.join(found.k_names)}, not {', '.join(K_NAMES)}")
+    if table_reference(found) != ref.digest:
+        raise SweepError(f"{table} was normalised to another reference than {ref.label}; make the table again")
+    committed = {point.k for point in found.points}
+    missing = [k for k in chosen if tuple(k) not in committed]
+    if missing:
+        raise SweepError(f"K = {tuple(missing[0])} is not in {table}")
+    return found
 
 
 def compare(found, table, agree=AGREE):
@@ -416,6 +542,18 @@ def compare(found, table, agree=AGREE):
     return problems
 
 
+def writable(path):
+    """The table to write, checked before anything is simulated."""
+    path = pathlib.Path(path)
+    if path.is_dir():
+        raise SweepError(f"--out {path} is a folder")
+    if not path.parent.is_dir():
+        raise SweepError(f"--out {path}: the folder {path.parent} does not exist")
+    if not os.access(path.parent, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
+        raise SweepError(f"--out {path} cannot be written")
+    return path
+
+
 def parse_point(text):
     try:
         k_c1, k_c2 = (float(value) for value in text.split(","))
@@ -428,21 +566,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abrisk.sweep", description="EEC sweep of the mirror adder")
     parser.add_argument("--points", nargs="+", type=parse_point, help="K_C1,K_C2 pairs; every grid point if left out")
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--jobs", type=int, help="decks at a time; the cores that the process may use if left out")
     parser.add_argument("--out", help="points table to write")
     parser.add_argument("--compare", help="committed table that the points must agree with")
     parser.add_argument("--folder", default=FOLDER, type=pathlib.Path,
-                        help="folder of the points' layouts, decks and cache")
+                        help="folder of the points' layouts, extracted netlists, decks and cache")
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        sys.exit(f"sweep: --jobs must be 1 or more, not {args.jobs}")
     chosen = args.points or cmc_grid.grid()
     try:
         for k_c1, k_c2 in chosen:
             abr_fa_cmc.check_k("K_C1", k_c1), abr_fa_cmc.check_k("K_C2", k_c2)
-        found = run(chosen, args.corner, args.jobs, args.folder)
+        corner = spice.corner(args.corner)
+        ref = reference(corner)
+        if args.out:
+            writable(args.out)
+        if args.compare:
+            comparable(args.compare, chosen, ref)
+        found, ref = run(chosen, corner.name, args.jobs, args.folder)
         if args.out:
             command = "python -m abrisk.sweep" + (" --points " + " ".join(f"{a:g},{b:g}" for a, b in args.points)
                                                   if args.points else "") + f" --corner {args.corner} --out {args.out}"
-            points.write(args.out, ("k_c1", "k_c2"), found, command)
+            points.write(args.out, K_NAMES, found, f"{command}; {ref.label}")
             say(f"wrote {args.out}")
         if args.compare:
             problems = compare(found, args.compare)

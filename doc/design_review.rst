@@ -173,3 +173,51 @@ The second turn changed the plan: adders on shared stage rows with li1 pins on t
      - ``cells/adder_rows.py`` takes one width list for each side. ``make grid`` runs drc, lvs and lef over all 361 points of the grid and the pin rule over their LEF (README, Mirror adder).
 
 The reviewer also noted, as low, that the characteriser predates the simulation layer. When the characteriser moves onto that layer, its Liberty must stay within the ``[[rebuilt]]`` tolerance, or the change is explained and the Liberty committed again. The characteriser, the FO4 and carry benches, the oscillation check and the sweep now share one layer (``abrisk/spice.py``), and both Liberty files rebuilt on it are byte-identical to the committed ones.
+
+Review of the changes of the third turn
+---------------------------------------
+
+The third turn changed the plan again: dense stage rows, the Release 2 circuits, one description of each topology, one point a deck, the search of four-factor topologies, the CPL and LP test circuits, the kit's reference points and a second signoff configuration. One reviewer read the requirements, the changed plan and the earlier findings, and the findings keep the numbers of Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The load index rule leaves abr_fa_lp_1 without Liberty
+     - The outputs of LP follow an input through a transmission gate, so at ss a 1.5 ns ramp on CIN gives a COUT slew of 1.72 ns already at 5 fF (K = 1, A = 1, B = 0, before layout). The characteriser ends the load index where the output slew reaches 1.5 ns, finds that past its first probe and writes no Liberty.
+     - high
+     - For an output without drive, the load index ends where its slew at ss exceeds its slew at the lightest load by the top input transition, found from the same probes. A characteriser test covers a pass-through output with a case just past the limit.
+     - The liberty and arcs items of abr_fa_lp_1. Not built yet (abr_fa_lp_1), listed in signoff/pending as ``project:review:18``.
+   * - 19
+     - The characterisation of CPL alone breaks the Release 2 CI budget
+     - Run pin by pin, abr_fa_cpl_1 needs 7,056 points over six pins and two corners, four times the mirror adder, which is 28 to 37 minutes on two cores for CPL and at least 39 minutes for the four Release 2 cells against the plan's 25.
+     - high
+     - A legal pair switches together, so one process and one transient give the arcs of both pins of a pair. Both rails of an output take the same load index and are measured in one run, which brings CPL to about 1,764 points.
+     - The CI time on two cores in the README for each Release 2 cell. Not built yet (abr_fa_cpl_1), listed in signoff/pending as ``project:review:19``.
+   * - 20
+     - The energy of LP depends on the length of the pattern step
+     - In state 001 the P node of LP is held low only through two pMOS and stalls at 0.76 V (tt), which draws a static current from the CIN driver through the cell to the A driver: 3.4 uA at (K_X, K_C) = (1, 1) and 54 uA at (1, 10). E then grows from 13.7 to 16.0 fJ at (1, 1) and from 250 to 330 fJ at (1, 10) when the step goes from 6 to 12 ns.
+     - high
+     - The static power of each state is measured at the end of its step and taken out of E times the step. The static power is a column of its own in the points table, and a test holds that doubling the step moves E by less than 1 % at a CMC point and at LP (1, 10).
+     - The sweep takes each state's static power out of E and writes it as the column ``static_power`` (``abrisk/sweep.py``). ``tests/test_sweep.py`` holds that doubling the step moves E by less than 1 % at the CMC points (1, 1) and (4.5, 9.5), and compares the static power at the end of a step with a deck of its own at (1, 1) (README, Sweep). The LP point needs abr_fa_lp_1, so the finding stays listed in signoff/pending as ``project:review:20``.
+   * - 21
+     - The search of four-factor topologies does not fit 30 minutes, and parallel descents are not reproducible
+     - A coarse TGDC point holds about 86 devices and a CPL point about 80, against 54 for the CMC grid, so a point takes about 28 to 35 s of one core and 700 points 41 to 51 minutes on eight cores. If the 28 descents run side by side, which points fall inside the budget depends on timing, and the committed table cannot be made again.
+     - medium
+     - The descents run in synchronous rounds in a fixed order, and the budget is checked only between rounds. The budget stays 700 points, and the time of the make target is measured on a few coarse points first and stated.
+     - The search's tests (a fixed order of rounds gives the same table twice) and its measured time. Not built yet (the search), listed in signoff/pending as ``project:review:21``.
+   * - 22
+     - A cached sweep point survives a change of generator
+     - The sweep skipped every point whose cache record existed, keyed by cell name and corner, while it rewrote the layouts and areas. ``make sweep-cmc`` after a change of the generator would report 361 cached points and commit new areas beside old D, E and ring delays.
+     - high
+     - A cache record carries a digest of the point's extracted netlist, its deck (models, options, step) and its D_ref and E_ref, and the first line of the points table carries the digest of its reference. A record whose digest differs is simulated again.
+     - ``tests/test_sweep.py`` changes a cached point's netlist and sees it simulated again, does the same for a change of step, and holds the digest to the netlist, the deck and the reference and not to the folder. ``make sweep-check`` refuses a table whose reference digest differs from that of the corner it runs at.
+
+The reviewer also noted three lesser points. The sweep at ss divided by the tt FO4 figures. It now reads the FO4 table of its own corner (``runs/fo4_ss.txt`` at ss, made by ``make fo4``) and refuses a table made at another corner or a corner without one, which ``tests/test_sweep.py`` covers. The swing of the SUM output of LP is to be stated from the drive and step of the logic check of signoff, not from a deck with a unit inverter, which belongs to abr_fa_lp_1 and its rows in signoff/pending. The README's count of characterisation points did not add up, and it now gives 1,764 of the 2,058 points of Release 1 to abr_fa_cmc_1, in six processes of 294 points.

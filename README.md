@@ -94,7 +94,7 @@ The characteriser, the FO4 and carry benches, the ring oscillation check and the
 |---|---|
 | Release 1 cells (abr_inv_1, abr_inv_4, abr_clkbuf_8, abr_fa_cmc_1) at both corners, with the ss load probe | 9 min 13 s |
 
-This was measured with `python -m abrisk.characterise abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1 --jobs 2` on commit "abr_fa_cmc_1, the mirror adder with inverted outputs", against the plan's budget of 10 minutes. abr_fa_cmc_1 takes most of it: 2,058 points of 2,352 are its own, in six processes of 294 points. Its load indices end at 13.9 fF (COUT_N) and 8.92 fF (SUM_N).
+This was measured with `python -m abrisk.characterise abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1 --jobs 2` on commit "abr_fa_cmc_1, the mirror adder with inverted outputs", against the plan's budget of 10 minutes. abr_fa_cmc_1 takes most of it: 1,764 of the 2,058 points are its own, in six processes of 294 points, and the three drivers take 49 points in each of their six processes. Its load indices end at 13.9 fF (COUT_N) and 8.92 fF (SUM_N).
 
 ## FO4 delay and switching energy
 
@@ -208,7 +208,9 @@ With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44
 
 ## Sweep
 
-`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. Each point's figures are cached under its cell name in `build/sweep/cmc/points/CORNER/`, so a stopped run goes on where it stopped. Decks run side by side, one ngspice thread each, with a progress line as each deck ends and the largest points first.
+`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. The layouts, the extracted netlists, the decks and the cache all stay in the sweep's folder (`--folder`, `build/sweep/cmc` by default). Decks run side by side, one ngspice thread each (`--jobs`, the cores that the process may use by default), with a progress line as each deck ends and the largest points first.
+
+Each point's figures are cached in `FOLDER/points/CORNER/` with a digest of its extracted netlist, its deck (the model lines and the content of every model file they load, the options, the step and the measures) and its reference D_ref and E_ref. Every run generates and extracts every chosen point again, and a record whose digest differs is simulated again, so a changed generator, deck or reference never leaves old figures beside new areas. A stopped run goes on where it stopped. The first line of the points table names the command and the digest of its reference, and `--compare` refuses a table whose reference differs from that of the corner it runs at. `--out` and `--compare` are checked before anything is simulated, and `--jobs` below 1 is refused.
 
 The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
 
@@ -217,9 +219,12 @@ The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 
 | Figure | Definition |
 |---|---|
 | D | the largest, over the 32 carry-toggling transitions of Table 1, of the smallest 50 % to 50 % delay from an input that changed and crossed before the carry, to the carry |
-| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test over the pattern, divided by 56 |
+| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test over the pattern, less each state's static power times the step, divided by 56 |
+| static power | the net power into the same terminals at the end of each step (100 ps before the next transition starts), averaged over the 56 steps |
 | ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
-| d, e, ring_d | D, E and the ring delay over D_ref = 115.2 ps and E_ref = 11.09 fJ, the FO4 delay and switching energy of abr_inv_1 in `runs/fo4_tt.txt` |
+| d, e, ring_d | D, E and the ring delay over D_ref and E_ref, the FO4 delay and switching energy of abr_inv_1 at the sweep's corner: 115.2 ps and 11.09 fJ at tt (`runs/fo4_tt.txt`), 195.2 ps and 8.62 fJ at ss (`runs/fo4_ss.txt`) |
+
+The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. The net power into the device under test is a node of the deck, and it is read at the end of each step. The sweep refuses a point whose energy is not positive once the static term is out. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner, and the sweep refuses a corner without one and a table made at another corner.
 
 An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived. A slow input on a strong stack can still switch the carry before it reaches half of VDD (K = (10, 1.5), where A and B rise together and the carry falls 3.7 ps before A crosses). Such a transition takes its delay from the earliest input, which is negative and never sets D.
 
@@ -266,7 +271,7 @@ On the ring delay the selection ends at K = (9, 9.5) (ring_d 1.022, e 6.620), an
 
 ## Energy-delay analysis
 
-Every sweep writes its points into one CSV format, read and written by `abrisk/points.py`. The first line is a comment that names the command that wrote the table. The header gives every column as `name [unit]`. A table carries exactly the K factors of its topology, each named `k_` followed by the factor in lower case (`k_c1` and `k_c2` for CMC).
+Every sweep writes its points into one CSV format, read and written by `abrisk/points.py`. The first line is a comment that names the command that wrote the table and, for a sweep, the digest of the reference that its d, e and ring_d are normalised to. The header gives every column as `name [unit]`. A table carries exactly the K factors of its topology, each named `k_` followed by the factor in lower case (`k_c1` and `k_c2` for CMC).
 
 | Column | Unit | Contents |
 |---|---|---|
@@ -275,7 +280,7 @@ Every sweep writes its points into one CSV format, read and written by `abrisk/p
 | d | 1 | delay D over D_ref, the FO4 delay of abr_inv_1 |
 | e | 1 | energy E over E_ref, the switching energy of abr_inv_1 |
 | ring_d | 1 | ring delay over D_ref |
-| delay, energy, ring_delay | ps, fJ, ps | raw figures, optional |
+| delay, energy, ring_delay, static_power | ps, fJ, ps, nW | raw figures, optional |
 
 The reader stops with the file and line at a missing or unknown column, a unit that differs, a field count that differs from the header, a value that is not a positive finite number, or a repeated K point.
 
