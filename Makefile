@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid signoff test pytest pending clean
+.PHONY: all setup cells lef extract lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid figures signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -150,8 +150,10 @@ picture: $(BLOCK_GDS)
 	openroad -python -exit flow/dump_placement.py $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/3_place.odb build/placement/$(BLOCK)_3_place.json
 	$(PY) -m abrisk.placement_plot build/placement/$(BLOCK)_3_place.json doc/$(BLOCK)_placement.png
 
-# drc, lvs and lef of every point of the mirror adder's K grid, in a configuration of its own
+# drc, lvs and lef of every point of the mirror adder's K grid, in a configuration of its own, with the layout
+# figures of each point; POLY_RUN=fail also fails the target on a gate past the poly run limit
 GRID := build/grid
+POLY_RUN ?= report
 
 grid: | setup
 	rm -rf $(GRID)
@@ -160,9 +162,23 @@ grid: | setup
 	xargs -P $(NPROC) -I {} sh -c 'CELL={} GDS=$(GRID)/gds/{}.gds SPICE=$(GRID)/cells/{}.spice OUT=$(GRID)/lef/{}.lef \
 		magic -dnull -noconsole -rcfile $(MAGICRC) tech/write_lef.tcl > $(GRID)/lef/{}.log 2>&1; \
 		test -s $(GRID)/lef/{}.lef || (echo "magic wrote no LEF for {}"; tail -5 $(GRID)/lef/{}.log; exit 1)' < $(GRID)/cells.txt
-	$(PY) -m abrisk.pins $(GRID)/lef/*.lef > $(GRID)/pins.txt || (grep -v ": pass" $(GRID)/pins.txt; exit 1)
-	@echo "grid: the pin rule holds on every point ($(GRID)/pins.txt)"
+	$(PY) -m abrisk.pins $(GRID)/lef/*.lef > $(GRID)/pins.txt || touch $(GRID)/pins.failed
+	$(PY) cells/cmc_grid.py --figures --out $(GRID) $(if $(filter fail,$(POLY_RUN)),--fail-past-limit) \
+		|| touch $(GRID)/figures.failed
 	signoff run $(GRID)/grid.toml --only drc,lvs,lef
+	@status=0; \
+	if [ -e $(GRID)/pins.failed ]; then \
+		echo "grid: $$(grep -c ': FAIL' $(GRID)/pins.txt) of $$(wc -l < $(GRID)/cells.txt) points break the pin rule ($(GRID)/pins.txt)"; \
+		status=1; \
+	else echo "grid: the pin rule holds on every point ($(GRID)/pins.txt)"; fi; \
+	if [ -e $(GRID)/figures.failed ]; then echo "grid: the layout figures failed ($(GRID)/figures.txt)"; status=1; fi; \
+	exit $$status
+
+# layout figures of five points of the mirror adder beside the kit's full adders
+FIGURES ?= runs/layout_figures.md
+
+figures: | setup
+	$(PY) cells/cmc_grid.py --table $(FIGURES) --out build/figures
 
 # sign-off of what was just built
 signoff: cells lef lib block rings $(SCHEMATICS) $(EXTRACTED) $(TIE_EXTRACTED)

@@ -27,6 +27,13 @@ class Pin:
 
 
 @dataclasses.dataclass
+class Library:
+    path: pathlib.Path
+    macros: dict = dataclasses.field(default_factory=dict)
+    sites: list = dataclasses.field(default_factory=list)
+
+
+@dataclasses.dataclass
 class Macro:
     name: str
     width: int = 0
@@ -43,17 +50,29 @@ def nm(text, where):
 
 
 def read_lef(path):
-    """The macros of a LEF file, with pin and obstruction rectangles in nm as (layer, (x0, y0, x1, y1))."""
+    """The macros and sites of a LEF file, with pin and obstruction rectangles in nm as (layer, (x0, y0, x1, y1))."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise PinError(f"LEF file {path} not found")
-    macros, macro, pin, layer, section = {}, None, None, None, None
+    library = Library(path)
+    macros = library.macros
+    macro, pin, layer, section, site = None, None, None, None, None
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         where = f"{path}:{number}"
         words = raw.split("#")[0].replace(";", " ").split()
         if not words:
             continue
         key = words[0]
+        if site is not None:
+            if key == "END" and words[1:] == [site]:
+                site = None
+            elif key not in ("CLASS", "SYMMETRY", "SIZE"):
+                raise PinError(f"{where}: cannot read '{raw.strip()}' in site {site}")
+            continue
+        if macro is None and key == "SITE" and len(words) == 2:
+            site = words[1]
+            library.sites.append(site)
+            continue
         if key in IGNORED:
             continue
         if key == "MACRO" and len(words) == 2:
@@ -100,9 +119,11 @@ def read_lef(path):
             raise PinError(f"{where}: cannot read '{raw.strip()}'")
     if macro is not None:
         raise PinError(f"{path}: macro {macro.name} is not closed")
-    if not macros:
+    if site is not None:
+        raise PinError(f"{path}: site {site} is not closed")
+    if not macros and not library.sites:
         raise PinError(f"{path} holds no MACRO")
-    return macros
+    return library
 
 
 def gap(a, b):
@@ -119,11 +140,12 @@ class Rules:
         self.mcon = rules["mcon_size"]
         self.space = rules["met1_space"]
         self.width = rules["met1_width"]
-        # met1 around an mcon: 30 nm on one pair of sides, 60 nm on the other
-        self.pads = [(self.mcon + 2 * 30, self.mcon + 2 * 60), (self.mcon + 2 * 60, self.mcon + 2 * 30)]
+        side, end = rules["met1_mcon_enclosure"], rules["met1_mcon_enclosure_end"]
+        self.pads = [(self.mcon + 2 * side, self.mcon + 2 * end), (self.mcon + 2 * end, self.mcon + 2 * side)]
         self.li_pitch, self.li_offset = grids["li1"]["pitch"], grids["li1"]["offset"]
         self.met1_pitch, self.met1_offset = grids["met1"]["pitch"], grids["met1"]["offset"]
         self.step = tech.grid["placement"][1]
+        self.least_access = tech.library["pin_access_points"]
 
 
 def others_met1(macro, name):
@@ -132,6 +154,15 @@ def others_met1(macro, name):
         if other.name != name:
             boxes += [box for layer, box in other.shapes if layer == "met1"]
     return boxes
+
+
+def landing_clear(x, y, blocking, rules):
+    """Whether the met1 around an mcon at (x, y), in either orientation, keeps its spacing to every blocking box."""
+    for width, height in rules.pads:
+        pad = (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+        if all(gap(pad, box) >= rules.space for box in blocking):
+            return True
+    return False
 
 
 def access_points(macro, pin, rules):
@@ -146,11 +177,44 @@ def access_points(macro, pin, rules):
         for track in range(first, (x1 - half - rules.li_offset) // rules.li_pitch + 1):
             x = rules.li_offset + track * rules.li_pitch
             for y in range(y0 + half, y1 - half + 1, rules.step):
-                for width, height in rules.pads:
-                    pad = (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-                    if all(gap(pad, box) >= rules.space for box in blocking):
-                        points.append((x, y))
-                        break
+                if landing_clear(x, y, blocking, rules):
+                    points.append((x, y))
+    return points
+
+
+def inside(box, boxes):
+    """Whether box lies inside the union of boxes."""
+    xs = sorted({box[0], box[2]} | {edge for one in boxes for edge in (one[0], one[2]) if box[0] < edge < box[2]})
+    ys = sorted({box[1], box[3]} | {edge for one in boxes for edge in (one[1], one[3]) if box[1] < edge < box[3]})
+    for left, right in zip(xs, xs[1:]):
+        for bottom, top in zip(ys, ys[1:]):
+            x, y = (left + right) / 2, (bottom + top) / 2
+            if not any(one[0] < x < one[2] and one[1] < y < one[3] for one in boxes):
+                return False
+    return True
+
+
+def on_grid(low, high, offset, pitch):
+    """Grid lines (offset + k pitch) from low to high."""
+    first = -(-(low - offset) // pitch)
+    return [offset + track * pitch for track in range(first, (high - offset) // pitch + 1)]
+
+
+def crossings(macro, pin, rules):
+    """(x, y) in nm of the hd track crossings where a whole mcon lies on the pin's li1 and its met1 keeps clear of
+    other nets."""
+    li1 = [box for layer, box in pin.shapes if layer == "li1"]
+    if not li1:
+        return []
+    blocking = others_met1(macro, pin.name)
+    half = rules.mcon // 2
+    x0, y0 = min(box[0] for box in li1), min(box[1] for box in li1)
+    x1, y1 = max(box[2] for box in li1), max(box[3] for box in li1)
+    points = []
+    for x in on_grid(x0 + half, x1 - half, rules.li_offset, rules.li_pitch):
+        for y in on_grid(y0 + half, y1 - half, rules.met1_offset, rules.met1_pitch):
+            if inside((x - half, y - half, x + half, y + half), li1) and landing_clear(x, y, blocking, rules):
+                points.append((x, y))
     return points
 
 
@@ -164,10 +228,14 @@ def covers_track(pin, rules):
     return False
 
 
-def problems(macro, rules):
-    """What breaks the pin rule in one macro: a signal pin off li1, off the track grid, or with no free access."""
+def signal_pins(macro):
+    return [pin for pin in macro.pins.values() if pin.use in ("SIGNAL", "")]
+
+
+def track_problems(macro, rules):
+    """Signal pins off li1, off the li1 tracks, or with no track point that met1 can reach."""
     found = []
-    signals = [pin for pin in macro.pins.values() if pin.use in ("SIGNAL", "")]
+    signals = signal_pins(macro)
     if not signals:
         found.append(f"{macro.name} has no signal pin")
     for pin in signals:
@@ -185,6 +253,30 @@ def problems(macro, rules):
     return found
 
 
+def access_problems(macro, rules):
+    """li1 signal pins with fewer access points on the track crossings than the rule asks."""
+    found = []
+    for pin in signal_pins(macro):
+        if sorted({layer for layer, _ in pin.shapes}) != ["li1"]:
+            continue
+        count = len(crossings(macro, pin, rules))
+        if count < rules.least_access:
+            found.append(f"{macro.name}: pin {pin.name} has {count} of {rules.least_access} access points on the track "
+                         f"crossings (x = {rules.li_offset / 1000:g} + {rules.li_pitch / 1000:g} k, y = "
+                         f"{rules.met1_offset / 1000:g} + {rules.met1_pitch / 1000:g} k um)")
+    return found
+
+
+def problems(macro, rules):
+    """Everything that breaks the pin rule in one macro."""
+    return track_problems(macro, rules) + access_problems(macro, rules)
+
+
+def access_counts(macro, rules):
+    """{pin: number of access points on the track crossings} of every signal pin."""
+    return {pin.name: len(crossings(macro, pin, rules)) for pin in signal_pins(macro)}
+
+
 def free_tracks(macro, rules):
     """y (nm) of the horizontal met1 tracks that cross the whole cell clear of its met1."""
     boxes = others_met1(macro, None)
@@ -199,27 +291,42 @@ def free_tracks(macro, rules):
     return free
 
 
+def report(library, rules, names=None):
+    """Lines of the pin rule's report on one LEF file, and whether the file breaks the rule."""
+    macros = [macro for name, macro in library.macros.items() if names is None or name in names]
+    if not library.macros:
+        return [f"{library.path}: FAIL, holds site {', '.join(library.sites)} and no macro with pins to check"], True
+    if not macros:
+        return [f"{library.path}: FAIL, holds none of {', '.join(names)}"], True
+    lines, broken = [], False
+    for macro in macros:
+        found = problems(macro, rules)
+        counts = ", ".join(f"{name} {count}" for name, count in access_counts(macro, rules).items())
+        lines.append(f"{macro.name}: {'pass' if not found else 'FAIL'}, {len(free_tracks(macro, rules))} free met1 "
+                     f"tracks, access points {counts or 'none'}")
+        lines += [f"  {line}" for line in found]
+        broken = broken or bool(found)
+    return lines, broken
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="check that every signal pin is on li1, on a track, and reachable "
-                                                 "from met1")
+    parser = argparse.ArgumentParser(description="check that every signal pin is on li1, on a track, reachable "
+                                                 "from met1 and has its access points on the track crossings")
     parser.add_argument("lef", nargs="+")
+    parser.add_argument("--macro", action="append", help="check only this macro (repeatable)")
     args = parser.parse_args(argv)
     rules = Rules()
     failed = 0
     for path in args.lef:
         try:
-            macros = read_lef(path)
+            library = read_lef(path)
         except PinError as error:
             print(f"pins: {error}")
             failed += 1
             continue
-        for macro in macros.values():
-            found = problems(macro, rules)
-            tracks = free_tracks(macro, rules)
-            print(f"{macro.name}: {'pass' if not found else 'FAIL'}, {len(tracks)} free met1 tracks")
-            for line in found:
-                print(f"  {line}")
-            failed += bool(found)
+        lines, broken = report(library, rules, args.macro)
+        print("\n".join(lines))
+        failed += broken
     if failed:
         sys.exit(f"pins: {failed} of {len(args.lef)} files break the pin rule")
 

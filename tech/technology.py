@@ -12,11 +12,13 @@ SECTIONS = {
     "rules": ["diff_width", "diff_space", "diff_licon_enclosure", "diff_licon_enclosure_end", "poly_width", "poly_space", "poly_endcap",
               "poly_diff_space", "licon_size", "licon_space", "licon_gate_space", "licon_poly_enclosure",
               "licon_poly_enclosure_end", "poly_licon_diff_space", "npc_licon_enclosure", "licon_npc_space", "li_width", "li_space",
-              "li_licon_enclosure_end", "li_area", "mcon_size", "met1_width", "met1_space",
+              "li_licon_enclosure_end", "li_area", "mcon_size", "met1_mcon_enclosure", "met1_mcon_enclosure_end",
+              "met1_width", "met1_space",
               "implant_diff_enclosure", "nwell_pdiff_enclosure", "nwell_ndiff_space"],
     "row": ["site", "site_width", "height", "half", "rail_met1_width", "rail_li1_width", "rail_mcon_pitch", "nwell",
             "nwell_overhang", "nsdm", "psdm", "hvtp", "npc", "nmos_band", "pmos_band", "gate_contact"],
     "grids": ["placement", "li1", "met1", "met2"],
+    "library": ["pin_access_points", "poly_run_max"],
 }
 
 
@@ -52,9 +54,10 @@ class Tech:
             missing = [key for key in keys if key not in data[section]]
             if missing:
                 raise TechError(f"technology file {self.path}, section '{section}', lacks {', '.join(missing)}")
-        for key, value in data["rules"].items():
-            if not isinstance(value, int) or value <= 0:
-                raise TechError(f"rule '{key}' must be a positive whole number of nm, not {value!r}")
+        for section in ("rules", "library"):
+            for key, value in data[section].items():
+                if not isinstance(value, int) or value <= 0:
+                    raise TechError(f"rule '{key}' must be a positive whole number, not {value!r}")
         for name, purposes in data["layers"].items():
             for purpose, pair in purposes.items():
                 if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, int) and 0 <= n < 256 for n in pair)):
@@ -64,6 +67,7 @@ class Tech:
         self.rules = data["rules"]
         self.row = data["row"]
         self.grid = data["grids"]
+        self.library = data["library"]
         self.placement_grid = self._placement_grid()
         self.routing_grids = {layer: self._routing_grid(layer) for layer in ("li1", "met1", "met2")}
 

@@ -9,7 +9,7 @@ Two commands do all the work on a fresh machine:
     make        # installs the Python environment on first use, builds the library and signs it off
     make test   # builds, signs off, prints signoff/pending, writes runs/rings.md, runs pytest and sweep-check
 
-`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef and the pin rule), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make carry`, `make fo4` and `make eec-example`.
+`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make carry`, `make fo4` and `make eec-example`.
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
@@ -73,9 +73,32 @@ Each channel holds two rows of poly contacts and li1 straps, and every net that 
 
 With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under the sum row, and the five carry gates run on as gates of the sum stage through the VPWR rail. With more copies the carry row starts past the sum stage, and its gates rise into the free upper half to a third row of contacts (A at y = 4.78 um) and to the B and CIN straps, which run on from the sum's channel. The A gates of the sum stage then come down to the lower channel, whose A strap reaches the first copy. The cell is 8 sites wide up to K = 1.5 and 18 to 44 sites from K = 2 on (45.0 um2 at K_C1 = K_C2 = 2, 57.6 um2 at 4 and 4, 105.1 um2 at 10 and 10, from the `CELL.area_um2` figures of the grid run below).
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. The same command counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. The rule also holds on the committed LEF of abr_inv_1, abr_inv_4 and abr_clkbuf_8, which leave 12 of 16 tracks free (`tests/test_pins.py`).
+The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is read and reported as breaking the rule, because it has no pin to check. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
 
-`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points hold the pin rule with 8 free met1 tracks each and pass drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores.
+No committed cell holds two access points on every pin yet. The pins reach their tracks as before, but they sit beside the crossings.
+
+| Cell | Access points | Pins short of two |
+|---|---|---|
+| abr_fa_cmc_1 and every K of the grid | A 0, B 0, CIN 0, COUT_N 0 or 1, SUM_N 2 | B lies 85 nm under the track at 3.91 um, CIN 30 nm over 4.25 um and the COUT_N strap 30 nm under 1.53 um, and at most one COUT_N column stands on an x track. A is a 0.33 x 0.17 um pad 30 nm under 1.19 um, with a strap 150 nm under 4.93 um from K = 2 on. |
+| abr_inv_1, abr_inv_4 | A 0, Y 0 | the A pad and the Y bar lie 30 nm under 1.19 um, and the Y columns stand between the x tracks (x = 0.92 and 1.84 um) |
+| abr_clkbuf_8 | A 0, X 0 | the A pad lies 30 nm over 4.25 um and the X bar 30 nm under 1.19 um, and the X columns stand between the x tracks (x = 0.92 to 3.68 um) |
+
+`python -m abrisk.layout_figures` measures a cell's GDS. The area is that of the prBoundary (235/4, or 236/0 with `--boundary outline` for the kit's cells), and the gate width is summed over the gates (poly over diffusion), measured across the channel. A gate's poly run is the distance along the merged poly from the edge of the nearest poly contact (licon on poly, off diffusion) to the far edge of its channel, and the cell's figure is the longest. The run is found on a 5 nm raster in steps along the axes and the diagonals, so a straight run is exact and a run at an angle comes out up to 8 % long. A gate with no contact on its poly is an error. The architecture limits the run to 2.7 um, except in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). `--fail-past-limit` makes the command fail on a gate past the limit.
+
+`make figures FIGURES=runs/layout_figures_before.md` builds (1, 1), (2, 2), (4.5, 9.5), (10, 1) and (10, 10) in `build/figures/` and writes their figures beside those of the kit's full adders. The committed table holds the layouts of commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K".
+
+| Cell | Area (um2) | Gate width per area (um/um2) | Longest poly run (um) | Access points |
+|---|---|---|---|---|
+| abr_fa_cmc_1 | 20.02 | 0.504 | 3.815 in a shared column, 3.390 outside | A 0, B 0, CIN 0, COUT_N 0, SUM_N 2 |
+| abr_fa_cmc_k2p0_k2p0 | 45.04 | 0.317 | 4.317 | A 0, B 0, CIN 0, COUT_N 0, SUM_N 2 |
+| abr_fa_cmc_k4p5_k9p5 | 95.09 | 0.371 | 4.527 | A 0, B 0, CIN 0, COUT_N 1, SUM_N 2 |
+| abr_fa_cmc_k10p0_k1p0 | 107.60 | 0.269 | 4.497 | A 0, B 0, CIN 0, COUT_N 1, SUM_N 2 |
+| abr_fa_cmc_k10p0_k10p0 | 105.10 | 0.456 | 4.497 | A 0, B 0, CIN 0, COUT_N 0, SUM_N 2 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.668 | 1.995 | A and B on met1, CIN 1, COUT 3, SUM 6 |
+| sky130_fd_sc_hd__fa_2 | 22.52 | 0.855 | 1.974 | A and B on met1, CIN 0, COUT 4, SUM 1 |
+| sky130_fd_sc_hd__fa_4 | 27.53 | 0.940 | 1.974 | A and B on met1, CIN 0, COUT 6, SUM 3 |
+
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past 2.7 um outside shared columns, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past 2.7 um outside a shared column. On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points held the earlier pin rule (without access points) with 8 free met1 tracks each and passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores.
 
 ## Characterisation
 
@@ -327,6 +350,8 @@ The energy check (`abrisk/energy_check.py`) probes the settled level of every in
 |---|---|
 | `tests/test_fo4.py::test_fo4_delay_agrees_with_rc_estimate` | the plain estimate C_L VDD / (2 I_on) leaves out the slow input ramp that the weak 0.42 um pMOS of the driver gives, and is 1.66 times short of the simulated FO4 delay; the estimate with the input-ramp term agrees within 12 % |
 | `tests/test_eec.py::test_narrow_curve_intervals_cover_the_truth_after_selection` | the selection keeps four of the seven scattered CPL-like points and drops the three that scattered upwards, so the resampled residuals understate the scatter and no interval covers its true value (gamma 0.017 to 0.026 against 0.04) |
+| `tests/test_pins.py::test_pins_have_two_access_points_on_the_generated_cell` (five points of the K grid) and `::test_pins_have_two_access_points_on_the_committed_abstracts[abr_fa_cmc_1]` | the stage-row layout of this commit puts A, B, CIN and COUT_N off the y tracks (Mirror adder, above) |
+| `tests/test_pins.py::test_pins_have_two_access_points_on_the_committed_abstracts` for abr_inv_1, abr_inv_4 and abr_clkbuf_8 | their input pad and output bar lie 30 nm off the y tracks and their output columns stand between the x tracks |
 
 These tests are marked `xfail` and stay in the suite.
 
