@@ -98,7 +98,7 @@ No committed cell holds two access points on every pin yet. The pins reach their
 | sky130_fd_sc_hd__fa_2 | 22.52 | 0.855 | 1.974 | A and B on met1, CIN 0, COUT 4, SUM 1 |
 | sky130_fd_sc_hd__fa_4 | 27.53 | 0.940 | 1.974 | A and B on met1, CIN 0, COUT 6, SUM 3 |
 
-`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past 2.7 um outside shared columns, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past 2.7 um outside a shared column. On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points held the earlier pin rule (without access points) with 8 free met1 tracks each and passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores.
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past 2.7 um outside shared columns, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past 2.7 um outside a shared column. On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points held the earlier pin rule (without access points) with 8 free met1 tracks each and passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores. On the commit that added the access points and the figures, every point keeps its 8 free met1 tracks and passes drc, lvs and lef as before, but breaks the pin rule (A, B and CIN with no access point, COUT_N with none at 251 points and one at 110, SUM_N with two). Every point also has gates past 2.7 um outside shared columns, the worst at 3.390 um in the compact floorplan and at 4.527 um from K = 2 on. The run took 10 min 20 s on six cores, 2 min 45 s of it for the figures.
 
 ## Characterisation
 
