@@ -1,4 +1,5 @@
 import argparse
+import fractions
 import math
 import pathlib
 import sys
@@ -10,6 +11,9 @@ from cells.stages import W_MIN  # noqa: E402
 from tech import Tech, TechError  # noqa: E402
 
 K_LOW, K_HIGH, K_STEP = 1.0, 10.0, 0.5
+
+# equal fingers on the 5 nm grid; exact fractions, so that a rounding of exactly 1 % is refused
+GRID, ROUNDING = 5, fractions.Fraction(1, 100)
 
 # sum stage in the upper half: z N S C2 v B2 u A2 G A1 z B1 G C1 z
 SUM_GATES = ["COUT_N", "CIN", "B", "A", "A", "B", "CIN"]
@@ -54,15 +58,17 @@ def name_of(k_c1, k_c2):
 
 
 def fingers(total, limit, what):
-    """Widths (nm) of the fingers that carry total nm, none wider than limit nor below W_min, on the 5 nm grid.
+    """Equal widths (nm) of the fingers that carry at least total nm, none wider than limit nor below W_min.
 
-    The fingers are equal where the grid allows it; otherwise some are 5 nm wider than the rest."""
+    The finger is rounded up to the 5 nm grid, which may add less than ROUNDING of the width."""
     count = -(-total // limit)
-    base, extra = divmod(total // 5, count)
-    widths = [5 * (base + (index < extra)) for index in range(count)]
-    if total % 5 or min(widths) < W_MIN:
-        raise TechError(f"{what} of {total} nm cannot be split into fingers of {W_MIN} to {limit} nm on the 5 nm grid")
-    return widths
+    finger = -(-total // (GRID * count)) * GRID
+    if finger < W_MIN or finger > limit:
+        raise TechError(f"{what} of {total} nm cannot be split into fingers of {W_MIN} to {limit} nm")
+    if (finger * count - total) >= ROUNDING * total:
+        raise TechError(f"{what} of {total} nm in {count} equal fingers of {finger} nm grows by "
+                        f"{finger * count - total} nm, {float(ROUNDING):.0%} or more")
+    return [finger] * count
 
 
 def widths(k_c1, k_c2, tech):

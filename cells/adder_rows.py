@@ -40,8 +40,9 @@ class Row:
     def expanded(self):
         """(gates, nodes_n, nodes_p, widths_n, widths_p) of all copies in a line.
 
-        Copies of unequal widths do not share a column: a step in the diffusion beside a gate would break its
-        overhang, so a gap (a gate of None) parts them and each keeps its own end column."""
+        Copies whose widths differ on a side where both have a device do not share a column: a step in the diffusion
+        beside a gate would break its overhang, so a gap (a gate of None) parts them and each keeps its own end
+        column. A copy without a device on one side ends that side's diffusion and breaks nothing."""
         gates, nodes_n, nodes_p, widths_n, widths_p = [], [self.nodes_n[0]], [self.nodes_p[0]], [], []
         previous = None
         for copy in range(self.copies):
@@ -52,7 +53,8 @@ class Row:
                 raise TechError(f"copy {copy} of the row cannot share its end column")
             width_n = self.widths_n[copy] if copy < len(self.widths_n) else None
             width_p = self.widths_p[copy] if copy < len(self.widths_p) else None
-            if previous is not None and previous != (width_n, width_p):
+            if previous is not None and any(None not in pair and pair[0] != pair[1]
+                                            for pair in zip(previous, (width_n, width_p))):
                 gates.append(None)
                 nodes_n.append(copy_n[0])
                 nodes_p.append(copy_p[0])
@@ -117,6 +119,14 @@ def chain_x(tech, row, first):
         if net is None:
             least[index - 1] = max(least[index - 1], gap)
             least[index] = max(least[index], gap)
+    # where one side ends, the gate past its end keeps the poly spacing to that diffusion
+    past_end = 2 * (enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2)
+    for index in range(1, len(gates)):
+        if None in (gates[index - 1], gates[index]):
+            continue
+        for side in (widths_n, widths_p):
+            if (side[index - 1] is None) != (side[index] is None):
+                least[index - 1] = max(least[index - 1], past_end)
     x = [first]
     for step in least:
         x.append(x[-1] + step)

@@ -1,20 +1,32 @@
 import argparse
+import fractions
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cells.abr_fa_cmc import check_k, fingers, name_of  # noqa: E402
+from cells.abr_fa_cmc import check_k, name_of  # noqa: E402
 from tech import TechError  # noqa: E402
 
 TEMPLATE = ROOT / "cells/abr_fa_cmc.spice.template"
 W_MIN = 0.42
 # finger limits of the carry diffusion rows (nm), as the layout's own rule gives them
 LIMIT_N, LIMIT_P = 650, 665
+# fingers are equal, each rounded up to 5 nm, and may carry less than 1 % more than K x W_min
+STEP, ROUNDING = 5, fractions.Fraction(1, 100)
 
 CARRY = [("1", "x", "A", "{supply}"), ("2", "x", "B", "{supply}"), ("3", "COUT_N", "CIN", "x"),
          ("4", "y", "A", "{supply}"), ("5", "COUT_N", "B", "y")]
+
+
+def fingers(total, limit, what):
+    """Equal finger widths (nm) for a device of total nm."""
+    count = -(-total // limit)
+    width = -(-total // (STEP * count)) * STEP
+    if width < W_MIN * 1000 or width > limit or width * count - total >= ROUNDING * total:
+        raise TechError(f"{what} of {total} nm has no {count} equal fingers within {limit} nm and {float(ROUNDING):.0%}")
+    return [width] * count
 
 
 def carry(side, widths):

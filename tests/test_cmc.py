@@ -1,9 +1,12 @@
+import fractions
+
 import gdstk
 import numpy as np
 import pytest
 
-from cells import abr_fa_cmc, schematic
-from tech import TechError
+from cells import abr_fa_cmc, cmc_grid, schematic
+from cells.adder_rows import Row
+from tech import Tech, TechError
 
 
 def gates_by_row(path):
@@ -32,28 +35,60 @@ def test_largest_k_builds(tmp_path):
     assert gdstk.read_gds(str(path)).top_level()[0].name == "abr_fa_cmc_k10p0_k10p0"
 
 
-@pytest.mark.parametrize("k_c1, k_c2", [(1.0, 1.0), (1.5, 1.0), (2.0, 1.5), (5.5, 9.5), (10.0, 1.0), (10.0, 10.0)])
+@pytest.mark.parametrize("k_c1, k_c2", [(1.0, 1.0), (1.5, 1.0), (2.0, 1.5), (5.5, 9.5), (6.5, 1.0), (10.0, 1.0),
+                                        (10.0, 10.0)])
 def test_fingers_carry_the_width(tmp_path, k_c1, k_c2):
     abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path)
     rows = gates_by_row(tmp_path / f"{abr_fa_cmc.name_of(k_c1, k_c2)}.gds")
     for key, k, limit in (("carry_n", k_c1, 0.65), ("carry_p", k_c2, 0.665)):
-        assert len(rows[key]) % 5 == 0
-        assert sum(rows[key]) == pytest.approx(5 * k * 0.42, abs=1e-6)
+        assert len(rows[key]) % 5 == 0 and len(set(rows[key])) == 1
+        assert 5 * k * 0.42 - 1e-6 <= sum(rows[key]) < 1.01 * 5 * k * 0.42
         assert max(rows[key]) <= limit and min(rows[key]) >= 0.42
     assert rows["sum_n"] == pytest.approx([0.42] * 7) and rows["sum_p"] == pytest.approx([0.42] * 7)
 
 
-@pytest.mark.parametrize("total, limit, expected", [(650, 650, [650]), (840, 650, [420, 420]),
-                                                    (2310, 650, [580, 580, 575, 575]), (665, 665, [665])])
-def test_finger_split_at_the_row_limit(total, limit, expected):
-    assert abr_fa_cmc.fingers(total, limit, "a device") == expected
+SPLITS = [(650, 650, [650]), (655, 650, []), (840, 650, [420, 420]), (2310, 650, [580] * 4),
+          (665, 665, [665]), (901, 460, [455, 455]), (891, 450, [])]
 
 
-@pytest.mark.parametrize("total, limit", [(655, 650), (632, 650)])
-def test_finger_split_that_cannot_be_drawn_fails(total, limit):
-    # 5 nm past one finger leaves two below W_min; 632 nm is off the 5 nm grid
-    with pytest.raises(TechError, match="cannot be split"):
-        abr_fa_cmc.fingers(total, limit, "a device")
+@pytest.mark.parametrize("split", [abr_fa_cmc.fingers, schematic.fingers])
+@pytest.mark.parametrize("total, limit, expected", SPLITS)
+def test_fingers_are_equal_and_round_up_by_less_than_one_percent(split, total, limit, expected):
+    # 901 nm in two fingers of 455 nm grows by 0.999 %, 891 nm in two of 450 nm by 1.01 %; 655 nm leaves 330 nm fingers
+    if expected:
+        assert split(total, limit, "a device") == expected
+    else:
+        with pytest.raises(TechError):
+            split(total, limit, "a device")
+
+
+@pytest.mark.parametrize("module", [abr_fa_cmc, schematic])
+def test_rounding_of_exactly_the_limit_fails(monkeypatch, module):
+    # 891 nm in two fingers of 450 nm grows by 9 nm, exactly 1/99 of the width
+    monkeypatch.setattr(module, "ROUNDING", fractions.Fraction(1, 99))
+    with pytest.raises(TechError):
+        module.fingers(891, 450, "a device")
+    monkeypatch.setattr(module, "ROUNDING", fractions.Fraction(1, 98))
+    assert module.fingers(891, 450, "a device") == [450, 450]
+
+
+def test_schematic_and_layout_split_alike_over_the_grid():
+    tech = Tech()
+    for k_c1, k_c2 in cmc_grid.grid():
+        widths_n, widths_p = abr_fa_cmc.widths(k_c1, k_c2, tech)
+        assert widths_n == schematic.fingers(round(k_c1 * 420), schematic.LIMIT_N, "n")
+        assert widths_p == schematic.fingers(round(k_c2 * 420), schematic.LIMIT_P, "p")
+
+
+ROW = (["B", "A"], ["VGND", "x", "VGND"], ["VPWR", "xp", "VPWR"])
+
+
+@pytest.mark.parametrize("widths_n, widths_p, gaps", [([630] * 3, [665] * 6, 0), ([420, 425], [420, 420], 1),
+                                                      ([425, 420], [420, 420], 1), ([420, 420], [420, 425], 1),
+                                                      ([420], [420, 425], 1), ([420, 420, 420], [420], 0)])
+def test_diffusion_breaks_only_where_one_side_differs(widths_n, widths_p, gaps):
+    gates = Row(*ROW, widths_n, widths_p).expanded()[0]
+    assert gates.count(None) == gaps
 
 
 @pytest.mark.parametrize("k_c1, k_c2, message", [(0.5, 1.0, "outside 1 to 10"), (1.0, 10.5, "outside 1 to 10"),
