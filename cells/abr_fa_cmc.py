@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from cells.adder_rows import Floorplan, Row, chain_x  # noqa: E402
+from cells.adder_rows import Floorplan, Row, chain_x, end_distance  # noqa: E402
 from cells.stages import W_MIN  # noqa: E402
 from tech import Tech, TechError  # noqa: E402
 
@@ -31,9 +31,11 @@ CARRY_P_NODES = ["VPWR", "xp", "VPWR", None, "COUT_N", "xp"]
 # the carry pMOS starts high, leaving two contact rows in the channel
 CARRY_P_EDGE = 1820
 
-# channel rows (y in the frame of each half)
-ROW_A, ROW_COUT = 1160, 1500
+# channel rows (y in the frame of each half); A and COUT_N lie on hd tracks
+ROW_A, ROW_COUT = 1190, 1530
 ROW_CIN, ROW_B, ROW_A_UPPER = 1160, 1615, 660
+# tracks the B and CIN straps are widened to: their pads keep the poly spacing only off the tracks
+TRACK_CIN, TRACK_B = 1190, 1530
 
 
 
@@ -90,7 +92,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
     enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
     rise = SUM_COLUMNS[-1] + enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2
     carry_x = SUM_X[2:] if compact else chain_x(tech, carry, rise)
-    end = carry_x[-1] + 215 + rules["licon_size"] // 2 + rules["diff_licon_enclosure"] + rules["diff_space"] // 2
+    end = carry_x[-1] + end_distance(tech) + enclosure + rules["diff_space"] // 2
     sites = max(-(-end // row["site_width"]), 8)
     plan = Floorplan(name_of(k_c1, k_c2), tech, sites)
     height = row["height"]
@@ -121,7 +123,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
     # A: bridge of the two A gates of the sum, on the first channel row of the lower half
     a_x = SUM_COLUMNS[4]
     plan.contact(a_x, ROW_A, poly_left=SUM_X[3] - poly, poly_right=SUM_X[4] + poly)
-    a_pin = plan.strap(a_x - overhang, a_x + overhang, ROW_A)
+    a_pin = plan.strap(a_x - overhang, plan.second_track(a_x - overhang), ROW_A)
 
     # COUT_N: the sum's COUT_N gate comes down to the second row, which runs past every carry output
     plan.contact(SUM_X[0], ROW_COUT)
@@ -133,7 +135,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
         low = min([box[1][1] for box in boxes if box[1][1] < ROW_COUT] + [ROW_COUT])
         high = max([box[0][1] for box in boxes if box[0][1] > ROW_COUT] + [ROW_COUT])
         plan.shape([[x - li, min(low, ROW_COUT)], [x + li, high]], "li1", False)
-    plan.npc(0, width, row["npc"][0], ROW_COUT + licon + 100)
+    plan.npc(0, width, row["npc"][0], ROW_COUT + licon + rules["npc_licon_enclosure"])
 
     # CIN and B on the two rows of the sum's channel
     cin = [SUM_X[1], SUM_X[6]]
@@ -142,7 +144,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
         plan.contact(x, ROW_CIN, True)
     for x in b:
         plan.contact(x, ROW_B, True)
-    plan.npc(0, width, row["npc"][0], ROW_B + licon + 100, True)
+    plan.npc(0, width, row["npc"][0], ROW_B + licon + rules["npc_licon_enclosure"], True)
 
     # SUM_N: its two islands joined across the channel
     sum_islands = [box for node, box in total["islands"].values() if node == "SUM_N"]
@@ -177,15 +179,17 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
         last = {net: max(carry_x[i] for i, one in enumerate(gates) if one == net) for net in upper_rows}
         first_a = min(carry_x[i] for i, one in enumerate(gates) if one == "A")
         plan.strap(first_a - overhang, last["A"] + overhang, ROW_A_UPPER, True)
-        plan.npc(SUM_COLUMNS[-1] + licon + rules["licon_npc_space"], width, ROW_A_UPPER - licon - 100, ROW_B + licon + 100, True)
+        enclosure = rules["npc_licon_enclosure"]
+        plan.npc(SUM_COLUMNS[-1] + licon + rules["licon_npc_space"], width, ROW_A_UPPER - licon - enclosure,
+                 ROW_B + licon + enclosure, True)
         cin_end, b_end = last["CIN"] + overhang, last["B"] + overhang
     else:
         cin_end, b_end = cin[-1] + overhang, b[-1] + overhang
 
     # C2's contact stands beside SUM_N's column, so its li1 reaches up and down instead of left
-    cin_pin = plan.strap(cin[0], cin_end, ROW_CIN, True)
+    cin_pin = plan.widen(plan.strap(cin[0], cin_end, ROW_CIN, True), TRACK_CIN, True)
     plan.shape([[cin[0] - li, ROW_CIN - licon - overhang], [cin[0] + li, ROW_CIN + licon + overhang]], "li1", True)
-    b_pin = plan.strap(b[0] - overhang, b_end, ROW_B, True)
+    b_pin = plan.widen(plan.strap(b[0] - overhang, b_end, ROW_B, True), TRACK_B, True)
 
     # inner nodes on met1, each on the track beside its islands away from the channel
     for found, upper in ((total, True), (stage, False)):

@@ -195,6 +195,19 @@ class Floorplan(Layout):
         self.shape(box, "li1", upper)
         return box
 
+    def widen(self, box, y, upper=False):
+        """Widen an li1 strap across y, so that an mcon centred on y lies inside it; returns the strap."""
+        half = self.tech.rules["mcon_size"] // 2
+        box = [[box[0][0], min(box[0][1], y - half)], [box[1][0], max(box[1][1], y + half)]]
+        self.shape(box, "li1", upper)
+        return box
+
+    def second_track(self, x0):
+        """The least x1 for which a strap from x0 to x1 covers two li1 tracks with room for an mcon."""
+        grid, half = self.tech.grid["li1"], self.tech.rules["li_width"] // 2
+        first = -(-(x0 - half + self.tech.rules["mcon_size"] // 2 - grid["offset"]) // grid["pitch"])
+        return grid["offset"] + (first + 1) * grid["pitch"] + self.tech.rules["mcon_size"] // 2 - half
+
     def mcon(self, x, y, upper=False):
         half = self.tech.rules["mcon_size"] // 2
         self.shape([[x - half, y - half], [x + half, y + half]], "mcon", upper)

@@ -25,7 +25,8 @@ def fingers(total, limit, what):
     count = -(-total // limit)
     width = -(-total // (STEP * count)) * STEP
     if width < W_MIN * 1000 or width > limit or width * count - total >= ROUNDING * total:
-        raise TechError(f"{what} of {total} nm has no {count} equal fingers within {limit} nm and {float(ROUNDING):.0%}")
+        raise TechError(f"{what} of {total} nm has no {count} equal fingers within {limit} nm and "
+                        f"{float(ROUNDING):.0%}")
     return [width] * count
 
 
