@@ -24,18 +24,25 @@ SUM_COLUMNS = [260, 690, 1250, 1685, 2115, 2545, 2975, 3415]
 # lower-half frame of the upper half: the sum pMOS sits low, leaving two contact rows in the channel
 SUM_P_EDGE = 1935
 
-# carry stage in the lower half: G B x A G A y B COUT_N CIN x
+# carry stage under the sum: G B x A G A y B COUT_N CIN x
 CARRY_GATES = ["B", "A", "A", "B", "CIN"]
 CARRY_N_NODES = ["VGND", "x", "VGND", None, "COUT_N", "x"]
 CARRY_P_NODES = ["VPWR", "xp", "VPWR", None, "COUT_N", "xp"]
 # the carry pMOS starts high, leaving two contact rows in the channel
 CARRY_P_EDGE = 1820
 
+# chain of carry copies past the sum: G A y B COUT_N CIN x A G B x, so that the sum's A can reach its first gate on poly
+CHAIN_GATES = ["A", "B", "CIN", "A", "B"]
+CHAIN_N_NODES = ["VGND", None, "COUT_N", "x", "VGND", "x"]
+CHAIN_P_NODES = ["VPWR", None, "COUT_N", "xp", "VPWR", "xp"]
+
 # channel rows (y in the frame of each half); A and COUT_N lie on hd tracks
 ROW_A, ROW_COUT = 1190, 1530
 ROW_CIN, ROW_B, ROW_A_UPPER = 1160, 1615, 660
-# tracks the B and CIN straps are widened to: their pads keep the poly spacing only off the tracks
-TRACK_CIN, TRACK_B = 1190, 1530
+# past the sum, the chain's lower channel holds one row, for COUT_N on li1 and A on poly beneath it
+ROW_CHAIN = 1190
+# tracks the B, CIN and upper A straps are widened to: their pads keep the poly spacing only off the tracks
+TRACK_CIN, TRACK_B, TRACK_A_UPPER = 1190, 1530, 510
 
 
 
@@ -74,23 +81,30 @@ def fingers(total, limit, what):
 
 
 def widths(k_c1, k_c2, tech):
-    """Finger widths (nm) of the carry nMOS and pMOS; each finger is a copy of the carry network."""
-    limit_n = tech.row["nmos_band"][1] - tech.row["nmos_band"][0]
-    limit_p = tech.row["pmos_band"][1] - CARRY_P_EDGE
-    return (fingers(round(k_c1 * W_MIN), limit_n, "a carry nMOS"),
-            fingers(round(k_c2 * W_MIN), limit_p, "a carry pMOS"))
+    """Finger widths (nm) of the carry nMOS and pMOS, each finger a copy of the carry network, and whether one copy
+    fits under the sum stage; a chain of copies takes the whole pMOS band."""
+    band_n, band_p = tech.row["nmos_band"], tech.row["pmos_band"]
+    total_n, total_p = round(k_c1 * W_MIN), round(k_c2 * W_MIN)
+    compact = total_n <= band_n[1] - band_n[0] and total_p <= band_p[1] - CARRY_P_EDGE
+    limit_p = band_p[1] - (CARRY_P_EDGE if compact else band_p[0])
+    return (fingers(total_n, band_n[1] - band_n[0], "a carry nMOS"), fingers(total_p, limit_p, "a carry pMOS"),
+            compact)
 
 
 def generate(k_c1=1.0, k_c2=1.0, tech=None):
     k_c1, k_c2 = check_k("K_C1", k_c1), check_k("K_C2", k_c2)
     tech = tech or Tech()
     rules, row = tech.rules, tech.row
-    widths_n, widths_p = widths(k_c1, k_c2, tech)
-    carry = Row(CARRY_GATES, CARRY_N_NODES, CARRY_P_NODES, widths_n, widths_p)
-    compact = carry.copies == 1
+    widths_n, widths_p, compact = widths(k_c1, k_c2, tech)
+    if compact:
+        carry = Row(CARRY_GATES, CARRY_N_NODES, CARRY_P_NODES, widths_n, widths_p)
+    else:
+        carry = Row(CHAIN_GATES, CHAIN_N_NODES, CHAIN_P_NODES, widths_n, widths_p)
     # a chain of copies starts past the sum stage, so that its gates can rise into the free upper half
     enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
     rise = SUM_COLUMNS[-1] + enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2
+    # the first gate is A, whose strap in the upper half keeps the li1 spacing to the sum's last column
+    rise = max(rise, SUM_COLUMNS[-1] + rules["li_width"] + rules["li_space"] + rules["li_licon_enclosure_end"])
     carry_x = SUM_X[2:] if compact else chain_x(tech, carry, rise)
     end = carry_x[-1] + end_distance(tech) + enclosure + rules["diff_space"] // 2
     sites = max(-(-end // row["site_width"]), 8)
@@ -105,7 +119,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
 
     # stage rows
     total = plan.row(Row(SUM_GATES, SUM_N_NODES, SUM_P_NODES, [W_MIN], [W_MIN]), SUM_X, True, SUM_P_EDGE, SUM_COLUMNS)
-    stage = plan.row(carry, carry_x, False, CARRY_P_EDGE)
+    stage = plan.row(carry, carry_x, False, CARRY_P_EDGE if compact else None)
     sum_bottom = height - total["lines"][0][1][1]
 
     def rising(index):
@@ -117,25 +131,41 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
         for index in range(len(carry_x)):
             plan.line(carry_x[index], rising(index), sum_bottom)
     for index in descending:
-        low = ROW_COUT - pad if index == 0 else ROW_A - pad
+        low = ROW_COUT - pad if index == 0 else ROW_CHAIN - poly
         plan.line(SUM_X[index], low, sum_bottom)
 
-    # A: bridge of the two A gates of the sum, on the first channel row of the lower half
+    # A: bridge of the two A gates of the sum, which runs on to the chain's first gate under the COUT_N strap
     a_x = SUM_COLUMNS[4]
-    plan.contact(a_x, ROW_A, poly_left=SUM_X[3] - poly, poly_right=SUM_X[4] + poly)
-    a_pin = plan.strap(a_x - overhang, plan.second_track(a_x - overhang), ROW_A)
+    if compact:
+        plan.contact(a_x, ROW_A, poly_left=SUM_X[3] - poly, poly_right=SUM_X[4] + poly)
+        a_pin = plan.strap(a_x - overhang, plan.second_track(a_x - overhang), ROW_A)
+    else:
+        plan.shape([[SUM_X[3] - poly, ROW_CHAIN - poly], [carry_x[0] + poly, ROW_CHAIN + poly]], "poly", False)
+        plan.contact(a_x, ROW_CHAIN, poly_left=SUM_X[3] - poly, poly_right=SUM_X[4] + poly)
+        plan.strap(a_x - overhang, a_x + overhang, ROW_CHAIN)
 
-    # COUT_N: the sum's COUT_N gate comes down to the second row, which runs past every carry output
+    # COUT_N: the sum's COUT_N gate comes down to a strap that runs past every carry output
     plan.contact(SUM_X[0], ROW_COUT)
     couts = [box for key, (node, box) in stage["islands"].items() if node == "COUT_N"]
     cout_x = sorted({(box[0][0] + box[1][0]) // 2 for box in couts})
-    cout_pin = plan.strap(SUM_X[0] - overhang, cout_x[-1], ROW_COUT)
+    if compact:
+        row_cout = ROW_COUT
+        cout_pin = plan.strap(SUM_X[0] - overhang, cout_x[-1], ROW_COUT)
+        plan.npc(0, width, row["npc"][0], ROW_COUT + licon + rules["npc_licon_enclosure"])
+    else:
+        # the strap steps down to the chain's row before the chain's first column, beyond the A contact
+        row_cout = ROW_CHAIN
+        step = stage["columns"][0] - rules["li_width"] - rules["li_space"]
+        cout_pin = plan.strap(SUM_X[0] - overhang, step, ROW_COUT)
+        plan.shape([[step - li, ROW_CHAIN - li], [step + li, ROW_COUT + li]], "li1", False)
+        plan.strap(step, cout_x[-1], ROW_CHAIN)
+        plan.npc(0, width, row["npc"][0], ROW_CHAIN + licon + rules["npc_licon_enclosure"])
+        plan.npc(0, step, row["npc"][0], ROW_COUT + licon + rules["npc_licon_enclosure"])
     for x in cout_x:
         boxes = [box for box in couts if (box[0][0] + box[1][0]) // 2 == x]
-        low = min([box[1][1] for box in boxes if box[1][1] < ROW_COUT] + [ROW_COUT])
-        high = max([box[0][1] for box in boxes if box[0][1] > ROW_COUT] + [ROW_COUT])
-        plan.shape([[x - li, min(low, ROW_COUT)], [x + li, high]], "li1", False)
-    plan.npc(0, width, row["npc"][0], ROW_COUT + licon + rules["npc_licon_enclosure"])
+        low = min([box[1][1] for box in boxes if box[1][1] < row_cout] + [row_cout])
+        high = max([box[0][1] for box in boxes if box[0][1] > row_cout] + [row_cout])
+        plan.shape([[x - li, min(low, row_cout)], [x + li, high]], "li1", False)
 
     # CIN and B on the two rows of the sum's channel
     cin = [SUM_X[1], SUM_X[6]]
@@ -153,13 +183,9 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
                "li1", True)
     sum_pin = [[x - li, min(box[0][1] for box in sum_islands)], [x + li, max(box[1][1] for box in sum_islands)]]
 
-    # the first A pin of the chain, and every gate of the chain up to its own row in the upper half
+    # every gate of the chain up to its own row in the upper half, where the A strap is the pin
     if not compact:
         gates = stage["gates"]
-        first = [index for index, net in enumerate(gates) if net == "A"][:2]
-        bridge_x = stage["columns"][first[1]]
-        plan.contact(bridge_x, ROW_A, poly_left=carry_x[first[0]] - poly, poly_right=carry_x[first[1]] + poly)
-        plan.strap(a_x, bridge_x + overhang, ROW_A)
         upper_rows = {"A": ROW_A_UPPER, "B": ROW_B, "CIN": ROW_CIN}
         index = 0
         while index < len(gates):
@@ -178,7 +204,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
             index = group[-1] + 1
         last = {net: max(carry_x[i] for i, one in enumerate(gates) if one == net) for net in upper_rows}
         first_a = min(carry_x[i] for i, one in enumerate(gates) if one == "A")
-        plan.strap(first_a - overhang, last["A"] + overhang, ROW_A_UPPER, True)
+        a_pin = plan.widen(plan.strap(first_a - overhang, last["A"] + overhang, ROW_A_UPPER, True), TRACK_A_UPPER, True)
         enclosure = rules["npc_licon_enclosure"]
         plan.npc(SUM_COLUMNS[-1] + licon + rules["licon_npc_space"], width, ROW_A_UPPER - licon - enclosure,
                  ROW_B + licon + enclosure, True)
@@ -197,7 +223,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
             plan.met1_join([box for one, box in found["islands"].values() if one == node], upper, outward)
 
     # ports
-    plan.label("A", a_pin, "li1", False)
+    plan.label("A", a_pin, "li1", not compact)
     plan.label("B", b_pin, "li1", True)
     plan.label("CIN", cin_pin, "li1", True)
     plan.label("COUT_N", cout_pin, "li1", False)
