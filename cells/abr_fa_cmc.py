@@ -12,7 +12,8 @@ from tech import Tech, TechError  # noqa: E402
 
 K_LOW, K_HIGH, K_STEP = 1.0, 10.0, 0.5
 
-# equal fingers on the 5 nm grid; exact fractions, so that a rounding of exactly 1 % is refused
+# finger grid (nm) and rounding limit
+# The limit is a Fraction, so that a rounding of exactly 1 % compares equal and is refused.
 GRID, ROUNDING = 5, fractions.Fraction(1, 100)
 
 # sum stage in the upper half: z N S C2 v B2 u A2 G A1 z B1 G C1 z
@@ -31,17 +32,19 @@ CARRY_P_NODES = ["VPWR", "xp", "VPWR", None, "COUT_N", "xp"]
 # the carry pMOS starts high, leaving two contact rows in the channel
 CARRY_P_EDGE = 1820
 
-# chain of carry copies past the sum: G A y B COUT_N CIN x A G B x, so that the sum's A can reach its first gate on poly
+# carry chain past the sum: G A y B COUT_N CIN x A G B x
+# The chain starts with A, so that the sum's A bridge reaches it on poly.
 CHAIN_GATES = ["A", "B", "CIN", "A", "B"]
 CHAIN_N_NODES = ["VGND", None, "COUT_N", "x", "VGND", "x"]
 CHAIN_P_NODES = ["VPWR", None, "COUT_N", "xp", "VPWR", "xp"]
 
-# channel rows (y in the frame of each half); A and COUT_N lie on hd tracks
+# channel rows (y in the frame of each half)
 ROW_A, ROW_COUT = 1190, 1530
 ROW_CIN, ROW_B, ROW_A_UPPER = 1160, 1615, 660
-# past the sum, the chain's lower channel holds one row, for COUT_N on li1 and A on poly beneath it
+# single lower row of the chain floorplan, with COUT_N on li1 over A on poly
 ROW_CHAIN = 1190
-# tracks the B, CIN and upper A straps are widened to: their pads keep the poly spacing only off the tracks
+# hd tracks that the B, CIN and upper A straps are widened across
+# Their pads stay off these tracks, because pads on neighbouring tracks would break the poly spacing.
 TRACK_CIN, TRACK_B, TRACK_A_UPPER = 1190, 1530, 510
 
 
@@ -81,8 +84,9 @@ def fingers(total, limit, what):
 
 
 def widths(k_c1, k_c2, tech):
-    """Finger widths (nm) of the carry nMOS and pMOS, each finger a copy of the carry network, and whether one copy
-    fits under the sum stage; a chain of copies takes the whole pMOS band."""
+    """Finger widths (nm) of the carry nMOS and pMOS, and whether one copy fits under the sum stage.
+
+    Each finger is a copy of the carry network. A chain of copies takes the whole pMOS band."""
     band_n, band_p = tech.row["nmos_band"], tech.row["pmos_band"]
     total_n, total_p = round(k_c1 * W_MIN), round(k_c2 * W_MIN)
     compact = total_n <= band_n[1] - band_n[0] and total_p <= band_p[1] - CARRY_P_EDGE
@@ -103,7 +107,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
     # a chain of copies starts past the sum stage, so that its gates can rise into the free upper half
     enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
     rise = SUM_COLUMNS[-1] + enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2
-    # the first gate is A, whose strap in the upper half keeps the li1 spacing to the sum's last column
+    # The chain's first A strap must keep the li1 spacing to the sum's last column.
     rise = max(rise, SUM_COLUMNS[-1] + rules["li_width"] + rules["li_space"] + rules["li_licon_enclosure_end"])
     carry_x = SUM_X[2:] if compact else chain_x(tech, carry, rise)
     end = carry_x[-1] + end_distance(tech) + enclosure + rules["diff_space"] // 2
@@ -153,7 +157,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
         cout_pin = plan.strap(SUM_X[0] - overhang, cout_x[-1], ROW_COUT)
         plan.npc(0, width, row["npc"][0], ROW_COUT + licon + rules["npc_licon_enclosure"])
     else:
-        # the strap steps down to the chain's row before the chain's first column, beyond the A contact
+        # step down to the chain's row
         row_cout = ROW_CHAIN
         step = stage["columns"][0] - rules["li_width"] - rules["li_space"]
         cout_pin = plan.strap(SUM_X[0] - overhang, step, ROW_COUT)
@@ -183,7 +187,7 @@ def generate(k_c1=1.0, k_c2=1.0, tech=None):
                "li1", True)
     sum_pin = [[x - li, min(box[0][1] for box in sum_islands)], [x + li, max(box[1][1] for box in sum_islands)]]
 
-    # every gate of the chain up to its own row in the upper half, where the A strap is the pin
+    # chain gates up to their rows in the upper half
     if not compact:
         gates = stage["gates"]
         upper_rows = {"A": ROW_A_UPPER, "B": ROW_B, "CIN": ROW_CIN}

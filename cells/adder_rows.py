@@ -119,7 +119,7 @@ def chain_x(tech, row, first):
         if net is None:
             least[index - 1] = max(least[index - 1], gap)
             least[index] = max(least[index], gap)
-    # where one side ends, the gate past its end keeps the poly spacing to that diffusion
+    # The gate past a side's last column must keep the poly spacing to that side's diffusion end.
     past_end = 2 * (enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2)
     for index in range(1, len(gates)):
         if None in (gates[index - 1], gates[index]):

@@ -11,10 +11,9 @@ from tech import TechError  # noqa: E402
 
 TEMPLATE = ROOT / "cells/abr_fa_cmc.spice.template"
 W_MIN = 0.42
-# finger limits of the carry diffusion rows (nm), as the layout's own rule gives them: the pMOS of one copy under the
-# sum stage is held to 665 nm, while a chain of copies takes the whole 1000 nm band
+# carry finger limits (nm) of the nMOS, of the pMOS under the sum stage and of the pMOS of a chain
 LIMIT_N, LIMIT_P, LIMIT_P_CHAIN = 650, 665, 1000
-# fingers are equal, each rounded up to 5 nm, and may carry less than 1 % more than K x W_min
+# equal fingers, rounded up to 5 nm by less than 1 %
 STEP, ROUNDING = 5, fractions.Fraction(1, 100)
 
 CARRY = [("1", "x", "A", "{supply}"), ("2", "x", "B", "{supply}"), ("3", "COUT_N", "CIN", "x"),

@@ -40,7 +40,7 @@ def test_largest_k_builds(tmp_path):
 def test_fingers_carry_the_width(tmp_path, k_c1, k_c2):
     abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path)
     rows = gates_by_row(tmp_path / f"{abr_fa_cmc.name_of(k_c1, k_c2)}.gds")
-    # one copy under the sum keeps its pMOS within 0.665 um; a chain takes the whole 1.0 um band
+    # pMOS limit under the sum, and of a chain
     limit_p = 0.665 if max(k_c1, k_c2) <= 1.5 else 1.0
     for key, k, limit in (("carry_n", k_c1, 0.65), ("carry_p", k_c2, limit_p)):
         assert len(rows[key]) % 5 == 0 and len(set(rows[key])) == 1
@@ -56,7 +56,8 @@ SPLITS = [(650, 650, [650]), (655, 650, []), (840, 650, [420, 420]), (2310, 650,
 @pytest.mark.parametrize("split", [abr_fa_cmc.fingers, schematic.fingers])
 @pytest.mark.parametrize("total, limit, expected", SPLITS)
 def test_fingers_are_equal_and_round_up_by_less_than_one_percent(split, total, limit, expected):
-    # 901 nm in two fingers of 455 nm grows by 0.999 %, 891 nm in two of 450 nm by 1.01 %; 655 nm leaves 330 nm fingers
+    # 901 nm in two fingers of 455 nm grows by 0.999 %, and 891 nm in two of 450 nm by 1.01 %.
+    # 655 nm would need fingers of 330 nm.
     if expected:
         assert split(total, limit, "a device") == expected
     else:
@@ -211,7 +212,7 @@ def draw(path, gates, contacts):
     ([(1.0, 0.3, 0.8, 0.2, 1.2)], [], float("inf")),
 ])
 def test_poly_run_measure(tmp_path, gates, contacts, expected):
-    # a column with gates on both sides of the rail is left out; a gate without a contact is unbounded
+    # A column with gates on both sides of the rail is left out. A gate without a contact is unbounded.
     assert longest_poly_run(draw(tmp_path / "run.gds", gates, contacts)) == pytest.approx(expected)
 
 
