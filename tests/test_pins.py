@@ -14,9 +14,6 @@ MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.t
 ACCESS = "of 2 access points on the track crossings"
 
 # listed misses of the access-point rule, measured on the LEF of each cell
-ADDER_MISS = ("the stage-row layout of this commit puts A, B, CIN and COUT_N off the y tracks (A 30 nm under 1.19 um, "
-              "and 150 nm under 4.93 um from K = 2 on, B 85 nm under 3.91 um, CIN 30 nm over 4.25 um, COUT_N 30 nm "
-              "under 1.53 um with at most one column on an x track); SUM_N has its two points")
 INVERTER_MISS = ("A is a single pad and the Y bar 30 nm under the y track 1.19 um, and the Y columns stand midway "
                  "between the x tracks (x = 0.92 um and 1.84 um)")
 BUFFER_MISS = ("A is a single pad 30 nm over the y track 4.25 um, the X bar 30 nm under 1.19 um, and the X columns "
@@ -151,13 +148,13 @@ def test_pins_reach_their_tracks_on_the_generated_cell(generated, k_c1, k_c2):
     assert len(pins.free_tracks(cell, rules)) == 8
 
 
-@pytest.mark.parametrize("k_c1, k_c2", [pytest.param(*point, marks=miss(ADDER_MISS)) for point in POINTS])
+@pytest.mark.parametrize("k_c1, k_c2", POINTS)
 def test_pins_have_two_access_points_on_the_generated_cell(generated, k_c1, k_c2):
     assert pins.access_problems(generated(k_c1, k_c2), pins.Rules()) == []
 
 
 COMMITTED = [("abr_inv_1", 12, INVERTER_MISS), ("abr_inv_4", 12, INVERTER_MISS), ("abr_clkbuf_8", 12, BUFFER_MISS),
-             ("abr_fa_cmc_1", 8, ADDER_MISS)]
+             ("abr_fa_cmc_1", 8, None)]
 
 
 @pytest.mark.parametrize("cell, tracks", [(cell, tracks) for cell, tracks, _ in COMMITTED])
@@ -168,7 +165,7 @@ def test_pins_reach_their_tracks_on_the_committed_abstracts(cell, tracks):
     assert len(pins.free_tracks(one, rules)) == tracks
 
 
-@pytest.mark.parametrize("cell", [pytest.param(cell, marks=miss(reason)) for cell, _, reason in COMMITTED])
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=miss(reason) if reason else ()) for cell, _, reason in COMMITTED])
 def test_pins_have_two_access_points_on_the_committed_abstracts(cell):
     one = pins.read_lef(ROOT / "lef" / f"{cell}.lef").macros[cell]
     assert pins.access_problems(one, pins.Rules()) == []
