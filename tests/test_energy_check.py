@@ -158,6 +158,9 @@ def test_unknown_corner_fails(tmp_path):
 def test_energy_of_the_library_point_agrees_with_switched_charge(tmp_path):
     """E of abr_fa_cmc_1 at tt against C_sw VDD^2 / 2 of its switched nets (one sweep deck, about 10 s)."""
     found = energy_check.check(folder=tmp_path)
+    # the input pins take a few percent of E, which the comparison leaves out
+    assert 0 < found.input_share < 0.1
+    assert found.supplied == pytest.approx(found.energy - found.input_energy)
     assert LOW <= found.ratio <= HIGH
     assert not LOW <= 2 * found.ratio <= HIGH
     assert not LOW <= found.ratio / 2 <= HIGH

@@ -98,14 +98,16 @@ This was measured with `python -m abrisk.characterise abr_inv_1 abr_inv_4 abr_cl
 
 ## FO4 delay and switching energy
 
-`make fo4` runs `python -m abrisk.fo4`, which drives each extracted inverter from a copy of itself and loads it with four copies, and writes `runs/fo4_tt.txt`. The switching energy is the energy through every terminal of the device under test over one rise and one fall, divided by two. The abr_inv_1 figures become D_ref and E_ref of the energy-delay study.
+`make fo4` runs `python -m abrisk.fo4`, which drives each extracted inverter from a copy of itself and loads it with four copies, and writes `runs/fo4_tt.txt` and `runs/fo4_ss.txt`, one for each corner. The switching energy is the energy through every terminal of the device under test over one rise and one fall, divided by two. The abr_inv_1 figures of a corner become D_ref and E_ref of the energy-delay study at that corner.
 
-| Cell (tt_025C_1v80) | Rise (ps) | Fall (ps) | FO4 delay (ps) | Switching energy (fJ) |
-|---|---|---|---|---|
-| abr_inv_1 | 138.1 | 92.4 | 115.2 | 11.09 |
-| sky130_fd_sc_hd__inv_1 | 112.1 | 81.7 | 96.9 | 19.29 |
+| Cell | Corner | Rise (ps) | Fall (ps) | FO4 delay (ps) | Switching energy (fJ) |
+|---|---|---|---|---|---|
+| abr_inv_1 | tt_025C_1v80 | 138.1 | 92.4 | 115.2 | 11.09 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 112.1 | 81.7 | 96.9 | 19.29 |
+| abr_inv_1 | ss_100C_1v60 | 222.2 | 168.3 | 195.2 | 8.62 |
+| sky130_fd_sc_hd__inv_1 | ss_100C_1v60 | 161.8 | 128.0 | 144.9 | 15.14 |
 
-Both rows come from the run recorded in `runs/fo4_tt.txt`, made by `make fo4` on commit "abr_inv_4 and abr_clkbuf_8: layouts, schematics, models, LEF and Liberty". abr_inv_1 is 19 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy.
+The tt rows come from `runs/fo4_tt.txt`, made by `make fo4` on commit "abr_inv_4 and abr_clkbuf_8: layouts, schematics, models, LEF and Liberty", and the ss rows from `runs/fo4_ss.txt`, made by `python -m abrisk.fo4 --corner ss_100C_1v60 --out runs/fo4_ss.txt` on commit "README: the commit and changes of the deck comparison runs; fit interval stated without a cause", whose inverter layouts are the same. abr_inv_1 is 19 % slower at FO4 than the kit inverter at tt, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy.
 
 The drivers are compared in the same bench, each loaded by four copies of itself (`runs/fo4_drivers_tt.txt`, whose first line gives the command that made it on the layouts of the same commit). For the buffers, rise and fall name the output edge.
 
@@ -226,6 +228,8 @@ The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 
 
 The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. The net power into the device under test is a node of the deck, and it is read at the end of each step. The sweep refuses a point whose energy is not positive once the static term is out. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner, and the sweep refuses a corner without one and a table made at another corner.
 
+The mirror adder draws no lasting current, and what the power node reads at the end of a step is the tail of the transition, which still falls. At (1, 1) the mean is 13.1 nW after 6 ns and 5.95 nW after 12 ns, while the cell's leakage in the tt Liberty averages 0.028 nW over its eight states. Taking that tail out lowers E by 0.4 %. Doubling the step moved E by +0.32 % at (1, 1) and +0.36 % at (4.5, 9.5), against +0.28 % and +0.29 % without the static term. These figures were printed by `abrisk.sweep.run` at steps of 6 and 12 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on commit "Sweep: digest of netlist, deck and reference on every cached point; ...". The test holds the move below 1 %.
+
 An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived. A slow input on a strong stack can still switch the carry before it reaches half of VDD (K = (10, 1.5), where A and B rise together and the carry falls 3.7 ps before A crosses). Such a transition takes its delay from the earliest input, which is negative and never sets D.
 
 ### Decks
@@ -253,21 +257,23 @@ One point goes in each deck, although a deck holds up to eight. A deck of the fo
 
 `taskset -c 0-7 make sweep-cmc` on commit "Sweep: a carry that crosses before every changed input takes its negative delay from the earliest; sweep-check in make test on a folder of its own" ran all 361 points from an empty cache in 14 min 59 s, under the 15 minutes of the architecture's budget. Generation and extraction took 61 s, and simulation 831 s, which is 18.4 s of one core a point against the 20 s of the budget. The largest ngspice process, K = (10, 10), held 481 MB, against the 2 GB budget of a batch. Both fits took under 10 s.
 
+The table was made again by `make sweep-cmc` from an empty cache on commit "Sweep: digest of netlist, deck and reference on every cached point; reference of the sweep's own corner; static power out of E and in a column of its own; extracted netlists in the sweep's folder; arguments checked first", because its first line now carries the reference digest and E no longer holds the static term. D and the ring delay moved by at most 0.12 % and 0.22 %, the areas not at all, and e fell by 0.16 % to 1.5 % (most at (10, 10), whose static power is 209 nW). The static power runs from 13.1 nW at (1, 1) to 209 nW at (10, 10). That run shared the eight cores with the layout work of the next issue and took 63 min, 80.9 s of one core a point, so it measures nothing of the budget. Its largest ngspice process held 481 MB.
+
 The table is `runs/sweep_cmc_tt.csv`, and `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check` and holds d, e and ring_d within 1 % of the table.
 
 ![EEC of the CMC sweep at tt](runs/sweep_cmc_tt.png)
 
-| Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Ring delay (ps) | d | e | ring_d |
-|---|---|---|---|---|---|---|---|---|---|
-| D_min, (0, 1) | 4.5 | 9.5 | 95.09 | 190.1 | 58.35 | 127.9 | 1.650 | 5.262 | 1.110 |
-| (1, 3) | 3 | 6 | 72.57 | 205.9 | 41.99 | 139.3 | 1.787 | 3.786 | 1.209 |
-| (1, 2) | 1.5 | 3 | 47.55 | 246.6 | 27.10 | 172.0 | 2.140 | 2.444 | 1.493 |
-| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 301.7 | 18.25 | 205.8 | 2.619 | 1.645 | 1.786 |
-| E_min, (1, 0) | 1 | 1 | 20.02 | 401.5 | 17.72 | 250.6 | 3.485 | 1.598 | 2.176 |
+| Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Static power (nW) | Ring delay (ps) | d | e | ring_d |
+|---|---|---|---|---|---|---|---|---|---|---|
+| D_min, (0, 1) | 4.5 | 9.5 | 95.09 | 190.1 | 58.11 | 40.5 | 127.9 | 1.650 | 5.240 | 1.110 |
+| (1, 3) | 3 | 6 | 72.57 | 205.9 | 41.85 | 23.0 | 139.3 | 1.787 | 3.774 | 1.209 |
+| (1, 2) | 1.5 | 3 | 47.55 | 246.7 | 26.99 | 18.2 | 171.8 | 2.141 | 2.434 | 1.491 |
+| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 301.7 | 18.17 | 13.4 | 205.8 | 2.619 | 1.638 | 1.786 |
+| E_min, (1, 0) | 1 | 1 | 20.02 | 401.5 | 17.64 | 13.1 | 250.6 | 3.485 | 1.591 | 2.176 |
 
-The fit on d over the five distinct points gives e0 = 1.217 (10th to 90th percentile 0.754 to 1.446), d0 = 1.534 (1.246 to 1.680) and gamma = 0.331 (0.128 to 1.561), with an RMS orthogonal distance of 0.041 and a condition number of 32.2. Five distinct points carry the fit, and the gamma interval is wide. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7).
+The fit on d over the five distinct points gives e0 = 1.211 (10th to 90th percentile 0.747 to 1.440), d0 = 1.534 (1.245 to 1.681) and gamma = 0.332 (0.128 to 1.579), with an RMS orthogonal distance of 0.041 and a condition number of 32.2. Five distinct points carry the fit, and the gamma interval is wide. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7).
 
-On the ring delay the selection ends at K = (9, 9.5) (ring_d 1.022, e 6.620), and the fit gives e0 = 1.304 (1.002 to 1.519), d0 = 0.996 (0.912 to 1.050) and gamma = 0.237 (0.083 to 0.669), with an RMS distance of 0.025. Its middle points are (1.5, 1.5) and (4.5, 6), not those of the fit on d, which is case 3 of the second review.
+On the ring delay the selection ends at K = (9, 9.5) (ring_d 1.023, e 6.556), and the fit gives e0 = 1.302 (1.007 to 1.510), d0 = 0.996 (0.914 to 1.050) and gamma = 0.233 (0.084 to 0.647), with an RMS distance of 0.025. Its middle points are (1.5, 1.5) and (4.5, 6), not those of the fit on d, which is case 3 of the second review.
 
 ## Energy-delay analysis
 
@@ -315,11 +321,12 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
 | sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
 | sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.6 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
-| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets (17.72 against 16.83 fJ at tt, C_sw = 10.39 fF, E / E_est within 0.7 to 1.4) | `tests/test_energy_check.py` |
+| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets, with E less its input pins' share (17.40 against 16.83 fJ at tt, C_sw = 10.39 fF, ratio within 0.7 to 1.4) | `tests/test_energy_check.py` |
+| sweep static power of abr_fa_cmc_1 | the power at the end of the same step in the one-transition deck of its worst transition (10.06 against 11.05 nW at tt, ratio within 0.7 to 1.4) | `tests/test_sweep.py` |
 
-The three figures of the sweep rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single`, `abrisk.rings.carry_delay` and `python -m abrisk.energy_check` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows", and the tests hold them to the bounds in the table.
+The delay and ring-delay rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows". The energy and static power rows were printed by `python -m abrisk.energy_check` and by the same functions on commit "Sweep: digest of netlist, deck and reference on every cached point; ...". The tests hold each to the bounds in the table.
 
-The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The estimate leaves out short-circuit current, and E lies 5 % above it. The input pins are left out, because the driver copies charge them and a capacitive input returns over the closed walk what it takes.
+The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return over the closed walk all that they take, because their gates couple to nets that switch. The deck integrates their net energy on a second capacitor: 0.245 fJ of E = 17.640 fJ at (1, 1), which is 1.4 %, and 1.62 fJ of 58.11 fJ at (4.5, 9.5), which is 2.8 % (the sweep's records of commit "Sweep: digest of netlist, deck and reference on every cached point; ..."). Integrating the saved pin voltages and currents of the same deck at (1, 1) gave 0.242 fJ. E_est counts only what the supply gives, so the check compares E less the input pins' share with it: 17.395 fJ against 16.828 fJ, a ratio of 1.034 within the bounds of 0.7 to 1.4. The estimate leaves out short-circuit current.
 
 ## Listed misses
 
