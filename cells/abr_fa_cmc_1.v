@@ -17,12 +17,12 @@ module abr_fa_cmc_1 (
     assign SUM_N = ~(A ^ B ^ CIN);
     // specify from lib/abr__tt_025C_1v80.lib by cells/specify.py, table entry [3][3]
     specify
-        (A => COUT_N) = (0.3434, 0.1074);
-        (B => COUT_N) = (0.3455, 0.1092);
-        (CIN => COUT_N) = (0.3025, 0.1026);
-        (A => SUM_N) = (0.4181, 0.4233);
-        (B => SUM_N) = (0.4075, 0.4243);
-        (CIN => SUM_N) = (0.4005, 0.3906);
+        (A => COUT_N) = (0.3455, 0.1080);
+        (B => COUT_N) = (0.3461, 0.1093);
+        (CIN => COUT_N) = (0.3032, 0.1027);
+        (A => SUM_N) = (0.4180, 0.4255);
+        (B => SUM_N) = (0.4079, 0.4251);
+        (CIN => SUM_N) = (0.4007, 0.3915);
     endspecify
 endmodule
 `endcelldefine
