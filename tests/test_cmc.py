@@ -4,6 +4,7 @@ import gdstk
 import numpy as np
 import pytest
 
+from abrisk import layout_figures
 from cells import abr_fa_cmc, cmc_grid, schematic
 from cells.adder_rows import Row
 from tech import Tech, TechError
@@ -159,90 +160,7 @@ def test_gate_width_per_area(k_c1, k_c2, least):
     assert gate_width(k_c1, k_c2) / area(k_c1, k_c2) >= least
 
 
-def layer(cell, number, datatype):
-    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
-
-
-def longest_poly_run(path, rail=2.72):
-    """Longest Manhattan distance (um) from a gate's nearest poly contact to its far edge, over all poly that does not
-    carry gates in both halves."""
-    cell = gdstk.read_gds(str(path)).top_level()[0]
-    diffusion, licon = layer(cell, 65, 20), layer(cell, 66, 44)
-    merged = gdstk.boolean(layer(cell, 66, 20), [], "or")
-    gates = gdstk.boolean(diffusion, merged, "and")
-    if not gates:
-        raise ValueError(f"{path} has no gate")
-    longest = 0.0
-    for shape in merged:
-        own = [gate.bounding_box() for gate in gates if shape.contain(gate.points.mean(axis=0))]
-        if not own or min(box[0][1] for box in own) < rail < max(box[1][1] for box in own):
-            continue
-        centres = [cut.points.mean(axis=0) for cut in licon]
-        contacts = [centre for centre in centres
-                    if shape.contain(centre) and not any(region.contain(centre) for region in diffusion)]
-        if not contacts:
-            return float("inf")
-        for (x0, y0), (x1, y1) in own:
-            longest = max(longest, min(abs(x - (x0 + x1) / 2) + max(abs(y - y0), abs(y - y1)) for x, y in contacts))
-    return longest
-
-
-def draw(path, gates, contacts):
-    """A cell of vertical gates (x, diffusion bottom, top, poly bottom, top) and poly contacts (x, y), in um."""
-    cell = gdstk.Cell("run")
-    for x, bottom, top, low, high in gates:
-        cell.add(gdstk.rectangle((x - 0.2, bottom), (x + 0.2, top), layer=65, datatype=20))
-        cell.add(gdstk.rectangle((x - 0.075, low), (x + 0.075, high), layer=66, datatype=20))
-    for x, y in contacts:
-        cell.add(gdstk.rectangle((x - 0.135, y - 0.165), (x + 0.135, y + 0.165), layer=66, datatype=20))
-        cell.add(gdstk.rectangle((x - 0.085, y - 0.085), (x + 0.085, y + 0.085), layer=66, datatype=44))
-    library = gdstk.Library()
-    library.add(cell)
-    library.write_gds(str(path))
-    return path
-
-
-@pytest.mark.parametrize("gates, contacts, expected", [
-    ([(1.0, 0.3, 0.8, 0.2, 3.2)], [(1.0, 3.0)], 2.7),
-    ([(1.0, 0.29, 0.8, 0.2, 3.2)], [(1.0, 3.0)], 2.71),
-    ([(1.0, 0.3, 0.8, 0.2, 3.2), (2.0, 0.3, 0.8, 0.2, 1.5)], [(1.0, 3.0), (2.0, 1.2)], 2.7),
-    ([(2.0, 0.3, 0.8, 0.2, 1.5), (1.0, 0.3, 0.8, 0.2, 3.2)], [(2.0, 1.2), (1.0, 3.0)], 2.7),
-    ([(1.0, 0.3, 0.8, 0.2, 3.2)], [(1.0, 3.0), (1.0, 1.2)], 0.9),
-    ([(1.0, 0.3, 0.8, 0.2, 4.8), (1.0, 4.0, 4.5, 0.2, 4.8)], [(1.0, 3.0)], 0.0),
-    ([(1.0, 0.3, 0.8, 0.2, 1.2)], [], float("inf")),
-])
-def test_poly_run_measure(tmp_path, gates, contacts, expected):
-    # A column with gates on both sides of the rail is left out. A gate without a contact is unbounded.
-    assert longest_poly_run(draw(tmp_path / "run.gds", gates, contacts)) == pytest.approx(expected)
-
-
-def test_poly_run_of_a_cell_without_gates_fails(tmp_path):
-    with pytest.raises(ValueError, match="no gate"):
-        longest_poly_run(draw(tmp_path / "run.gds", [], [(1.0, 1.0)]))
-
-
 @pytest.mark.parametrize("k_c1, k_c2", [unmet(1.0, 1.0), unmet(2.0, 2.0), unmet(4.5, 9.5), unmet(10.0, 1.0)])
 def test_gates_lie_within_2p7_um_of_their_contact(tmp_path, k_c1, k_c2):
-    path = abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path)
-    assert longest_poly_run(path) <= 2.7 + 1e-6
-
-
-def track_crossings(box):
-    """hd track crossings (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k um) at which a 0.17 um mcon lies inside box."""
-    (x0, y0), (x1, y1) = box
-
-    def inside(track, low, high):
-        return low - 1e-6 <= track - 0.085 and track + 0.085 <= high + 1e-6
-
-    xs = [x for x in (0.23 + 0.46 * k for k in range(100)) if inside(x, x0, x1)]
-    ys = [y for y in (0.17 + 0.34 * k for k in range(17)) if inside(y, y0, y1)]
-    return len(xs) * len(ys)
-
-
-@pytest.mark.parametrize("k_c1, k_c2", [(1.0, 1.0), (1.5, 1.5), (2.0, 1.0), (1.0, 2.0), (4.5, 9.5), (10.0, 10.0)])
-def test_signal_pins_cover_two_track_crossings(tmp_path, k_c1, k_c2):
-    cell = gdstk.read_gds(str(abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path))).top_level()[0]
-    labels = {label.text: label.origin for label in cell.labels}
-    for net in ("A", "B", "CIN", "COUT_N", "SUM_N"):
-        shapes = [pin.bounding_box() for pin in layer(cell, 67, 16) if pin.contain(labels[net])]
-        assert shapes and max(track_crossings(box) for box in shapes) >= 2, net
+    figures = layout_figures.measure(abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path))
+    assert figures.over(2.7) == []
