@@ -51,54 +51,58 @@ laygo2 0.6.9 writes GDS only through gdspy, which is not in the pinned set, so `
 
 ## Mirror adder
 
-The adder is drawn from stage rows (`cells/adder_rows.py`). A row is data: its gates in diffusion order (an Euler path), the node of each column between them (none for a series node, which gets no contact) and one finger width per copy on each side. Copies repeat the path, every other one reversed, and share their end column. Copies of unequal widths do not share a column, because a step in the diffusion beside a gate breaks its overhang, so a gap of 0.52 um parts them. The laygo2 template `stage` of `tech/templates.py` draws a row at given gate positions with its diffusion, gates, licons and li1 islands, and runs the islands of supply nodes to their rails. The generator `cells/abr_fa_cmc.py` reads as a floorplan of two rows and the joins between their nets.
+The adder is drawn from stage rows (`cells/adder_rows.py`). A row is data: its gates in diffusion order (an Euler path), the node of each column between them (none for a series node, which gets no contact) and one finger width per copy on each side. Copies repeat the path, every other one reversed, and share their end column. A diffusion breaks only where the widths on that side differ, judged per side, so a copy without its pMOS leaves the nMOS row whole. A gate beside the end of one side's diffusion then stands 0.55 um from the next gate. The laygo2 template `stage` of `tech/templates.py` draws a row at given gate positions with its diffusion, gates, licons and li1 islands, and runs the islands of supply nodes to their rails. The generator `cells/abr_fa_cmc.py` reads as a floorplan of two rows and the joins between their nets.
 
 | Row | Half | Path (columns and gates) | Widths |
 |---|---|---|---|
 | sum | upper | z, COUT_N, SUM_N, CIN, v, B, u, A, G, A, z, B, G, CIN, z | 0.42 um, one copy |
-| carry | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | K_C1 x 0.42 um (nMOS), K_C2 x 0.42 um (pMOS), in fingers |
+| carry under the sum, K_C1 and K_C2 up to 1.5 | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | K_C1 x 0.42 um (nMOS), K_C2 x 0.42 um (pMOS) |
+| carry chain past the sum, from K = 2 | lower | G, A, y, B, COUT_N, CIN, x, A, G, B, x | the same, in fingers |
 
-A carry device wider than its row (0.65 um for nMOS, 0.665 um for pMOS) is split into fingers, equal where the 5 nm grid allows it and otherwise 5 nm apart, and each finger is a copy of the carry network with its own series node y. nMOS and pMOS copies are counted apart, and a copy without one side leaves that side empty. `cells/schematic.py` writes the same copies from the same rule.
+A carry device wider than its row is split into equal fingers, and each finger is a copy of the carry network with its own series node y. The row takes 0.65 um of nMOS, and 0.665 um of pMOS under the sum or the whole 1.0 um pMOS band in a chain. The finger is rounded up to the 5 nm grid, which adds less than 1 % of the width (at most 0.73 % over the grid), and a rounding of 1 % or more is refused. nMOS and pMOS copies are counted apart, and a copy without one side leaves that side empty. `cells/schematic.py` writes the same copies from the same K by its own code.
 
-Each channel holds two rows of poly contacts and li1 straps, and every net that a pin carries is joined on li1 and poly alone.
+Every net that a pin carries is joined on li1 and poly alone.
 
-| Net | Joined by | Pin |
-|---|---|---|
-| A | poly bridge of the two A gates, contact in the lower channel at y = 1.16 um | li1 pad on track 2.07 um |
-| B | li1 strap in the upper channel at y = 3.825 um | the strap |
-| CIN | li1 strap in the upper channel at y = 4.28 um | the strap |
-| COUT_N | the COUT_N gate of the sum stage comes down under the VPWR rail to an li1 strap in the lower channel at y = 1.5 um, which runs past every carry output | the strap |
-| SUM_N | li1 across the upper channel between its two contacts | the column, on track 0.69 um |
-| x, xp, z, zp | met1, one horizontal met1 track each, beside their islands away from the channel | |
+| Net | Under the sum (up to K = 1.5) | Chain (from K = 2) | Pin |
+|---|---|---|---|
+| A | poly bridge of the two A gates of the sum, contact in the lower channel at y = 1.19 um | the same bridge runs on under the COUT_N strap to the chain's first A gate, and every chain gate rises to an li1 strap in the upper channel at y = 4.78 um | the lower strap on x tracks 2.07 and 2.53 um, or the upper strap widened to the track at 4.93 um |
+| B | li1 strap in the upper channel at y = 3.825 um, widened to the track at 3.91 um | the same strap, run on to the chain's B gates | the strap |
+| CIN | li1 strap in the upper channel at y = 4.28 um, widened to the track at 4.25 um | the same strap, run on to the chain's CIN gates | the strap |
+| COUT_N | the sum's COUT_N gate comes down under the VPWR rail to an li1 strap at y = 1.53 um, which runs past every carry output | the strap steps down to y = 1.19 um before the chain | the strap |
+| SUM_N | li1 across the upper channel between its two contacts | the same | the column on the x track 0.69 um, with access at y = 3.91 and 4.25 um |
+| x, xp, z, zp | met1, one horizontal met1 track each, beside their islands away from the channel | the same | |
 
-With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under the sum row, and the five carry gates run on as gates of the sum stage through the VPWR rail. With more copies the carry row starts past the sum stage, and its gates rise into the free upper half to a third row of contacts (A at y = 4.78 um) and to the B and CIN straps, which run on from the sum's channel. The A gates of the sum stage then come down to the lower channel, whose A strap reaches the first copy. The cell is 8 sites wide up to K = 1.5 and 18 to 44 sites from K = 2 on (45.0 um2 at K_C1 = K_C2 = 2, 57.6 um2 at 4 and 4, 105.1 um2 at 10 and 10, from the `CELL.area_um2` figures of the grid run below).
+With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under the sum row, and the five carry gates run on as gates of the sum stage through the VPWR rail. With more copies the carry row is a chain that starts past the sum stage, its pMOS takes the whole band, and its gates rise into the free upper half to their straps. The chain starts with an A gate, so the sum's A bridge reaches it on poly under the single row of the lower channel. The cell is 8 sites wide up to K = 1.5 and 14 to 42 sites from K = 2 on. Against the floorplan before it (18 to 44 sites), the chain makes 277 points smaller and 16 points one site larger (K_C1 = 2 to 3 at K_C2 = 2, (7.5, 7.5), and K_C1 = 8 to 9 at K_C2 = 8 to 9.5), and the grid takes 11 % fewer sites. These counts come from generating every point with the generators of both commits.
+
+The carry copies still stand in the lower half only. Each copy joins the COUT_N nodes of its nMOS and pMOS with li1 across its channel, and in every Euler path an A, B or CIN gate sits between two such joins, with no way out on li1 or poly. Copies in the upper half would need met1 on a pin net or poly joins through the rail, which the pin rule of the architecture does not allow, so that part of the dense rows, and the targets that depend on it, are open in `signoff/pending`.
 
 The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is read and reported as breaking the rule, because it has no pin to check. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
 
-No committed cell holds two access points on every pin yet. The pins reach their tracks as before, but they sit beside the crossings.
+Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 5, COUT_N 5, SUM_N 2). The drivers do not yet, and are listed misses:
 
 | Cell | Access points | Pins short of two |
 |---|---|---|
-| abr_fa_cmc_1 and every K of the grid | A 0, B 0, CIN 0, COUT_N 0 or 1, SUM_N 2 | B lies 85 nm under the track at 3.91 um, CIN 30 nm over 4.25 um and the COUT_N strap 30 nm under 1.53 um, and at most one COUT_N column stands on an x track. A is a 0.33 x 0.17 um pad 30 nm under 1.19 um, with a strap 150 nm under 4.93 um from K = 2 on. |
 | abr_inv_1, abr_inv_4 | A 0, Y 0 | the A pad and the Y bar lie 30 nm under 1.19 um, and the Y columns stand between the x tracks (x = 0.92 and 1.84 um) |
 | abr_clkbuf_8 | A 0, X 0 | the A pad lies 30 nm over 4.25 um and the X bar 30 nm under 1.19 um, and the X columns stand between the x tracks (x = 0.92 to 3.68 um) |
 
 `python -m abrisk.layout_figures` measures a cell's GDS. The area is that of the prBoundary (235/4, or 236/0 with `--boundary outline` for the kit's cells), and the gate width is summed over the gates (poly over diffusion), measured across the channel. A gate's poly run is the distance along the merged poly from the edge of the nearest poly contact (licon on poly, off diffusion) to the far edge of its channel, and the cell's figure is the longest. The run is found on a 5 nm raster in steps along the axes and the diagonals, so a straight run is exact and a run at an angle comes out up to 8 % long. A gate with no contact on its poly is an error. The architecture limits the run to 2.7 um, except in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). `--fail-past-limit` makes the command fail on a gate past the limit.
 
-`make figures FIGURES=runs/layout_figures_before.md` builds (1, 1), (2, 2), (4.5, 9.5), (10, 1) and (10, 10) in `build/figures/` and writes their figures beside those of the kit's full adders. The committed table holds the layouts of commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K".
+`make figures FIGURES=runs/layout_figures_after.md` builds (1, 1), (2, 2), (4.5, 9.5), (10, 1) and (10, 10) in `build/figures/` and writes their figures beside those of the kit's full adders. `runs/layout_figures_before.md` holds the layouts of commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K", and `runs/layout_figures_after.md` those of commit "Comments of the mirror adder generator and its tests reworded as labels, with the hazards in plain sentences.", which the floorplans of this README draw.
 
-| Cell | Area (um2) | Gate width per area (um/um2) | Longest poly run (um) | Access points |
+| Cell | Area (um2), before / after | Gate width per um2, before / after | Longest poly run outside a shared column (um), before / after | Access points after |
 |---|---|---|---|---|
-| abr_fa_cmc_1 | 20.02 | 0.504 | 3.815 in a shared column, 3.390 outside | A 0, B 0, CIN 0, COUT_N 0, SUM_N 2 |
-| abr_fa_cmc_k2p0_k2p0 | 45.04 | 0.317 | 4.317 | A 0, B 0, CIN 0, COUT_N 0, SUM_N 2 |
-| abr_fa_cmc_k4p5_k9p5 | 95.09 | 0.371 | 4.527 | A 0, B 0, CIN 0, COUT_N 1, SUM_N 2 |
-| abr_fa_cmc_k10p0_k1p0 | 107.60 | 0.269 | 4.497 | A 0, B 0, CIN 0, COUT_N 1, SUM_N 2 |
-| abr_fa_cmc_k10p0_k10p0 | 105.10 | 0.456 | 4.497 | A 0, B 0, CIN 0, COUT_N 0, SUM_N 2 |
+| abr_fa_cmc_1 | 20.02 / 20.02 | 0.504 / 0.504 | 3.390 / 3.360 (3.815 / 3.785 in the shared columns) | A 2, B 3, CIN 5, COUT_N 5, SUM_N 2 |
+| K = (2, 2) | 45.04 / 47.55 | 0.317 / 0.300 | 4.317 / 4.230 | A 10, B 13, CIN 13, COUT_N 15, SUM_N 2 |
+| K = (4.5, 9.5) | 95.09 / 70.07 | 0.371 / 0.504 | 4.527 / 4.527 | A 20, B 23, CIN 23, COUT_N 24, SUM_N 2 |
+| K = (10, 1) | 107.60 / 105.10 | 0.269 / 0.276 | 4.497 / 4.497 | A 33, B 38, CIN 37, COUT_N 37, SUM_N 2 |
+| K = (10, 10) | 105.10 / 105.10 | 0.456 / 0.456 | 4.497 / 4.497 | A 33, B 38, CIN 37, COUT_N 37, SUM_N 2 |
 | sky130_fd_sc_hd__fa_1 | 20.02 | 0.668 | 1.995 | A and B on met1, CIN 1, COUT 3, SUM 6 |
 | sky130_fd_sc_hd__fa_2 | 22.52 | 0.855 | 1.974 | A and B on met1, CIN 0, COUT 4, SUM 1 |
 | sky130_fd_sc_hd__fa_4 | 27.53 | 0.940 | 1.974 | A and B on met1, CIN 0, COUT 6, SUM 3 |
 
-`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past 2.7 um outside shared columns, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past 2.7 um outside a shared column. On commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K" all 361 points held the earlier pin rule (without access points) with 8 free met1 tracks each and passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), in 4 min 23 s on eight cores. On the commit that added the access points and the figures, every point keeps its 8 free met1 tracks and passes drc, lvs and lef as before, but breaks the pin rule (A, B and CIN with no access point, COUT_N with none at 251 points and one at 110, SUM_N with two). Every point also has gates past 2.7 um outside shared columns, the worst at 3.390 um in the compact floorplan and at 4.527 um from K = 2 on. The run took 10 min 20 s on six cores, 2 min 45 s of it for the figures.
+Of the targets of the dense rows, abr_fa_cmc_1 keeps its 8 sites and (10, 1) is no larger than (10, 10). The areas at (4.5, 9.5), (10, 10) and (2, 2) stay above 60, 70 and 36 um2, the gate width per um2 stays under 0.55 at every point with both factors at 4 or more (the best is 0.549 at (6, 9.5)), and under 0.4 at 82 of the other 114 points with K_C1 + K_C2 >= 8. Every point has gates past 2.7 um of poly outside a shared column. At (1, 1) that gate is the sum's COUT_N gate, whose contact stands in the lower channel, and moving it would need a ninth site. All of these wait for the copies in the upper half, and each is a row of `signoff/pending`.
+
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past 2.7 um outside shared columns, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past 2.7 um outside a shared column. On commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; the track-crossing test gives way to the pin rule's test on the generated cells", `make grid` passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), and every pin of every point holds two access points or more (SUM_N has exactly two), in 4 min 57 s on eight cores. Every point has gates past 2.7 um outside shared columns, which the target reports without failing. Before the pins moved, on commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K", the same points passed drc, lvs and lef and the pin rule without access points, in 4 min 23 s on eight cores.
 
 ## Characterisation
 
@@ -280,23 +284,36 @@ One point goes in each deck, although a deck holds up to eight. A deck of the fo
 
 `taskset -c 0-7 make sweep-cmc` on commit "Sweep: a carry that crosses before every changed input takes its negative delay from the earliest; sweep-check in make test on a folder of its own" ran all 361 points from an empty cache in 14 min 59 s, under the 15 minutes of the architecture's budget. Generation and extraction took 61 s, and simulation 831 s, which is 18.4 s of one core a point against the 20 s of the budget. The largest ngspice process, K = (10, 10), held 481 MB, against the 2 GB budget of a batch. Both fits took under 10 s.
 
-The table was made again by `make sweep-cmc` from an empty cache on commit "Sweep: digest of netlist, deck and reference on every cached point; reference of the sweep's own corner; static power out of E and in a column of its own; extracted netlists in the sweep's folder; arguments checked first", because its first line now carries the reference digest and E no longer holds the static term. D and the ring delay moved by at most 0.12 % and 0.22 %, the areas not at all, and e fell by 0.16 % to 1.5 % (most at (10, 10), whose static power is 209 nW). The static power runs from 13.1 nW at (1, 1) to 209 nW at (10, 10). That run shared the eight cores with the layout work of the next issue and took 63 min, 80.9 s of one core a point, so it measures nothing of the budget. Its largest ngspice process held 481 MB.
+The table was made again by `make sweep-cmc` from an empty cache on commit "Sweep: digest of netlist, deck and reference on every cached point; reference of the sweep's own corner; static power out of E and in a column of its own; extracted netlists in the sweep's folder; arguments checked first", because its first line now carries the reference digest and E no longer holds the static term. D and the ring delay moved by at most 0.12 % and 0.22 %, the areas not at all, and e fell by 0.16 % to 1.5 % (most at (10, 10)). That run shared the eight cores with layout work and took 63 min, so it measures nothing of the budget.
 
-The table is `runs/sweep_cmc_tt.csv`, and `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check` and holds d, e and ring_d within 1 % of the table.
+The committed table is of the chain floorplan (Mirror adder). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "Views of abr_fa_cmc_1 with its pins on the hd track crossings: LEF, Liberty at tt and ss, specify blocks and the carry bench made again" in 43 min 26 s on six cores, while CI ran on the other two. That is 40.8 s of one core a point, so this run, too, measures nothing of the budget. Its largest ngspice process held 433 MB. The static power runs from 13.2 nW at (1, 1) to 282 nW at (10, 10).
+
+`runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check` and holds d, e and ring_d within 1 % of the table.
 
 ![EEC of the CMC sweep at tt](runs/sweep_cmc_tt.png)
 
 | Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Static power (nW) | Ring delay (ps) | d | e | ring_d |
 |---|---|---|---|---|---|---|---|---|---|---|
-| D_min, (0, 1) | 4.5 | 9.5 | 95.09 | 190.1 | 58.11 | 40.5 | 127.9 | 1.650 | 5.240 | 1.110 |
-| (1, 3) | 3 | 6 | 72.57 | 205.9 | 41.85 | 23.0 | 139.3 | 1.787 | 3.774 | 1.209 |
-| (1, 2) | 1.5 | 3 | 47.55 | 246.7 | 26.99 | 18.2 | 171.8 | 2.141 | 2.434 | 1.491 |
-| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 301.7 | 18.17 | 13.4 | 205.8 | 2.619 | 1.638 | 1.786 |
-| E_min, (1, 0) | 1 | 1 | 20.02 | 401.5 | 17.64 | 13.1 | 250.6 | 3.485 | 1.591 | 2.176 |
+| D_min, (0, 1) | 4.5 | 9.5 | 70.07 | 180.1 | 55.00 | 30.3 | 120.9 | 1.564 | 4.960 | 1.050 |
+| (1, 3) | 3 | 7 | 57.56 | 185.4 | 42.50 | 22.1 | 131.6 | 1.609 | 3.833 | 1.142 |
+| (1, 2) | 1.5 | 4.5 | 47.55 | 208.5 | 30.50 | 18.7 | 161.4 | 1.810 | 2.750 | 1.401 |
+| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 304.3 | 18.30 | 13.5 | 207.1 | 2.642 | 1.650 | 1.798 |
+| E_min, (1, 0) | 1 | 1 | 20.02 | 404.2 | 17.77 | 13.2 | 252.3 | 3.509 | 1.603 | 2.190 |
 
-The fit on d over the five distinct points gives e0 = 1.211 (10th to 90th percentile 0.747 to 1.440), d0 = 1.534 (1.245 to 1.681) and gamma = 0.332 (0.128 to 1.579), with an RMS orthogonal distance of 0.041 and a condition number of 32.2. Five distinct points carry the fit, and the gamma interval is wide. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7).
+The fit on d over the five distinct points gives e0 = 1.368 (10th to 90th percentile 1.203 to 1.522), d0 = 1.465 (1.337 to 1.568) and gamma = 0.201 (0.087 to 0.426), with an RMS orthogonal distance of 0.023 and a condition number of 35.1. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7). On the ring delay the selection ends at K = (6, 9.5) (ring_d 0.999, e 5.390), and the fit gives e0 = 1.218 (0.961 to 1.386), d0 = 0.913 (0.820 to 0.970) and gamma = 0.388 (0.216 to 0.962), with an RMS distance of 0.022. Its middle points, (3, 4.5) and (4.5, 7), are not those of the fit on d, which is case 3 of the second review.
 
-On the ring delay the selection ends at K = (9, 9.5) (ring_d 1.023, e 6.556), and the fit gives e0 = 1.302 (1.007 to 1.510), d0 = 0.996 (0.914 to 1.050) and gamma = 0.233 (0.084 to 0.647), with an RMS distance of 0.025. Its middle points are (1.5, 1.5) and (4.5, 6), not those of the fit on d, which is case 3 of the second review.
+Against the table of the floorplan before it (both made with the digest and the static term), the chain moved the curve towards less energy at the same delay:
+
+| Figure | Floorplan before | Chain floorplan |
+|---|---|---|
+| D_min | (4.5, 9.5), 95.09 um2, d 1.650, e 5.240 | (4.5, 9.5), 70.07 um2, d 1.564, e 4.960 |
+| E_min | (1, 1), d 3.485, e 1.591 | (1, 1), d 3.509, e 1.603 |
+| least e at d <= 2.0 | 3.100 at (2, 4.5), 60.06 um2 | 2.590 at (1.5, 3.5), 47.55 um2 |
+| least e at ring_d <= 1.2 | 4.125 at (4, 6), 72.57 um2 | 3.166 at (3, 4.5), 45.04 um2 |
+| fit on d: e0, d0, gamma | 1.211, 1.534, 0.332 | 1.368, 1.465, 0.201 |
+| fit on the ring delay: e0, d0, gamma | 1.302, 0.996, 0.233 | 1.218, 0.913, 0.388 |
+
+The least e under a delay bound was read from the two committed tables. The E_min point, abr_fa_cmc_1, is 0.7 % slower and takes 0.8 % more energy than before, because its pins moved onto the track crossings.
 
 ## Energy-delay analysis
 
@@ -344,12 +361,12 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
 | sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
 | sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.6 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
-| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets, with E less its input pins' share (17.40 against 16.83 fJ at tt, C_sw = 10.39 fF, ratio within 0.7 to 1.4) | `tests/test_energy_check.py` |
-| sweep static power of abr_fa_cmc_1 | the power at the end of the same step in the one-transition deck of its worst transition (10.06 against 11.05 nW at tt, ratio within 0.7 to 1.4) | `tests/test_sweep.py` |
+| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets, with E less its input pins' share (17.52 against 16.92 fJ at tt, C_sw = 10.45 fF, ratio within 0.7 to 1.4) | `tests/test_energy_check.py` |
+| sweep static power of abr_fa_cmc_1 | the power at the end of the same step in the one-transition deck of its worst transition (10.17 against 11.12 nW at tt, ratio within 0.7 to 1.4) | `tests/test_sweep.py` |
 
-The delay and ring-delay rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows". The energy and static power rows were printed by `python -m abrisk.energy_check` and by the same functions on commit "Sweep: digest of netlist, deck and reference on every cached point; ...". The tests hold each to the bounds in the table.
+The delay and ring-delay rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows". The energy and static power rows were printed by `python -m abrisk.energy_check` and by the same functions on commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; ...", whose abr_fa_cmc_1 has its pins on the track crossings. The tests hold each to the bounds in the table.
 
-The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return over the closed walk all that they take, because their gates couple to nets that switch. The deck integrates their net energy on a second capacitor: 0.245 fJ of E = 17.640 fJ at (1, 1), which is 1.4 %, and 1.62 fJ of 58.11 fJ at (4.5, 9.5), which is 2.8 % (the sweep's records of commit "Sweep: digest of netlist, deck and reference on every cached point; ..."). Integrating the saved pin voltages and currents of the same deck at (1, 1) gave 0.242 fJ. E_est counts only what the supply gives, so the check compares E less the input pins' share with it: 17.395 fJ against 16.828 fJ, a ratio of 1.034 within the bounds of 0.7 to 1.4. The estimate leaves out short-circuit current.
+The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return over the closed walk all that they take, because their gates couple to nets that switch. The deck integrates their net energy on a second capacitor: 0.254 fJ of E = 17.775 fJ at (1, 1), which is 1.4 %, and 1.56 fJ of 55.00 fJ at (4.5, 9.5), which is 2.8 % (`python -m abrisk.energy_check` and the sweep's record of the same commit as the table). On the layouts before the pins moved, integrating the saved pin voltages and currents of the same deck at (1, 1) gave 0.242 fJ against the capacitor's 0.245 fJ. E_est counts only what the supply gives, so the check compares E less the input pins' share with it: 17.521 fJ against 16.921 fJ, a ratio of 1.035 within the bounds of 0.7 to 1.4. The estimate leaves out short-circuit current.
 
 ## Listed misses
 
@@ -357,7 +374,9 @@ The energy check (`abrisk/energy_check.py`) probes the settled level of every in
 |---|---|
 | `tests/test_fo4.py::test_fo4_delay_agrees_with_rc_estimate` | the plain estimate C_L VDD / (2 I_on) leaves out the slow input ramp that the weak 0.42 um pMOS of the driver gives, and is 1.66 times short of the simulated FO4 delay; the estimate with the input-ramp term agrees within 12 % |
 | `tests/test_eec.py::test_narrow_curve_intervals_cover_the_truth_after_selection` | the selection keeps four of the seven scattered CPL-like points and drops the three that scattered upwards, so the resampled residuals understate the scatter and no interval covers its true value (gamma 0.017 to 0.026 against 0.04) |
-| `tests/test_pins.py::test_pins_have_two_access_points_on_the_generated_cell` (five points of the K grid) and `::test_pins_have_two_access_points_on_the_committed_abstracts[abr_fa_cmc_1]` | the stage-row layout of this commit puts A, B, CIN and COUT_N off the y tracks (Mirror adder, above) |
+| `tests/test_cmc.py::test_area_target` at (4.5, 9.5), (10, 10) and (2, 2) | the carry copies stand in the lower half only (Mirror adder, above) |
+| `tests/test_cmc.py::test_gate_width_per_area` at (4, 4), (4.5, 9.5), (10, 10), (10, 1) and (1, 7) | the same |
+| `tests/test_cmc.py::test_gates_lie_within_2p7_um_of_their_contact` at (1, 1), (2, 2), (4.5, 9.5) and (10, 1) | the chain's gates are contacted in the upper half, and the sum's COUT_N gate in the lower channel |
 | `tests/test_pins.py::test_pins_have_two_access_points_on_the_committed_abstracts` for abr_inv_1, abr_inv_4 and abr_clkbuf_8 | their input pad and output bar lie 30 nm off the y tracks and their output columns stand between the x tracks |
 
 These tests are marked `xfail` and stay in the suite.
@@ -382,3 +401,4 @@ These tests are marked `xfail` and stay in the suite.
 | the mirror adder on stage rows, with the pin rule (134 tests passed, 1 listed miss) | "Views of the stage-row mirror adder: LEF, Liberty, specify, carry bench and block picture" | 17 min 10 s |
 | Release 1 whole: the four cells, the driver block, the three rings with their benches and faults, the fits and the sweep's tests (328 tests passed, 2 listed misses) | "README: KLU timings of the simulation layer and the sweep" | 38 min 11 s |
 | Release 1 with the CMC sweep's three-point check and the energy check (357 tests passed, 2 listed misses) | "EEC cases: points along a curve through python's pow in place of numpy.geomspace; README gives the recovery error of the regenerated cases" | 24 min 6 s |
+| Release 1 with the sweep's repairs: cache digest, reference of the corner, static power, the step test and the argument checks (391 tests passed, 2 listed misses) | "CMC sweep at tt made again with the reference digest and the static power column; FO4 reference at ss; README: cache digest, static power, input pins' share of the energy check, characterisation point count" | 45 min 25 s, while the other six cores ran the sweep of the next floorplan |

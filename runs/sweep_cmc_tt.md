@@ -2,19 +2,19 @@ Made by `python -m abrisk.eec runs/sweep_cmc_tt.csv --delay d --out-dir runs` fr
 
 # EEC of sweep_cmc_tt
 
-The table holds 361 points, of which 18 are non-dominated. The selection and fit use the delay d and the energy e, both normalised to abr_inv_1.
+The table holds 361 points, of which 19 are non-dominated. The selection and fit use the delay d and the energy e, both normalised to abr_inv_1.
 
 ## Selected points
 
 | (i, j) | k_c1 | k_c2 | Area (um2) | d | e | Line |
 |---|---|---|---|---|---|---|
-| (0, 1) | 4.5 | 9.5 | 95.09 | 1.65 | 5.24 | 153 |
-| (1, 3) | 3 | 6 | 72.57 | 1.787 | 3.774 | 89 |
-| (1, 2) | 1.5 | 3 | 47.55 | 2.141 | 2.434 | 26 |
-| (1, 1) | 1 | 1.5 | 20.02 | 2.619 | 1.638 | 4 |
-| (2, 1) | 1 | 1.5 | 20.02 | 2.619 | 1.638 | 4 |
-| (3, 1) | 1 | 1.5 | 20.02 | 2.619 | 1.638 | 4 |
-| (1, 0) | 1 | 1 | 20.02 | 3.485 | 1.591 | 3 |
+| (0, 1) | 4.5 | 9.5 | 70.07 | 1.564 | 4.96 | 153 |
+| (1, 3) | 3 | 7 | 57.56 | 1.609 | 3.833 | 91 |
+| (1, 2) | 1.5 | 4.5 | 47.55 | 1.81 | 2.75 | 29 |
+| (1, 1) | 1 | 1.5 | 20.02 | 2.642 | 1.65 | 4 |
+| (2, 1) | 1 | 1.5 | 20.02 | 2.642 | 1.65 | 4 |
+| (3, 1) | 1 | 1.5 | 20.02 | 2.642 | 1.65 | 4 |
+| (1, 0) | 1 | 1 | 20.02 | 3.509 | 1.603 | 3 |
 
 ## Fit
 
@@ -22,15 +22,15 @@ The curve (e / e0 - 1)(d / d0 - 1) = gamma is fitted to the 5 distinct selected 
 
 | Parameter | Value | 10th percentile | 90th percentile |
 |---|---|---|---|
-| e0 | 1.211 | 0.7469 | 1.44 |
-| d0 | 1.534 | 1.245 | 1.681 |
-| gamma | 0.3316 | 0.128 | 1.579 |
+| e0 | 1.368 | 1.203 | 1.522 |
+| d0 | 1.465 | 1.337 | 1.568 |
+| gamma | 0.2007 | 0.08656 | 0.4261 |
 
 | Figure | Value |
 |---|---|
-| RMS orthogonal distance (natural log units) | 0.041 |
-| Condition number against ln d0, ln e0, ln gamma | 32.2 |
+| RMS orthogonal distance (natural log units) | 0.0231 |
+| Condition number against ln d0, ln e0, ln gamma | 35.1 |
 | Bootstrap resamples of the residuals (seed 1) | 200 |
-| Resamples left out, fit on an asymptote | 27 |
+| Resamples left out, fit on an asymptote | 10 |
 
 ![EEC of sweep_cmc_tt](sweep_cmc_tt.png)

@@ -2,35 +2,35 @@ Made by `python -m abrisk.eec runs/sweep_cmc_tt.csv --delay ring_d --out-dir run
 
 # EEC of sweep_cmc_tt on the ring delay
 
-The table holds 361 points, of which 26 are non-dominated. The selection and fit use the ring delay ring_d and the energy e, both normalised to abr_inv_1.
+The table holds 361 points, of which 31 are non-dominated. The selection and fit use the ring delay ring_d and the energy e, both normalised to abr_inv_1.
 
 ## Selected points
 
 | (i, j) | k_c1 | k_c2 | Area (um2) | ring_d | e | Line |
 |---|---|---|---|---|---|---|
-| (0, 1) | 9 | 9.5 | 92.59 | 1.023 | 6.556 | 324 |
-| (1, 3) | 4.5 | 6 | 72.57 | 1.137 | 4.264 | 146 |
-| (1, 2) | 1.5 | 1.5 | 20.02 | 1.633 | 1.78 | 23 |
-| (1, 1) | 1.5 | 1.5 | 20.02 | 1.633 | 1.78 | 23 |
-| (2, 1) | 1 | 1.5 | 20.02 | 1.786 | 1.638 | 4 |
-| (3, 1) | 1 | 1.5 | 20.02 | 1.786 | 1.638 | 4 |
-| (1, 0) | 1 | 1 | 20.02 | 2.176 | 1.591 | 3 |
+| (0, 1) | 6 | 9.5 | 70.07 | 0.9991 | 5.39 | 210 |
+| (1, 3) | 4.5 | 7 | 57.56 | 1.051 | 4.276 | 148 |
+| (1, 2) | 3 | 4.5 | 45.04 | 1.174 | 3.166 | 86 |
+| (1, 1) | 1.5 | 1.5 | 20.02 | 1.642 | 1.792 | 23 |
+| (2, 1) | 1 | 1.5 | 20.02 | 1.798 | 1.65 | 4 |
+| (3, 1) | 1 | 1.5 | 20.02 | 1.798 | 1.65 | 4 |
+| (1, 0) | 1 | 1 | 20.02 | 2.19 | 1.603 | 3 |
 
 ## Fit
 
-The curve (e / e0 - 1)(ring_d / d0 - 1) = gamma is fitted to the 5 distinct selected points by least squares on their orthogonal distance in log space.
+The curve (e / e0 - 1)(ring_d / d0 - 1) = gamma is fitted to the 6 distinct selected points by least squares on their orthogonal distance in log space.
 
 | Parameter | Value | 10th percentile | 90th percentile |
 |---|---|---|---|
-| e0 | 1.302 | 1.007 | 1.51 |
-| d0 | 0.9962 | 0.9143 | 1.05 |
-| gamma | 0.2334 | 0.08352 | 0.6468 |
+| e0 | 1.218 | 0.9611 | 1.386 |
+| d0 | 0.9134 | 0.8201 | 0.9697 |
+| gamma | 0.3884 | 0.2158 | 0.9617 |
 
 | Figure | Value |
 |---|---|
-| RMS orthogonal distance (natural log units) | 0.0248 |
-| Condition number against ln d0, ln e0, ln gamma | 37.7 |
+| RMS orthogonal distance (natural log units) | 0.0224 |
+| Condition number against ln d0, ln e0, ln gamma | 40.3 |
 | Bootstrap resamples of the residuals (seed 1) | 200 |
-| Resamples left out, fit on an asymptote | 14 |
+| Resamples left out, fit on an asymptote | 0 |
 
 ![EEC of sweep_cmc_tt on the ring delay](sweep_cmc_tt_ring_d.png)
