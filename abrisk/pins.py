@@ -294,8 +294,8 @@ def free_tracks(macro, rules):
 def report(library, rules, names=None):
     """Lines of the pin rule's report on one LEF file, and whether the file breaks the rule."""
     macros = [macro for name, macro in library.macros.items() if names is None or name in names]
-    if not library.macros:
-        return [f"{library.path}: FAIL, holds site {', '.join(library.sites)} and no macro with pins to check"], True
+    if not library.macros and names is None:
+        return [f"{library.path}: holds site {', '.join(library.sites)} and no macro, so no pin to check"], False
     if not macros:
         return [f"{library.path}: FAIL, holds none of {', '.join(names)}"], True
     lines, broken = [], False

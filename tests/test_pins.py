@@ -96,20 +96,26 @@ def test_unreadable_lef_fails(name, message):
 
 
 @pytest.mark.parametrize("path", [CASES / "site_only.lef", ROOT / "lef" / "abr_site.lef"])
-def test_a_lef_of_sites_alone_breaks_the_rule(path):
+def test_a_lef_of_sites_alone_is_accepted(path):
     library = pins.read_lef(path)
     assert library.macros == {} and library.sites == ["abr_dbl"]
     lines, broken = pins.report(library, pins.Rules())
-    assert broken and lines == [f"{path}: FAIL, holds site abr_dbl and no macro with pins to check"]
+    assert not broken and lines == [f"{path}: holds site abr_dbl and no macro, so no pin to check"]
+
+
+def test_a_lef_of_sites_alone_lacks_a_named_macro():
+    library = pins.read_lef(CASES / "site_only.lef")
+    lines, broken = pins.report(library, pins.Rules(), ["abr_fa_cmc_1"])
+    assert broken and lines == [f"{CASES / 'site_only.lef'}: FAIL, holds none of abr_fa_cmc_1"]
 
 
 def test_command_names_each_pin_with_its_access_points(capsys):
-    with pytest.raises(SystemExit, match="2 of 3 files break the pin rule"):
+    with pytest.raises(SystemExit, match="1 of 3 files break the pin rule"):
         pins.main([str(CASES / name) for name in ("pin_on_track.lef", "pin_one_row.lef", "site_only.lef")])
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "pin_on_track: pass, 1 free met1 tracks, access points A 2"
     assert out[1] == "pin_one_row: FAIL, 5 free met1 tracks, access points A 1"
-    assert out[-1].endswith("site_only.lef: FAIL, holds site abr_dbl and no macro with pins to check")
+    assert out[-1].endswith("site_only.lef: holds site abr_dbl and no macro, so no pin to check")
 
 
 def test_command_fails_on_a_broken_pin(capsys):

@@ -76,7 +76,7 @@ With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under t
 
 The carry copies still stand in the lower half only. Each copy joins the COUT_N nodes of its nMOS and pMOS with li1 across its channel, and in every Euler path an A, B or CIN gate sits between two such joins, with no way out on li1 or poly. Copies in the upper half would need met1 on a pin net or poly joins through the rail, which the pin rule of the architecture does not allow, so that part of the dense rows, and the targets that depend on it, are open in `signoff/pending`.
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is read and reported as breaking the rule, because it has no pin to check. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
+The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
 
 Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 5, COUT_N 5, SUM_N 2). The drivers do not yet, and are listed misses:
 
@@ -402,3 +402,4 @@ These tests are marked `xfail` and stay in the suite.
 | Release 1 whole: the four cells, the driver block, the three rings with their benches and faults, the fits and the sweep's tests (328 tests passed, 2 listed misses) | "README: KLU timings of the simulation layer and the sweep" | 38 min 11 s |
 | Release 1 with the CMC sweep's three-point check and the energy check (357 tests passed, 2 listed misses) | "EEC cases: points along a curve through python's pow in place of numpy.geomspace; README gives the recovery error of the regenerated cases" | 24 min 6 s |
 | Release 1 with the sweep's repairs: cache digest, reference of the corner, static power, the step test and the argument checks (391 tests passed, 2 listed misses) | "CMC sweep at tt made again with the reference digest and the static power column; FO4 reference at ss; README: cache digest, static power, input pins' share of the energy check, characterisation point count" | 45 min 25 s, while the other six cores ran the sweep of the next floorplan |
+| Release 1 with the chain floorplan of the mirror adder, its pins on two track crossings and the layout figures (451 tests passed, 17 listed misses) | "CMC sweep at tt on the chain floorplan, with its layout figures beside the kit's full adders; README: floorplans, pins with two access points, the grid run, the sweep against the table it replaces, the CI time of the sweep's repairs; pending rows of the dense rows that stay open" | 31 min 52 s |
