@@ -401,21 +401,12 @@ def say(text):
 
 
 def extract(names, folder, jobs):
-    """Extracted netlists of the points in folder/extracted, by signoff extract on the points' own configuration,
-    a few calls at once, each with a log folder of its own."""
-    chunks = [names[index::jobs] for index in range(jobs) if names[index::jobs]]
+    """Extracted netlists of the points in folder/extracted, by signoff extract on the points' own configuration."""
     extracted = folder / "extracted"
-
-    def one(numbered):
-        number, chunk = numbered
-        done = subprocess.run(["signoff", "extract", str(folder / "grid.toml"), *chunk, "--to", str(extracted),
-                               "--out", str(folder / "extract" / f"chunk{number}")],
-                              cwd=ROOT, capture_output=True, text=True)
-        if done.returncode:
-            raise SweepError(f"signoff extract failed for {chunk[0]} and others: {(done.stdout + done.stderr)[-400:]}")
-
-    with ThreadPoolExecutor(max_workers=len(chunks) or 1) as pool:
-        list(pool.map(one, enumerate(chunks)))
+    done = subprocess.run(["signoff", "extract", str(folder / "grid.toml"), *names, "--to", str(extracted),
+                           "--out", str(folder / "extract_logs"), "-j", str(jobs)], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise SweepError(f"signoff extract failed for {names[0]} and others: {(done.stdout + done.stderr)[-400:]}")
     missing = [name for name in names if not (extracted / f"{name}.spice").is_file()]
     if missing:
         raise SweepError(f"signoff extract wrote no netlist for {', '.join(missing[:4])}")

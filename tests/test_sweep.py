@@ -409,7 +409,7 @@ def test_out_that_is_a_folder_is_refused(tmp_path, no_run):
 
 def test_compare_with_a_garbled_table_is_refused_before_the_sweep(tmp_path, no_run):
     path = tmp_path / "table.csv"
-    path.write_text("# made by hand\nk_c1 [1],d [1]\n1,2\n")
+    path.write_text("# garbled table without area, e and ring_d\nk_c1 [1],d [1]\n1,2\n")
     with pytest.raises(SystemExit, match="column"):
         sweep.main(["--points", "1,1", "--compare", str(path)])
 
