@@ -3,11 +3,13 @@ import dataclasses
 import functools
 import hashlib
 import json
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -27,16 +29,18 @@ REFERENCE = "abr_inv_1"
 K_NAMES = ("k_c1", "k_c2")
 # how far a figure of a point simulated again may lie from the committed table
 AGREE = 0.01
+# a point's area must be the table's within this, in um2, or the table no longer describes the layout
+AREA_AGREE = 0.01
 PS, FJ, NW = 1e12, 1e15, 1e9
 
-# one transition of the pattern, long enough for the slowest point to settle at ss
-STEP = 6e-9
+# energy window after each edge, long enough for the slowest point to settle at ss
+WINDOW = 15e-9
+# one transition of the pattern: the window, then the rest of the step over which the state's static power is taken
+STEP = 20e-9
 RAMP = 100e-12
 # The time step is set by the truncation error, with the charge tolerance below the charge of the smallest nets
 # (ngspice's default of 1e-14 C is more than a 1 fF net holds at 1.8 V, which let steps run across edges). A
-# largest step of 1 ns then crosses the settled part of each transition in a few steps. Against decks with a
-# largest step of 5 ps, reltol 1e-5 and chgtol 1e-17, at tt, D, E and the ring delay moved by at most 0.15 %,
-# 0.6 % and 0.2 % at K = (1, 1) and (10, 10) (README, Sweep).
+# largest step of 1 ns then crosses the settled part of each transition in a few steps.
 MAX_STEP = 1e-9
 OPTIONS = "method=gear klu chgtol=1e-16"
 # the one-transition deck that D is checked against
@@ -47,6 +51,8 @@ BATCH = 8
 PER_DECK = 1
 # a point's carry and pins must sit within this share of VDD of their rails at the end of every transition
 SETTLED = 0.1
+# a state's mean power below minus this is a fault of the point, not the integrators' noise
+STATIC_NOISE = 1e-9
 
 
 class SweepError(spice.SpiceError):
@@ -139,24 +145,40 @@ def circuit(point, tag, walk, starts, vdd, topology=CMC):
 
 def saved(tag):
     """The vectors that the measures of one point read; ngspice keeps no others."""
-    return ([f"v(energy_{tag})", f"v(inenergy_{tag})", f"v(power_{tag})", f"v(carry_{tag})"]
+    return ([f"v(energy_{tag})", f"v(inenergy_{tag})", f"v(power_{tag})", f"v(input_{tag})", f"v(carry_{tag})"]
             + [f"v(pin_{name.lower()}_{tag})" for name in pattern.INPUTS])
+
+
+def marks(starts, step=STEP):
+    """Times at which the integrators are read: each edge, the end of its window, and the end of the pattern."""
+    found = []
+    for start in starts:
+        found += [start, start + WINDOW]
+    return found + [starts[-1] + step]
 
 
 def measures(tag, walk, starts, vdd, step=STEP):
     """Control lines of one point, each measure followed by its RESULT line: carry and changed-input crossings of
-    each carry-toggling transition, the energies of the device under test over the pattern, and the carry, the
-    pins and the power at the end of every transition. A crossing is reported as its time after the start of its
-    transition, because ngspice prints six digits, which would leave whole picoseconds of a time late in the
-    pattern."""
+    each carry-toggling transition, the energy of the device under test and of its input pins in the window after
+    each edge and over the rest of its step, and the carry and the pins at the end of every transition. ngspice
+    prints six digits, so a crossing is reported as its time after the start of its transition. It also rounds a
+    find measure to six digits, so the energy over the rest of a step is integrated on its own rather than read off
+    the pattern's integrator, which would give it in steps of an attojoule."""
+    if not 0 < WINDOW < step:
+        raise SweepError(f"a step of {step * 1e9:g} ns leaves no rest after the {WINDOW * 1e9:g} ns energy window")
     half = vdd / 2
     pairs = pattern.transitions(walk)
-    end = starts[-1] + step
     lines = []
-    for name in (f"energy_{tag}", f"inenergy_{tag}"):
-        lines += [f"meas tran {name}_from find v({name}) at={starts[0]:.6g}",
-                  f"meas tran {name}_to find v({name}) at={end:.6g}",
-                  f"let {name} = {name}_to - {name}_from", f"echo RESULT {name} $&{name}"]
+    times = marks(starts, step)
+    for name, power in ((f"energy_{tag}", f"power_{tag}"), (f"inenergy_{tag}", f"input_{tag}")):
+        for number, time in enumerate(times):
+            lines.append(f"meas tran {name}_at_{number} find v({name}) at={time:.6g}")
+        for index in range(len(starts)):
+            edge, window, end = 2 * index, 2 * index + 1, 2 * index + 2
+            lines += [f"let {name}_window_{index} = {name}_at_{window} - {name}_at_{edge}",
+                      f"echo RESULT {name}_window_{index} $&{name}_window_{index}",
+                      f"meas tran {name}_rest_{index} integ v({power}) from={times[window]:.6g} to={times[end]:.6g}",
+                      f"echo RESULT {name}_rest_{index} $&{name}_rest_{index}"]
 
     def crossing(name, node, start):
         return [f"meas tran {name} when v({node})={half:g} td={start:.6g} cross=1",
@@ -170,7 +192,7 @@ def measures(tag, walk, starts, vdd, step=STEP):
             if before[bit] != after[bit]:
                 lines += crossing(f"{name.lower()}_{tag}_{index}", f"pin_{name.lower()}_{tag}", start)
     for index, start in enumerate(starts):
-        for name, node in [(f"end_{tag}_{index}", f"carry_{tag}"), (f"static_{tag}_{index}", f"power_{tag}")] + [
+        for name, node in [(f"end_{tag}_{index}", f"carry_{tag}")] + [
                 (f"end_{pin.lower()}_{tag}_{index}", f"pin_{pin.lower()}_{tag}") for pin in pattern.INPUTS]:
             lines += [f"meas tran {name} find v({node}) at={start + step - RAMP:.6g}", f"echo RESULT {name} $&{name}"]
     return lines
@@ -178,21 +200,34 @@ def measures(tag, walk, starts, vdd, step=STEP):
 
 def names(tag, walk):
     pairs = pattern.transitions(walk)
-    found = [f"energy_{tag}", f"inenergy_{tag}"]
+    found = []
+    for name in (f"energy_{tag}", f"inenergy_{tag}"):
+        for index in range(len(pairs)):
+            found += [f"{name}_window_{index}", f"{name}_rest_{index}"]
     for index in pattern.carry_toggling(pairs):
         before, after = pairs[index]
         found.append(f"carry_{tag}_{index}")
         found += [f"{name.lower()}_{tag}_{index}" for bit, name in enumerate(pattern.INPUTS) if before[bit] != after[bit]]
     for index in range(len(pairs)):
-        found += [f"end_{tag}_{index}", f"static_{tag}_{index}"]
+        found.append(f"end_{tag}_{index}")
         found += [f"end_{name.lower()}_{tag}_{index}" for name in pattern.INPUTS]
+    return found
+
+
+def own(values, tag, walk):
+    """The measures of point tag in a deck, named as those of point 0, which is how the cache keeps them."""
+    found = {}
+    for name, kept in zip(names(tag, walk), names(0, walk)):
+        if name not in values:
+            raise SweepError(f"point {tag}: the deck reported no {name}")
+        found[kept] = values[name]
     return found
 
 
 def figures(values, tag, walk, starts, vdd, topology=CMC, step=STEP):
     """D (s), E (J), the ring delay (s), the mean static power (W) and the input pins' net energy (J) of one point
-    from the measures of its test circuit. E is the energy per transition: the static power of each state, taken
-    at the end of its step, times the step is taken out of the pattern's energy."""
+    from the raw measures of its test circuit. E is the energy in the window after each edge less the state's
+    static power over that window, and a state's static power is its mean power over the rest of its step."""
     pairs = pattern.transitions(walk)
     for index, (before, after) in enumerate(pairs):
         levels = {f"end_{tag}_{index}": ("the carry", vdd * pattern.majority(after))}
@@ -222,14 +257,22 @@ def figures(values, tag, walk, starts, vdd, topology=CMC, step=STEP):
             if index in delays and before[:2] == held and after[:2] == held]
     if len(ring) != 2:
         raise SweepError(f"point {tag}: {len(ring)} CIN transitions at A = 1 and B = 0, where the ring delay needs 2")
-    static = [values[f"static_{tag}_{index}"] for index in range(len(pairs))]
-    energy = (values[f"energy_{tag}"] - step * sum(static)) / len(pairs)
+
+    rest = step - WINDOW
+    static = [values[f"energy_{tag}_rest_{index}"] / rest for index in range(len(pairs))]
+    for index, power in enumerate(static):
+        if power < -STATIC_NOISE:
+            raise SweepError(f"point {tag}: the static power of state {pairs[index][1]}, after transition {index}, "
+                             f"is {power * NW:.3g} nW, below the deck's noise of -{STATIC_NOISE * NW:g} nW")
+    energy = sum(values[f"energy_{tag}_window_{index}"] - WINDOW * static[index]
+                 for index in range(len(pairs))) / len(pairs)
     if energy <= 0:
         raise SweepError(f"point {tag}: the energy per transition is {energy:.4g} J once the static power of "
                          f"{sum(static) / len(pairs):.4g} W is taken out")
+    inputs = sum(values[f"inenergy_{tag}_window_{index}"] - WINDOW * values[f"inenergy_{tag}_rest_{index}"] / rest
+                 for index in range(len(pairs))) / len(pairs)
     return {"delay": max(delays.values()), "energy": energy, "ring_delay": sum(ring) / 2,
-            "static": sum(static) / len(pairs), "input_energy": values[f"inenergy_{tag}"] / len(pairs),
-            "delays": delays, "statics": static}
+            "static": sum(static) / len(pairs), "input_energy": inputs, "delays": delays, "statics": static}
 
 
 def deck_lines(points, corner, walk=None, probes=(), step=STEP):
@@ -277,10 +320,11 @@ def deck(points, corner, folder, walk=None, probes=(), step=STEP):
 
 
 def single(point, corner, before, after, folder):
-    """Carry delay (s) of one transition from a settled state, and the static power (W) at the end of its step, in
-    a deck of its own: the second simulation that the pattern's figures are compared with. It loads the kit's whole
-    library and runs with tighter tolerances and a largest step of 5 ps, so it also checks the sweep's model lines
-    and time step."""
+    """Carry delay (s) of one transition from a settled state, and the static power (W) of its new state, the mean
+    power over the rest of its step after the energy window, in a deck of its own: the second simulation that the
+    pattern's figures are compared with. It loads the kit's whole library, runs with tighter tolerances and a
+    largest step of 5 ps, and integrates the saved power with ngspice's own measure in place of the integrator, so
+    it also checks the sweep's model lines, time step and energy integration."""
     walk = [tuple(before), tuple(after)]
     if pattern.majority(walk[0]) == pattern.majority(walk[1]):
         raise SweepError(f"{walk[0]} to {walk[1]} does not change the carry")
@@ -292,7 +336,8 @@ def single(point, corner, before, after, folder):
     changed = [name.lower() for bit, name in enumerate(pattern.INPUTS) if walk[0][bit] != walk[1][bit]]
     for name, node in [("carry", "carry_0")] + [(name, f"pin_{name}_0") for name in changed]:
         control += [f"meas tran {name} when v({node})={half:g} td={STEP:.6g} cross=1", f"echo RESULT {name} $&{name}"]
-    control += [f"meas tran static find v(power_0) at={2 * STEP - RAMP:.6g}", "echo RESULT static $&static"]
+    control += [f"meas tran rest integ v(power_0) from={STEP + WINDOW:.6g} to={2 * STEP:.6g}",
+                f"let static = rest / {STEP - WINDOW:.6g}", "echo RESULT static $&static"]
     control += ["quit", ".endc", ".end", ""]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -303,6 +348,30 @@ def single(point, corner, before, after, folder):
     if not causes:
         raise SweepError(f"{point.cell}: no input that changed switches before the carry")
     return {"delay": min(causes), "static": values["static"]}
+
+
+def leakage(point, corner, folder, topology=CMC):
+    """Power (W) that the device under test draws at the operating point of each input state in the test circuit,
+    keyed by the state at its pins. This is the leakage floor under the static power, which settles towards it."""
+    lines = [f"* leakage of {point.cell} at {corner.name}"]
+    with spice.errors_as(SweepError):
+        lines += spice.device_models(corner)
+    lines += [f".include \"{pathlib.Path(point.netlist).resolve()}\"", f".temp {corner.temp:g}",
+              f".options {OPTIONS}"]
+    control = ["", ".control", "set num_threads=1", "op"]
+    states = {}
+    for tag, state in enumerate(pattern.STATES):
+        lines += [""] + circuit(point, tag, [state], [], corner.vdd, topology)
+        states[f"leak_{tag}"] = tuple(int(bit != topology.inverted) for bit in state)
+        control += [f"let leak_{tag} = -v(vs_{tag}) * i(vvs_{tag})", f"echo RESULT leak_{tag} $&leak_{tag}"]
+    control += ["quit", ".endc", ".end", ""]
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "leakage.sp"
+    path.write_text("\n".join(lines + control))
+    with spice.errors_as(SweepError):
+        values = spice.run(path, list(states))
+    return {state: values[name] for name, state in states.items()}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -385,14 +454,22 @@ def digest(point, corner, reference, step=STEP):
     return hashed.hexdigest()
 
 
-def cached(record, wanted):
-    """The cached figures of a point, or None where the record is missing, garbled or of another digest."""
+def cached(record, wanted, walk=None):
+    """The cached record of a point, or None where the record is missing, garbled, of another digest or short of a
+    raw measure."""
     try:
         found = json.loads(pathlib.Path(record).read_text())
     except (OSError, ValueError):
         return None
     if not isinstance(found, dict) or found.get("digest") != wanted:
         return None
+    measures_of = found.get("measures")
+    if not isinstance(measures_of, dict):
+        return None
+    for name in names(0, walk or pattern.eulerian()):
+        value = measures_of.get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            return None
     return found
 
 
@@ -413,31 +490,42 @@ def extract(names, folder, jobs):
 
 
 def simulate(batch, corner, folder, usage=None, step=STEP):
-    """Run one deck of up to eight points and return their figures, keyed by cell. A dict given as usage receives
-    the deck's seconds and the largest resident memory of its ngspice process in bytes."""
+    """Run one deck of up to eight points and return the raw measures of each, keyed by cell and named as those of
+    point 0. A dict given as usage receives the deck's seconds and the largest resident memory of its ngspice
+    process in bytes."""
     walk = pattern.eulerian()
-    starts = schedule(walk, step)
     deck_path, expected = deck(batch, corner, folder, walk, step=step)
     began = time.monotonic()
     measured = {}
     values = spice.run(deck_path, expected, usage=measured)
     if usage is not None:
         usage.update(seconds=time.monotonic() - began, memory=measured["memory"])
-    found = {}
-    for tag, point in enumerate(batch):
-        try:
-            found[point.cell] = figures(values, tag, walk, starts, corner.vdd, step=step)
-        except SweepError as error:
-            raise SweepError(f"{point.cell} at {corner.name}: {error}") from None
-    return found
+    return {point.cell: own(values, tag, walk) for tag, point in enumerate(batch)}
+
+
+def evaluate(measures, cell, corner, step=STEP):
+    """The figures of one point from its raw measures, with the cell named in any error."""
+    walk = pattern.eulerian()
+    try:
+        return figures(measures, 0, walk, schedule(walk, step), corner.vdd, step=step)
+    except (SweepError, KeyError) as error:
+        raise SweepError(f"{cell} at {corner.name}: {error}") from None
+
+
+def store(record, path):
+    """Write a cache record whole or not at all, so that a stopped sweep leaves no half record."""
+    partial = path.with_name(f".{path.name}.partial")
+    partial.write_text(json.dumps(record))
+    os.replace(partial, path)
 
 
 def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER, step=STEP):
     """Generate, extract and simulate the chosen (K_C1, K_C2) points; returns the table's points in K order and
     the reference that normalises them. A point whose cache record carries the digest of its netlist, deck and
-    reference is not simulated again."""
+    reference keeps its raw measures, and the figures of every point are worked out from them on each run."""
     jobs = jobs or len(os.sched_getaffinity(0))
     folder = pathlib.Path(folder)
+    chosen = list(dict.fromkeys(tuple(k) for k in chosen))
     corner = spice.corner(corner_name)
     ref = reference(corner)
     cache = folder / "points" / corner.name
@@ -450,13 +538,14 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER, step=STEP)
     say(f"{len(chosen)} points written, extracting on {jobs} cores")
     extract(names, folder, jobs)
     found = {}
+    walk = pattern.eulerian()
     for name in names:
         netlist = folder / "extracted" / f"{name}.spice"
         point = Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports))
         found[name] = (point, digest(point, corner, ref, step))
-    results = {name: cached(cache / f"{name}.json", wanted) for name, (_, wanted) in found.items()}
-    stale = [name for name in names if results[name] is None and (cache / f"{name}.json").is_file()]
-    remaining = [name for name in names if results[name] is None]
+    records = {name: cached(cache / f"{name}.json", wanted, walk) for name, (_, wanted) in found.items()}
+    stale = [name for name in names if records[name] is None and (cache / f"{name}.json").is_file()]
+    remaining = [name for name in names if records[name] is None]
     say(f"{len(chosen)} points extracted in {time.time() - started:.0f} s: {len(names) - len(remaining)} cached, "
         f"{len(stale)} stale and {len(remaining) - len(stale)} new to simulate on {jobs} cores")
     # the largest points first, so that no large deck starts last
@@ -466,30 +555,45 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER, step=STEP)
 
     done, decks = 0, []
     simulating = time.time()
+    lock = threading.Lock()
 
     def one(numbered):
         nonlocal done
         number, batch = numbered
         usage = {}
-        figures_of = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}", usage, step)
-        for cell, result in figures_of.items():
-            kept = {key: value for key, value in result.items() if key not in ("delays", "statics")}
-            kept |= {"digest": found[cell][1], "deck_seconds": usage["seconds"], "deck_memory": usage["memory"]}
-            (cache / f"{cell}.json").write_text(json.dumps(kept))
-            results[cell] = kept
-        decks.append(usage | {"points": len(batch)})
-        done += len(batch)
-        say(f"{done} of {len(remaining)} points simulated, {time.time() - started:.0f} s")
+        measured = simulate(batch, corner, folder / "runs" / corner.name / f"batch{number}", usage, step)
+        for cell, measures_of in measured.items():
+            record = {"digest": found[cell][1], "measures": measures_of, "deck_seconds": usage["seconds"],
+                      "deck_memory": usage["memory"]}
+            store(record, cache / f"{cell}.json")
+            records[cell] = record
+        with lock:
+            decks.append(usage | {"points": len(batch)})
+            done += len(batch)
+            say(f"{done} of {len(remaining)} points simulated, {time.time() - started:.0f} s")
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, enumerate(batches)))
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        for future in [pool.submit(one, numbered) for numbered in enumerate(batches)]:
+            future.result()
+    finally:
+        # a failed deck or Ctrl-C leaves the points still queued unstarted; the records written so far stay valid
+        pool.shutdown(wait=True, cancel_futures=True)
     if decks:
         say(f"{len(remaining)} points in {len(decks)} decks on {jobs} cores: {time.time() - started:.0f} s in all, "
             f"{time.time() - simulating:.0f} s of simulation, {sum(deck['seconds'] for deck in decks) / done:.1f} s "
             f"of one core a point, largest deck memory {max(deck['memory'] for deck in decks) / 1e6:.0f} MB")
 
-    rows = table_rows({points_of[name]: results[name] for name in names},
-                      {points_of[name]: area for name, area in areas.items()}, ref.delay, ref.energy)
+    results, problems = {}, []
+    for name in names:
+        try:
+            results[points_of[name]] = evaluate(records[name]["measures"], name, corner, step)
+        except SweepError as error:
+            problems.append(str(error))
+    if problems:
+        raise SweepError(f"{len(problems)} of {len(names)} points have no figures: " + "; ".join(problems[:4])
+                         + ("; and others" if len(problems) > 4 else ""))
+    rows = table_rows(results, {points_of[name]: area for name, area in areas.items()}, ref.delay, ref.energy)
     return rows, ref
 
 
@@ -526,6 +630,9 @@ def compare(found, table, agree=AGREE):
         if point.k not in committed:
             problems.append(f"K = {point.k} is not in {table}")
             continue
+        old, new = committed[point.k].area, point.area
+        if abs(new - old) > AREA_AGREE:
+            problems.append(f"K = {point.k}: the area is {new:.2f} um2, the table has {old:.2f} um2")
         for name in ("d", "e", "ring_d"):
             old, new = getattr(committed[point.k], name), getattr(point, name)
             if abs(new - old) > agree * abs(old):

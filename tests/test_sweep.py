@@ -1,5 +1,9 @@
+import importlib
 import json
 import pathlib
+import re
+import shutil
+import sys
 
 import pytest
 
@@ -15,12 +19,16 @@ TT = spice.corner("tt_025C_1v80")
 SS = spice.corner("ss_100C_1v60")
 
 
-def settled_values(delay=lambda index: 200e-12, late=(), static=lambda index: 0.0):
-    """Measures of one point whose carry follows the majority with the given delay after every changed input."""
-    values = {"energy_0": 56 * 20e-15 + sum(static(index) for index in range(len(PAIRS))) * sweep.STEP,
-              "inenergy_0": 56 * 0.4e-15}
+def settled_values(delay=lambda index: 200e-12, late=(), static=lambda index: 0.0, step=sweep.STEP):
+    """Raw measures of one point whose carry follows the majority with the given delay after every changed input,
+    and which draws 20 fJ in each window over the given static power."""
+    rest = step - sweep.WINDOW
+    values = {}
     for index, (before, after) in enumerate(PAIRS):
-        values[f"static_0_{index}"] = static(index)
+        values[f"energy_0_window_{index}"] = 20e-15 + static(index) * sweep.WINDOW
+        values[f"energy_0_rest_{index}"] = static(index) * rest
+        values[f"inenergy_0_window_{index}"] = 0.4e-15
+        values[f"inenergy_0_rest_{index}"] = 0.0
         values[f"end_0_{index}"] = VDD * pattern.majority(after)
         for bit, name in enumerate(pattern.INPUTS):
             values[f"end_{name.lower()}_0_{index}"] = VDD * (1 - after[bit])
@@ -220,13 +228,14 @@ def test_point_missing_from_the_table_fails(tmp_path):
 
 def test_library_point_agrees_with_decks_of_its_own(tmp_path):
     """D of abr_fa_cmc_1 at tt against its worst transition alone from the settled state before it, the static
-    power at the end of that transition's step against the same deck, and the ring delay against the carry bench,
-    which drives and loads one stage with the same copies at A = 1 and B = 0 (about a minute of ngspice on one
-    thread)."""
+    power of that transition's new state against the same deck, which integrates the saved power in place of the
+    integrator, and the ring delay against the carry bench, which drives and loads one stage with the same copies
+    at A = 1 and B = 0."""
     from abrisk import rings
     netlist = sweep.EXTRACTED / "abr_fa_cmc_1.spice"
     point = sweep.Point("abr_fa_cmc_1", netlist, tuple(sweep.spice.read_netlist(netlist, "abr_fa_cmc_1").ports))
-    found = sweep.simulate([point], TT, tmp_path / "pattern")["abr_fa_cmc_1"]
+    measures = sweep.simulate([point], TT, tmp_path / "pattern")["abr_fa_cmc_1"]
+    found = sweep.evaluate(measures, "abr_fa_cmc_1", TT)
     worst = max(found["delays"], key=found["delays"].get)
     before, after = PAIRS[worst]
     alone = sweep.single(point, TT, before, after, tmp_path / "single")
@@ -235,7 +244,7 @@ def test_library_point_agrees_with_decks_of_its_own(tmp_path):
     assert found["ring_delay"] == pytest.approx(rings.carry_delay() / sweep.PS, rel=0.02)
 
 
-def test_static_power_times_the_step_is_taken_out_of_the_energy():
+def test_static_power_over_the_window_is_taken_out_of_the_energy():
     # unequal static power in every state
     found = sweep.figures(settled_values(static=lambda index: (index % 8 + 1) * 1e-7), 0, WALK, STARTS, VDD)
     assert found["energy"] == pytest.approx(20e-15)
@@ -243,11 +252,20 @@ def test_static_power_times_the_step_is_taken_out_of_the_energy():
     assert found["input_energy"] == pytest.approx(0.4e-15)
 
 
-@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
-def test_static_power_past_the_pattern_energy_fails(share, passes):
-    # a static power that would take out more than the pattern's energy
+def test_static_power_is_the_mean_over_the_rest_of_the_step():
     values = settled_values()
-    values["static_0_0"] = share * values["energy_0"] / sweep.STEP
+    values["energy_0_rest_5"] = 3e-9 * (sweep.STEP - sweep.WINDOW)
+    found = sweep.figures(values, 0, WALK, STARTS, VDD)
+    assert found["statics"][5] == pytest.approx(3e-9)
+    assert found["energy"] == pytest.approx(20e-15 - 3e-9 * sweep.WINDOW / 56)
+
+
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_static_power_past_the_window_energy_fails(share, passes):
+    # a static power that would take out more than the windows' energy
+    values = settled_values()
+    total = sum(values[f"energy_0_window_{index}"] for index in range(56))
+    values["energy_0_rest_0"] = share * total / sweep.WINDOW * (sweep.STEP - sweep.WINDOW)
     if passes:
         assert sweep.figures(values, 0, WALK, STARTS, VDD)["energy"] > 0
     else:
@@ -255,11 +273,31 @@ def test_static_power_past_the_pattern_energy_fails(share, passes):
             sweep.figures(values, 0, WALK, STARTS, VDD)
 
 
-def test_static_power_is_read_at_the_end_of_each_step():
-    step = 12e-9
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_negative_static_power_past_the_noise_fails_naming_the_state(share, passes):
+    values = settled_values()
+    values["energy_0_rest_6"] = -share * sweep.STATIC_NOISE * (sweep.STEP - sweep.WINDOW)
+    if passes:
+        sweep.figures(values, 0, WALK, STARTS, VDD)
+    else:
+        with pytest.raises(sweep.SweepError, match=re.escape(f"static power of state {PAIRS[6][1]}, after transition 6")):
+            sweep.figures(values, 0, WALK, STARTS, VDD)
+
+
+def test_energy_window_and_rest_follow_the_step():
+    step = 2 * sweep.STEP
     starts = sweep.schedule(WALK, step)
     lines = sweep.measures(0, WALK, starts, VDD, step)
-    assert f"meas tran static_0_3 find v(power_0) at={starts[3] + step - sweep.RAMP:.6g}" in lines
+    at = {line.split()[2]: line.split("at=")[1] for line in lines if " find v(energy_0) " in line}
+    assert at["energy_0_at_6"] == f"{starts[3]:.6g}" and at["energy_0_at_7"] == f"{starts[3] + sweep.WINDOW:.6g}"
+    assert (f"meas tran energy_0_rest_3 integ v(power_0) from={starts[3] + sweep.WINDOW:.6g} "
+            f"to={starts[3] + step:.6g}") in lines
+
+
+@pytest.mark.parametrize("step", [sweep.WINDOW, sweep.WINDOW - 1e-12])
+def test_step_without_a_rest_after_the_window_is_refused(step):
+    with pytest.raises(sweep.SweepError, match="leaves no rest"):
+        sweep.measures(0, WALK, sweep.schedule(WALK, step), VDD, step)
 
 
 FAKE = """\
@@ -280,7 +318,7 @@ def test_digest_follows_netlist_deck_and_reference(tmp_path):
     ref = sweep.reference(TT)
     first = sweep.digest(point, TT, ref)
     assert sweep.digest(point, TT, ref) == first
-    assert sweep.digest(point, TT, ref, step=12e-9) != first
+    assert sweep.digest(point, TT, ref, step=2 * sweep.STEP) != first
     other = sweep.Reference(ref.corner, ref.delay * 1.001, ref.energy, ref.path)
     assert sweep.digest(point, TT, other) != first
     point.netlist.write_text(FAKE.format(name="abr_fa_cmc_1", width=0.43))
@@ -293,7 +331,15 @@ def test_digest_does_not_follow_the_folder(tmp_path):
     assert sweep.digest(fake_point(tmp_path / "a"), TT, ref) == sweep.digest(fake_point(tmp_path / "b"), TT, ref)
 
 
-@pytest.mark.parametrize("text", [None, "{", "[1, 2]", json.dumps({"digest": "other", "delay": 1.0})])
+def record_text(digest="wanted", **changes):
+    measures = settled_values()
+    measures.update(changes)
+    return json.dumps({"digest": digest, "measures": {key: value for key, value in measures.items() if value is not None}})
+
+
+@pytest.mark.parametrize("text", [None, "{", "[1, 2]", record_text("other"), json.dumps({"digest": "wanted"}),
+                                  record_text(energy_0_rest_4=None), record_text(end_0_3="fast"),
+                                  record_text(end_0_2=float("nan"))])
 def test_missing_garbled_or_other_record_is_not_cached(tmp_path, text):
     record = tmp_path / "point.json"
     if text is not None:
@@ -303,8 +349,8 @@ def test_missing_garbled_or_other_record_is_not_cached(tmp_path, text):
 
 def test_record_of_the_same_digest_is_cached(tmp_path):
     record = tmp_path / "point.json"
-    record.write_text(json.dumps({"digest": "wanted", "delay": 1.0}))
-    assert sweep.cached(record, "wanted")["delay"] == 1.0
+    record.write_text(record_text())
+    assert sweep.cached(record, "wanted")["measures"]["energy_0_window_0"] == pytest.approx(20e-15)
 
 
 @pytest.fixture
@@ -321,8 +367,7 @@ def fake_runs(tmp_path, monkeypatch):
     def simulate(batch, corner, folder, usage=None, step=sweep.STEP):
         usage.update(seconds=1.0, memory=1e6)
         state["simulated"] += [point.cell for point in batch]
-        return {point.cell: {"delay": 300e-12, "energy": 20e-15, "ring_delay": 200e-12, "static": 1e-9,
-                             "input_energy": 0.4e-15, "delays": {}} for point in batch}
+        return {point.cell: settled_values(step=step) for point in batch}
 
     monkeypatch.setattr(sweep, "extract", extract)
     monkeypatch.setattr(sweep, "simulate", simulate)
@@ -337,14 +382,14 @@ def test_cached_point_is_simulated_again_after_its_netlist_changes(tmp_path, fak
     fake_runs["width"] = 0.43
     rows, ref = sweep.run(chosen, jobs=1, folder=tmp_path)
     assert fake_runs["simulated"] == ["abr_fa_cmc_1", "abr_fa_cmc_1"]
-    assert rows[0].delay == pytest.approx(300.0) and ref.corner == "tt_025C_1v80"
+    assert rows[0].delay == pytest.approx(200.0) and ref.corner == "tt_025C_1v80"
     # the extracted netlists stay in the sweep's folder
     assert (tmp_path / "extracted" / "abr_fa_cmc_1.spice").is_file()
 
 
 def test_cached_point_is_simulated_again_at_another_step(tmp_path, fake_runs):
     sweep.run([(1.0, 1.0)], jobs=1, folder=tmp_path)
-    sweep.run([(1.0, 1.0)], jobs=1, folder=tmp_path, step=12e-9)
+    sweep.run([(1.0, 1.0)], jobs=1, folder=tmp_path, step=2 * sweep.STEP)
     assert fake_runs["simulated"] == ["abr_fa_cmc_1", "abr_fa_cmc_1"]
 
 
@@ -421,10 +466,107 @@ def test_committed_table_carries_the_tt_reference():
 
 
 def test_doubling_the_step_moves_e_by_less_than_a_percent(tmp_path):
-    """E of two CMC points at steps of 6 and 12 ns, with each state's static power taken out (four decks, about a
-    minute of ngspice on two cores)."""
-    chosen = [(1.0, 1.0), (4.5, 9.5)]
+    """E of the CMC points (1, 1) and (10, 10) at the sweep's step and at twice that step, with each state's static
+    power over the window taken out (four decks)."""
+    chosen = [(1.0, 1.0), (10.0, 10.0)]
     short, _ = sweep.run(chosen, folder=tmp_path, step=sweep.STEP)
     long, _ = sweep.run(chosen, folder=tmp_path, step=2 * sweep.STEP)
     for before, after in zip(short, long):
         assert after.energy == pytest.approx(before.energy, rel=0.01)
+
+
+def test_cached_measures_take_the_figures_code_of_the_run(tmp_path, fake_runs):
+    folder = tmp_path / "sweep"
+    first, _ = sweep.run([(1.0, 1.0)], jobs=1, folder=folder)
+
+    # a copy of the package whose energy counts every window twice
+    root = tmp_path / "copy"
+    shutil.copytree(sweep.ROOT / "abrisk", root / "abrisk_edited", ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("signoff/abr.limits.toml", "runs/fo4_tt.txt"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(sweep.ROOT / name, root / name)
+    source = root / "abrisk_edited" / "sweep.py"
+    text = source.read_text()
+    edited = text.replace('energy = sum(values[f"energy_{tag}_window_{index}"]',
+                          'energy = 2 * sum(values[f"energy_{tag}_window_{index}"]')
+    assert edited != text
+    source.write_text(edited)
+    sys.path.insert(0, str(root))
+    try:
+        copy = importlib.import_module("abrisk_edited.sweep")
+    finally:
+        sys.path.remove(str(root))
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a cached point was simulated again")
+
+    copy.extract, copy.simulate = sweep.extract, refuse
+    again, _ = copy.run([(1.0, 1.0)], jobs=1, folder=folder)
+    assert fake_runs["simulated"] == ["abr_fa_cmc_1"]
+    assert again[0].energy == pytest.approx(2 * first[0].energy)
+    assert again[0].delay == pytest.approx(first[0].delay)
+
+
+def test_repeated_points_are_counted_once(tmp_path, fake_runs, capsys):
+    rows, _ = sweep.run([(1.0, 1.0), (1.0, 1.0)], jobs=1, folder=tmp_path)
+    assert len(rows) == 1 and fake_runs["simulated"] == ["abr_fa_cmc_1"]
+    assert "sweep: 1 points extracted" in capsys.readouterr().out
+
+
+def test_stopped_sweep_keeps_a_usable_cache(tmp_path, fake_runs, monkeypatch):
+    simulate = sweep.simulate
+
+    def interrupted(batch, *args, **kwargs):
+        if fake_runs["simulated"]:
+            raise KeyboardInterrupt
+        return simulate(batch, *args, **kwargs)
+
+    monkeypatch.setattr(sweep, "simulate", interrupted)
+    chosen = [(1.0, 1.0), (1.5, 1.0), (2.0, 1.0)]
+    with pytest.raises(KeyboardInterrupt):
+        sweep.run(chosen, jobs=1, folder=tmp_path)
+    assert len(fake_runs["simulated"]) == 1
+    assert not list((tmp_path / "points").rglob(".*.partial"))
+
+    monkeypatch.setattr(sweep, "simulate", simulate)
+    rows, _ = sweep.run(chosen, jobs=1, folder=tmp_path)
+    assert len(rows) == 3 and len(fake_runs["simulated"]) == 3
+
+
+def test_negative_static_power_stops_the_sweep_before_the_table(tmp_path, fake_runs, monkeypatch):
+    simulate = sweep.simulate
+
+    def negative(batch, corner, folder, usage=None, step=sweep.STEP):
+        found = simulate(batch, corner, folder, usage, step)
+        for measures in found.values():
+            measures["energy_0_rest_9"] = -2 * sweep.STATIC_NOISE * (step - sweep.WINDOW)
+        return found
+
+    monkeypatch.setattr(sweep, "simulate", negative)
+    with pytest.raises(sweep.SweepError, match=r"1 of 1 points have no figures: abr_fa_cmc_1 at tt_025C_1v80: .*"
+                                               r"static power of state .*, after transition 9"):
+        sweep.run([(1.0, 1.0)], jobs=1, folder=tmp_path)
+
+
+@pytest.mark.parametrize("area, agrees", [(20.009, True), (19.991, True), (20.011, False), (19.989, False)])
+def test_area_must_agree_with_the_table(tmp_path, area, agrees):
+    path = tmp_path / "table.csv"
+    points.write(path, ("k_c1", "k_c2"), [points.Point(k=(1.0, 1.0), area=20.0, d=3.5, e=1.6, ring_d=2.2)], "test")
+    problems = sweep.compare([points.Point(k=(1.0, 1.0), area=area, d=3.5, e=1.6, ring_d=2.2)], path)
+    assert (problems == []) == agrees
+    if not agrees:
+        assert problems == [f"K = (1.0, 1.0): the area is {area:.2f} um2, the table has 20.00 um2"]
+
+
+def test_leakage_floor_agrees_with_the_liberty(tmp_path):
+    """The operating point of each state of abr_fa_cmc_1 in the test circuit against the leakage of its tt Liberty,
+    which the characteriser takes from the same netlist with ideal sources on the pins."""
+    from abrisk import liberty
+    netlist = sweep.EXTRACTED / "abr_fa_cmc_1.spice"
+    point = sweep.Point("abr_fa_cmc_1", netlist, tuple(sweep.spice.read_netlist(netlist, "abr_fa_cmc_1").ports))
+    found = sweep.leakage(point, TT, tmp_path)
+    table = liberty.read(sweep.ROOT / "lib" / "abr__tt_025C_1v80.lib")["abr_fa_cmc_1"]["leakage"]
+    assert len(found) == len(table) == 8
+    for state, power in found.items():
+        when = "&".join(("" if bit else "!") + name for bit, name in zip(state, pattern.INPUTS))
+        assert power == pytest.approx(table[when] * 1e-9, rel=0.02), when
