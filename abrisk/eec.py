@@ -1,6 +1,7 @@
 import argparse
 import itertools
 import math
+import os
 import pathlib
 import shlex
 import sys
@@ -44,6 +45,10 @@ class SelectionError(ValueError):
 
 
 class FitError(ValueError):
+    pass
+
+
+class OutError(ValueError):
     pass
 
 
@@ -370,6 +375,21 @@ def report(table, selection, result, command, picture, title):
     return "\n".join(lines)
 
 
+def out_folder(text):
+    """The folder of the report and plot, which must be a folder already or a path that can become one."""
+    if not text:
+        raise OutError("--out-dir is empty; leave it out to write beside the table")
+    folder = pathlib.Path(text)
+    if folder.exists() and not folder.is_dir():
+        raise OutError(f"--out-dir {folder} is a file, not a folder")
+    above = folder if folder.exists() else next(parent for parent in folder.absolute().parents if parent.exists())
+    if not above.is_dir():
+        raise OutError(f"--out-dir {folder} lies under the file {above}")
+    if not os.access(above, os.W_OK | os.X_OK):
+        raise OutError(f"--out-dir {folder}: {above} is not writable")
+    return folder
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m abrisk.eec",
@@ -380,14 +400,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "abrisk.eec", *argv])
     try:
+        folder = out_folder(args.out_dir) if args.out_dir is not None else None
         table = points_table.read(args.table)
         selection = select(table.points, args.delay)
         result = fit_selection(selection)
-    except (PointsError, SelectionError, FitError) as error:
+    except (OutError, PointsError, SelectionError, FitError) as error:
         sys.exit(f"eec: {error}")
 
     stem = table.path.stem if args.delay == "d" else f"{table.path.stem}_ring_d"
-    folder = pathlib.Path(args.out_dir) if args.out_dir else table.path.parent
+    folder = folder or table.path.parent
     folder.mkdir(parents=True, exist_ok=True)
     title = f"EEC of {table.path.stem}" + (" on the ring delay" if args.delay == "ring_d" else "")
     picture = folder / f"{stem}.png"

@@ -54,10 +54,18 @@ def read_lef(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise PinError(f"LEF file {path} not found")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise PinError(f"cannot read the LEF file {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise PinError(f"{path} is not a text LEF (byte {error.start} is not UTF-8)") from None
+    if "\0" in text:
+        raise PinError(f"{path} is not a text LEF (it holds a NUL byte)")
     library = Library(path)
     macros = library.macros
     macro, pin, layer, section, site = None, None, None, None, None
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
         words = raw.split("#")[0].replace(";", " ").split()
         if not words:

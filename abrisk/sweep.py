@@ -3,6 +3,7 @@ import dataclasses
 import functools
 import hashlib
 import json
+import math
 import os
 import pathlib
 import re
@@ -333,10 +334,12 @@ def reference(corner, path=None):
     is refused."""
     path = pathlib.Path(path or fo4_table(corner))
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise SweepError(f"no FO4 reference of {REFERENCE} at {corner.name}: cannot read {path} "
                          f"({error.strerror}); run 'make fo4'") from None
+    except UnicodeDecodeError as error:
+        raise SweepError(f"{path} is not a text table (byte {error.start} is not UTF-8)") from None
     made = re.search(r"\bat corner (\S+) \(", text.splitlines()[0] if text else "")
     if not made:
         raise SweepError(f"{path}: its first line names no corner")
@@ -349,9 +352,12 @@ def reference(corner, path=None):
                 delay, energy = float(cells[3]), float(cells[4])
             except ValueError:
                 raise SweepError(f"{path}: the row of {REFERENCE} holds '{cells[3]}' and '{cells[4]}', not numbers") from None
-            if delay <= 0 or energy <= 0:
-                raise SweepError(f"{path}: the FO4 figures of {REFERENCE} must be positive")
-            return Reference(corner.name, delay / PS, energy / FJ, path)
+            # checked in seconds and joules, where a tiny figure in ps or fJ becomes zero
+            delay, energy = delay / PS, energy / FJ
+            if not all(math.isfinite(value) and value > 0 for value in (delay, energy)):
+                raise SweepError(f"{path}: the FO4 figures of {REFERENCE} must be positive finite numbers, not "
+                                 f"D_ref '{cells[3]}' ps and E_ref '{cells[4]}' fJ")
+            return Reference(corner.name, delay, energy, path)
     raise SweepError(f"{path} has no row of {REFERENCE}")
 
 
@@ -534,15 +540,48 @@ def compare(found, table, agree=AGREE):
 
 
 def writable(path):
-    """The table to write, checked before anything is simulated."""
+    """The table to write, checked before anything is simulated. It is opened for append, or created and removed,
+    so a path that the system refuses fails here rather than after the sweep, and a table already there is kept."""
+    if not str(path):
+        raise SweepError("--out is empty; give the path of the points table")
     path = pathlib.Path(path)
     if path.is_dir():
         raise SweepError(f"--out {path} is a folder")
     if not path.parent.is_dir():
         raise SweepError(f"--out {path}: the folder {path.parent} does not exist")
-    if not os.access(path.parent, os.W_OK) or (path.exists() and not os.access(path, os.W_OK)):
-        raise SweepError(f"--out {path} cannot be written")
+    existed = path.exists()
+    try:
+        with open(path, "a"):
+            pass
+    except OSError as error:
+        raise SweepError(f"--out {path} cannot be written ({error.strerror})") from None
+    if not existed:
+        path.unlink()
     return path
+
+
+def distinct(out, table):
+    """--out and --compare must name two files, or the table would be overwritten and then agree with itself."""
+    if not out or not table:
+        return
+    if pathlib.Path(out).resolve() == pathlib.Path(table).resolve() or (
+            os.path.exists(out) and os.path.exists(table) and os.path.samefile(out, table)):
+        raise SweepError(f"--out {out} is the table given to --compare, which it would overwrite")
+
+
+def usable_folder(text):
+    """The sweep's folder, which must be a folder already or a path that can become one."""
+    if not str(text):
+        raise SweepError("--folder is empty; give the folder of the sweep's layouts, netlists and cache")
+    folder = pathlib.Path(text)
+    if folder.exists() and not folder.is_dir():
+        raise SweepError(f"--folder {folder} is a file, not a folder")
+    above = folder if folder.exists() else next(parent for parent in folder.absolute().parents if parent.exists())
+    if not above.is_dir():
+        raise SweepError(f"--folder {folder} lies under the file {above}")
+    if not os.access(above, os.W_OK | os.X_OK):
+        raise SweepError(f"--folder {folder}: {above} is not writable")
+    return folder
 
 
 def parse_point(text):
@@ -560,7 +599,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, help="decks at a time; the cores that the process may use if left out")
     parser.add_argument("--out", help="points table to write")
     parser.add_argument("--compare", help="committed table that the points must agree with")
-    parser.add_argument("--folder", default=FOLDER, type=pathlib.Path,
+    parser.add_argument("--folder", default=FOLDER,
                         help="folder of the points' layouts, extracted netlists, decks and cache")
     args = parser.parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
@@ -571,17 +610,21 @@ def main(argv=None):
             abr_fa_cmc.check_k("K_C1", k_c1), abr_fa_cmc.check_k("K_C2", k_c2)
         corner = spice.corner(args.corner)
         ref = reference(corner)
-        if args.out:
+        folder = usable_folder(args.folder)
+        distinct(args.out, args.compare)
+        if args.out is not None:
             writable(args.out)
-        if args.compare:
+        if args.compare is not None:
+            if not args.compare:
+                raise SweepError("--compare is empty; give the path of the committed table")
             comparable(args.compare, chosen, ref)
-        found, ref = run(chosen, corner.name, args.jobs, args.folder)
-        if args.out:
+        found, ref = run(chosen, corner.name, args.jobs, folder)
+        if args.out is not None:
             command = "python -m abrisk.sweep" + (" --points " + " ".join(f"{a:g},{b:g}" for a, b in args.points)
                                                   if args.points else "") + f" --corner {args.corner} --out {args.out}"
             points.write(args.out, K_NAMES, found, f"{command}; {ref.label}")
             say(f"wrote {args.out}")
-        if args.compare:
+        if args.compare is not None:
             problems = compare(found, args.compare)
             if problems:
                 sys.exit("sweep: " + "; ".join(problems))

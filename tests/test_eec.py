@@ -233,3 +233,35 @@ def test_doc_example_is_current(tmp_path, monkeypatch):
     assert committed[0].startswith("Made by `python -m abrisk.eec tests/cases/eec/eec_example.csv --out-dir doc`")
     assert written[1:] == committed[1:]
     assert (DOC / "eec_example.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_command_fails_on_a_binary_table(tmp_path):
+    path = tmp_path / "binary.csv"
+    path.write_bytes(b"\xff\xfe\x00garbage")
+    with pytest.raises(SystemExit, match=r"^eec: .*binary\.csv is not a text table"):
+        eec.main([str(path), "--out-dir", str(tmp_path / "out")])
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.fixture
+def no_fit(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("the table was read before --out-dir was checked")
+    monkeypatch.setattr(eec.points_table, "read", refuse)
+
+
+@pytest.mark.parametrize("case, message", [("file", "is a file, not a folder"),
+                                           ("under a file", "lies under the file"), ("empty", "--out-dir is empty")])
+def test_out_dir_that_cannot_be_a_folder_is_refused_before_the_fit(tmp_path, no_fit, case, message):
+    taken = tmp_path / "report.md"
+    taken.write_text("kept\n")
+    out = {"file": str(taken), "under a file": str(taken / "deeper"), "empty": ""}[case]
+    with pytest.raises(SystemExit, match=message):
+        eec.main([str(CASES / "eec_example.csv"), "--out-dir", out])
+    assert taken.read_text() == "kept\n"
+
+
+def test_out_dir_that_does_not_exist_yet_is_made(tmp_path):
+    folder = tmp_path / "new" / "deeper"
+    eec.main([str(CASES / "curve_balanced.csv"), "--out-dir", str(folder)])
+    assert (folder / "curve_balanced.md").is_file() and (folder / "curve_balanced.png").is_file()

@@ -95,6 +95,23 @@ def test_unreadable_lef_fails(name, message):
         pins.read_lef(CASES / f"{name}.lef")
 
 
+@pytest.mark.parametrize("content, message", [(b"\xff\xfe\x00garbage", r"\(byte 0 is not UTF-8\)"),
+                                              (b"VERSION 5.7 ;\x00\n", r"\(it holds a NUL byte\)")])
+def test_binary_lef_fails(tmp_path, content, message):
+    path = tmp_path / "binary.lef"
+    path.write_bytes(content)
+    with pytest.raises(pins.PinError, match=rf"binary\.lef is not a text LEF {message}"):
+        pins.read_lef(path)
+
+
+def test_command_names_a_binary_lef_in_one_line(tmp_path, capsys):
+    path = tmp_path / "binary.lef"
+    path.write_bytes(b"\xff\xfe\x00garbage")
+    with pytest.raises(SystemExit, match="1 of 1 files break the pin rule"):
+        pins.main([str(path)])
+    assert capsys.readouterr().out.splitlines() == [f"pins: {path} is not a text LEF (byte 0 is not UTF-8)"]
+
+
 @pytest.mark.parametrize("path", [CASES / "site_only.lef", ROOT / "lef" / "abr_site.lef"])
 def test_a_lef_of_sites_alone_is_accepted(path):
     library = pins.read_lef(path)

@@ -1,5 +1,7 @@
 import json
+import os
 import pathlib
+import sys
 
 import pytest
 
@@ -188,6 +190,33 @@ def test_garbled_reference_fails(tmp_path, text, message):
     if text is not None:
         path.write_text(text)
     with pytest.raises(sweep.SweepError, match=message):
+        sweep.reference(TT, path)
+
+
+SMALLEST = repr(sys.float_info.min)
+
+
+@pytest.mark.parametrize("column", [3, 4], ids=["D_ref", "E_ref"])
+@pytest.mark.parametrize("figure, passes", [(SMALLEST, True), ("0", False), ("-0.0", False), ("nan", False),
+                                            ("inf", False), ("-inf", False), ("5e-324", False)])
+def test_reference_figures_must_be_positive_and_finite(tmp_path, column, figure, passes):
+    # 5e-324 is positive in the table but zero once in seconds or joules
+    cells = ["abr_inv_1", "138.1", "92.4", "115.2", "11.09", "69.3"]
+    cells[column] = figure
+    path = tmp_path / "fo4.txt"
+    path.write_text(fo4_text("tt_025C_1v80", "| " + " | ".join(cells) + " |"))
+    if passes:
+        found = sweep.reference(TT, path)
+        assert (found.delay if column == 3 else found.energy) > 0
+    else:
+        with pytest.raises(sweep.SweepError, match="must be positive finite numbers"):
+            sweep.reference(TT, path)
+
+
+def test_binary_reference_fails(tmp_path):
+    path = tmp_path / "fo4.txt"
+    path.write_bytes(b"\xff\xfe\x00garbage")
+    with pytest.raises(sweep.SweepError, match=r"fo4\.txt is not a text table"):
         sweep.reference(TT, path)
 
 
@@ -411,6 +440,76 @@ def test_compare_with_a_garbled_table_is_refused_before_the_sweep(tmp_path, no_r
     path = tmp_path / "table.csv"
     path.write_text("# garbled table without area, e and ring_d\nk_c1 [1],d [1]\n1,2\n")
     with pytest.raises(SystemExit, match="column"):
+        sweep.main(["--points", "1,1", "--compare", str(path)])
+
+
+def test_reference_of_nan_is_refused_before_the_sweep(tmp_path, monkeypatch, no_run):
+    monkeypatch.setattr(sweep, "RUNS", tmp_path)
+    row = "| abr_inv_1 | 138.1 | 92.4 | nan | 11.09 | 69.3 |"
+    (tmp_path / "fo4_tt.txt").write_text(fo4_text("tt_025C_1v80", row))
+    with pytest.raises(SystemExit, match=r"^sweep: .*fo4_tt\.txt: the FO4 figures of abr_inv_1 must be positive"):
+        sweep.main(["--points", "1,1"])
+
+
+@pytest.mark.parametrize("spelling", ["same", "dotted", "linked"])
+def test_out_that_is_the_compared_table_is_refused(tmp_path, no_run, spelling):
+    ref = sweep.reference(TT)
+    path = committed(tmp_path, ref.label)
+    before = path.read_text()
+    out = {"same": str(path), "dotted": str(tmp_path / "." / "sub" / ".." / "table.csv"),
+           "linked": str(tmp_path / "link.csv")}[spelling]
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "link.csv").symlink_to(path)
+    with pytest.raises(SystemExit, match="is the table given to --compare"):
+        sweep.main(["--points", "1,1", "--out", out, "--compare", str(path)])
+    assert path.read_text() == before
+
+
+def test_out_beside_the_compared_table_is_accepted(tmp_path):
+    sweep.distinct(str(tmp_path / "new.csv"), str(committed(tmp_path, "test")))
+
+
+@pytest.mark.parametrize("option", ["--out", "--compare", "--folder"])
+def test_empty_path_is_refused_before_the_sweep(no_run, option):
+    with pytest.raises(SystemExit, match=f"^sweep: {option} is empty"):
+        sweep.main(["--points", "1,1", option, ""])
+
+
+@pytest.mark.skipif(not os.path.isdir("/proc"), reason="needs /proc")
+def test_out_that_cannot_be_created_is_refused_before_the_sweep(no_run):
+    with pytest.raises(SystemExit, match=r"^sweep: --out /proc/sweep\.csv cannot be written"):
+        sweep.main(["--points", "1,1", "--out", "/proc/sweep.csv"])
+    assert not os.path.exists("/proc/sweep.csv")
+
+
+def test_check_of_out_keeps_a_table_and_leaves_no_new_file(tmp_path):
+    kept = tmp_path / "kept.csv"
+    kept.write_text("old table\n")
+    assert sweep.writable(kept) == kept and kept.read_text() == "old table\n"
+    sweep.writable(tmp_path / "new.csv")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["kept.csv"]
+
+
+@pytest.mark.parametrize("case, message", [("file", "is a file, not a folder"),
+                                           ("under a file", "lies under the file")])
+def test_folder_that_is_a_file_is_refused_before_the_sweep(tmp_path, no_run, case, message):
+    taken = tmp_path / "taken"
+    taken.write_text("kept\n")
+    folder = taken if case == "file" else taken / "cmc"
+    with pytest.raises(SystemExit, match=message):
+        sweep.main(["--points", "1,1", "--folder", str(folder)])
+    assert taken.read_text() == "kept\n"
+
+
+def test_folder_that_does_not_exist_yet_is_accepted(tmp_path):
+    assert sweep.usable_folder(str(tmp_path / "new" / "cmc")) == tmp_path / "new" / "cmc"
+    assert not (tmp_path / "new").exists()
+
+
+def test_compare_with_a_binary_table_is_refused_before_the_sweep(tmp_path, no_run):
+    path = tmp_path / "table.csv"
+    path.write_bytes(b"\xff\xfe\x00garbage")
+    with pytest.raises(SystemExit, match=r"^sweep: .*table\.csv is not a text table"):
         sweep.main(["--points", "1,1", "--compare", str(path)])
 
 

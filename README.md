@@ -76,7 +76,7 @@ With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under t
 
 The carry copies still stand in the lower half only. Each copy joins the COUT_N nodes of its nMOS and pMOS with li1 across its channel, and in every Euler path an A, B or CIN gate sits between two such joins, with no way out on li1 or poly. Copies in the upper half would need met1 on a pin net or poly joins through the rail, which the pin rule of the architecture does not allow, so that part of the dense rows, and the targets that depend on it, are open in `signoff/pending`.
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
+The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
 
 Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 5, COUT_N 5, SUM_N 2). The drivers do not yet, and are listed misses:
 
@@ -239,7 +239,7 @@ With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44
 
 `python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. The layouts, the extracted netlists, the decks and the cache all stay in the sweep's folder (`--folder`, `build/sweep/cmc` by default). Decks run side by side, one ngspice thread each (`--jobs`, the cores that the process may use by default), with a progress line as each deck ends and the largest points first.
 
-Each point's figures are cached in `FOLDER/points/CORNER/` with a digest of its extracted netlist, its deck (the model lines and the content of every model file they load, the options, the step and the measures) and its reference D_ref and E_ref. Every run generates and extracts every chosen point again, and a record whose digest differs is simulated again, so a changed generator, deck or reference never leaves old figures beside new areas. A stopped run goes on where it stopped. The first line of the points table names the command and the digest of its reference, and `--compare` refuses a table whose reference differs from that of the corner it runs at. `--out` and `--compare` are checked before anything is simulated, and `--jobs` below 1 is refused.
+Each point's figures are cached in `FOLDER/points/CORNER/` with a digest of its extracted netlist, its deck (the model lines and the content of every model file they load, the options, the step and the measures) and its reference D_ref and E_ref. Every run generates and extracts every chosen point again, and a record whose digest differs is simulated again, so a changed generator, deck or reference never leaves old figures beside new areas. A stopped run goes on where it stopped. The first line of the points table names the command and the digest of its reference, and `--compare` refuses a table whose reference differs from that of the corner it runs at. Every option is checked before anything is simulated. The sweep refuses an empty path, an `--out` that cannot be created or that is the table given to `--compare`, a `--folder` that is a file, and `--jobs` below 1. `--out` is opened for append to prove that it can be written, so a table already there is kept until the sweep ends.
 
 The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
 
@@ -253,7 +253,7 @@ The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 
 | ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
 | d, e, ring_d | D, E and the ring delay over D_ref and E_ref, the FO4 delay and switching energy of abr_inv_1 at the sweep's corner: 115.2 ps and 11.09 fJ at tt (`runs/fo4_tt.txt`), 195.2 ps and 8.62 fJ at ss (`runs/fo4_ss.txt`) |
 
-The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. The net power into the device under test is a node of the deck, and it is read at the end of each step. The sweep refuses a point whose energy is not positive once the static term is out. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner, and the sweep refuses a corner without one and a table made at another corner.
+The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. The net power into the device under test is a node of the deck, and it is read at the end of each step. The sweep refuses a point whose energy is not positive once the static term is out. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner, and the sweep refuses a corner without one, a table made at another corner, and a D_ref or E_ref that is not a positive finite number.
 
 The mirror adder draws no lasting current, and what the power node reads at the end of a step is the tail of the transition, which still falls. At (1, 1) the mean is 13.1 nW after 6 ns and 5.95 nW after 12 ns, while the cell's leakage in the tt Liberty averages 0.028 nW over its eight states. Taking that tail out lowers E by 0.4 %. Doubling the step moved E by +0.32 % at (1, 1) and +0.36 % at (4.5, 9.5), against +0.28 % and +0.29 % without the static term. These figures were printed by `abrisk.sweep.run` at steps of 6 and 12 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on commit "Sweep: digest of netlist, deck and reference on every cached point; ...". The test holds the move below 1 %.
 
@@ -328,9 +328,9 @@ Every sweep writes its points into one CSV format, read and written by `abrisk/p
 | ring_d | 1 | ring delay over D_ref |
 | delay, energy, ring_delay, static_power | ps, fJ, ps, nW | raw figures, optional |
 
-The reader stops with the file and line at a missing or unknown column, a unit that differs, a field count that differs from the header, a value that is not a positive finite number, or a repeated K point.
+The reader stops with the file and line at a missing or unknown column, a unit that differs, a field count that differs from the header, a value that is not a positive finite number, or a repeated K point. A file that is not UTF-8 text is refused in one line.
 
-`python -m abrisk.eec TABLE [--delay d|ring_d] [--out-dir DIR]` selects the points, fits the curve and writes `NAME.md` and `NAME.png`, beside the table or into DIR. The name gains `_ring_d` with `--delay ring_d`. The selected points minimise e^i d^j for (i, j) in (0, 1), (1, 3), (1, 2), (1, 1), (2, 1), (3, 1) and (1, 0), compared as i ln e + j ln d. Exact ties go to the smaller area and then to the K values in order, so the selection does not depend on the order of the table. The non-dominated set is kept beside them and plotted. With `--delay ring_d` the ring delay takes the place of d (case 3 of the second review).
+`python -m abrisk.eec TABLE [--delay d|ring_d] [--out-dir DIR]` selects the points, fits the curve and writes `NAME.md` and `NAME.png`, beside the table or into DIR. The name gains `_ring_d` with `--delay ring_d`. DIR must be a folder or a path that can become one, which is checked before the table is read. The selected points minimise e^i d^j for (i, j) in (0, 1), (1, 3), (1, 2), (1, 1), (2, 1), (3, 1) and (1, 0), compared as i ln e + j ln d. Exact ties go to the smaller area and then to the K values in order, so the selection does not depend on the order of the table. The non-dominated set is kept beside them and plotted. With `--delay ring_d` the ring delay takes the place of d (case 3 of the second review).
 
 The fit is equation 2 of section II of the comparison paper, (e / e0 - 1)(d / d0 - 1) = gamma, over the distinct selected points. Linear least squares on e d = d0 e + e0 d + c, with c = e0 d0 (gamma - 1), gives the start. scipy's least_squares then minimises the orthogonal distance in log space. The foot of every point on the curve is an unknown of its own, so the distance is exact, and ln d0 and ln e0 are bounded by the least d and e. The report gives the RMS orthogonal distance, the condition number of the distances against ln d0, ln e0 and ln gamma, and the 10th and 90th percentiles of each parameter over 200 fits to the residuals resampled onto the curve (seed 1). Exactly three distinct points determine the curve, which is then marked as not fitted and has no interval. Fewer than three distinct points, a non-finite value, a start or fit that puts a point on or below an asymptote, and a start with gamma at or below zero are errors.
 
