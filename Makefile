@@ -5,7 +5,9 @@ NPROC := $(shell nproc)
 VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-export TMPDIR := /tmp
+# a long TMPDIR hangs yosys abc, so /tmp is the default where the user sets none
+TMPDIR ?= /tmp
+export TMPDIR
 
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml

@@ -13,6 +13,8 @@ Two commands do all the work on a fresh machine:
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
+Recipes run with the user's `TMPDIR`, or with `/tmp` where none is set, because Yosys's abc hangs under a long temporary path.
+
 ## Row and site
 
 | Item | Value |
