@@ -12,7 +12,7 @@ export TMPDIR
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid figures signoff test pytest pending clean
+.PHONY: all setup cells lef extract extract-rc lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid figures signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -63,6 +63,17 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/abr.toml
 	signoff extract signoff/abr.toml $*
+
+# the resistive extraction of the library and of the kit cells measured beside it, for every figure set beside silicon
+RESISTIVE := build/extracted_rc
+KIT_REFERENCES := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__fa_1 \
+	sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__fa_4
+EXTRACTED_RC := $(CELLS:%=$(RESISTIVE)/%.spice) $(KIT_REFERENCES:%=$(RESISTIVE)/%.spice)
+
+extract-rc: $(EXTRACTED_RC)
+
+$(EXTRACTED_RC) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.spice) signoff/resistive.toml
+	signoff extract signoff/resistive.toml $(CELLS) $(KIT_REFERENCES) --to $(RESISTIVE) --out build/signoff/resistive -j $(NPROC)
 
 # the kit's tie cell, which the oscillation check stitches into the rings
 TIE_EXTRACTED := build/extracted/sky130_fd_sc_hd__conb_1.spice

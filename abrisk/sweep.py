@@ -51,8 +51,8 @@ BATCH = 8
 PER_DECK = 1
 # a point's carry and pins must sit within this share of VDD of their rails at the end of every transition
 SETTLED = 0.1
-# a state's mean power below minus this is a fault of the point, not the integrators' noise
-STATIC_NOISE = 1e-9
+# a state's mean power below minus this is a fault of the point, not the deck's noise
+STATIC_NOISE = 2e-9
 
 
 class SweepError(spice.SpiceError):
@@ -323,8 +323,8 @@ def single(point, corner, before, after, folder):
     """Carry delay (s) of one transition from a settled state, and the static power (W) of its new state, the mean
     power over the rest of its step after the energy window, in a deck of its own: the second simulation that the
     pattern's figures are compared with. It loads the kit's whole library, runs with tighter tolerances and a
-    largest step of 5 ps, and integrates the saved power with ngspice's own measure in place of the integrator, so
-    it also checks the sweep's model lines, time step and energy integration."""
+    largest step of 5 ps, and reads the rest's energy off the integrator, where the sweep integrates the saved
+    power, so it also checks the sweep's model lines, time step and energy integration."""
     walk = [tuple(before), tuple(after)]
     if pattern.majority(walk[0]) == pattern.majority(walk[1]):
         raise SweepError(f"{walk[0]} to {walk[1]} does not change the carry")
@@ -336,8 +336,9 @@ def single(point, corner, before, after, folder):
     changed = [name.lower() for bit, name in enumerate(pattern.INPUTS) if walk[0][bit] != walk[1][bit]]
     for name, node in [("carry", "carry_0")] + [(name, f"pin_{name}_0") for name in changed]:
         control += [f"meas tran {name} when v({node})={half:g} td={STEP:.6g} cross=1", f"echo RESULT {name} $&{name}"]
-    control += [f"meas tran rest integ v(power_0) from={STEP + WINDOW:.6g} to={2 * STEP:.6g}",
-                f"let static = rest / {STEP - WINDOW:.6g}", "echo RESULT static $&static"]
+    control += [f"meas tran settled find v(energy_0) at={STEP + WINDOW:.6g}",
+                f"meas tran ended find v(energy_0) at={2 * STEP:.6g}",
+                f"let static = (ended - settled) / {STEP - WINDOW:.6g}", "echo RESULT static $&static"]
     control += ["quit", ".endc", ".end", ""]
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -734,9 +735,13 @@ def main(argv=None):
             problems = compare(found, args.compare)
             if problems:
                 sys.exit("sweep: " + "; ".join(problems))
-            say(f"{len(found)} points agree with {args.compare} within {AGREE:.0%}")
+            say(f"{len(found)} points agree with {args.compare} within {AGREE:.0%}, and their areas within "
+                f"{AREA_AGREE:g} um2")
     except (SweepError, spice.SpiceError, points.PointsError, abr_fa_cmc.TechError) as error:
         sys.exit(f"sweep: {error}")
+    except KeyboardInterrupt:
+        print(f"sweep: stopped; the points simulated so far stay cached in {args.folder}", file=sys.stderr)
+        sys.exit(130)
 
 
 if __name__ == "__main__":

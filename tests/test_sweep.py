@@ -668,3 +668,14 @@ def test_leakage_floor_agrees_with_the_liberty(tmp_path):
     for state, power in found.items():
         when = "&".join(("" if bit else "!") + name for bit, name in zip(state, pattern.INPUTS))
         assert power == pytest.approx(table[when] * 1e-9, rel=0.02), when
+
+
+def test_ctrl_c_prints_one_line_and_exits_130(tmp_path, monkeypatch, capsys):
+    def stopped(*args, **kwargs):
+        raise KeyboardInterrupt
+    monkeypatch.setattr(sweep, "run", stopped)
+    with pytest.raises(SystemExit) as stop:
+        sweep.main(["--points", "1,1", "--folder", str(tmp_path)])
+    assert stop.value.code == 130
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and error.startswith("sweep: stopped")
