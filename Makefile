@@ -92,13 +92,18 @@ views: lef lib
 	cp $(LIBS) lib/
 	$(PY) cells/specify.py $(CELLS:%=cells/%.v)
 
-# fo4 delay and switching energy beside the kit inverter, and the sweep's reference at each corner
-fo4: $(EXTRACTED) | setup
+# fo4 delay and switching energy beside the kit inverter on both extractions; the resistive tables are the sweep's
+# reference at each corner
+fo4: $(EXTRACTED) $(EXTRACTED_RC) | setup
 	signoff extract signoff/abr.toml sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__clkbuf_8
-	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --out runs/fo4_tt.txt
-	$(PY) -m abrisk.fo4 --corner ss_100C_1v60 --out runs/fo4_ss.txt
-	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
+	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --extraction rc --out runs/fo4_tt.txt
+	$(PY) -m abrisk.fo4 --corner ss_100C_1v60 --extraction rc --out runs/fo4_ss.txt
+	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --extraction c --out runs/fo4_tt_c.txt
+	$(PY) -m abrisk.fo4 --corner ss_100C_1v60 --extraction c --out runs/fo4_ss_c.txt
+	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --extraction rc --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
 		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt.txt
+	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --extraction c --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
+		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt_c.txt
 
 # carry stage delay and energy beside the kit full adder
 carry: build/extracted/abr_fa_cmc_1.spice | setup

@@ -12,6 +12,8 @@ from dataclasses import dataclass
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "abr.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
+# netlists of each extraction: signoff's capacitance-only default, and the resistive one of signoff/resistive.toml
+EXTRACTIONS = {"c": EXTRACTED, "rc": ROOT / "build" / "extracted_rc"}
 KITS = {"sky130": "sky130A"}
 MODELS = "libs.tech/combined/sky130.lib.spice"
 OPTIONS = "method=gear reltol=1e-4"
@@ -125,8 +127,24 @@ def corner(name, limits=LIMITS):
     return Corner(name, process, vdd, temp, path)
 
 
-def extracted(cell):
-    return EXTRACTED / f"{cell}.spice"
+def extracted(cell, extraction="c"):
+    if extraction not in EXTRACTIONS:
+        raise SpiceError(f"extraction '{extraction}' is none of {', '.join(EXTRACTIONS)}")
+    return EXTRACTIONS[extraction] / f"{cell}.spice"
+
+
+def extraction_of(netlist, wanted):
+    """The netlist, refused where its resistors do not match the extraction wanted: a capacitance-only netlist
+    holds none, and a resistive one holds some."""
+    if wanted not in EXTRACTIONS:
+        raise SpiceError(f"extraction '{wanted}' is none of {', '.join(EXTRACTIONS)}")
+    if wanted == "rc" and not netlist.resistors:
+        raise SpiceError(f"{netlist.path}: {netlist.cell} has no resistor, so it is no resistive extraction; "
+                         f"extract it with signoff/resistive.toml ('make extract-rc')")
+    if wanted == "c" and netlist.resistors:
+        raise SpiceError(f"{netlist.path}: {netlist.cell} has {len(netlist.resistors)} resistors, so it is no "
+                         f"capacitance-only extraction")
+    return netlist
 
 
 def read_netlist(path, cell):

@@ -26,6 +26,8 @@ EXTRACTED = spice.EXTRACTED
 RUNS = ROOT / "runs"
 TABLE = RUNS / "sweep_cmc_tt.csv"
 REFERENCE = "abr_inv_1"
+# every figure of the sweep is set beside silicon, so its points and its reference take the resistive extraction
+EXTRACTION = "rc"
 K_NAMES = ("k_c1", "k_c2")
 # how far a figure of a point simulated again may lie from the committed table
 AGREE = 0.01
@@ -382,25 +384,26 @@ class Reference:
     delay: float
     energy: float
     path: pathlib.Path
+    extraction: str = EXTRACTION
 
     @property
     def digest(self):
-        text = f"{REFERENCE} {self.corner} {self.delay!r} {self.energy!r}"
+        text = f"{REFERENCE} {self.corner} {self.extraction} {self.delay!r} {self.energy!r}"
         return hashlib.sha256(text.encode()).hexdigest()[:16]
 
     @property
     def label(self):
-        return (f"reference {self.digest} ({REFERENCE} at {self.corner}: D_ref {self.delay * PS:g} ps, "
-                f"E_ref {self.energy * FJ:g} fJ)")
+        return (f"reference {self.digest} ({REFERENCE} at {self.corner} on the {self.extraction} extraction: "
+                f"D_ref {self.delay * PS:g} ps, E_ref {self.energy * FJ:g} fJ)")
 
 
 def fo4_table(corner):
     return RUNS / f"fo4_{corner.process}.txt"
 
 
-def reference(corner, path=None):
-    """The reference of the sweep's own corner, from the FO4 table of that corner. A table made at another corner
-    is refused."""
+def reference(corner, path=None, extraction=EXTRACTION):
+    """The reference of the sweep's own corner and extraction, from the FO4 table of that corner. A table made at
+    another corner or on another extraction is refused."""
     path = pathlib.Path(path or fo4_table(corner))
     try:
         text = path.read_text(encoding="utf-8")
@@ -414,6 +417,12 @@ def reference(corner, path=None):
         raise SweepError(f"{path}: its first line names no corner")
     if made.group(1) != corner.name:
         raise SweepError(f"{path} was made at {made.group(1)}, so it is no reference for a sweep at {corner.name}")
+    taken = re.search(r"\bon the (\S+) extraction\b", text.splitlines()[0])
+    if not taken:
+        raise SweepError(f"{path}: its first line names no extraction; run 'make fo4'")
+    if taken.group(1) != extraction:
+        raise SweepError(f"{path} was made on the {taken.group(1)} extraction, so it is no reference for a sweep on "
+                         f"the {extraction} extraction")
     for line in text.splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if cells and cells[0] == REFERENCE and len(cells) >= 5:
@@ -426,7 +435,7 @@ def reference(corner, path=None):
             if not all(math.isfinite(value) and value > 0 for value in (delay, energy)):
                 raise SweepError(f"{path}: the FO4 figures of {REFERENCE} must be positive finite numbers, not "
                                  f"D_ref '{cells[3]}' ps and E_ref '{cells[4]}' fJ")
-            return Reference(corner.name, delay, energy, path)
+            return Reference(corner.name, delay, energy, path, extraction)
     raise SweepError(f"{path} has no row of {REFERENCE}")
 
 
@@ -538,7 +547,7 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER, step=STEP)
     cache.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    areas = cmc_grid.write(chosen, folder, progress=False)
+    areas = cmc_grid.write(chosen, folder, progress=False, parasitics=EXTRACTION)
     names = list(areas)
     points_of = dict(zip(names, chosen))
     say(f"{len(chosen)} points written, extracting on {jobs} cores")
@@ -547,7 +556,9 @@ def run(chosen, corner_name="tt_025C_1v80", jobs=None, folder=FOLDER, step=STEP)
     walk = pattern.eulerian()
     for name in names:
         netlist = folder / "extracted" / f"{name}.spice"
-        point = Point(name, netlist, tuple(spice.read_netlist(netlist, name).ports))
+        with spice.errors_as(SweepError):
+            read = spice.extraction_of(spice.read_netlist(netlist, name), EXTRACTION)
+        point = Point(name, netlist, tuple(read.ports))
         found[name] = (point, digest(point, corner, ref, step))
     records = {name: cached(cache / f"{name}.json", wanted, walk) for name, (_, wanted) in found.items()}
     stale = [name for name in names if records[name] is None and (cache / f"{name}.json").is_file()]

@@ -46,8 +46,11 @@ def grid():
     return [(k_c1, k_c2) for k_c1 in values for k_c2 in values]
 
 
-def write(points, folder, progress=True):
-    """GDS, schematic and signoff configuration of the given (K_C1, K_C2) points; returns {cell: area in um2}."""
+def write(points, folder, progress=True, parasitics="c"):
+    """GDS, schematic and signoff configuration of the given (K_C1, K_C2) points, whose extraction takes the given
+    parasitics; returns {cell: area in um2}."""
+    if parasitics not in ("c", "rc"):
+        raise GridError(f"parasitics '{parasitics}' is neither c nor rc")
     folder = pathlib.Path(folder)
     for sub in ("gds", "cells"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
@@ -61,7 +64,8 @@ def write(points, folder, progress=True):
         areas[name] = layout.sites * tech.row["site_width"] * tech.row["height"] / 1e6
         if progress and number % 19 == 0:
             print(f"cmc_grid: {number} of {len(points)} points written", flush=True)
-    (folder / "grid.toml").write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in areas), folder=folder))
+    config = CONFIG.format(cells=", ".join(f'"{name}"' for name in areas), folder=folder)
+    (folder / "grid.toml").write_text(config + f'parasitics = "{parasitics}"\n')
     (folder / "cells.txt").write_text("\n".join(areas) + "\n")
     return areas
 

@@ -1,3 +1,4 @@
+import dataclasses
 import subprocess
 
 import pytest
@@ -181,3 +182,25 @@ def test_complete_output_parses():
 def test_bad_output_fails(text, returncode, message):
     with pytest.raises(Fo4Error, match=message):
         fo4.parse_output(text, returncode, "case")
+
+
+@pytest.mark.parametrize("wanted", ["rc", "c"])
+def test_netlist_of_the_other_extraction_is_refused(tmp_path, wanted):
+    text = INVERTER if wanted == "rc" else INVERTER.replace(".ends", "R0 Y Y_1 12.5\n.ends")
+    (tmp_path / "abr_inv_1.spice").write_text(text)
+    with pytest.raises(Fo4Error, match="no resistive extraction" if wanted == "rc" else "no capacitance-only"):
+        fo4.simulate("abr_inv_1", TT, netlist=tmp_path / "abr_inv_1.spice", folder=tmp_path / "run", extraction=wanted)
+
+
+def test_report_names_its_extraction_and_refuses_a_mixed_pair(inverter):
+    assert fo4.first_line("fo4", [inverter]).endswith("on the c extraction.")
+    other = dataclasses.replace(inverter, extraction="rc")
+    for mixed in ([inverter, other], [other, inverter]):
+        with pytest.raises(Fo4Error, match="mix the extractions c and rc"):
+            fo4.first_line("fo4", mixed)
+
+
+def test_committed_references_name_their_extraction():
+    for process in ("tt", "ss"):
+        assert (ROOT / "runs" / f"fo4_{process}.txt").read_text().splitlines()[0].endswith("on the rc extraction.")
+        assert (ROOT / "runs" / f"fo4_{process}_c.txt").read_text().splitlines()[0].endswith("on the c extraction.")

@@ -182,3 +182,21 @@ def test_netlist_gives_devices_and_parasitics(tmp_path):
     assert found.devices[0].settings["w"] == pytest.approx(0.42)
     assert found.capacitors == (("Cw0", ("A", "VGND"), pytest.approx(39.74e-18)),)
     assert found.resistors == (("R0", ("n1", "VPWR"), 12.5),)
+
+
+@pytest.mark.parametrize("resistors, wanted, message", [(0, "rc", "has no resistor, so it is no resistive extraction"),
+                                                        (1, "c", "has 1 resistors, so it is no capacitance-only")])
+def test_netlist_of_the_other_extraction_is_refused(tmp_path, resistors, wanted, message):
+    text = INVERTER if resistors else INVERTER.replace("X0 Y A n1", "X0 Y A VPWR").replace("R0 n1 VPWR 12.5\n", "")
+    read = spice.read_netlist(netlist(tmp_path, text), "abr_inv_1")
+    with pytest.raises(SpiceError, match=message):
+        spice.extraction_of(read, wanted)
+    assert spice.extraction_of(read, "rc" if resistors else "c") is read
+
+
+def test_unknown_extraction_is_refused(tmp_path):
+    read = spice.read_netlist(netlist(tmp_path, INVERTER), "abr_inv_1")
+    with pytest.raises(SpiceError, match="extraction 'lc' is none of c, rc"):
+        spice.extraction_of(read, "lc")
+    with pytest.raises(SpiceError, match="extraction 'lc' is none of c, rc"):
+        spice.extracted("abr_inv_1", "lc")
