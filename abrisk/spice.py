@@ -130,7 +130,7 @@ def corner(name, limits=LIMITS):
 def extracted(cell, extraction="c"):
     if extraction not in EXTRACTIONS:
         raise SpiceError(f"extraction '{extraction}' is none of {', '.join(EXTRACTIONS)}")
-    return EXTRACTIONS[extraction] / f"{cell}.spice"
+    return (EXTRACTED if extraction == "c" else EXTRACTED_RC) / f"{cell}.spice"
 
 
 def extraction_of(netlist, wanted):

@@ -5,7 +5,7 @@ import pytest
 
 from abrisk import carry, spice
 from abrisk.fo4 import Fo4Error
-from conftest import ROOT
+from conftest import approx, ROOT
 
 TT = "tt_025C_1v80"
 BOUND = carry.BOUND
@@ -51,7 +51,7 @@ def test_energy_agrees_with_switched_charge(ring, cell):
     assert off_by(result.energy / 2, result.estimate) > BOUND
 
     # supply energy and VPWR charge times VDD are one quantity measured two ways
-    assert result.energy_supply == pytest.approx(result.charge_supply * result.corner.vdd, rel=1e-3)
+    assert result.energy_supply == approx(result.charge_supply * result.corner.vdd, rel=1e-3)
 
 
 def levels(result):

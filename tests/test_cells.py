@@ -3,6 +3,7 @@ import pytest
 
 from cells import abr_inv
 from tech import TechError
+from conftest import approx
 
 
 def shapes(path, layer, datatype):
@@ -56,7 +57,7 @@ def test_inverter_4_carries_four_unit_widths(tmp_path):
     abr_inv.main(["--drive", "4", "--out", str(tmp_path)])
     for gates in gate_widths(tmp_path / "abr_inv_4.gds"):
         assert len(gates) == 3
-        assert sum(gates) == pytest.approx(4 * 0.42)
+        assert sum(gates) == approx(4 * 0.42)
 
 
 def test_clock_buffer_builds(tmp_path):
@@ -65,7 +66,7 @@ def test_clock_buffer_builds(tmp_path):
     cell = gdstk.read_gds(str(tmp_path / "abr_clkbuf_8.gds")).top_level()[0]
     assert sorted(label.text for label in cell.labels) == ["A", "VGND", "VGND", "VNB", "VPB", "VPWR", "X"]
     widths = sorted(sum(gates) for gates in gate_widths(tmp_path / "abr_clkbuf_8.gds"))
-    assert widths == pytest.approx(sorted([3 * 0.42, 3 * 1.0, 8 * 0.55, 8 * 1.0]))
+    assert widths == approx(sorted([3 * 0.42, 3 * 1.0, 8 * 0.55, 8 * 1.0]))
 
 
 def test_undrawn_clock_buffer_fails():

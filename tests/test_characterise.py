@@ -6,7 +6,7 @@ from abrisk import characterise as ch
 from abrisk.liberty import LibertyError, read
 from abrisk.library import LibraryError, cell
 from abrisk.logic import Function, FunctionError, arcs, sense
-from conftest import ROOT
+from conftest import approx, ROOT
 
 CASES = ROOT / "tests/cases"
 
@@ -63,16 +63,16 @@ def test_slowest_of_nothing_fails():
 
 def test_load_index_ends_at_the_slew_limit():
     limit = 1.5e-9
-    assert ch.load_top([5e-3, 2e-2, 8e-2], [0.3e-9, 1.0e-9, 1.5e-9], limit) == pytest.approx(8e-2)
+    assert ch.load_top([5e-3, 2e-2, 8e-2], [0.3e-9, 1.0e-9, 1.5e-9], limit) == approx(8e-2)
     just_past = ch.load_top([5e-3, 2e-2, 8e-2], [0.3e-9, 1.0e-9, 1.5001e-9], limit)
     assert just_past < 8e-2
     index = ch.load_index(just_past * 1e12 / 1e12)
-    assert index[0] == ch.LOAD_FLOOR and index[-1] == pytest.approx(just_past, rel=1e-3)
+    assert index[0] == ch.LOAD_FLOOR and index[-1] == approx(just_past, rel=1e-3)
     assert all(low < high for low, high in zip(index, index[1:]))
 
 
 def test_load_index_extends_past_the_probes():
-    assert ch.load_top([5e-3, 2e-2], [0.3e-9, 0.6e-9], 1.5e-9) == pytest.approx(6.5e-2)
+    assert ch.load_top([5e-3, 2e-2], [0.3e-9, 0.6e-9], 1.5e-9) == approx(6.5e-2)
 
 
 def test_load_limit_already_passed_fails():

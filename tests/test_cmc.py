@@ -8,6 +8,7 @@ from abrisk import layout_figures
 from cells import abr_fa_cmc, cmc_grid, schematic
 from cells.adder_rows import Row
 from tech import Tech, TechError
+from conftest import approx
 
 
 def gates_by_row(path):
@@ -47,7 +48,7 @@ def test_fingers_carry_the_width(tmp_path, k_c1, k_c2):
         assert len(rows[key]) % 5 == 0 and len(set(rows[key])) == 1
         assert 5 * k * 0.42 - 1e-6 <= sum(rows[key]) < 1.01 * 5 * k * 0.42
         assert max(rows[key]) <= limit and min(rows[key]) >= 0.42
-    assert rows["sum_n"] == pytest.approx([0.42] * 7) and rows["sum_p"] == pytest.approx([0.42] * 7)
+    assert rows["sum_n"] == approx([0.42] * 7) and rows["sum_p"] == approx([0.42] * 7)
 
 
 SPLITS = [(650, 650, [650]), (655, 650, []), (840, 650, [420, 420]), (2310, 650, [580] * 4),

@@ -7,6 +7,7 @@ import pytest
 
 from abrisk import layout_figures
 from tech import Tech
+from conftest import approx
 
 CASES = pathlib.Path(__file__).parent / "cases" / "figures" / "make_cases.py"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
@@ -27,41 +28,41 @@ def measure(cases, name):
 
 def test_straight_gate(cases):
     figures = measure(cases, "straight_gate")
-    assert figures.area == pytest.approx(1.38 * 5.44)
-    assert figures.gate_width == pytest.approx(0.6)
-    assert figures.density == pytest.approx(0.6 / (1.38 * 5.44))
-    assert figures.longest.run == pytest.approx(1.18)
+    assert figures.area == approx(1.38 * 5.44)
+    assert figures.gate_width == approx(0.6)
+    assert figures.density == approx(0.6 / (1.38 * 5.44))
+    assert figures.longest.run == approx(1.18)
 
 
 def test_width_is_measured_across_the_channel(cases):
     figures = measure(cases, "turned_gate")
-    assert figures.gate_width == pytest.approx(0.6)
-    assert figures.longest.run == pytest.approx(1.18)
+    assert figures.gate_width == approx(0.6)
+    assert figures.longest.run == approx(1.18)
 
 
 @pytest.mark.parametrize("name, x", [("long_gate_left", 0.69), ("long_gate_right", 2.07)])
 def test_longest_run_is_found_in_either_order(cases, name, x):
     figures = measure(cases, name)
-    assert sorted(gate.run for gate in figures.gates) == pytest.approx([1.18, 1.48])
-    assert figures.longest.run == pytest.approx(1.48)
-    assert figures.longest.x == pytest.approx(x)
+    assert sorted(gate.run for gate in figures.gates) == approx([1.18, 1.48])
+    assert figures.longest.run == approx(1.48)
+    assert figures.longest.x == approx(x)
 
 
 @pytest.mark.parametrize("name, run, past", [("run_at_limit", 2.7, False), ("run_past_limit", 2.705, True)])
 def test_run_limit(cases, name, run, past):
     figures = measure(cases, name)
-    assert figures.longest.run == pytest.approx(run)
+    assert figures.longest.run == approx(run)
     assert bool(figures.over(LIMIT)) == past
 
 
 def test_a_column_shared_by_both_halves_is_left_out_of_the_limit(cases):
     shared = measure(cases, "shared_column")
     assert [gate.shared for gate in shared.gates] == [True, True]
-    assert shared.longest.run == pytest.approx(3.29)
+    assert shared.longest.run == approx(3.29)
     assert shared.over(LIMIT) == []
     hanging = measure(cases, "hanging_gate")
-    assert hanging.longest.run == pytest.approx(3.29)
-    assert [gate.run for gate in hanging.over(LIMIT)] == pytest.approx([3.29])
+    assert hanging.longest.run == approx(3.29)
+    assert [gate.run for gate in hanging.over(LIMIT)] == approx([3.29])
 
 
 @pytest.mark.parametrize("name, message", [
@@ -87,7 +88,7 @@ def test_kit_inverter_agrees_with_its_drawn_coordinates():
     # sky130_fd_sc_hd__inv_1: licon 0.40 to 0.57 x 1.075 to 1.245 on a pad left of the line x = 0.60 to 0.75;
     # diffusion 0.235 to 0.885 (nMOS) and 1.485 to 2.485 (pMOS) from x = 0.34 to 1.01, in 1.38 x 2.72 um
     figures = layout_figures.measure(KIT, "sky130_fd_sc_hd__inv_1", "outline")
-    assert figures.area == pytest.approx(1.38 * 2.72)
-    assert figures.gate_width == pytest.approx(0.65 + 1.0)
+    assert figures.area == approx(1.38 * 2.72)
+    assert figures.gate_width == approx(0.65 + 1.0)
     # to the far corner of the pMOS gate: 1.24 um up and 0.18 um across, the crossing counted in diagonal steps
     assert figures.longest.run == pytest.approx(2.485 - 1.245 - 0.18 + 0.18 * math.sqrt(2), abs=1e-6)

@@ -6,7 +6,7 @@ import pytest
 
 from abrisk.liberty import read
 from cells import specify
-from conftest import ROOT
+from conftest import approx, ROOT
 
 VDD = 1.8
 ROW, COLUMN = specify.ENTRY
@@ -76,8 +76,8 @@ def test_specify_delays_are_the_table_entry(liberty):
 
 
 def test_specify_entry_against_a_second_simulation(liberty, second):
-    assert liberty["Y"]["A"]["cell_rise"][2][ROW][COLUMN] * 1e-9 == pytest.approx(second["rise"], rel=0.05)
-    assert liberty["Y"]["A"]["cell_fall"][2][ROW][COLUMN] * 1e-9 == pytest.approx(second["fall"], rel=0.05)
+    assert liberty["Y"]["A"]["cell_rise"][2][ROW][COLUMN] * 1e-9 == approx(second["rise"], rel=0.05)
+    assert liberty["Y"]["A"]["cell_fall"][2][ROW][COLUMN] * 1e-9 == approx(second["fall"], rel=0.05)
 
 
 def test_energy_per_edge_against_a_second_simulation(liberty, second):
@@ -92,4 +92,4 @@ def test_energy_per_edge_against_a_second_simulation(liberty, second):
 
 
 def test_leakage_against_a_second_simulation(liberty, second):
-    assert liberty["leakage"]["!A"] * 1e-9 == pytest.approx(second["leak_low"], rel=0.02)
+    assert liberty["leakage"]["!A"] * 1e-9 == approx(second["leak_low"], rel=0.02)

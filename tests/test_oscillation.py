@@ -7,7 +7,7 @@ import pytest
 from abrisk import oscillation, spice
 from abrisk.oscillation import OscillationError
 from abrisk.structures import STRUCTURES
-from conftest import ROOT
+from conftest import approx, ROOT
 
 VDD = 1.8
 PERIOD = 15.5e-9
@@ -34,23 +34,23 @@ def lines(times, values):
 
 def test_square_wave_passes():
     figures = oscillation.measure(text(*square()), VDD)
-    assert figures.period == pytest.approx(PERIOD, rel=1e-6)
-    assert figures.frequency == pytest.approx(1 / PERIOD, rel=1e-6)
-    assert figures.swing == pytest.approx(VDD, rel=1e-6)
+    assert figures.period == approx(PERIOD, rel=1e-6)
+    assert figures.frequency == approx(1 / PERIOD, rel=1e-6)
+    assert figures.swing == approx(VDD, rel=1e-6)
     assert figures.spread == pytest.approx(0, abs=1e-15)
 
 
 def test_spread_is_the_gap_between_half_periods():
     figures = oscillation.measure(text(*square(high=0.52)), VDD)
-    assert figures.period == pytest.approx(PERIOD, rel=1e-6)
-    assert figures.spread == pytest.approx(0.04 * PERIOD, rel=1e-6)
+    assert figures.period == approx(PERIOD, rel=1e-6)
+    assert figures.spread == approx(0.04 * PERIOD, rel=1e-6)
 
 
 @pytest.mark.parametrize("share, passes", [(0.895, False), (0.905, True)])
 def test_swing_bound(share, passes):
     waveform = text(*square(share))
     if passes:
-        assert oscillation.measure(waveform, VDD).share == pytest.approx(share, rel=1e-6)
+        assert oscillation.measure(waveform, VDD).share == approx(share, rel=1e-6)
     else:
         with pytest.raises(OscillationError, match="does not oscillate: the swing .* 89.5 % of VDD"):
             oscillation.measure(waveform, VDD)
@@ -138,4 +138,4 @@ def test_ring_cmc31_oscillates_in_ngspice(ngspice_and_extracted_netlists):
     chosen, figures = oscillation.check("ring_cmc31", "tt")
     assert chosen.name == "tt_025C_1v80"
     assert figures.share >= oscillation.SWING
-    assert figures.period == pytest.approx(oscillation.expected_period(structure), rel=0.25)
+    assert figures.period == approx(oscillation.expected_period(structure), rel=0.25)

@@ -8,7 +8,7 @@ import pytest
 
 from abrisk import rings
 from abrisk.rings import Figures
-from conftest import ROOT
+from conftest import approx, ROOT
 
 TT, SS = rings.CORNERS
 UNITS = {figure: unit for figure, (_, unit) in rings.ROWS.items()}
@@ -82,9 +82,9 @@ def test_ratios_are_mirror_over_kit_fa(tmp_path):
     ratio = rings.ratios(rings.read_report(write(tmp_path)))
 
     # 600 MHz / 480 MHz, 25 ps / 32 ps and 3.0 fJ / 4.0 fJ at tt
-    assert ratio[TT].freq_mhz == pytest.approx(1.25)
-    assert ratio[TT].stage_ps == pytest.approx(0.78125)
-    assert ratio[TT].energy_fj == pytest.approx(0.75)
+    assert ratio[TT].freq_mhz == approx(1.25)
+    assert ratio[TT].stage_ps == approx(0.78125)
+    assert ratio[TT].energy_fj == approx(0.75)
 
     assert ratio[SS] == pytest.approx(Figures(360 / 320, 40 / 50, 2.4 / 3.0))
 
@@ -249,7 +249,7 @@ def carry_table(tmp_path, mean="20.0"):
 def test_ring_over_carry_ratio_at_its_bounds(carry_ps, passes):
     # ring_cmc31 has 25 ps at tt in the good report
     if passes:
-        assert rings.wire_ratio(GOOD, carry_ps) == pytest.approx(25.0 / carry_ps)
+        assert rings.wire_ratio(GOOD, carry_ps) == approx(25.0 / carry_ps)
     else:
         with pytest.raises(rings.RatioOutOfBounds, match="outside 1 to 1.5"):
             rings.wire_ratio(GOOD, carry_ps)

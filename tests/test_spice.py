@@ -2,6 +2,7 @@ import pytest
 
 from abrisk import spice
 from abrisk.spice import SpiceError
+from conftest import approx
 
 INVERTER = """\
 * small inverter
@@ -86,7 +87,7 @@ def test_missing_models_section_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("text, value", [("1.5p", 1.5e-12), ("2meg", 2e6), ("-3e-2", -0.03), (".5f", 5e-16)])
 def test_number_reads_scale_suffixes(text, value):
-    assert spice.number(text) == pytest.approx(value)
+    assert spice.number(text) == approx(value)
 
 
 def deck(tmp_path, control):
@@ -98,7 +99,7 @@ def deck(tmp_path, control):
 
 def test_run_gives_results_and_writes_its_log(tmp_path):
     values = spice.run(deck(tmp_path, ["op", "let half = v(b)", "echo RESULT half $&half"]), ["half"])
-    assert values["half"] == pytest.approx(0.5)
+    assert values["half"] == approx(0.5)
     assert "RESULT half" in (tmp_path / "deck.log").read_text()
 
 
@@ -179,8 +180,8 @@ def test_netlist_gives_devices_and_parasitics(tmp_path):
     assert [(device.name, device.terminals, device.model) for device in found.devices] == [
         ("X0", ("Y", "A", "n1", "VPB"), "sky130_fd_pr__pfet_01v8_hvt"),
         ("X1", ("Y", "A", "VGND", "VNB"), "sky130_fd_pr__nfet_01v8")]
-    assert found.devices[0].settings["w"] == pytest.approx(0.42)
-    assert found.capacitors == (("Cw0", ("A", "VGND"), pytest.approx(39.74e-18)),)
+    assert found.devices[0].settings["w"] == approx(0.42)
+    assert found.capacitors == (("Cw0", ("A", "VGND"), approx(39.74e-18)),)
     assert found.resistors == (("R0", ("n1", "VPWR"), 12.5),)
 
 

@@ -1,6 +1,7 @@
 import pytest
 
 from abrisk import structures as st
+from conftest import approx
 
 SIZES = {"abr_inv_1": (1.38, 5.44), "abr_inv_4": (2.3, 5.44), "abr_clkbuf_8": (5.06, 5.44), "abr_fa_cmc_1": (4.14, 5.44)}
 
@@ -28,7 +29,7 @@ def test_slot_after_every_stage():
     assert all(name.startswith("slot_") for name in names[0::2])
     for (name, cell, x, _), (_, _, following, _) in zip(placed, placed[1:]):
         width = st.SITE if name.startswith("slot_") else SIZES[cell][0]
-        assert following == pytest.approx(x + width)
+        assert following == approx(x + width)
 
 
 def test_long_stage_list_gets_tap_slots():

@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from abrisk import pattern, points, spice, sweep
+from conftest import approx
 
 WALK = pattern.eulerian()
 PAIRS = pattern.transitions(WALK)
@@ -76,9 +77,9 @@ def test_figures_take_the_worst_transition_and_the_ring_arc():
     delay[worst] = 350e-12
     delay[ring[0]], delay[ring[1]] = 240e-12, 260e-12
     found = sweep.figures(settled_values(lambda k: delay[k]), 0, WALK, STARTS, VDD)
-    assert found["delay"] == pytest.approx(350e-12)
-    assert found["ring_delay"] == pytest.approx(250e-12)
-    assert found["energy"] == pytest.approx(20e-15)
+    assert found["delay"] == approx(350e-12)
+    assert found["ring_delay"] == approx(250e-12)
+    assert found["energy"] == approx(20e-15)
 
 
 def test_input_that_arrives_after_the_carry_is_not_its_cause():
@@ -86,7 +87,7 @@ def test_input_that_arrives_after_the_carry_is_not_its_cause():
     index = next(k for k in pattern.carry_toggling(PAIRS) if sum(a != b for a, b in zip(*PAIRS[k])) == 3)
     changed = [name for bit, name in enumerate(pattern.INPUTS) if PAIRS[index][0][bit] != PAIRS[index][1][bit]]
     found = sweep.figures(settled_values(late={(index, changed[0])}), 0, WALK, STARTS, VDD)
-    assert found["delays"][index] == pytest.approx(200e-12)
+    assert found["delays"][index] == approx(200e-12)
 
 
 @pytest.mark.parametrize("early", [0, 1])
@@ -99,8 +100,8 @@ def test_carry_before_every_input_takes_the_earliest(early):
     values[f"{changed[early].lower()}_0_{index}"] = carry + 4e-12
     values[f"{changed[1 - early].lower()}_0_{index}"] = carry + 20e-12
     found = sweep.figures(values, 0, WALK, STARTS, VDD)
-    assert found["delays"][index] == pytest.approx(-4e-12)
-    assert found["delay"] == pytest.approx(200e-12)
+    assert found["delays"][index] == approx(-4e-12)
+    assert found["delay"] == approx(200e-12)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.099, True), (0.101, False)])
@@ -205,7 +206,7 @@ def test_reference_is_the_fo4_row_of_abr_inv_1(tmp_path):
     path = tmp_path / "fo4.txt"
     path.write_text(fo4_text("tt_025C_1v80"))
     found = sweep.reference(TT, path)
-    assert (found.delay, found.energy) == (pytest.approx(115.2e-12), pytest.approx(11.09e-15))
+    assert (found.delay, found.energy) == (approx(115.2e-12), approx(11.09e-15))
 
 
 def test_ss_sweep_takes_the_ss_reference():
@@ -277,9 +278,9 @@ def test_table_rows_put_delay_under_d_and_energy_under_e():
                (1.0, 1.0): {"delay": 400e-12, "energy": 20e-15, "ring_delay": 250e-12, "static": 1e-9}}
     rows = sweep.table_rows(results, {(1.0, 1.0): 20.0, (2.0, 1.0): 45.0}, 100e-12, 10e-15)
     assert [row.k for row in rows] == [(1.0, 1.0), (2.0, 1.0)]
-    assert (rows[0].d, rows[0].e, rows[0].ring_d) == (pytest.approx(4.0), pytest.approx(2.0), pytest.approx(2.5))
-    assert (rows[1].delay, rows[1].energy, rows[1].area) == (pytest.approx(300.0), pytest.approx(30.0), 45.0)
-    assert (rows[0].static_power, rows[1].static_power) == (pytest.approx(1.0), pytest.approx(3.0))
+    assert (rows[0].d, rows[0].e, rows[0].ring_d) == (approx(4.0), approx(2.0), approx(2.5))
+    assert (rows[1].delay, rows[1].energy, rows[1].area) == (approx(300.0), approx(30.0), 45.0)
+    assert (rows[0].static_power, rows[1].static_power) == (approx(1.0), approx(3.0))
 
 
 @pytest.mark.parametrize("scale, agrees", [(1.0099, True), (1.0101, False), (0.9899, False)])
@@ -312,25 +313,25 @@ def test_library_point_agrees_with_decks_of_its_own(tmp_path):
     worst = max(found["delays"], key=found["delays"].get)
     before, after = PAIRS[worst]
     alone = sweep.single(point, TT, before, after, tmp_path / "single")
-    assert alone["delay"] == pytest.approx(found["delay"], rel=0.03)
+    assert alone["delay"] == approx(found["delay"], rel=0.03)
     assert 0.7 <= found["statics"][worst] / alone["static"] <= 1.4
-    assert found["ring_delay"] == pytest.approx(rings.carry_delay() / sweep.PS, rel=0.02)
+    assert found["ring_delay"] == approx(rings.carry_delay() / sweep.PS, rel=0.02)
 
 
 def test_static_power_over_the_window_is_taken_out_of_the_energy():
     # unequal static power in every state
     found = sweep.figures(settled_values(static=lambda index: (index % 8 + 1) * 1e-7), 0, WALK, STARTS, VDD)
-    assert found["energy"] == pytest.approx(20e-15)
-    assert found["static"] == pytest.approx(sum((index % 8 + 1) * 1e-7 for index in range(56)) / 56)
-    assert found["input_energy"] == pytest.approx(0.4e-15)
+    assert found["energy"] == approx(20e-15)
+    assert found["static"] == approx(sum((index % 8 + 1) * 1e-7 for index in range(56)) / 56)
+    assert found["input_energy"] == approx(0.4e-15)
 
 
 def test_static_power_is_the_mean_over_the_rest_of_the_step():
     values = settled_values()
     values["energy_0_rest_5"] = 3e-9 * (sweep.STEP - sweep.WINDOW)
     found = sweep.figures(values, 0, WALK, STARTS, VDD)
-    assert found["statics"][5] == pytest.approx(3e-9)
-    assert found["energy"] == pytest.approx(20e-15 - 3e-9 * sweep.WINDOW / 56)
+    assert found["statics"][5] == approx(3e-9)
+    assert found["energy"] == approx(20e-15 - 3e-9 * sweep.WINDOW / 56)
 
 
 @pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
@@ -424,7 +425,7 @@ def test_missing_garbled_or_other_record_is_not_cached(tmp_path, text):
 def test_record_of_the_same_digest_is_cached(tmp_path):
     record = tmp_path / "point.json"
     record.write_text(record_text())
-    assert sweep.cached(record, "wanted")["measures"]["energy_0_window_0"] == pytest.approx(20e-15)
+    assert sweep.cached(record, "wanted")["measures"]["energy_0_window_0"] == approx(20e-15)
 
 
 @pytest.fixture
@@ -456,7 +457,7 @@ def test_cached_point_is_simulated_again_after_its_netlist_changes(tmp_path, fak
     fake_runs["width"] = 0.43
     rows, ref = sweep.run(chosen, jobs=1, folder=tmp_path)
     assert fake_runs["simulated"] == ["abr_fa_cmc_1", "abr_fa_cmc_1"]
-    assert rows[0].delay == pytest.approx(200.0) and ref.corner == "tt_025C_1v80"
+    assert rows[0].delay == approx(200.0) and ref.corner == "tt_025C_1v80"
     # the extracted netlists stay in the sweep's folder
     assert (tmp_path / "extracted" / "abr_fa_cmc_1.spice").is_file()
 
@@ -616,7 +617,7 @@ def test_doubling_the_step_moves_e_by_less_than_a_percent(tmp_path):
     short, _ = sweep.run(chosen, folder=tmp_path, step=sweep.STEP)
     long, _ = sweep.run(chosen, folder=tmp_path, step=2 * sweep.STEP)
     for before, after in zip(short, long):
-        assert after.energy == pytest.approx(before.energy, rel=0.01)
+        assert after.energy == approx(before.energy, rel=0.01)
 
 
 def test_cached_measures_take_the_figures_code_of_the_run(tmp_path, fake_runs):
@@ -647,8 +648,8 @@ def test_cached_measures_take_the_figures_code_of_the_run(tmp_path, fake_runs):
     copy.extract, copy.simulate = sweep.extract, refuse
     again, _ = copy.run([(1.0, 1.0)], jobs=1, folder=folder)
     assert fake_runs["simulated"] == ["abr_fa_cmc_1"]
-    assert again[0].energy == pytest.approx(2 * first[0].energy)
-    assert again[0].delay == pytest.approx(first[0].delay)
+    assert again[0].energy == approx(2 * first[0].energy)
+    assert again[0].delay == approx(first[0].delay)
 
 
 def test_repeated_points_are_counted_once(tmp_path, fake_runs, capsys):
@@ -713,7 +714,7 @@ def test_leakage_floor_agrees_with_the_liberty(tmp_path):
     assert len(found) == len(table) == 8
     for state, power in found.items():
         when = "&".join(("" if bit else "!") + name for bit, name in zip(state, pattern.INPUTS))
-        assert power == pytest.approx(table[when] * 1e-9, rel=0.02), when
+        assert power == approx(table[when] * 1e-9, rel=0.02), when
 
 
 def test_ctrl_c_prints_one_line_and_exits_130(tmp_path, monkeypatch, capsys):

@@ -239,25 +239,35 @@ With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44
 
 ## Sweep
 
-`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. The layouts, the extracted netlists, the decks and the cache all stay in the sweep's folder (`--folder`, `build/sweep/cmc` by default). Decks run side by side, one ngspice thread each (`--jobs`, the cores that the process may use by default), with a progress line as each deck ends and the largest points first.
+`python -m abrisk.sweep` (`make sweep-cmc` for the whole grid) generates every chosen point of the CMC grid with the stage-row generator, extracts it with `signoff extract` and `parasitics = "rc"` on a configuration of the points' own (`build/sweep/cmc/grid.toml`), simulates it in its test circuit and writes the points table. The layouts, the extracted netlists, the decks and the cache all stay in the sweep's folder (`--folder`, `build/sweep/cmc` by default). Decks run side by side, one ngspice thread each (`--jobs`, the cores that the process may use by default), with a progress line as each deck ends and the largest points first.
 
-Each point's figures are cached in `FOLDER/points/CORNER/` with a digest of its extracted netlist, its deck (the model lines and the content of every model file they load, the options, the step and the measures) and its reference D_ref and E_ref. Every run generates and extracts every chosen point again, and a record whose digest differs is simulated again, so a changed generator, deck or reference never leaves old figures beside new areas. A stopped run goes on where it stopped. The first line of the points table names the command and the digest of its reference, and `--compare` refuses a table whose reference differs from that of the corner it runs at. Every option is checked before anything is simulated. The sweep refuses an empty path, an `--out` that cannot be created or that is the table given to `--compare`, a `--folder` that is a file, and `--jobs` below 1. `--out` is opened for append to prove that it can be written, so a table already there is kept until the sweep ends.
+Each point's raw measures (its crossings, its settled levels and the energies of each transition, as ngspice reports them) are cached in `FOLDER/points/CORNER/` with a digest of its extracted netlist, its deck (the model lines and the content of every model file they load, the options, the step and the measures) and its reference D_ref and E_ref. Every run generates and extracts every chosen point again, and a record whose digest differs is simulated again, so a changed generator, deck or reference never leaves old figures beside new areas. D, E, the ring delay and the static power are worked out from the raw measures on every run, so a change of that code takes effect on a cached folder without a simulation. A record is written whole or not at all. Ctrl-C stops a sweep with one line and exit code 130, and the next run goes on where it stopped. A point given twice to `--points` is counted and simulated once.
+
+The first line of the points table names the command and its reference, with the reference's digest and extraction. `--compare` refuses a table whose reference differs from that of the corner it runs at, and it holds the area of each point to 0.01 um2 of the table's as well as d, e and ring_d to 1 %, because a changed area means that the table no longer describes the layout. Every option is checked before anything is simulated. The sweep refuses an empty path, an `--out` that cannot be created or that is the table given to `--compare`, a `--folder` that is a file, a table or FO4 reference that is not text, and `--jobs` below 1. `--out` is opened for append to prove that it can be written, so a table already there is kept until the sweep ends.
 
 The test circuit follows section IV-A of the comparison paper. The device under test is driven on A, B and CIN by the carry outputs of three driver copies, each with A = 1 and B = 0 so that it follows an ideal source on its CIN, and a 0 V source between each driver and its pin measures the input energy. Its carry output drives the CIN of a load copy and its sum output the A of another. The mirror adder inverts its carry, so its pins see the inverted data, and its carry output follows maj of the data again.
 
-The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 6 ns, with a 100 ps ramp on the ideal sources. A 3 ns step left a pin of K = (10, 1) at 1.27 V of 1.6 V at ss, because its driver copy charges a large input through one W_min pMOS stack, and 6 ns settles it. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition.
+The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 8 input states once each, as an Eulerian circuit from 000 that is the same on every run. Each transition lasts 20 ns, with a 100 ps ramp on the ideal sources. Its first 15 ns are the energy window and the last 5 ns the rest, over which the new state's static power is taken. A point fails when its carry or any of its pins has not settled within 10 % of VDD at the end of a transition (a 3 ns step left a pin of K = (10, 1) at 1.27 V of 1.6 V at ss, because its driver copy charges a large input through one W_min pMOS stack).
 
 | Figure | Definition |
 |---|---|
 | D | the largest, over the 32 carry-toggling transitions of Table 1, of the smallest 50 % to 50 % delay from an input that changed and crossed before the carry, to the carry |
-| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test over the pattern, less each state's static power times the step, divided by 56 |
-| static power | the net power into the same terminals at the end of each step (100 ps before the next transition starts), averaged over the 56 steps |
+| E | the energy into the supply (VPWR and VPB) and the three input pins of the device under test in the 15 ns window after each edge, less the new state's static power times the window, summed over the pattern and divided by 56 |
+| static power | the mean net power into the same terminals over the rest of each step (15 to 20 ns after the edge), averaged over the 56 steps |
 | ring delay | the mean of the two CIN transitions with A = 1 and B = 0 at the pins, the arc of a ring stage |
-| d, e, ring_d | D, E and the ring delay over D_ref and E_ref, the FO4 delay and switching energy of abr_inv_1 at the sweep's corner: 115.2 ps and 11.09 fJ at tt (`runs/fo4_tt.txt`), 195.2 ps and 8.62 fJ at ss (`runs/fo4_ss.txt`) |
+| d, e, ring_d | D, E and the ring delay over D_ref and E_ref, the FO4 delay and switching energy of the resistive abr_inv_1 at the sweep's corner (`runs/fo4_tt.txt` and `runs/fo4_ss.txt`, FO4 delay and switching energy below) |
 
-The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. The net power into the device under test is a node of the deck, and it is read at the end of each step. The sweep refuses a point whose energy is not positive once the static term is out. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner, and the sweep refuses a corner without one, a table made at another corner, and a D_ref or E_ref that is not a positive finite number.
+The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. An operating point is no substitute, because such a node settles slowly, so `abrisk.sweep.leakage` gives the operating point of each state only as the floor that the static power settles towards. The mirror adder draws no lasting current, and its static power is the tail of the transition. A static power below -2 nW, past the noise of the deck, and an energy that is not positive once the static term is out stop the sweep before any table is written, with the point and the state named. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner on both extractions, and the sweep refuses a corner without one, a table made at another corner or on the capacitance-only extraction, and a D_ref or E_ref that is not a positive finite number. It refuses a point's netlist without resistors as well.
 
-The mirror adder draws no lasting current, and what the power node reads at the end of a step is the tail of the transition, which still falls. At (1, 1) the mean is 13.1 nW after 6 ns and 5.95 nW after 12 ns, while the cell's leakage in the tt Liberty averages 0.028 nW over its eight states. Taking that tail out lowers E by 0.4 %. Doubling the step moved E by +0.32 % at (1, 1) and +0.36 % at (4.5, 9.5), against +0.28 % and +0.29 % without the static term. These figures were printed by `abrisk.sweep.run` at steps of 6 and 12 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on commit "Sweep: digest of netlist, deck and reference on every cached point; ...". The test holds the move below 1 %.
+A window of 6 ns, the step of the earlier decks, was too short on the resistive netlist. At K = (4.5, 9.5) and tt the mean power 6 to 8 ns after an edge came out as low as -92 nW in the sweep's deck against +7 nW in a deck with a 20 ps largest step, because a 1 ns step does not follow a tail that still moves. From 15 ns on, the sweep's deck and a deck with a 100 ps largest step agree within 1.8 nW on every state of (4.5, 9.5) and (10, 10), and within 0.02 % in E. The rc netlists of both points were simulated at ss with a 30 ns step as well, and the mean power 15 to 17 ns after each edge is above -1.2 nW on every state. These figures were printed by scripts that ran the sweep's own deck with its largest step or step changed, on the sources of commit "Resistive extraction of the library cells and of the kit cells measured beside them, in a configuration that signoff extract reads; ...".
+
+| Figure at tt, capacitance-only netlist of abr_fa_cmc_1 | Value |
+|---|---|
+| static power over the 56 states | 1.8 to 9.5 nW, mean 4.0 nW |
+| operating point of each state | 0.023 to 0.035 nW, within 0.01 % of the leakage of the tt Liberty |
+| E with the 20 ns step, and its move at a 40 ns step | 17.864 fJ, +0.15 % (and +0.10 % at (10, 10)) |
+
+The first two rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.evaluate` and `abrisk.sweep.leakage`, and the third by `abrisk.sweep.run` at steps of 20 and 40 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on the same sources before the sweep took the resistive extraction. The test holds the move below 1 % at (1, 1) and (10, 10).
 
 An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived. A slow input on a strong stack can still switch the carry before it reaches half of VDD (K = (10, 1.5), where A and B rise together and the carry falls 3.7 ps before A crosses). Such a transition takes its delay from the earliest input, which is negative and never sets D.
 
@@ -265,7 +275,7 @@ An input that crosses after the carry has switched did not cause it, so it is le
 
 A deck loads the continuous device models of the kit's section for the corner (`spice.device_models`), as the kit's combined library does, and leaves out its legacy discrete models, which the extracted cells do not use. Loading the whole library took about 5.5 s of each process, for an operating point of one resistor. A device from the left-out files is an unknown subcircuit and fails the deck.
 
-ngspice keeps only the vectors that the measures read. The energy is integrated on a 1 F capacitor fed by a behavioural source that carries the net power, so it uses the simulator's own time steps. Crossings are reported as times after the start of their transition, because ngspice prints six digits and a time late in the pattern would keep only whole picoseconds.
+ngspice keeps only the vectors that the measures read. The energy of each window is read off a 1 F capacitor fed by a behavioural source that carries the net power, so it uses the simulator's own time steps. ngspice rounds a `find` measure to six digits, which would leave the energy of a 5 ns rest in steps of about 1e-18 J (0.2 nW), so the rest is integrated on its own with an `integ` measure of the saved power. Crossings are reported as times after the start of their transition, because ngspice prints six digits and a time late in the pattern would keep only whole picoseconds.
 
 The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. With a largest step of 200 ps D moved from 401.6 to 418.4 ps at K = (1, 1). A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. The decks of commit "Design review rows of the sweep budget and the CI of Release 1; pending reason of the sweep" were run again by a script that changed only their options, largest step, model lines and energy measure.
 
