@@ -201,7 +201,7 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-pytest: setup
+pytest: setup $(EXTRACTED_RC)
 	$(PY) -m pytest -q tests
 
 test: signoff pending rings-table pytest sweep-check

@@ -10,6 +10,12 @@ from .spice import ROOT
 POINT = (1.0, 1.0)
 CORNER = "tt_025C_1v80"
 FOLDER = ROOT / "build" / "energy_check"
+# netlists of each extraction, and the target that writes them
+EXTRACTIONS = {"c": (spice.EXTRACTED, "make extract"), "rc": (ROOT / "build" / "extracted_rc", "make extract-rc")}
+DESCRIPTIONS = {"c": "capacitance-only", "rc": "resistive"}
+EXTRACTION = "rc"
+# Magic names the pieces of a net that resistors split NAME__PIECE and keeps NAME as one of them
+PIECE = "__"
 EPS0 = 8.8541878128e-12
 MICRON = 1e-6
 FF, FJ = 1e15, 1e15
@@ -92,6 +98,7 @@ class Estimate:
 @dataclass(frozen=True)
 class Check:
     cell: str
+    extraction: str
     corner: spice.Corner
     energy: float
     input_energy: float
@@ -114,23 +121,79 @@ class Check:
 
 
 def read_elements(path, cell):
-    """Transistors and capacitors (name, nodes, F) of subckt cell in an extracted netlist."""
+    """Transistors and capacitors (name, nodes, F) of subckt cell in an extracted netlist, on its merged nets."""
     with spice.errors_as(EnergyCheckError):
         return elements(spice.read_netlist(path, cell))
 
 
+def merged(netlist):
+    """Net of every node, where the nodes that resistors join form one net. A net is named by one of its own
+    nodes, so a probe can reach it as a node of the netlist: its port, else the node whose name every other
+    node of the net extends as NAME__PIECE (the net's name, which Magic keeps), else its first node in sorted
+    order."""
+    path, cell = netlist.path, netlist.cell
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for node in netlist.ports + netlist.internal:
+        root(node)
+    for element in netlist.devices:
+        for node in element.terminals:
+            root(node)
+    for _, nodes, _ in netlist.capacitors:
+        for node in nodes:
+            root(node)
+    for name, nodes, value in netlist.resistors:
+        if value <= 0:
+            raise EnergyCheckError(f"{path}: resistor {name} of {cell} is not positive")
+        first, second = (root(node) for node in nodes)
+        if first != second:
+            parent[max(first, second)] = min(first, second)
+
+    groups = {}
+    for node in parent:
+        groups.setdefault(root(node), []).append(node)
+    nets = {}
+    for members in groups.values():
+        ports = [port for port in netlist.ports if port in members]
+        if len(ports) > 1:
+            raise EnergyCheckError(f"{path}: resistors of {cell} join ports {', '.join(ports[:-1])} and "
+                                   f"{ports[-1]}, which the estimate would short")
+        kept = [node for node in members
+                if all(other == node or other.startswith(node + PIECE) for other in members)]
+        name = (ports or kept or sorted(members))[0]
+        nets.update(dict.fromkeys(members, name))
+    return nets
+
+
+def internal(netlist):
+    """Merged nets of the cell that hold no port, in the order the netlist first names them."""
+    nets = merged(netlist)
+    return list(dict.fromkeys(nets[node] for node in netlist.internal if nets[node] not in netlist.ports))
+
+
 def elements(netlist):
     path, cell = netlist.path, netlist.cell
-    if netlist.resistors:
-        raise EnergyCheckError(f"{path}: {cell} has resistors, which split a net that the estimate takes as one node")
-    devices = [transistor(device, path) for device in netlist.devices]
+    nets = merged(netlist)
+    devices = [transistor(device, path, nets) for device in netlist.devices]
+    capacitors = []
     for name, nodes, value in netlist.capacitors:
         if value < 0:
             raise EnergyCheckError(f"{path}: capacitor {name} of {cell} is negative")
-    return devices, list(netlist.capacitors)
+        ends = tuple(nets[node] for node in nodes)
+        # a capacitor within one net holds no charge that the net's swing switches
+        if ends[0] != ends[1]:
+            capacitors.append((name, ends, value))
+    return devices, capacitors
 
 
-def transistor(device, path):
+def transistor(device, path, nets):
     if len(device.terminals) != 4:
         raise EnergyCheckError(f"{path}: transistor {device.name} has {len(device.terminals)} terminals, not drain, "
                                f"gate, source and bulk")
@@ -139,7 +202,7 @@ def transistor(device, path):
         raise EnergyCheckError(f"{path}: transistor {device.name} lacks {', '.join(missing)}")
     if device.settings["w"] <= 0 or device.settings["l"] <= 0:
         raise EnergyCheckError(f"{path}: transistor {device.name} has no positive w and l")
-    return Device(device.name, *device.terminals, device.model, device.settings)
+    return Device(device.name, *(nets[node] for node in device.terminals), device.model, device.settings)
 
 
 def constants(devices, corner):
@@ -225,19 +288,29 @@ def estimate(capacitances, levels, vdd, count):
 
 
 def probes(netlist):
-    """Deck nets of the internal nets and outputs of the device under test, keyed by the cell's net. The input pins
-    are left out because the driver copies charge them; their net energy is measured in the deck and taken out of
-    E before the comparison."""
+    """Deck nets of the internal nets and outputs of the device under test, keyed by the cell's merged net, whose
+    name is one of its nodes. The input pins are left out because the driver copies charge them;
+    their net energy is measured in the deck and taken out of E before the comparison."""
     missing = [port for port in OUTPUTS if port not in netlist.ports]
     if missing:
         raise EnergyCheckError(f"{netlist.path}: {netlist.cell} has no port {', '.join(missing)}")
-    return {net: f"{DUT}.{net}" for net in netlist.internal} | OUTPUTS
+    return {net: f"{DUT}.{net}" for net in internal(netlist)} | OUTPUTS
 
 
-def check(cell=None, corner_name=CORNER, folder=FOLDER, netlist_path=None):
-    """Simulated E of one point against E_est of its netlist."""
+def netlist_of(cell, extraction):
+    if extraction not in EXTRACTIONS:
+        raise EnergyCheckError(f"unknown extraction '{extraction}', not one of {', '.join(sorted(EXTRACTIONS))}")
+    folder, target = EXTRACTIONS[extraction]
+    path = folder / f"{cell}.spice"
+    if not path.is_file():
+        raise EnergyCheckError(f"{DESCRIPTIONS[extraction]} netlist of {cell} is missing at {path}; run '{target}'")
+    return path
+
+
+def check(cell=None, corner_name=CORNER, folder=FOLDER, extraction=EXTRACTION):
+    """Simulated E of one point against E_est, both on the point's netlist of the extraction."""
     cell = cell or sweep.abr_fa_cmc.name_of(*POINT)
-    path = pathlib.Path(netlist_path or spice.extracted(cell))
+    path = netlist_of(cell, extraction)
     with spice.errors_as(EnergyCheckError):
         corner = spice.corner(corner_name)
         netlist = spice.read_netlist(path, cell)
@@ -251,7 +324,8 @@ def check(cell=None, corner_name=CORNER, folder=FOLDER, netlist_path=None):
     # levels and energy from one sweep deck
     walk = pattern.eulerian()
     starts = sweep.schedule(walk)
-    say(f"simulating {cell} at {corner.name} with {len(nets)} nets probed")
+    say(f"simulating {cell} at {corner.name} on its {DESCRIPTIONS[extraction]} netlist {path} with {len(nets)} "
+        f"nets probed")
     with spice.errors_as(EnergyCheckError):
         deck, expected = sweep.deck([sweep.Point(cell, path, netlist.ports)], corner, folder, walk,
                                     list(nets.values()))
@@ -260,7 +334,7 @@ def check(cell=None, corner_name=CORNER, folder=FOLDER, netlist_path=None):
     levels = {net: [values[f"probe_{number}_{index}"] for index in range(len(starts))]
               for number, net in enumerate(nets)}
     result = estimate({net: value.total for net, value in terms.items()}, levels, corner.vdd, len(starts))
-    return Check(cell, corner, figures["energy"], figures["input_energy"], result, terms, levels)
+    return Check(cell, extraction, corner, figures["energy"], figures["input_energy"], result, terms, levels)
 
 
 def say(text):
@@ -271,13 +345,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abrisk.energy_check",
                                      description="energy of the sweep against C_sw VDD^2 / 2 of the switched nets")
     parser.add_argument("--folder", default=FOLDER, type=pathlib.Path)
+    parser.add_argument("--extraction", default=EXTRACTION, choices=sorted(EXTRACTIONS),
+                        help=f"capacitance-only (c) or resistive (rc) netlist; default {EXTRACTION}")
     args = parser.parse_args(argv)
     try:
-        found = check(folder=args.folder)
+        found = check(folder=args.folder, extraction=args.extraction)
     except spice.SpiceError as error:
         sys.exit(f"energy check: {error}")
-    say(f"{found.cell} at {found.corner.name}: E {found.energy * FJ:.3f} fJ, of which the input pins take "
-        f"{found.input_energy * FJ:.3f} fJ ({found.input_share:.1%}) and the supply {found.supplied * FJ:.3f} fJ")
+    say(f"{found.cell} at {found.corner.name}, {DESCRIPTIONS[found.extraction]} extraction: "
+        f"E {found.energy * FJ:.3f} fJ, of which the input pins take {found.input_energy * FJ:.3f} fJ "
+        f"({found.input_share:.1%}) and the supply {found.supplied * FJ:.3f} fJ")
     say(f"E_est {found.estimate.energy * FJ:.3f} fJ, C_sw {found.estimate.switched * FF:.3f} fF, "
         f"supplied E / E_est {found.ratio:.3f}")
     largest = sorted(found.estimate.shares.items(), key=lambda item: -item[1])[:3]
