@@ -370,12 +370,16 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
 | sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
 | sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.6 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
-| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets, with E less its input pins' share (17.52 against 16.92 fJ at tt, C_sw = 10.45 fF, ratio within 0.7 to 1.4) | `tests/test_energy_check.py` |
+| sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets, with E less its input pins' share, on the resistive netlist (17.60 against 17.01 fJ at tt, C_sw = 10.50 fF, ratio within 0.7 to 1.4) | `tests/test_energy_check.py` |
 | sweep static power of abr_fa_cmc_1 | the power at the end of the same step in the one-transition deck of its worst transition (10.17 against 11.12 nW at tt, ratio within 0.7 to 1.4) | `tests/test_sweep.py` |
 
-The delay and ring-delay rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows". The energy and static power rows were printed by `python -m abrisk.energy_check` and by the same functions on commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; ...", whose abr_fa_cmc_1 has its pins on the track crossings. The tests hold each to the bounds in the table.
+The delay and ring-delay rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows". The static power row was printed by the same functions on commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; ...", whose abr_fa_cmc_1 has its pins on the track crossings. The energy row was printed by `python -m abrisk.energy_check` on commit "Energy check on the resistive extraction: ...". The tests hold each to the bounds in the table.
 
-The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`). The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return over the closed walk all that they take, because their gates couple to nets that switch. The deck integrates their net energy on a second capacitor: 0.254 fJ of E = 17.775 fJ at (1, 1), which is 1.4 %, and 1.56 fJ of 55.00 fJ at (4.5, 9.5), which is 2.8 % (`python -m abrisk.energy_check` and the sweep's record of the same commit as the table). On the layouts before the pins moved, integrating the saved pin voltages and currents of the same deck at (1, 1) gave 0.242 fJ against the capacitor's 0.245 fJ. E_est counts only what the supply gives, so the check compares E less the input pins' share with it: 17.521 fJ against 16.921 fJ, a ratio of 1.035 within the bounds of 0.7 to 1.4. The estimate leaves out short-circuit current.
+The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`).
+
+The check reads the resistive netlist in `build/extracted_rc` by default, because the figure is set beside silicon, and the capacitance-only netlist in `build/extracted` with `--extraction c`. The deck, with its driver and load copies, is built on the same netlist. The nodes that resistors join are merged into one net, and the devices and capacitors on any of its nodes count on that net. A capacitor with both ends in one net drops out. A net is named, and probed, at one of its own nodes: its port, else the node that Magic keeps under the net's name (every other node of the net is that name followed by `__`), else its first node in sorted order. Resistors that join two ports would short them in the estimate, so the check fails on them and names both ports. The tests hold the capacitance of each probed net of abr_fa_cmc_1, and its C_sw, on the two extractions within 5 % of each other.
+
+The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return over the closed walk all that they take, because their gates couple to nets that switch. The deck integrates their net energy on a second capacitor. On the resistive netlist they take 0.364 fJ of E = 17.966 fJ at (1, 1), which is 2.0 %, against 0.261 fJ of 17.864 fJ (1.5 %) on the capacitance-only one. At (4.5, 9.5) they take 1.56 fJ of 55.00 fJ, which is 2.8 %, in the sweep's record of commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; ...". On the layouts before the pins moved, integrating the saved pin voltages and currents of the same deck at (1, 1) gave 0.242 fJ against the capacitor's 0.245 fJ. E_est counts only what the supply gives, so the check compares E less the input pins' share with it. On the resistive netlist that is 17.602 fJ against 17.010 fJ (C_sw = 10.500 fF), a ratio of 1.035 within the bounds of 0.7 to 1.4, and the capacitance-only netlist gives 17.604 against 17.014 fJ (C_sw = 10.502 fF), a ratio of 1.035 as well. These figures were printed by `python -m abrisk.energy_check` and `python -m abrisk.energy_check --extraction c` on commit "Energy check on the resistive extraction: ...". The estimate leaves out short-circuit current.
 
 ## Listed misses
 
