@@ -206,7 +206,7 @@ The third turn changed the plan again: dense stage rows, the Release 2 circuits,
      - In state 001 the P node of LP is held low only through two pMOS and stalls at 0.76 V (tt), which draws a static current from the CIN driver through the cell to the A driver: 3.4 uA at (K_X, K_C) = (1, 1) and 54 uA at (1, 10). E then grows from 13.7 to 16.0 fJ at (1, 1) and from 250 to 330 fJ at (1, 10) when the step goes from 6 to 12 ns.
      - high
      - The static power of each state is measured at the end of its step and taken out of E times the step. The static power is a column of its own in the points table, and a test holds that doubling the step moves E by less than 1 % at a CMC point and at LP (1, 10).
-     - The sweep takes each state's static power out of E and writes it as the column ``static_power`` (``abrisk/sweep.py``). ``tests/test_sweep.py`` holds that doubling the step moves E by less than 1 % at the CMC points (1, 1) and (4.5, 9.5), and compares the static power at the end of a step with a deck of its own at (1, 1) (README, Sweep). The LP point needs abr_fa_lp_1, so the finding stays listed in signoff/pending as ``project:review:20``.
+     - The sweep takes each state's static power, the mean over the rest of its step, out of the energy of the window after each edge and writes it as the column ``static_power`` (``abrisk/sweep.py``, finding 26). ``tests/test_sweep.py`` holds that doubling the step moves E by less than 1 % at the CMC points (1, 1) and (10, 10), and compares the static power of the worst transition's state with a deck of its own at (1, 1) (README, Sweep). The LP point needs abr_fa_lp_1, so the finding stays listed in signoff/pending as ``project:review:20``.
    * - 21
      - The search of four-factor topologies does not fit 30 minutes, and parallel descents are not reproducible
      - A coarse TGDC point holds about 86 devices and a CPL point about 80, against 54 for the CMC grid, so a point takes about 28 to 35 s of one core and 700 points 41 to 51 minutes on eight cores. If the 28 descents run side by side, which points fall inside the budget depends on timing, and the committed table cannot be made again.
@@ -221,3 +221,45 @@ The third turn changed the plan again: dense stage rows, the Release 2 circuits,
      - ``tests/test_sweep.py`` changes a cached point's netlist and sees it simulated again, does the same for a change of step, and holds the digest to the netlist, the deck and the reference and not to the folder. ``make sweep-check`` refuses a table whose reference digest differs from that of the corner it runs at.
 
 The reviewer also noted three lesser points. The sweep at ss divided by the tt FO4 figures. It now reads the FO4 table of its own corner (``runs/fo4_ss.txt`` at ss, made by ``make fo4``) and refuses a table made at another corner or a corner without one, which ``tests/test_sweep.py`` covers. The swing of the SUM output of LP is to be stated from the drive and step of the logic check of signoff, not from a deck with a unit inverter, which belongs to abr_fa_lp_1 and its rows in signoff/pending. The README's count of characterisation points did not add up, and it now gives 1,764 of the 2,058 points of Release 1 to abr_fa_cmc_1, in six processes of 294 points.
+
+Review of the fourth plan
+-------------------------
+
+The plan was changed after the dense stage rows stopped at the halves: copies in both halves on shared columns, two extractions and the static power of a window. One reviewer read the requirements and the changed plan. Finding 23 was found when the plan was built, and findings 24 to 26 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The halves cannot join a net on li1 or met1
+     - Every Euler path of the mirror carry has COUT_N inside, so each copy joins COUT_N across its channel on li1, and the gates between two joins leave neither on li1 nor on poly. At (4.5, 9.5) ten gates escape by poly through the VPWR rail into the upper half, which therefore stays empty (70.07 um2, 0.504 um of gate width per um2).
+     - high
+     - Upper copies stand on the gate columns of the copies below, shared through the rail. met1 may carry any net inside one half, the LEF is written with ``lef write -pinonly``, and a shared column contacted in one channel may reach 4.0 um of poly.
+     - The grid run and the listed misses of the dense rows. Not built yet (the copies in both halves), listed in signoff/pending as ``project:review:23``.
+   * - 24
+     - Figures of the two extractions are set beside each other
+     - With ring_cmc31 on the capacitance-only netlist and the kit rings on the resistive one, the ring table would give ring_cmc31 a lead of 18.5 % over ring_kitfa31 where both extractions give 8 %, and the ring-delay ratio would read 1.182 instead of 1.302.
+     - high
+     - Every figure set beside silicon comes from the resistive extraction, the rings from the second configuration. Each figure carries its extraction, and a tool that divides or compares two figures refuses a mixed pair.
+     - The FO4 tables name their extraction and refuse to mix two (``tests/test_fo4.py``), the sweep refuses a reference or netlist of the other extraction in both orders (``tests/test_sweep.py``), and the ring table and the ring-delay ratio refuse a mixed pair in both orders (``tests/test_rings.py``, ``tests/test_carry.py``).
+   * - 25
+     - Kit cells stay capacitance-only under a resistive configuration
+     - ``parasitics = "rc"`` in ``[library]`` gave the kit inv_1 a netlist with no resistor and no warning, so the FO4 table set abr_inv_1 at 125.0 ps (rc) beside the kit inv_1 at 96.9 ps (c), a ratio of 1.290 where like for like gives 1.19.
+     - high
+     - Every kit cell measured beside the library is a ``[[cell]]`` of its own with ``parasitics = "rc"`` (``signoff/resistive.toml``), and the simulation layer refuses a netlist without resistors wherever the resistive one is required.
+     - ``spice.extraction_of`` and its tests in ``tests/test_spice.py`` (both orders), used by the FO4 bench and the sweep. ``make fo4`` gives the kit inv_1 104.6 ps on the resistive netlist.
+   * - 26
+     - An operating point is not the static power of LP
+     - Before layout, LP at K = (1, 1) and tt, stepped from 101 to 001, holds node P at 0.739, 0.717 and 0.702 V at 6, 12 and 18 ns and draws 5.24, 3.81 and 3.03 uW, while ``.op`` gives 0.485 V and 0.025 uW. Doubling the step then adds 3.3 fJ a transition (+24 %) at (1, 1) and 0.4 % at (1, 10), so a step test at (1, 10) alone passes.
+     - high
+     - E is the energy in a fixed window after each edge less the state's static power times the window, and the static power is the mean over the rest of the step. The operating point gives the leakage floor only. The step test covers CMC (1, 1) and (10, 10) and LP (1, 1) and (1, 10).
+     - ``tests/test_sweep.py``: the window and rest measures, a negative static power past the deck's noise stopping the sweep before any table, the step test at CMC (1, 1) and (10, 10), and the operating points of abr_fa_cmc_1 against its Liberty's leakage. The LP points need abr_fa_lp_1, listed in signoff/pending as ``project:review:26``.
+
+The reviewer also noted three lesser points. A 700-point search at two to four times the capacitance-only time may take 175 minutes on eight cores, so the search sets its budget in points from the measured time of its coarse points, which belongs to the search. With ``-pinonly`` a pin's own li1 outside its label becomes an obstruction, so the pin rule must keep each access point 0.17 um from it, which belongs to the dense rows. The energy hand check refused any resistor and the static-power check compared end-of-step power. The energy check now merges the nodes that resistors join into their nets (``tests/test_energy_check.py``), and the static-power check compares the mean over the rest of the step with a deck of its own.
