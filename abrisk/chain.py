@@ -9,6 +9,8 @@ from dataclasses import dataclass
 import numpy
 from scipy.optimize import least_squares
 
+from .text import read_text
+
 MAX_EVALUATIONS = 2000
 TOLERANCE = 1e-12
 
@@ -137,14 +139,7 @@ def value(text, column, where):
 def read(path):
     """The chain lengths and delays (ps) of a chain table, in file order."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise ChainError(f"cannot read the chain table {path}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise ChainError(f"{path} is not a text table (byte {error.start} is not UTF-8)") from None
-    if "\0" in text:
-        raise ChainError(f"{path} is not a text table (it holds a NUL byte)")
+    text = read_text(path, "chain table", "table", ChainError)
     lines = text.splitlines()
     if not lines or not lines[0].startswith("#") or not lines[0].lstrip("#").strip():
         raise ChainError(f"{path}:1: the first line must be a comment that names what wrote the table")

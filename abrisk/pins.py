@@ -4,6 +4,7 @@ import pathlib
 import sys
 
 from .library import ROOT
+from .text import read_text
 
 sys.path.insert(0, str(ROOT))
 
@@ -54,14 +55,7 @@ def read_lef(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise PinError(f"LEF file {path} not found")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise PinError(f"cannot read the LEF file {path}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise PinError(f"{path} is not a text LEF (byte {error.start} is not UTF-8)") from None
-    if "\0" in text:
-        raise PinError(f"{path} is not a text LEF (it holds a NUL byte)")
+    text = read_text(path, "LEF file", "LEF", PinError)
     library = Library(path)
     macros = library.macros
     macro, pin, layer, section, site = None, None, None, None, None

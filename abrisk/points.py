@@ -5,6 +5,8 @@ import pathlib
 import re
 from dataclasses import dataclass
 
+from .text import read_text
+
 # A table starts with one comment line that names what wrote it, then a header that gives every column as
 # "name [unit]". It carries one column for each K factor of its topology, named k_ and the factor in lower case
 # (k_c1 and k_c2 for CMC, unit 1), and the columns below, of which d, e and ring_d are normalised to abr_inv_1.
@@ -104,14 +106,7 @@ def read_header(cells, where):
 def read(path):
     """The points of a table, in file order."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise PointsError(f"cannot read the points table {path}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise PointsError(f"{path} is not a text table (byte {error.start} is not UTF-8)") from None
-    if "\0" in text:
-        raise PointsError(f"{path} is not a text table (it holds a NUL byte)")
+    text = read_text(path, "points table", "table", PointsError)
     columns, k_names, points, seen, source = None, (), [], {}, ""
     for line_number, raw in enumerate(text.splitlines(), 1):
         where = f"{path}:{line_number}"
