@@ -13,7 +13,7 @@ module abr_clkbuf_8 (
     assign X = A;
     // specify from lib/abr__tt_025C_1v80.lib by cells/specify.py, table entry [3][3]
     specify
-        (A => X) = (0.1377, 0.1544);
+        (A => X) = (0.1378, 0.1545);
     endspecify
 endmodule
 `endcelldefine

@@ -24,9 +24,8 @@ def generate(drive=1, tech=None):
     layout.poly_bar(stage["poly_left"], stage["gate_right"], False)
 
     # y reaches the last li1 track of the cell
-    track = tech.grid["li1"]["offset"] + (layout.sites - 1) * layout.pitch
     output = stage["output"]
-    output[1][0] = max(output[1][0], track + tech.rules["li_width"] // 2)
+    output[1][0] = max(output[1][0], layout.li_track(layout.sites - 1) + tech.rules["li_width"] // 2)
     layout.shape(output, "li1", False)
     layout.label("A", stage["input"], "li1", False)
     layout.label("Y", output, "li1", False)

@@ -13,7 +13,7 @@ module abr_inv_1 (
     assign Y = ~A;
     // specify from lib/abr__tt_025C_1v80.lib by cells/specify.py, table entry [3][3]
     specify
-        (A => Y) = (0.1540, 0.0711);
+        (A => Y) = (0.1544, 0.0713);
     endspecify
 endmodule
 `endcelldefine

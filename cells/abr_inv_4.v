@@ -13,7 +13,7 @@ module abr_inv_4 (
     assign Y = ~A;
     // specify from lib/abr__tt_025C_1v80.lib by cells/specify.py, table entry [3][3]
     specify
-        (A => Y) = (0.1165, 0.0538);
+        (A => Y) = (0.1166, 0.0539);
     endspecify
 endmodule
 `endcelldefine

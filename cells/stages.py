@@ -80,32 +80,80 @@ class Layout:
         gates = [self.local(nmos.native_elements[f"gate{finger}"].xy + nmos.xy, upper) for finger in range(stage.fingers)]
         gate_left, gate_right = gates[0][0][0], gates[-1][1][0]
         x0 = self.column_x(column)
+        low, high = self.channel()
+        result = {"gate_left": gate_left, "gate_right": gate_right, "bar": (bar_low, bar_high),
+                  "x0": x0, "upper": upper, "end_column": column + stage.fingers}
+        contacts = [(self.local(nmos.pins[f"sd{index}"].xy, upper), self.local(pmos.pins[f"sd{index}"].xy, upper))
+                    for index in range(stage.fingers + 1)]
+
+        # input pad over the two tracks left of the first drain
+        detour = None
+        if input_pin is not None:
+            pad, result["poly_left"] = self.input_pad(column, upper)
+            result["input"] = pad
+            detour = self.detour(pad, contacts)
+        else:
+            result["poly_left"] = gate_left
 
         # sources to the rails on even columns, drains on odd columns
-        for index in range(stage.fingers + 1):
-            source_n = self.local(nmos.pins[f"sd{index}"].xy, upper)
-            source_p = self.local(pmos.pins[f"sd{index}"].xy, upper)
+        for index, (source_n, source_p) in enumerate(contacts):
             if index % 2 == 0:
                 self.shape([[source_n[0][0], 0], source_n[1]], "li1", upper)
                 self.shape([source_p[0], [source_p[1][0], row["half"]]], "li1", upper)
+            elif index == 1 and detour is not None:
+                self.shape([source_n[0], [detour[1][0], source_n[1][1]]], "li1", upper)
+                self.shape([source_p[0], [detour[1][0], source_p[1][1]]], "li1", upper)
+                self.shape(detour, "li1", upper)
             else:
                 self.shape([source_n[0], source_p[1]], "li1", upper)
-        drains = [index for index in range(1, stage.fingers + 1, 2)]
-        first = self.local(nmos.pins[f"sd{drains[0]}"].xy, upper)
-        last = self.local(nmos.pins[f"sd{drains[-1]}"].xy, upper)
-        output = [[first[0][0], band[0]], [last[1][0], band[1]]]
 
-        result = {"gate_left": gate_left, "gate_right": gate_right, "bar": (bar_low, bar_high), "output": output,
-                  "x0": x0, "upper": upper, "end_column": column + stage.fingers}
-        if input_pin is not None:
-            track = tech.grid["li1"]["offset"] + (column - 1) * self.pitch
-            strap = tech.rules["li_width"] // 2
-            contact = self.place(self.templates.poly_contact, {"li_left": track - strap - x0}, column, upper)
-            result["input"] = self.local(contact.pins["g"].xy, upper)
-            result["poly_left"] = self.local(contact.native_elements["poly"].xy + contact.xy, upper)[0][0]
-        else:
-            result["poly_left"] = gate_left
+        # output bar across the channel
+        drains = range(1, stage.fingers + 1, 2)
+        first, last = contacts[drains[0]][0], contacts[drains[-1]][0]
+        left, right = first[0][0], last[1][0]
+        if detour is not None:
+            left, right = detour[0][0], max(right, detour[1][0])
+        result["output"] = [[left, low], [right, high]]
         return result
+
+    def channel(self):
+        """Bottom and top of li1 in the gate-contact band, grown to hold an mcon on the met1 track through it."""
+        band, grid = self.tech.row["gate_contact"], self.tech.grid["met1"]
+        half = self.tech.rules["mcon_size"] // 2
+        track = grid["offset"] + -(-(band[0] - grid["offset"]) // grid["pitch"]) * grid["pitch"]
+        if track > band[1]:
+            raise TechError(f"no met1 track crosses the gate-contact band from {band[0]} to {band[1]} nm")
+        return min(band[0], track - half), max(band[1], track + half)
+
+    def li_track(self, site):
+        """x of the li1 track over a site."""
+        return self.tech.grid["li1"]["offset"] + site * self.pitch
+
+    def input_pad(self, column, upper):
+        """Poly contact at site edge column under an li1 pad over the tracks of the sites either side of it."""
+        half = self.tech.rules["li_width"] // 2
+        x0 = self.column_x(column)
+        left, right = self.li_track(column - 1) - half, self.li_track(column) + half
+        contact = self.place(self.templates.poly_contact, {"li_left": left - x0, "li_right": right - x0}, column, upper)
+        low, high = self.channel()
+        pad = [[left, low], [right, high]]
+        self.shape(pad, "li1", upper)
+        return pad, self.local(contact.native_elements["poly"].xy + contact.xy, upper)[0][0]
+
+    def detour(self, pad, contacts):
+        """li1 that joins the first drain's contacts right of the input pad, out of the pad's way in the channel.
+
+        It stops short of the next source column, or reaches the cell's last li1 track where there is none."""
+        rules = self.tech.rules
+        left = pad[1][0] + rules["li_space"]
+        if len(contacts) > 2:
+            right = contacts[2][0][0][0] - rules["li_space"]
+        else:
+            right = self.li_track(self.sites - 1) + rules["li_width"] // 2
+        if right - left < rules["li_width"]:
+            raise TechError(f"no room for the first drain's detour between {left} and {right} nm")
+        drain_n, drain_p = contacts[1]
+        return [[left, drain_n[0][1]], [right, drain_p[1][1]]]
 
     def poly_bar(self, left, right, upper):
         band = self.tech.row["gate_contact"]

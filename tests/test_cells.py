@@ -72,3 +72,12 @@ def test_undrawn_clock_buffer_fails():
     from cells import abr_clkbuf
     with pytest.raises(TechError, match="drive 4 is not drawn"):
         abr_clkbuf.generate(4)
+
+
+def test_first_drain_needs_room_for_its_detour():
+    from cells.stages import W_MIN, Layout, Stage
+    from tech import Tech
+    tech = Tech()
+    Layout("wide_enough", tech, 3).stage(Stage(1, W_MIN, W_MIN), 1, input_pin="A")
+    with pytest.raises(TechError, match="no room for the first drain's detour between 945 and 775 nm"):
+        Layout("too_narrow", tech, 2).stage(Stage(1, W_MIN, W_MIN), 1, input_pin="A")
