@@ -78,14 +78,22 @@ With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under t
 
 The carry copies still stand in the lower half only. Each copy joins the COUT_N nodes of its nMOS and pMOS with li1 across its channel, and in every Euler path an A, B or CIN gate sits between two such joins, with no way out on li1 or poly. Copies in the upper half would need met1 on a pin net or poly joins through the rail, which the pin rule of the architecture does not allow, so that part of the dense rows, and the targets that depend on it, are open in `signoff/pending`.
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp. abr_inv_1, abr_inv_4 and abr_clkbuf_8 leave 12 of 16 tracks free.
+The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp.
 
-Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 5, COUT_N 5, SUM_N 2). The drivers do not yet, and are listed misses:
+Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 5, COUT_N 5, SUM_N 2).
 
-| Cell | Access points | Pins short of two |
-|---|---|---|
-| abr_inv_1, abr_inv_4 | A 0, Y 0 | the A pad and the Y bar lie 30 nm under 1.19 um, and the Y columns stand between the x tracks (x = 0.92 and 1.84 um) |
-| abr_clkbuf_8 | A 0, X 0 | the A pad lies 30 nm over 4.25 um and the X bar 30 nm under 1.19 um, and the X columns stand between the x tracks (x = 0.92 to 3.68 um) |
+The drivers' pins lie in the channel of their stage (`cells/stages.py`). The input's li1 pad runs over the tracks x = 0.23 and 0.69 um on either side of its poly contact, and the li1 of the channel reaches y = 1.275 um, so a whole mcon fits on the met1 track y = 1.19 um (4.25 um in the upper half of abr_clkbuf_8). Straight across the channel, the first drain column would stand 60 nm from that pad. Its nMOS and pMOS contacts are therefore joined by an li1 detour that starts 0.17 um right of the pad and ends 0.17 um short of the next source column, or on the cell's last track where there is none (x = 1.15 um in abr_inv_1). The devices, their sizes and the cell widths are unchanged.
+
+| Cell | Pin | Access points | Crossings (x, y in um) |
+|---|---|---|---|
+| abr_inv_1 | A | 2 | (0.23, 1.19), (0.69, 1.19) |
+| abr_inv_1 | Y | 3 | (1.15, 0.85), (1.15, 1.19), (1.15, 1.53) |
+| abr_inv_4 | A | 2 | (0.23, 1.19), (0.69, 1.19) |
+| abr_inv_4 | Y | 3 | (1.15, 1.19), (1.61, 1.19), (2.07, 1.19) |
+| abr_clkbuf_8 | A | 2 | (0.23, 4.25), (0.69, 4.25) |
+| abr_clkbuf_8 | X | 6 | x = 1.15 to 3.45 in steps of 0.46, at y = 1.19 |
+
+Each driver leaves 12 of its 16 horizontal met1 tracks free, every track but the four at the rails (y = 0.17, 2.55, 2.89 and 5.27 um). These figures were printed by `python -m abrisk.pins lef/*.lef` on commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again". In the driver block of that commit (`make block NPROC=2`), the router's pin access found an access point for every pin of every instance (`#stdCellPinNoAp = 0`), detailed routing ended with no violation, and each of the six driver pins was reached through an mcon on one of the crossings above.
 
 `python -m abrisk.layout_figures` measures a cell's GDS. The area is that of the prBoundary (235/4, or 236/0 with `--boundary outline` for the kit's cells), and the gate width is summed over the gates (poly over diffusion), measured across the channel. A gate's poly run is the distance along the merged poly from the edge of the nearest poly contact (licon on poly, off diffusion) to the far edge of its channel, and the cell's figure is the longest. The run is found on a 5 nm raster in steps along the axes and the diagonals, so a straight run is exact and a run at an angle comes out up to 8 % long. A gate with no contact on its poly is an error. The architecture limits the run to 2.7 um, except in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). `--fail-past-limit` makes the command fail on a gate past the limit.
 
@@ -148,6 +156,8 @@ The drivers are compared in the same bench, each loaded by four copies of itself
 | sky130_fd_sc_hd__clkbuf_8 | 118.9 | 136.4 | 127.7 | 74.61 | 4.25 |
 
 abr_inv_4 has about half the input capacitance of the kit inv_4, whose devices are 0.65 um and 1.0 um wide, so its FO4 load is half as large too. abr_clkbuf_8 keeps its rise and fall within 2 % of each other, where the kit clkbuf_8 differs by 15 %.
+
+The drivers' pins of commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again" (Mirror adder) add li1 to each output. On that commit abr_inv_1 gives 116.4 ps and 11.21 fJ at tt, 1.0 % and 1.1 % more than in the first table, and abr_inv_4 and abr_clkbuf_8 give 103.9 and 113.4 ps. These were printed by `python -m abrisk.fo4 --corner tt_025C_1v80` and the same command with the drivers' `--pairs`, each with `--out` to a scratch file. The committed tables, and D_ref and E_ref of the sweep, are still those of the earlier layouts.
 
 ## Carry stage
 
@@ -386,7 +396,6 @@ The energy check (`abrisk/energy_check.py`) probes the settled level of every in
 | `tests/test_cmc.py::test_area_target` at (4.5, 9.5), (10, 10) and (2, 2) | the carry copies stand in the lower half only (Mirror adder, above) |
 | `tests/test_cmc.py::test_gate_width_per_area` at (4, 4), (4.5, 9.5), (10, 10), (10, 1) and (1, 7) | the same |
 | `tests/test_cmc.py::test_gates_lie_within_2p7_um_of_their_contact` at (1, 1), (2, 2), (4.5, 9.5) and (10, 1) | the chain's gates are contacted in the upper half, and the sum's COUT_N gate in the lower channel |
-| `tests/test_pins.py::test_pins_have_two_access_points_on_the_committed_abstracts` for abr_inv_1, abr_inv_4 and abr_clkbuf_8 | their input pad and output bar lie 30 nm off the y tracks and their output columns stand between the x tracks |
 
 These tests are marked `xfail` and stay in the suite.
 
