@@ -12,7 +12,7 @@ export TMPDIR
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract extract-rc lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid figures signoff test pytest pending clean
+.PHONY: all setup cells lef extract extract-rc lib views fo4 optimism carry sweep-cmc sweep-check eec-example block rings rings-table picture grid figures signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -104,6 +104,10 @@ fo4: $(EXTRACTED) $(EXTRACTED_RC) | setup
 		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt.txt
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --extraction c --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
 		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt_c.txt
+
+# one arc of each cell of the tt Liberty against the c and rc netlists
+optimism: $(EXTRACTED) $(EXTRACTED_RC) | setup
+	$(PY) -m abrisk.optimism --out runs/liberty_optimism_tt.md
 
 # carry stage delay and energy beside the kit full adder
 carry: build/extracted/abr_fa_cmc_1.spice | setup

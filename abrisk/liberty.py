@@ -137,8 +137,8 @@ class LibertyError(ValueError):
     pass
 
 
-def read(path):
-    """{cell: {output: {related pin: {table kind: (index_1, index_2, rows)}}, "leakage": {when: nW}}} from a Liberty file."""
+def parse(path):
+    """The library group of a Liberty file as nested (head, arguments, body) tuples, body None for an attribute."""
     import pathlib
     import re
     text = pathlib.Path(path).read_text()
@@ -184,8 +184,13 @@ def read(path):
         raise LibertyError(f"{path} ends inside a group") from None
     if top[0] != "library" or position != len(tokens):
         raise LibertyError(f"{path} is not one library group")
+    return top
+
+
+def read(path):
+    """{cell: {output: {related pin: {table kind: (index_1, index_2, rows)}}, "leakage": {when: nW}}} from a Liberty file."""
     cells = {}
-    for head, args, body in top[2]:
+    for head, args, body in parse(path)[2]:
         if head != "cell":
             continue
         pins = cells.setdefault(args[0], {})
@@ -214,4 +219,24 @@ def read(path):
                     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
                         raise LibertyError(f"{path}: table {kind} of {args[0]}/{pin_args[0]} does not match its index")
                     found[kind] = (index_1, index_2, rows)
+    return cells
+
+
+def capacitance(path):
+    """{cell: {pin: capacitance in pF}} of every pin with a capacitance attribute in a Liberty file."""
+    cells = {}
+    for head, args, body in parse(path)[2]:
+        if head != "cell":
+            continue
+        pins = cells.setdefault(args[0], {})
+        for pin_head, pin_args, pin_body in body or []:
+            if pin_head != "pin":
+                continue
+            for name, value, inner in pin_body or []:
+                if name != "capacitance" or inner is not None:
+                    continue
+                try:
+                    pins[pin_args[0]] = float(value[0])
+                except ValueError:
+                    raise LibertyError(f"{path}: cannot read the capacitance of {args[0]}/{pin_args[0]}") from None
     return cells
