@@ -9,7 +9,7 @@ Two commands do all the work on a fresh machine:
     make        # installs the Python environment on first use, builds the library and signs it off
     make test   # builds, signs off, prints signoff/pending, writes runs/rings.md, runs pytest and sweep-check
 
-`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make carry`, `make fo4` and `make eec-example`.
+`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make carry`, `make fo4`, `make optimism` and `make eec-example`.
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
@@ -124,6 +124,21 @@ The characteriser, the FO4 and carry benches, the ring oscillation check and the
 | Release 1 cells (abr_inv_1, abr_inv_4, abr_clkbuf_8, abr_fa_cmc_1) at both corners, with the ss load probe | 9 min 13 s |
 
 This was measured with `python -m abrisk.characterise abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1 --jobs 2` on commit "abr_fa_cmc_1, the mirror adder with inverted outputs", against the plan's budget of 10 minutes. abr_fa_cmc_1 takes most of it: 1,764 of the 2,058 points are its own, in six processes of 294 points, and the three drivers take 49 points in each of their six processes. Its load indices end at 13.9 fF (COUT_N) and 8.92 fF (SUM_N).
+
+The Liberty is characterised on Magic's capacitance-only netlist, which is optimistic beside the resistive netlist that every figure set beside silicon uses. `make optimism` runs `python -m abrisk.optimism`, which takes one arc of each cell from the tt Liberty and simulates it again with the characteriser's own deck on both netlists, in one ngspice process for each cell and extraction. The input transition is 0.1224745 ns, the index entry of the `specify` blocks, and the load is four times the Liberty capacitance of the arc's input. The Liberty's figure is its entry in that row, linear in load between the two index loads around it. Each edge is that of the slowest side state, as in the Liberty (A=0, B=1 for the rise of COUT_N and A=1, B=0 for its fall). Four CIN inputs (14.93 fF) lie past the load index and max_capacitance of COUT_N (13.98 fF), so the adder's arc is taken at that top load, which is 3.75 times its CIN capacitance. The command writes no table when the c simulation leaves the Liberty by more than 5 % or 2 ps, because that Liberty was then made on other layouts, so `make views` must follow a layout change before `make optimism`.
+
+| Cell (tt_025C_1v80) | Arc | Load (fF) | Output edge | Liberty (ps) | c (ps) | rc (ps) | rc / Liberty |
+|---|---|---|---|---|---|---|---|
+| abr_inv_1 | A to Y | 5.63 | rise | 178.0 | 178.3 | 187.7 | 1.055 |
+| abr_inv_1 | A to Y | 5.63 | fall | 79.5 | 80.8 | 84.4 | 1.062 |
+| abr_inv_4 | A to Y | 20.47 | rise | 165.6 | 165.8 | 183.6 | 1.108 |
+| abr_inv_4 | A to Y | 20.47 | fall | 74.9 | 76.4 | 83.7 | 1.118 |
+| abr_clkbuf_8 | A to X | 23.89 | rise | 139.1 | 139.2 | 173.9 | 1.250 |
+| abr_clkbuf_8 | A to X | 23.89 | fall | 155.2 | 155.4 | 186.5 | 1.202 |
+| abr_fa_cmc_1 | CIN to COUT_N | 13.98 | rise | 724.9 | 725.7 | 784.4 | 1.082 |
+| abr_fa_cmc_1 | CIN to COUT_N | 13.98 | fall | 200.9 | 201.6 | 221.5 | 1.102 |
+
+These delays come from `runs/liberty_optimism_tt.md`, made by `make optimism` on commit "Liberty optimism: one arc of each cell of the tt Liberty simulated again on the c and rc netlists with the characteriser's deck, make optimism, tests on a small Liberty case and one ngspice run of abr_inv_1; the Liberty reader also gives pin capacitance", which also gives the output transitions. On the resistive netlist the delays are 6 % longer than the Liberty's for abr_inv_1, 11 to 12 % for abr_inv_4, 8 to 10 % for abr_fa_cmc_1 and 20 to 25 % for abr_clkbuf_8, and the transitions 3 to 39 % longer.
 
 ## FO4 delay and switching energy
 
@@ -367,6 +382,7 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | rise and fall energy of one edge | an independent ngspice run, each input edge alone | `tests/test_liberty_figures.py` |
 | leakage of state !A | an operating point in the same run | `tests/test_liberty_figures.py` |
 | table entry behind each `specify` delay | the Liberty entry [3][3] and the independent run | `tests/test_liberty_figures.py` |
+| Liberty optimism at one arc of each cell | the c simulation of the same arc with the characteriser's deck, within 5 % or 2 ps of the Liberty at abr_inv_1 | `tests/test_optimism.py` |
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
 | sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
 | sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.6 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
