@@ -10,8 +10,6 @@ from .spice import ROOT
 POINT = (1.0, 1.0)
 CORNER = "tt_025C_1v80"
 FOLDER = ROOT / "build" / "energy_check"
-# netlists of each extraction, and the target that writes them
-EXTRACTIONS = {"c": (spice.EXTRACTED, "make extract"), "rc": (ROOT / "build" / "extracted_rc", "make extract-rc")}
 DESCRIPTIONS = {"c": "capacitance-only", "rc": "resistive"}
 EXTRACTION = "rc"
 # Magic names the pieces of a net that resistors split NAME__PIECE and keeps NAME as one of them
@@ -298,12 +296,12 @@ def probes(netlist):
 
 
 def netlist_of(cell, extraction):
-    if extraction not in EXTRACTIONS:
-        raise EnergyCheckError(f"unknown extraction '{extraction}', not one of {', '.join(sorted(EXTRACTIONS))}")
-    folder, target = EXTRACTIONS[extraction]
-    path = folder / f"{cell}.spice"
+    if extraction not in spice.EXTRACTIONS:
+        raise EnergyCheckError(f"unknown extraction '{extraction}', not one of {', '.join(spice.EXTRACTIONS)}")
+    path = spice.extracted(cell, extraction)
     if not path.is_file():
-        raise EnergyCheckError(f"{DESCRIPTIONS[extraction]} netlist of {cell} is missing at {path}; run '{target}'")
+        raise EnergyCheckError(f"{DESCRIPTIONS[extraction]} netlist of {cell} is missing at {path}; "
+                               f"run '{spice.TARGETS[extraction]}'")
     return path
 
 
@@ -345,7 +343,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abrisk.energy_check",
                                      description="energy of the sweep against C_sw VDD^2 / 2 of the switched nets")
     parser.add_argument("--folder", default=FOLDER, type=pathlib.Path)
-    parser.add_argument("--extraction", default=EXTRACTION, choices=sorted(EXTRACTIONS),
+    parser.add_argument("--extraction", default=EXTRACTION, choices=spice.EXTRACTIONS,
                         help=f"capacitance-only (c) or resistive (rc) netlist; default {EXTRACTION}")
     args = parser.parse_args(argv)
     try:

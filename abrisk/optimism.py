@@ -106,10 +106,10 @@ def arc_of(tables, capacitances, path, cell, pin, output, slew=SLEW):
 
 
 def netlist(cell, extraction, folder=None):
-    path = pathlib.Path(folder or spice.EXTRACTIONS[extraction]) / f"{cell}.spice"
+    with spice.errors_as(OptimismError):
+        path = pathlib.Path(folder) / f"{cell}.spice" if folder else spice.extracted(cell, extraction)
     if not path.is_file():
-        target = "extract-rc" if extraction == "rc" else "extract"
-        raise OptimismError(f"no {extraction} netlist of {cell} at {path}, run 'make {target}'")
+        raise OptimismError(f"no {extraction} netlist of {cell} at {path}, run '{spice.TARGETS[extraction]}'")
     with spice.errors_as(OptimismError):
         spice.extraction_of(spice.read_netlist(path, cell), extraction)
     return path

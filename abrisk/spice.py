@@ -12,8 +12,11 @@ from dataclasses import dataclass
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "abr.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-# netlists of each extraction: signoff's capacitance-only default, and the resistive one of signoff/resistive.toml
-EXTRACTIONS = {"c": EXTRACTED, "rc": ROOT / "build" / "extracted_rc"}
+# netlists of the resistive extraction, by signoff/resistive.toml; EXTRACTED holds signoff's capacitance-only default
+EXTRACTED_RC = ROOT / "build" / "extracted_rc"
+EXTRACTIONS = ("c", "rc")
+# the make target that writes the netlists of each extraction
+TARGETS = {"c": "make extract", "rc": "make extract-rc"}
 KITS = {"sky130": "sky130A"}
 MODELS = "libs.tech/combined/sky130.lib.spice"
 OPTIONS = "method=gear reltol=1e-4"

@@ -275,7 +275,7 @@ def test_command_line_fails_with_one_line(tmp_path, monkeypatch, capsys, text, c
     path = tmp_path / f"{LIBRARY_CELL}.spice"
     if text is not None:
         path.write_text(text)
-    monkeypatch.setitem(energy_check.EXTRACTIONS, "rc", (tmp_path, "make extract-rc"))
+    monkeypatch.setattr(energy_check.spice, "EXTRACTED_RC", tmp_path)
     with pytest.raises(SystemExit) as stop:
         energy_check.main(["--folder", str(tmp_path / "deck")])
     message = str(stop.value.code)
