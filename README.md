@@ -137,42 +137,33 @@ The Liberty is characterised on Magic's capacitance-only netlist, which is optim
 
 | Cell (tt_025C_1v80) | Arc | Load (fF) | Output edge | Liberty (ps) | c (ps) | rc (ps) | rc / Liberty |
 |---|---|---|---|---|---|---|---|
-| abr_inv_1 | A to Y | 5.63 | rise | 178.0 | 178.3 | 187.7 | 1.055 |
-| abr_inv_1 | A to Y | 5.63 | fall | 79.5 | 80.8 | 84.4 | 1.062 |
-| abr_inv_4 | A to Y | 20.47 | rise | 165.6 | 165.8 | 183.6 | 1.108 |
-| abr_inv_4 | A to Y | 20.47 | fall | 74.9 | 76.4 | 83.7 | 1.118 |
-| abr_clkbuf_8 | A to X | 23.89 | rise | 139.1 | 139.2 | 173.9 | 1.250 |
-| abr_clkbuf_8 | A to X | 23.89 | fall | 155.2 | 155.4 | 186.5 | 1.202 |
+| abr_inv_1 | A to Y | 5.68 | rise | 179.3 | 179.7 | 189.1 | 1.055 |
+| abr_inv_1 | A to Y | 5.68 | fall | 79.9 | 81.3 | 84.9 | 1.062 |
+| abr_inv_4 | A to Y | 20.50 | rise | 165.9 | 166.1 | 183.8 | 1.108 |
+| abr_inv_4 | A to Y | 20.50 | fall | 75.0 | 76.5 | 83.8 | 1.117 |
+| abr_clkbuf_8 | A to X | 23.92 | rise | 139.2 | 139.3 | 173.4 | 1.246 |
+| abr_clkbuf_8 | A to X | 23.92 | fall | 155.4 | 155.6 | 186.2 | 1.198 |
 | abr_fa_cmc_1 | CIN to COUT_N | 13.98 | rise | 724.9 | 725.7 | 784.4 | 1.082 |
 | abr_fa_cmc_1 | CIN to COUT_N | 13.98 | fall | 200.9 | 201.6 | 221.5 | 1.102 |
 
-These delays come from `runs/liberty_optimism_tt.md`, made by `make optimism` on commit "Liberty optimism: one arc of each cell of the tt Liberty simulated again on the c and rc netlists with the characteriser's deck, make optimism, tests on a small Liberty case and one ngspice run of abr_inv_1; the Liberty reader also gives pin capacitance", which also gives the output transitions. On the resistive netlist the delays are 6 % longer than the Liberty's for abr_inv_1, 11 to 12 % for abr_inv_4, 8 to 10 % for abr_fa_cmc_1 and 20 to 25 % for abr_clkbuf_8, and the transitions 3 to 39 % longer.
+These delays come from `runs/liberty_optimism_tt.md`, made by `make optimism` on commit "One list of extractions in the simulation layer, read by the energy check and the optimism table", whose drivers have their pins on the track crossings, and which also gives the output transitions. On the resistive netlist the delays are 6 % longer than the Liberty's for abr_inv_1, 11 to 12 % for abr_inv_4, 8 to 10 % for abr_fa_cmc_1 and 20 to 25 % for abr_clkbuf_8, and the transitions 3 to 39 % longer. abr_clkbuf_8 loses most because its first stage reaches the gates of its output stage through a poly riser under the VPWR rail.
 
 ## FO4 delay and switching energy
 
-`make fo4` runs `python -m abrisk.fo4`, which drives each extracted inverter from a copy of itself and loads it with four copies, and writes `runs/fo4_tt.txt` and `runs/fo4_ss.txt`, one for each corner. The switching energy is the energy through every terminal of the device under test over one rise and one fall, divided by two. The abr_inv_1 figures of a corner become D_ref and E_ref of the energy-delay study at that corner.
+`make fo4` runs `python -m abrisk.fo4`, which drives each extracted inverter from a copy of itself and loads it with four copies. The switching energy is the energy through every terminal of the device under test over one rise and one fall, divided by two. Each table names its corner and extraction in its first line. The resistive tables, `runs/fo4_tt.txt` and `runs/fo4_ss.txt`, are the reference of the energy-delay study: the abr_inv_1 figures of a corner are its D_ref and E_ref there. The capacitance-only tables of the same run (`runs/fo4_tt_c.txt`, `runs/fo4_ss_c.txt`) give the change. The kit cells are extracted as cells of their own in `signoff/resistive.toml` (finding 25).
 
-| Cell | Corner | Rise (ps) | Fall (ps) | FO4 delay (ps) | Switching energy (fJ) |
-|---|---|---|---|---|---|
-| abr_inv_1 | tt_025C_1v80 | 138.1 | 92.4 | 115.2 | 11.09 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 112.1 | 81.7 | 96.9 | 19.29 |
-| abr_inv_1 | ss_100C_1v60 | 222.2 | 168.3 | 195.2 | 8.62 |
-| sky130_fd_sc_hd__inv_1 | ss_100C_1v60 | 161.8 | 128.0 | 144.9 | 15.14 |
+| Cell | Corner | FO4 delay, c (ps) | FO4 delay, rc (ps) | Change | Switching energy, c (fJ) | Switching energy, rc (fJ) |
+|---|---|---|---|---|---|---|
+| abr_inv_1 | tt_025C_1v80 | 116.4 | 126.3 | +8.5 % | 11.21 | 11.23 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 96.9 | 104.6 | +7.9 % | 19.29 | 19.33 |
+| abr_inv_1 | ss_100C_1v60 | 197.3 | 209.2 | +6.0 % | 8.71 | 8.72 |
+| sky130_fd_sc_hd__inv_1 | ss_100C_1v60 | 144.9 | 153.9 | +6.2 % | 15.14 | 15.16 |
+| abr_inv_4 | tt_025C_1v80 | 103.9 | 122.0 | +17.4 % | 39.84 | 40.02 |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 92.7 | 110.2 | +18.9 % | 74.33 | 74.55 |
+| abr_clkbuf_8 | tt_025C_1v80 | 113.4 | 152.2 | +34.2 % | 91.74 | 91.00 |
+| sky130_fd_sc_hd__clkbuf_8 | tt_025C_1v80 | 127.7 | 146.5 | +14.7 % | 74.61 | 74.44 |
 
-The tt rows come from `runs/fo4_tt.txt`, made by `make fo4` on commit "abr_inv_4 and abr_clkbuf_8: layouts, schematics, models, LEF and Liberty", and the ss rows from `runs/fo4_ss.txt`, made by `python -m abrisk.fo4 --corner ss_100C_1v60 --out runs/fo4_ss.txt` on commit "README: the commit and changes of the deck comparison runs; fit interval stated without a cause", whose inverter layouts are the same. abr_inv_1 is 19 % slower at FO4 than the kit inverter at tt, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy.
-
-The drivers are compared in the same bench, each loaded by four copies of itself (`runs/fo4_drivers_tt.txt`, whose first line gives the command that made it on the layouts of the same commit). For the buffers, rise and fall name the output edge.
-
-| Cell (tt_025C_1v80) | Rise (ps) | Fall (ps) | FO4 delay (ps) | Switching energy (fJ) | Input capacitance (fF) |
-|---|---|---|---|---|---|
-| abr_inv_4 | 123.3 | 84.0 | 103.7 | 39.76 | 5.12 |
-| sky130_fd_sc_hd__inv_4 | 106.6 | 78.7 | 92.7 | 74.33 | 9.60 |
-| abr_clkbuf_8 | 114.1 | 112.3 | 113.2 | 91.64 | 5.97 |
-| sky130_fd_sc_hd__clkbuf_8 | 118.9 | 136.4 | 127.7 | 74.61 | 4.25 |
-
-abr_inv_4 has about half the input capacitance of the kit inv_4, whose devices are 0.65 um and 1.0 um wide, so its FO4 load is half as large too. abr_clkbuf_8 keeps its rise and fall within 2 % of each other, where the kit clkbuf_8 differs by 15 %.
-
-The drivers' pins of commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again" (Mirror adder) add li1 to each output. On that commit abr_inv_1 gives 116.4 ps and 11.21 fJ at tt, 1.0 % and 1.1 % more than in the first table, and abr_inv_4 and abr_clkbuf_8 give 103.9 and 113.4 ps. These were printed by `python -m abrisk.fo4 --corner tt_025C_1v80` and the same command with the drivers' `--pairs`, each with `--out` to a scratch file. The committed tables, and D_ref and E_ref of the sweep, are still those of the earlier layouts.
+The tables were made by `make fo4` on commit "Merge branch 'optimism'", whose drivers have their pins on the track crossings (Mirror adder). The drivers are each loaded by four copies of themselves (`runs/fo4_drivers_tt.txt` and `runs/fo4_drivers_tt_c.txt`), and for the buffers the rise and fall in the tables name the output edge. On the resistive netlist abr_inv_1 is 21 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy. abr_inv_4 has about half the input capacitance of the kit inv_4 (5.12 against 9.60 fF), so its FO4 load is half as large too. abr_clkbuf_8 keeps its rise and fall within 5 % of each other (155.4 and 148.9 ps), and it loses 34 % to the wiring resistance, against 15 % for the kit clkbuf_8, which leaves it 4 % slower than the kit cell where it is 11 % faster on the capacitance-only netlist.
 
 ## Carry stage
 
