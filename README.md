@@ -163,7 +163,7 @@ These delays come from `runs/liberty_optimism_tt.md`, made by `make optimism` on
 | abr_clkbuf_8 | tt_025C_1v80 | 113.4 | 152.2 | +34.2 % | 91.74 | 91.00 |
 | sky130_fd_sc_hd__clkbuf_8 | tt_025C_1v80 | 127.7 | 146.5 | +14.7 % | 74.61 | 74.44 |
 
-The tables were made by `make fo4` on commit "Merge branch 'optimism'", whose drivers have their pins on the track crossings (Mirror adder). The drivers are each loaded by four copies of themselves (`runs/fo4_drivers_tt.txt` and `runs/fo4_drivers_tt_c.txt`), and for the buffers the rise and fall in the tables name the output edge. On the resistive netlist abr_inv_1 is 21 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy. abr_inv_4 has about half the input capacitance of the kit inv_4 (5.12 against 9.60 fF), so its FO4 load is half as large too. abr_clkbuf_8 keeps its rise and fall within 5 % of each other (155.4 and 148.9 ps), and it loses 34 % to the wiring resistance, against 15 % for the kit clkbuf_8, which leaves it 4 % slower than the kit cell where it is 11 % faster on the capacitance-only netlist.
+The tables were made by `make fo4` on the sources of commit "One list of extractions in the simulation layer, read by the energy check and the optimism table", whose drivers have their pins on the track crossings (Mirror adder). The drivers are each loaded by four copies of themselves (`runs/fo4_drivers_tt.txt` and `runs/fo4_drivers_tt_c.txt`), and for the buffers the rise and fall in the tables name the output edge. On the resistive netlist abr_inv_1 is 21 % slower at FO4 than the kit inverter, whose devices are 0.65 um and 1.0 um wide, and it switches 42 % less energy. abr_inv_4 has about half the input capacitance of the kit inv_4 (5.12 against 9.60 fF), so its FO4 load is half as large too. abr_clkbuf_8 keeps its rise and fall within 5 % of each other (155.4 and 148.9 ps), and it loses 34 % to the wiring resistance, against 15 % for the kit clkbuf_8, which leaves it 4 % slower than the kit cell where it is 11 % faster on the capacitance-only netlist.
 
 ## Carry stage
 
