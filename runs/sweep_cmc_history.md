@@ -1,0 +1,32 @@
+# Earlier CMC sweeps at tt
+
+These sweeps ran on Magic's capacitance-only netlist, before the sweep took the resistive extraction, the 20 ns step with its energy window and the FO4 reference of the resistive abr_inv_1. Their tables were replaced, and each paragraph names the commit of its run.
+
+`taskset -c 0-7 make sweep-cmc` on commit "Sweep: a carry that crosses before every changed input takes its negative delay from the earliest; sweep-check in make test on a folder of its own" ran all 361 points from an empty cache in 14 min 59 s, under the 15 minutes of the architecture's budget. Generation and extraction took 61 s, and simulation 831 s, which is 18.4 s of one core a point against the 20 s of the budget. The largest ngspice process, K = (10, 10), held 481 MB, against the 2 GB budget of a batch. Both fits took under 10 s.
+
+The table was made again by `make sweep-cmc` from an empty cache on commit "Sweep: digest of netlist, deck and reference on every cached point; reference of the sweep's own corner; static power out of E and in a column of its own; extracted netlists in the sweep's folder; arguments checked first", because its first line now carries the reference digest and E no longer holds the static term. D and the ring delay moved by at most 0.12 % and 0.22 %, the areas not at all, and e fell by 0.16 % to 1.5 % (most at (10, 10)). That run shared the eight cores with layout work and took 63 min, so it measures nothing of the budget.
+
+The last of these tables, of the chain floorplan (Mirror adder), is kept as `runs/sweep_cmc_tt_c.csv`, with its selections and fits in `runs/sweep_cmc_tt_c.md` and `runs/sweep_cmc_tt_c_ring_d.md` (made again from the renamed table by `python -m abrisk.eec`). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "Views of abr_fa_cmc_1 with its pins on the hd track crossings: LEF, Liberty at tt and ss, specify blocks and the carry bench made again" in 43 min 26 s on six cores, while CI ran on the other two. That is 40.8 s of one core a point, so this run, too, measures nothing of the budget. Its largest ngspice process held 433 MB. The static power runs from 13.2 nW at (1, 1) to 282 nW at (10, 10).
+
+| Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Static power (nW) | Ring delay (ps) | d | e | ring_d |
+|---|---|---|---|---|---|---|---|---|---|---|
+| D_min, (0, 1) | 4.5 | 9.5 | 70.07 | 180.1 | 55.00 | 30.3 | 120.9 | 1.564 | 4.960 | 1.050 |
+| (1, 3) | 3 | 7 | 57.56 | 185.4 | 42.50 | 22.1 | 131.6 | 1.609 | 3.833 | 1.142 |
+| (1, 2) | 1.5 | 4.5 | 47.55 | 208.5 | 30.50 | 18.7 | 161.4 | 1.810 | 2.750 | 1.401 |
+| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 304.3 | 18.30 | 13.5 | 207.1 | 2.642 | 1.650 | 1.798 |
+| E_min, (1, 0) | 1 | 1 | 20.02 | 404.2 | 17.77 | 13.2 | 252.3 | 3.509 | 1.603 | 2.190 |
+
+The fit on d over the five distinct points gives e0 = 1.368 (10th to 90th percentile 1.203 to 1.522), d0 = 1.465 (1.337 to 1.568) and gamma = 0.201 (0.087 to 0.426), with an RMS orthogonal distance of 0.023 and a condition number of 35.1. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7). On the ring delay the selection ends at K = (6, 9.5) (ring_d 0.999, e 5.390), and the fit gives e0 = 1.218 (0.961 to 1.386), d0 = 0.913 (0.820 to 0.970) and gamma = 0.388 (0.216 to 0.962), with an RMS distance of 0.022. Its middle points, (3, 4.5) and (4.5, 7), are not those of the fit on d, which is case 3 of the second review.
+
+Against the table of the floorplan before it (both made with the digest and the static term), the chain moved the curve towards less energy at the same delay:
+
+| Figure | Floorplan before | Chain floorplan |
+|---|---|---|
+| D_min | (4.5, 9.5), 95.09 um2, d 1.650, e 5.240 | (4.5, 9.5), 70.07 um2, d 1.564, e 4.960 |
+| E_min | (1, 1), d 3.485, e 1.591 | (1, 1), d 3.509, e 1.603 |
+| least e at d <= 2.0 | 3.100 at (2, 4.5), 60.06 um2 | 2.590 at (1.5, 3.5), 47.55 um2 |
+| least e at ring_d <= 1.2 | 4.125 at (4, 6), 72.57 um2 | 3.166 at (3, 4.5), 45.04 um2 |
+| fit on d: e0, d0, gamma | 1.211, 1.534, 0.332 | 1.368, 1.465, 0.201 |
+| fit on the ring delay: e0, d0, gamma | 1.302, 0.996, 0.233 | 1.218, 0.913, 0.388 |
+
+The least e under a delay bound was read from the two committed tables. The E_min point, abr_fa_cmc_1, is 0.7 % slower and takes 0.8 % more energy than before, because its pins moved onto the track crossings.
