@@ -12,7 +12,7 @@ export TMPDIR
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract extract-rc lib views fo4 carry sweep-cmc sweep-check eec-example block rings rings-table picture grid figures signoff test pytest pending clean
+.PHONY: all setup cells lef extract extract-rc lib views fo4 carry sweep-cmc sweep-check eec-example block rings structures picture grid figures signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -100,14 +100,13 @@ fo4: $(EXTRACTED) | setup
 	$(PY) -m abrisk.fo4 --corner tt_025C_1v80 --pairs abr_inv_4:sky130_fd_sc_hd__inv_4 \
 		abr_clkbuf_8:sky130_fd_sc_hd__clkbuf_8 --out runs/fo4_drivers_tt.txt
 
-# carry stage delay and energy beside the kit full adder
-carry: build/extracted/abr_fa_cmc_1.spice | setup
-	signoff extract signoff/abr.toml sky130_fd_sc_hd__fa_1
-	$(PY) -m abrisk.carry --corner tt_025C_1v80 --out runs/carry_tt.txt
+# carry stage delay and energy beside the kit full adder, on each extraction
+CARRY_RC := runs/carry_tt_rc.txt
 
-# ring frequency table from the last sign-off run
-rings-table: | setup
-	$(PY) -m abrisk.rings build/signoff/abr/report.json --out runs/rings.md
+carry: build/extracted/abr_fa_cmc_1.spice $(EXTRACTED_RC) | setup
+	signoff extract signoff/abr.toml sky130_fd_sc_hd__fa_1
+	$(PY) -m abrisk.carry --corner tt_025C_1v80 --extraction c --out runs/carry_tt.txt
+	$(PY) -m abrisk.carry --corner tt_025C_1v80 --extraction rc --out $(CARRY_RC)
 
 # energy-delay sweep of the mirror adder after extraction, and the three points that CI simulates again
 SWEEP := runs/sweep_cmc_tt.csv
@@ -141,8 +140,9 @@ $(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow
 		WORK_HOME=$(CURDIR)/$(BLOCK_DIR) NUM_CORES=$(NPROC) > flow.log 2>&1 || (tail -30 flow.log; exit 1)
 	@test -s $@ || (echo "block: the flow wrote no $@"; exit 1)
 
-# ring oscillators, each routed as a block of its own
+# ring oscillators, each routed as a block of its own; CI routes ring_cmc31 alone
 RINGS := ring_cmc31 ring_kitfa31 ring_kitinv31
+CI_RING := build/rings/ring_cmc31.gds
 
 rings: $(RINGS:%=build/rings/%.gds)
 
@@ -194,8 +194,13 @@ figures: | setup
 	$(PY) cells/cmc_grid.py --table $(FIGURES) --out build/figures
 
 # sign-off of what was just built
-signoff: cells lef lib block rings $(SCHEMATICS) $(EXTRACTED) $(TIE_EXTRACTED)
+signoff: cells lef lib block $(CI_RING) $(SCHEMATICS) $(EXTRACTED) $(TIE_EXTRACTED)
 	signoff run signoff/abr.toml
+
+# the three rings on the resistive extraction in the second configuration, and their table beside the carry bench
+structures: rings | setup
+	signoff run signoff/structures.toml -j $(NPROC)
+	$(PY) -m abrisk.rings build/signoff/structures/report.json --carry $(CARRY_RC) --out runs/structures.md
 
 pending:
 	@echo "signoff/pending:"
@@ -204,7 +209,7 @@ pending:
 pytest: setup
 	$(PY) -m pytest -q tests
 
-test: signoff pending rings-table pytest sweep-check
+test: signoff pending pytest sweep-check
 
 clean:
 	rm -rf build

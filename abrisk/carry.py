@@ -3,7 +3,7 @@ import pathlib
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from functools import partial
 
 from . import spice
@@ -11,6 +11,10 @@ from .fo4 import Fo4Error
 from .spice import LIMITS, ROOT
 
 RUNS = ROOT / "build" / "carry"
+RESISTIVE = ROOT / "build" / "extracted_rc"
+# how each extraction is made where its netlist is missing
+EXTRACT = {"c": "signoff extract signoff/abr.toml {cell}", "rc": "make extract-rc"}
+NAMES = {"c": "capacitance only, build/extracted", "rc": "with the resistance of the wiring, build/extracted_rc"}
 CELLS = ("abr_fa_cmc_1", "sky130_fd_sc_hd__fa_1")
 INPUTS = ("A", "B", "CIN")
 GROUNDS = ("VGND", "VNB")
@@ -57,11 +61,16 @@ class Netlist(spice.Netlist):
     def inverting(self):
         return CARRIES[self.carry]
 
+    @property
+    def extraction(self):
+        return "rc" if self.resistors else "c"
+
 
 @dataclass(frozen=True)
 class Result:
     cell: str
     corner: spice.Corner
+    extraction: str
     carry: str
     inverting: bool
     rise: float
@@ -93,7 +102,23 @@ class Result:
         return self.switched * self.corner.vdd ** 2 / 2
 
 
-def read_netlist(path, cell):
+def known(extraction):
+    if extraction not in EXTRACT:
+        raise CarryError(f"unknown extraction '{extraction}', expected {' or '.join(EXTRACT)}")
+    return extraction
+
+
+def extracted(cell, extraction="c"):
+    base = spice.EXTRACTED if known(extraction) == "c" else RESISTIVE
+    return base / f"{cell}.spice"
+
+
+def read_netlist(path, cell, extraction=None):
+    """The cell's netlist, refused where it is not of the extraction asked for."""
+    path = pathlib.Path(path)
+    if extraction and not path.is_file():
+        raise CarryError(f"extracted netlist of {cell} is missing at {path}; run "
+                         f"'{EXTRACT[known(extraction)].format(cell=cell)}'")
     with spice.errors_as(CarryError):
         found = spice.read_netlist(path, cell)
     ports = found.ports
@@ -103,7 +128,11 @@ def read_netlist(path, cell):
         raise CarryError(f"{path}: ports of {cell} are {' '.join(ports)}, expected "
                          f"{', '.join(INPUTS + GROUNDS + SUPPLIES)}, one carry output ({' or '.join(CARRIES)}) "
                          f"and one sum output ({' or '.join(SUMS)})")
-    return Netlist(found.path, cell, ports, found.internal)
+    netlist = Netlist(**{field.name: getattr(found, field.name) for field in fields(found)})
+    if extraction and netlist.extraction != extraction:
+        held = f"{len(netlist.resistors)} resistors" if netlist.resistors else "no resistor"
+        raise CarryError(f"{path}: {cell} has {held}, so it is not the {extraction} extraction that was asked for")
+    return netlist
 
 
 def nets(copy):
@@ -223,9 +252,26 @@ def write_probed(netlist, folder):
     return path
 
 
+def owner(netlist, node):
+    """The net of the device under test that a probed node belongs to, or None. The resistive extraction splits a
+    net into pieces named NET__*, and a net's charge is that of all its pieces, the load's CIN pieces on the carry
+    net among them. The pieces of its own inputs and supplies are charged from outside the cell."""
+    copy, _, name = node.partition("_")
+    if copy not in ("dut", "load"):
+        return node
+    net = name.split("__")[0]
+    if copy == "load":
+        return "carry" if net == "CIN" and net != name else None
+    if net in (netlist.carry, netlist.sum):
+        return "carry" if net == netlist.carry else "sum"
+    return None if net in netlist.ports else f"dut_{net}"
+
+
 def switching(netlist, values, vdd):
-    """Nets of the device under test that switch, with their swing from the carry low to the carry high."""
-    nodes = ["carry", "sum"] + [f"dut_{node}" for node in netlist.internal]
+    """Probed nodes of the device under test and its carry net that switch, with their swing from the carry low to
+    the carry high."""
+    nodes = ["carry", "sum"] + [f"{copy}_{node}" for copy in ("dut", "load") for node in netlist.internal]
+    nodes = [node for node in nodes if owner(netlist, node)]
     swings = {node: values[f"{node}_middle"] - values[f"{node}_stop"] for node in nodes}
     return {node: swing for node, swing in swings.items() if abs(swing) > SETTLED * vdd}
 
@@ -305,9 +351,9 @@ def run_deck(deck, names):
         return spice.run(deck, names)
 
 
-def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
+def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS, extraction="c"):
     chosen = corner(corner_name, limits)
-    netlist = read_netlist(netlist or spice.extracted(cell), cell)
+    netlist = read_netlist(netlist or extracted(cell, extraction), cell, extraction)
     folder = pathlib.Path(folder or RUNS / f"{cell}_{chosen.name}")
     vdd = chosen.vdd
 
@@ -331,7 +377,12 @@ def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
     charges = run_deck(deck, [f"q_{node}" for node in swings])
     # each net takes its charge from the supply on its own rising edge. a net whose charge moves against its
     # swing is a floating net pushed by coupling, which takes its charge from the falling side instead
-    delivered = {node: max(0.0, charges[f"q_{node}"] * (1 if swing > 0 else -1)) for node, swing in swings.items()}
+    taken = {}
+    for node, swing in swings.items():
+        net = owner(netlist, node)
+        if net:
+            taken[net] = taken.get(net, 0.0) + charges[f"q_{node}"] * (1 if swing > 0 else -1)
+    delivered = {net: max(0.0, charge) for net, charge in taken.items()}
     charge_carry = delivered.get("carry", 0.0)
     if charge_carry <= 0:
         raise CarryError(f"the carry net of {cell} takes no charge from the supply, for {deck.with_suffix('.log')}")
@@ -339,16 +390,27 @@ def simulate(cell, corner_name, netlist=None, folder=None, limits=LIMITS):
     say(f"{cell} at {chosen.name}, charge over swing: {(charge_carry + charge_inside) / vdd * FF:.2f} fF, "
         f"{time.monotonic() - began:.1f} s")
 
-    return Result(cell, chosen, netlist.carry, netlist.inverting, rise, fall, values["e_supply"], values["e_ground"],
-                  values["e_input"], values["q_supply"], charge_carry, charge_inside, folder, values, delivered)
+    return Result(cell, chosen, netlist.extraction, netlist.carry, netlist.inverting, rise, fall, values["e_supply"],
+                  values["e_ground"], values["e_input"], values["q_supply"], charge_carry, charge_inside, folder, values,
+                  delivered)
+
+
+def one_extraction(results):
+    """The extraction of every result of a table, which must be the same."""
+    kinds = {result.extraction for result in results}
+    if len(kinds) != 1:
+        mixed = ", ".join(f"{result.cell} on {result.extraction}" for result in results)
+        raise CarryError(f"cannot set {mixed} beside each other; a table holds one extraction")
+    return kinds.pop()
 
 
 def report(results, command):
     chosen = results[0].corner
+    extraction = one_extraction(results)
     moments = times()
     lines = [
         f"Generated by `{command}` at corner {chosen.name} ({chosen.process} models, {chosen.vdd:.2f} V, "
-        f"{chosen.temp:g} C).",
+        f"{chosen.temp:g} C), on the {extraction} extraction ({NAMES[extraction]}).",
         "",
         "Carry delay and energy of one stage of a carry ring. Three copies of each cell have A tied to their own "
         "VPWR and B to their own VGND, so each carry output follows CIN. An ideal ramp of "
@@ -359,13 +421,14 @@ def report(results, command):
         f"rise and one fall of its carry output ({moments['start'] * 1e9:g} ns to {moments['stop'] * 1e9:g} ns, "
         "leakage included), divided by two.",
         "",
-        "| Cell | Carry output | Carry rise (ps) | Carry fall (ps) | Mean (ps) | Energy per carry transition (fJ) |",
-        "|---|---|---|---|---|---|",
+        "| Cell | Extraction | Carry output | Carry rise (ps) | Carry fall (ps) | Mean (ps) "
+        "| Energy per carry transition (fJ) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for result in results:
         output = f"{result.carry}, inverting" if result.inverting else f"{result.carry}, non-inverting"
-        lines.append(f"| {result.cell} | {output} | {result.rise * PS:.1f} | {result.fall * PS:.1f} "
-                     f"| {result.mean * PS:.1f} | {result.energy * FJ:.2f} |")
+        lines.append(f"| {result.cell} | {result.extraction} | {output} | {result.rise * PS:.1f} "
+                     f"| {result.fall * PS:.1f} | {result.mean * PS:.1f} | {result.energy * FJ:.2f} |")
 
     lines += [
         "",
@@ -411,30 +474,34 @@ def report(results, command):
     return "\n".join(lines) + "\n"
 
 
-def measure_all(cells, chosen):
+def measure_all(cells, chosen, extraction="c"):
     with ThreadPoolExecutor(max_workers=spice.SIMULATIONS) as pool:
-        return dict(zip(cells, pool.map(partial(simulate, corner_name=chosen.name), cells)))
+        return dict(zip(cells, pool.map(partial(simulate, corner_name=chosen.name, extraction=extraction), cells)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abrisk.carry",
                                      description="carry delay and energy of a full adder in a carry ring")
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--out", help="report path, runs/carry_PROCESS.txt by default")
+    parser.add_argument("--extraction", default="c", choices=EXTRACT,
+                        help="c reads build/extracted, rc the resistive netlists of build/extracted_rc")
+    parser.add_argument("--out", help="report path, runs/carry_PROCESS.txt by default, runs/carry_PROCESS_rc.txt on rc")
     args = parser.parse_args(argv)
     try:
         chosen = corner(args.corner)
         for cell in CELLS:
-            read_netlist(spice.extracted(cell), cell)
-        results = measure_all(CELLS, chosen)
+            read_netlist(extracted(cell, args.extraction), cell, args.extraction)
+        results = measure_all(CELLS, chosen, args.extraction)
+        command = f"python -m abrisk.carry --corner {chosen.name} --extraction {args.extraction}"
+        if args.out:
+            command += f" --out {args.out}"
+        text = report([results[cell] for cell in CELLS], command)
     except spice.SpiceError as error:
         sys.exit(f"carry: {error}")
-    command = f"python -m abrisk.carry --corner {chosen.name}"
-    if args.out:
-        command += f" --out {args.out}"
-    out = pathlib.Path(args.out or ROOT / "runs" / f"carry_{chosen.process}.txt")
+    suffix = "" if args.extraction == "c" else f"_{args.extraction}"
+    out = pathlib.Path(args.out or ROOT / "runs" / f"carry_{chosen.process}{suffix}.txt")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report([results[cell] for cell in CELLS], command))
+    out.write_text(text)
     say(f"wrote {out}")
 
 

@@ -109,7 +109,7 @@ A second review of the fixed plan against the library requirements found four mo
      - Each stage of the abr_fa_cmc_1 ring drives a routed net across a cell and a slot, which the directly connected extracted copies of the sweep lack. An estimated 1 to 1.5 fF on a node of about 10 fF makes the ring stage about 10 % slower than the sweep's figure, even on an exactly tt die. The inverter ring gives s = 1 and removes none of it, so the K = 1 cell is marked away from its own point, possibly beyond the end of the curve. The single comparison with the extracted ring has no limit and corrects nothing.
      - high
      - The ratio of the sweep's ring delay to the extracted ring stage delay at tt for the same cell is applied before a point is placed. That ratio has a limit.
-     - ``make rings-table`` reports the stage delay of ring_cmc31 at tt over the mean carry delay of abr_fa_cmc_1 in the carry bench and fails outside 1.0 to 1.5 (``abrisk/rings.py`` gives the reason for each bound). The bring-up, which divides by the ratio, is not built yet.
+     - ``make structures`` reports the stage delay of ring_cmc31 at tt over the mean carry delay of abr_fa_cmc_1 in the carry bench, both on the resistive extraction, and fails outside 1.0 to 1.5 or on figures of two extractions (``abrisk/rings.py`` gives the reason for each bound). The bring-up, which divides by the ratio, is not built yet.
    * - 2
      - With A and B static and an inverting output stage, COUT follows CIN_N and COUT_N follows CIN. After 31 stages and one crossing each path closes on itself with 31 inversions and can oscillate alone. ring_cpl has no enable, so both rails can power up equal on silicon and run in phase. The bench starts from complementary ``.ic`` values without noise, and two nearly matched loops can stay complementary for 100 periods with no locking at all.
      - high

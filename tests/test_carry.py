@@ -115,3 +115,75 @@ def test_unknown_corner_fails(tmp_path):
     with pytest.raises(SystemExit, match="unknown corner 'nokit_tt'"):
         carry.main(["--corner", "nokit_tt", "--out", str(out)])
     assert not out.exists()
+
+
+def shuffled(tmp_path, resistive):
+    path = tmp_path / "abr_fa_cmc_1.spice"
+    text = SHUFFLED.replace("Cw0 SUM_N VGND 1e-16\n", "Cw0 SUM_N VGND 1e-16\nR0 COUT_N COUT_N__1 12.5\n") if resistive \
+        else SHUFFLED
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("extraction", ["c", "rc"])
+def test_netlist_of_the_extraction_asked_for_is_read(tmp_path, extraction):
+    netlist = carry.read_netlist(shuffled(tmp_path, extraction == "rc"), MIRROR, extraction)
+    assert netlist.extraction == extraction
+
+
+@pytest.mark.parametrize("asked, found", [("rc", "no resistor"), ("c", "1 resistors")])
+def test_netlist_of_the_other_extraction_is_refused(tmp_path, asked, found):
+    path = shuffled(tmp_path, asked == "c")
+    with pytest.raises(Fo4Error, match=f"abr_fa_cmc_1 has {found}, so it is not the {asked} extraction"):
+        carry.read_netlist(path, MIRROR, asked)
+
+
+def test_unknown_extraction_fails(tmp_path):
+    with pytest.raises(Fo4Error, match="unknown extraction 'lumped', expected c or rc"):
+        carry.extracted(MIRROR, "lumped")
+    with pytest.raises(SystemExit):
+        carry.main(["--extraction", "lumped", "--out", str(tmp_path / "carry.txt")])
+    assert not (tmp_path / "carry.txt").exists()
+
+
+def test_each_extraction_reads_its_own_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path / "c")
+    monkeypatch.setattr(carry, "RESISTIVE", tmp_path / "rc")
+    assert carry.extracted(MIRROR, "c") == tmp_path / "c" / "abr_fa_cmc_1.spice"
+    assert carry.extracted(MIRROR, "rc") == tmp_path / "rc" / "abr_fa_cmc_1.spice"
+
+    out = tmp_path / "carry.txt"
+    with pytest.raises(SystemExit, match=f"missing at {tmp_path / 'rc'}/abr_fa_cmc_1.spice; run 'make extract-rc'"):
+        carry.main(["--corner", TT, "--extraction", "rc", "--out", str(out)])
+    assert not out.exists()
+
+
+def result(cell, extraction):
+    corner = spice.Corner(TT, "tt", 1.8, 25.0, ROOT / "models.spice")
+    return carry.Result(cell, corner, extraction, "COUT_N", True, 300e-12, 200e-12, 30e-15, 2e-15, 0.1e-15, 17e-15,
+                        8e-15, 10e-15, ROOT, {}, {"carry": 8e-15})
+
+
+@pytest.mark.parametrize("extraction", ["c", "rc"])
+def test_table_names_its_extraction(extraction):
+    text = carry.report([result(MIRROR, extraction), result(KIT, extraction)], "python -m abrisk.carry")
+    lines = text.splitlines()
+    assert lines[0].endswith(f", on the {extraction} extraction ({carry.NAMES[extraction]}).")
+    assert f"| {MIRROR} | {extraction} | COUT_N, inverting | 300.0 | 200.0 | 250.0 | 16.05 |" in lines
+
+
+@pytest.mark.parametrize("mirror, kit", [("c", "rc"), ("rc", "c")])
+def test_table_refuses_a_mixed_pair(mirror, kit):
+    with pytest.raises(Fo4Error, match=f"cannot set {MIRROR} on {mirror}, {KIT} on {kit} beside each other"):
+        carry.report([result(MIRROR, mirror), result(KIT, kit)], "python -m abrisk.carry")
+
+
+def test_pieces_of_a_resistive_net_count_with_their_net(tmp_path):
+    netlist = carry.read_netlist(shuffled(tmp_path, True), MIRROR, "rc")
+    owners = {node: carry.owner(netlist, node) for node in
+              ("carry", "sum", "dut_yp", "dut_yp__a_481_364t0", "dut_COUT_N__label3xt4", "dut_SUM_N__label4xn0",
+               "dut_CIN__label2xt0", "dut_VPWR__label6xt3", "load_CIN__label2xt1", "load_yp", "load_COUT_N__label3xt0")}
+    assert owners == {"carry": "carry", "sum": "sum", "dut_yp": "dut_yp", "dut_yp__a_481_364t0": "dut_yp",
+                      "dut_COUT_N__label3xt4": "carry", "dut_SUM_N__label4xn0": "sum", "dut_CIN__label2xt0": None,
+                      "dut_VPWR__label6xt3": None, "load_CIN__label2xt1": "carry", "load_yp": None,
+                      "load_COUT_N__label3xt0": None}
