@@ -7,9 +7,9 @@ Abrisk is a SKY130 standard-cell library of one-bit full adders and their driver
 Two commands do all the work on a fresh machine:
 
     make        # installs the Python environment on first use, builds the library and signs it off
-    make test   # builds, signs off, prints signoff/pending, writes runs/rings.md, runs pytest and sweep-check
+    make test   # builds, signs off, prints signoff/pending, runs pytest and sweep-check
 
-`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make carry`, `make fo4` and `make eec-example`.
+`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make structures` (the three rings on the resistive extraction), `make carry`, `make fo4` and `make eec-example`.
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
@@ -153,12 +153,16 @@ abr_inv_4 has about half the input capacitance of the kit inv_4, whose devices a
 
 `make carry` runs `python -m abrisk.carry`, one stage of a carry ring: the device under test has A = 1 and B = 0, takes CIN from the carry output of a copy of itself and drives the CIN of another copy, with the sum outputs open. The energy is drawn through every terminal of the device under test over one rise and one fall of its carry output, divided by two.
 
-| Cell (tt_025C_1v80) | Carry output | Carry rise (ps) | Carry fall (ps) | Mean (ps) | Energy per carry transition (fJ) |
-|---|---|---|---|---|---|
-| abr_fa_cmc_1 | COUT_N | 312.3 | 191.1 | 251.7 | 16.39 |
-| sky130_fd_sc_hd__fa_1 | COUT | 193.9 | 379.1 | 286.5 | 34.72 |
+The bench runs once on each extraction. `--extraction c` reads `build/extracted` and writes `runs/carry_tt.txt`, and `--extraction rc` reads the resistive netlists that `make extract-rc` writes into `build/extracted_rc` and writes `runs/carry_tt_rc.txt`. Each table names its extraction in its first line and in a column. The bench refuses a netlist of the other extraction (one without resistors on "rc", one with resistors on "c") and a table that would set cells of two extractions beside each other. The resistive extraction splits a net into pieces (NET__*), and the hand estimate sums the charge of a net over its pieces, so it counts the same nets on both extractions.
 
-Both rows come from `runs/carry_tt.txt`, whose first line gives the command that made it, run by `make carry` on the layout of commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K". The layout before the stage rows gave 259.3 ps and 17.02 fJ in the same bench (commit "abr_fa_cmc_1, the mirror adder with inverted outputs"), so the new layout is 2.9 % faster and draws 3.7 % less energy. The energy of each cell agrees with C_sw VDD^2 / 2 of its switched capacitance within 11 % (`tests/test_carry.py`). abr_fa_cmc_1's carry stage is 12 % faster than the kit fa_1's in this bench and draws less than half its energy, because it has no output inverter and its devices are at W_min.
+| Cell (tt_025C_1v80) | Extraction | Carry output | Carry rise (ps) | Carry fall (ps) | Mean (ps) | Energy per carry transition (fJ) |
+|---|---|---|---|---|---|---|
+| abr_fa_cmc_1 | rc | COUT_N | 346.8 | 213.4 | 280.1 | 16.55 |
+| sky130_fd_sc_hd__fa_1 | rc | COUT | 214.9 | 412.7 | 313.8 | 34.80 |
+| abr_fa_cmc_1 | c | COUT_N | 314.5 | 192.3 | 253.4 | 16.48 |
+| sky130_fd_sc_hd__fa_1 | c | COUT | 193.9 | 379.1 | 286.5 | 34.72 |
+
+The rc rows come from `runs/carry_tt_rc.txt` and the c rows from `runs/carry_tt.txt`, both made by `make carry` on commit "Second sign-off configuration: the three rings on the resistive extraction in signoff/structures.toml, run by make structures; CI keeps ring_cmc31 on c; ring figures and the carry bench name their extraction, and the ring table and ring-delay ratio refuse a mixed pair". The first line of each table gives the command that made it. On the resistive extraction, abr_fa_cmc_1's carry stage is 10.7 % faster than the kit fa_1's and draws 48 % of its energy, because it has no output inverter and its devices are at W_min. The capacitance-only netlist shortens the mean carry delay by 9.5 % for abr_fa_cmc_1 and 8.7 % for fa_1, and moves the energy by less than 0.5 %. On "c", the energy of each cell agrees with C_sw VDD^2 / 2 of its switched capacitance within 11 % (`tests/test_carry.py`).
 
 ## Blocks
 
@@ -194,7 +198,21 @@ Each ring of Release 1 is described once in `abrisk/structures.py`. Its Verilog 
 
 `make rings` routes each ring as a block of its own in `build/flow/RING/`, with `flow/rings/config.mk` on a 100 x 54.4 um die. The placement script puts the tie cell, the stages, the closing inverter and the observation chain in that order on the R0 abr_dbl rows, each followed by a one-site slot, and single-height kit stages sit in the lower hd row of their abr_dbl row. The flow must leave the described netlist alone, so the configuration sets SKIP_REPAIR_TIE_FANOUT, DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR and SKIP_CTS_REPAIR_TIMING, turns timing-driven placement and buffer removal off, and marks every instance and net dont-touch before the floorplan (`flow/rings/dont_touch.tcl`). Fill uses the kit's fill cells, which hold no devices. `tests/test_structures.py` holds each final netlist (`6_final.v`) equal to its description. The flow writes port shapes on the pin datatype only, so `flow/pin_shapes.py` copies them onto the drawing layers before the GDS goes to signoff.
 
-Each ring is a `[[cell]]` of `signoff/abr.toml` (row = false) with drc, lvs and pex, and a bench of its own, `benches/RING.sp`, run on its extracted netlist at tt and ss. The bench starts the ring with `.ic` on c1, lets it settle for two periods and measures periods 3 to 6, with a largest step of 30 ps and KLU. The transient's length is a count of expected periods, scaled at ss by the corner parameter `ring_span`.
+Two configurations sign the rings off. In both, each ring is a `[[cell]]` (row = false) with drc, lvs and pex, and a bench of its own, `benches/RING.sp`, run on its extracted netlist at tt and ss.
+
+| Configuration | Rings | Parasitics | Run by | Use |
+|---|---|---|---|---|
+| `signoff/abr.toml` | ring_cmc31, with the faults even_ring and tied_ab | "c" | CI (`make signoff`) | regression of the oscillation and of the faults |
+| `signoff/structures.toml` | ring_cmc31, ring_kitfa31 and ring_kitinv31 | "rc" | `make structures` | every ring figure that is set beside another or beside silicon |
+
+CI routes ring_cmc31 alone. Its figures on the capacitance-only netlist are set beside no other figure, because that netlist is optimistic and the kit rings are not run on it. `make structures` routes the three rings, runs `signoff run signoff/structures.toml` whole and writes `runs/structures.md` from its report with `python -m abrisk.rings`. The extraction of a ring is flat, so the kit cells inside it take the resistance of their wiring too (8,923 resistors in ring_kitfa31). `signoff/structures.toml` lists no library, so the schematic of each ring is given with the subcircuits of the library cells that it uses.
+
+The bench starts the ring with `.ic` on c1, lets it settle for two periods and measures periods 3 to 6, with a largest step of 30 ps and KLU. The transient's length is a count of expected periods scaled by the corner parameter `ring_span`, which the limits file of each configuration sets. The rings run about 10 % slower on the resistive netlist, so the windows of `signoff/structures.toml` are longer.
+
+| Corner | `ring_span`, "c" (`signoff/abr.limits.toml`) | `ring_span`, "rc" (`signoff/structures.limits.toml`) |
+|---|---|---|
+| tt_025C_1v80 | 1.0 | 1.15 |
+| ss_100C_1v60 | 2.0 | 2.1 |
 
 | Figure | Definition |
 |---|---|
@@ -206,36 +224,46 @@ Each ring is a `[[cell]]` of `signoff/abr.toml` (row = false) with drc, lvs and 
 
 The high and low halves are compared apart because the kit fa_1 ring has unequal rising and falling stage delays, so its duty cycle is far from half. The energy includes the observation chain, which every ring drives from the same node, so every ring's figure carries the same energy per period of the chain. The binding rows are the swing (at least 90 % of VDD) and the spread (at most 1 %) at both corners.
 
-The figures below come from `runs/rings.md`, which `make rings-table` wrote from the `signoff run signoff/abr.toml` of commit "Ring benches, frequency table, oscillation check and ring faults", with "c" parasitics.
+The figures below come from `runs/structures.md`, which `make structures` wrote from `signoff run signoff/structures.toml` on commit "Carry bench tables on both extractions: runs/carry_tt.txt on c with its extraction named, runs/carry_tt_rc.txt on rc", with "rc" parasitics.
 
 | Ring | Corner | Frequency (MHz) | Stage delay (ps) | Energy per stage transition (fJ) |
 |---|---|---|---|---|
-| ring_cmc31 | tt_025C_1v80 | 49.1 | 328.50 | 22.80 |
-| ring_cmc31 | ss_100C_1v60 | 27.4 | 588.55 | 17.99 |
-| ring_kitfa31 | tt_025C_1v80 | 45.3 | 350.78 | 46.53 |
-| ring_kitfa31 | ss_100C_1v60 | 26.6 | 596.72 | 36.83 |
-| ring_kitinv31 | tt_025C_1v80 | 323.6 | 49.83 | 12.29 |
-| ring_kitinv31 | ss_100C_1v60 | 202.0 | 79.84 | 9.79 |
+| ring_cmc31 | tt_025C_1v80 | 44.4 | 363.36 | 22.86 |
+| ring_cmc31 | ss_100C_1v60 | 25.6 | 630.56 | 18.03 |
+| ring_kitfa31 | tt_025C_1v80 | 41.2 | 385.04 | 46.51 |
+| ring_kitfa31 | ss_100C_1v60 | 24.9 | 637.61 | 36.81 |
+| ring_kitinv31 | tt_025C_1v80 | 293.5 | 54.96 | 12.27 |
+| ring_kitinv31 | ss_100C_1v60 | 187.4 | 86.05 | 9.73 |
 
 | Corner | ring_cmc31 over ring_kitfa31: frequency | stage delay | energy per stage transition |
 |---|---|---|---|
-| tt_025C_1v80 | 1.085 | 0.937 | 0.490 |
-| ss_100C_1v60 | 1.029 | 0.986 | 0.488 |
+| tt_025C_1v80 | 1.076 | 0.944 | 0.492 |
+| ss_100C_1v60 | 1.026 | 0.989 | 0.490 |
 
-The mirror adder's ring runs 8.5 % faster than the kit fa_1 ring at tt and 2.9 % faster at ss, and draws half the energy per stage transition. Its stage is slower than in the carry bench (328.5 against 251.7 ps at tt), which is case 1 below.
+The mirror adder's ring runs 7.6 % faster than the kit fa_1 ring at tt and 2.6 % faster at ss, and draws half the energy per stage transition. The stage delay of ring_cmc31 at tt is 1.297 times the mean carry delay of abr_fa_cmc_1 in the carry bench on the same extraction (280.1 ps), which is case 1 below. The 7th rise of c1 comes at 87.5 % of the window or earlier (ring_cmc31 at tt), so every window holds periods 3 to 6. Every swing is at least 102 % of VDD, and every spread at most 0.09 %.
 
-Case 1 of the second review asks how far the routed ring stage lies from the directly connected stage of the sweep. `make rings-table` divides the stage delay of ring_cmc31 at tt by the mean carry delay of abr_fa_cmc_1 in the carry bench and fails outside 1.0 to 1.5. A ring stage cannot be faster than the same stage driven and loaded directly, and the upper bound leaves room for the routed net between stages, about 1.1 fF on each c net of about 10 fF in the extraction, and for the routes over the cells. The bring-up will divide by this ratio.
+ring_cmc31 on CI's capacitance-only netlist gave the figures below, from `signoff sim signoff/abr.toml ring_cmc31 --corner tt_025C_1v80,ss_100C_1v60` on the same commit. They are set beside the resistive ones here only to show the change of extraction.
 
-The project's own oscillation check, `python -m abrisk.oscillation RING`, stitches the extracted cells of a ring from its description at tt, without routed wires, and fails on a swing under 90 % of VDD or on too few crossings of VDD / 2 for periods 3 to 6. Two deliberate faults, `[[fault]]` entries of the configuration, must make it fail: `tests/faults/even_ring.patch` builds ring_cmc31 with 30 stages, and `tests/faults/tied_ab.patch` puts A and B of one stage on one net, which holds its carry still. `tests/test_oscillation.py` tests the measurement at the swing limit and on flat and garbled waveforms, and runs the check once on ring_cmc31.
+| Corner | Parasitics | Frequency (MHz) | Stage delay (ps) | Energy per stage transition (fJ) |
+|---|---|---|---|---|
+| tt_025C_1v80 | c | 48.9 | 329.90 | 22.92 |
+| tt_025C_1v80 | rc | 44.4 | 363.36 | 22.86 |
+| ss_100C_1v60 | c | 27.3 | 591.07 | 18.04 |
+| ss_100C_1v60 | rc | 25.6 | 630.56 | 18.03 |
 
-The ring benches use "c" parasitics. Both were run on ring_cmc31 at tt with `signoff sim signoff/abr.toml ring_cmc31 --corner tt_025C_1v80` over the same 135 ns window:
+On the resistive netlist the frequency of ring_cmc31 is 9.2 % lower at tt and 6.3 % lower at ss, and its energy per stage transition moves by less than 0.3 %.
 
-| Parasitics | Frequency (MHz) | Stage delay (ps) | Run time (one thread) |
-|---|---|---|---|
-| c | 49.10 (periods 3 to 6) | 328.5 | 137 s |
-| rc | 44.57 (periods 3 to 5; the window ended before the 7th rise) | 361.9 | 463 s |
+| Run | Three cores (`make NPROC=3 structures`, from a clean `build/rings`) |
+|---|---|
+| the three rings routed, signed off on "rc" and tabulated | 28 min 2 s |
 
-With "rc" the ring is 10 % slower, so its ratio to the carry bench would be 1.44, still within the bounds. The run took 3.4 times as long for the same window, and the window must grow by the same 10 %. The "c" benches of all three rings took 137 s and 226 s (ring_cmc31, tt and ss), 180 s and 301 s (ring_kitfa31) and under 10 s each (ring_kitinv31), measured with `signoff sim` four at a time. At 3.4 times those of the adder rings, the "rc" benches would need about 50 minutes of one core, which the CI budget of 60 minutes on two cores cannot hold beside the rest of the build, so "c" is kept. This is an estimate from the one "rc" run above, not a run of all four.
+The time was measured on commit "Carry bench tables on both extractions: runs/carry_tt.txt on c with its extraction named, runs/carry_tt_rc.txt on rc", while the other cores of the machine were busy. The spec check took 1,408 s of it. The benches of ring_cmc31 took about 9 and 14 minutes of one core at tt and ss, those of ring_kitfa31 about 10 and 15 minutes, and those of ring_kitinv31 about 10 s each.
+
+Case 1 of the second review asks how far the routed ring stage lies from the directly connected stage of the sweep. `make structures` divides the stage delay of ring_cmc31 at tt by the mean carry delay of abr_fa_cmc_1 in the carry bench on the same extraction (`runs/carry_tt_rc.txt`) and fails outside 1.0 to 1.5. A ring stage cannot be faster than the same stage driven and loaded directly, and the upper bound leaves room for the routed net between stages, about 1.1 fF on each carry net of about 10 fF, and for the routes over the cells. The bring-up will divide by this ratio.
+
+Every ring figure carries its extraction. `python -m abrisk.rings` takes it from the resistor count that the pex item of each ring gives in the report, names it in a column of the table, and refuses with one line to divide ring_cmc31 by ring_kitfa31, or the ring stage by the carry bench, when the two figures come from different extractions. The carry bench names its extraction in the first line and a column of its table. `tests/test_rings.py` and `tests/test_carry.py` test the refusal in both orders.
+
+The project's own oscillation check, `python -m abrisk.oscillation RING`, stitches the extracted cells of a ring from its description at tt, without routed wires, and fails on a swing under 90 % of VDD or on too few crossings of VDD / 2 for periods 3 to 6. Two deliberate faults, `[[fault]]` entries of `signoff/abr.toml`, must make it fail: `tests/faults/even_ring.patch` builds ring_cmc31 with 30 stages, and `tests/faults/tied_ab.patch` puts A and B of one stage on one net, which holds its carry still. `tests/test_oscillation.py` tests the measurement at the swing limit and on flat and garbled waveforms, and runs the check once on ring_cmc31.
 
 ## Sweep
 
@@ -394,13 +422,18 @@ These tests are marked `xfail` and stay in the suite.
 
 | File | Contents |
 |---|---|
-| `signoff/abr.limits.toml` | kind, kit, the corners tt_025C_1v80 and ss_100C_1v60 (with the ring benches' `ring_span`), the ring swing and spread rows, and stretch rows for the ring frequency, stage delay and energy |
-| `signoff/abr.toml` | cells, views, the kit cells for abutment, the rings as blocks with their benches, `[[rebuilt]]` for LEF, Liberty and the mirror adder's schematic, and the faults even_ring, tied_ab and swapped_columns |
+| `signoff/abr.limits.toml` | kind, kit, the corners tt_025C_1v80 and ss_100C_1v60 (with `ring_span` of the "c" ring bench), and the swing, spread and stretch rows of ring_cmc31 |
+| `signoff/abr.toml` | cells, views, the kit cells for abutment, ring_cmc31 on "c" as a block with its bench, `[[rebuilt]]` for LEF, Liberty and the mirror adder's schematic, and the faults even_ring, tied_ab and swapped_columns |
+| `signoff/structures.limits.toml` | kind, kit, the same corners with `ring_span` of the "rc" ring benches, and the swing, spread and stretch rows of the three rings |
+| `signoff/structures.toml` | the three rings on "rc" as blocks with their benches |
+| `signoff/resistive.toml` | the library cells and the kit cells measured beside them, for the resistive extraction of `make extract-rc` (read by `signoff extract` only) |
 | `signoff/pending` | one row for each item that is not met yet, with its reason |
+
+`signoff/structures.toml` includes a limits file of its own, because an included file cannot be overridden and the resistive rings need longer windows. The rows of ring_cmc31 stand in both limits files with the same limits. The lef check of signoff fails a ring without a LEF where the configuration's library lists no cell, though it only notes the same ring in `signoff/abr.toml`. No ring is placed as a macro, so none has a LEF, and each ring's lef item is a 'tool:' row of `signoff/pending`.
 
 ## CI time
 
-`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and the three rings through the flow, runs `signoff run signoff/abr.toml` (with the ring benches and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, writes `runs/rings.md`, runs pytest and simulates three points of the CMC sweep again (`make sweep-check`).
+`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and ring_cmc31 through the flow, runs `signoff run signoff/abr.toml` (with the bench of ring_cmc31 and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, runs pytest and simulates three points of the CMC sweep again (`make sweep-check`).
 
 | Run | Commit | Two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, clean clone) |
 |---|---|---|
