@@ -423,12 +423,13 @@ signoff simulates the delays, slews, pin capacitance, leakage and rise-plus-fall
 | table entry behind each `specify` delay | the Liberty entry [3][3] and the independent run | `tests/test_liberty_figures.py` |
 | Liberty optimism at one arc of each cell | the c simulation of the same arc with the characteriser's deck, within 5 % or 2 ps of the Liberty at abr_inv_1 | `tests/test_optimism.py` |
 | FO4 delay of abr_inv_1 (D_ref) | an RC estimate with the input-ramp term, from the extracted capacitance and drive currents | `tests/test_fo4.py` |
-| sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (401.5 against 399.3 ps at tt, within 3 %) | `tests/test_sweep.py` |
-| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (250.6 against 251.7 ps, within 2 %) | `tests/test_sweep.py` |
+| sweep delay D of abr_fa_cmc_1 | its worst transition alone, from the settled state before it, in a deck of its own with the kit's whole library, reltol 1e-4, chgtol 1e-17 and a 5 ps step (403.7 against 401.8 ps at tt, within 3 %) | `tests/test_sweep.py` |
+| sweep ring delay of abr_fa_cmc_1 | the carry bench, which drives and loads one stage with the same copies (252.5 against 253.4 ps, within 2 %) | `tests/test_sweep.py` |
 | sweep energy E of abr_fa_cmc_1 | C_sw VDD^2 / 2 of the switched nets, with E less its input pins' share, on the resistive netlist (17.60 against 17.01 fJ at tt, C_sw = 10.50 fF, ratio within 0.7 to 1.4) | `tests/test_energy_check.py` |
-| sweep static power of abr_fa_cmc_1 | the power at the end of the same step in the one-transition deck of its worst transition (10.17 against 11.12 nW at tt, ratio within 0.7 to 1.4) | `tests/test_sweep.py` |
+| sweep static power of abr_fa_cmc_1 | the mean power over the rest of the same step in the one-transition deck of its worst transition, read off its integrator (3.18 against 3.41 nW at tt, ratio within 0.7 to 1.4) | `tests/test_sweep.py` |
+| leakage floor of abr_fa_cmc_1 | the leakage of each state in the tt Liberty (within 0.01 %, bound 2 %) | `tests/test_sweep.py` |
 
-The delay and ring-delay rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the sources of commit "CMC sweep at tt: points table, EEC on d and on the ring delay, energy hand check against C_sw VDD^2 / 2; README, design review and pending rows". The static power row was printed by the same functions on commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; ...", whose abr_fa_cmc_1 has its pins on the track crossings. The energy row was printed by `python -m abrisk.energy_check` on commit "Energy check on the resistive extraction: ...". The tests hold each to the bounds in the table.
+The delay, ring-delay and static power rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.evaluate`, `abrisk.sweep.single` and `abrisk.rings.carry_delay` on the capacitance-only netlist of abr_fa_cmc_1 and the sources of commit "Resistive extraction of the library cells and of the kit cells measured beside them, in a configuration that signoff extract reads; ...", and the leakage row by `abrisk.sweep.leakage` on the same sources. The energy row was printed by `python -m abrisk.energy_check` on commit "Energy check on the resistive extraction: ...". The tests hold each to the bounds in the table.
 
 The energy check (`abrisk/energy_check.py`) probes the settled level of every internal net and both outputs of the device under test at the end of each transition, in the sweep's own deck. The supply gives a net C dV on each rise of dV, so E_est is VDD times the sum of the rising swings times each net's capacitance, over 56. Each net's capacitance is worked out from the extracted netlist: its wiring capacitors (a coupling capacitor counts on both nets), Cox W L plus the overlaps cgso and cgdo of every gate on it, and the area, sidewall and gate-edge junction terms (cjs, cjsws and cjswgs, with permod = 1) of every drain and source on it. The carry and sum nets also carry the gates and pin wiring of their load copies. The constants are the tt values of the bins of the two devices that the cells use (nshort_model.48 and phighvt_model.48 of the kit's `continuous/models_fet.spice`).
 
