@@ -269,11 +269,7 @@ ring_cmc31 on CI's capacitance-only netlist gave the figures below, from `signof
 
 On the resistive netlist the frequency of ring_cmc31 is 9.2 % lower at tt and 6.3 % lower at ss, and its energy per stage transition moves by less than 0.3 %.
 
-| Run | Three cores (`make NPROC=3 structures`, from a clean `build/rings`) |
-|---|---|
-| the three rings routed, signed off on "rc" and tabulated | 28 min 2 s |
-
-The time was measured on commit "Carry bench tables on both extractions: runs/carry_tt.txt on c with its extraction named, runs/carry_tt_rc.txt on rc", while the other cores of the machine were busy. The spec check took 1,408 s of it. The benches of ring_cmc31 took about 9 and 14 minutes of one core at tt and ss, those of ring_kitfa31 about 10 and 15 minutes, and those of ring_kitinv31 about 10 s each.
+The time of `make structures` is kept in `runs/ci_times.md`.
 
 Case 1 of the second review asks how far the routed ring stage lies from the directly connected stage of the sweep. `make structures` divides the stage delay of ring_cmc31 at tt by the mean carry delay of abr_fa_cmc_1 in the carry bench on the same extraction (`runs/carry_tt_rc.txt`) and fails outside 1.0 to 1.5. A ring stage cannot be faster than the same stage driven and loaded directly, and the upper bound leaves room for the routed net between stages, about 1.1 fF on each carry net of about 10 fF, and for the routes over the cells. The bring-up will divide by this ratio.
 
@@ -303,15 +299,7 @@ The pattern (`abrisk/pattern.py`) walks the 56 directed transitions between the 
 
 The static power is taken out because a cell can draw a current that lasts as long as its state does (the P node of LP stalls near |Vtp| in state 001), which would make E grow with the step. An operating point is no substitute, because such a node settles slowly, so `abrisk.sweep.leakage` gives the operating point of each state only as the floor that the static power settles towards. The mirror adder draws no lasting current, and its static power is the tail of the transition. A static power below -2 nW, past the noise of the deck, and an energy that is not positive once the static term is out stop the sweep before any table is written, with the point and the state named. A second integrator carries the net energy through the input pins alone, which the energy check reads. `make fo4` writes the FO4 table of each corner on both extractions, and the sweep refuses a corner without one, a table made at another corner or on the capacitance-only extraction, and a D_ref or E_ref that is not a positive finite number. It refuses a point's netlist without resistors as well.
 
-A window of 6 ns, the step of the earlier decks, was too short on the resistive netlist. At K = (4.5, 9.5) and tt the mean power 6 to 8 ns after an edge came out as low as -92 nW in the sweep's deck against +7 nW in a deck with a 20 ps largest step, because a 1 ns step does not follow a tail that still moves. From 15 ns on, the sweep's deck and a deck with a 100 ps largest step agree within 1.8 nW on every state of (4.5, 9.5) and (10, 10), and within 0.02 % in E. The rc netlists of both points were simulated at ss with a 30 ns step as well, and the mean power 15 to 17 ns after each edge is above -1.2 nW on every state. These figures were printed by scripts that ran the sweep's own deck with its largest step or step changed, on the sources of commit "Resistive extraction of the library cells and of the kit cells measured beside them, in a configuration that signoff extract reads; ...".
-
-| Figure at tt, capacitance-only netlist of abr_fa_cmc_1 | Value |
-|---|---|
-| static power over the 56 states | 1.8 to 9.5 nW, mean 4.0 nW |
-| operating point of each state | 0.023 to 0.035 nW, within 0.01 % of the leakage of the tt Liberty |
-| E with the 20 ns step, and its move at a 40 ns step | 17.864 fJ, +0.15 % (and +0.10 % at (10, 10)) |
-
-The first two rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.evaluate` and `abrisk.sweep.leakage`, and the third by `abrisk.sweep.run` at steps of 20 and 40 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on the same sources before the sweep took the resistive extraction. The test holds the move below 1 % at (1, 1) and (10, 10).
+The window is 15 ns because the rest must hold a settled tail. With a 6 ns window the sweep's deck gave states of K = (4.5, 9.5) a mean power of down to -92 nW over the rest on the resistive netlist at tt, where a deck with a 20 ps largest step gave +7 nW. From 15 ns after the edge the sweep's deck agrees with a deck of a 100 ps largest step within 1.8 nW on every state of (4.5, 9.5) and (10, 10), and doubling the step to 40 ns moved E of abr_fa_cmc_1 by +0.15 %. At (1, 1) the static power of the 56 states runs from 1.8 to 9.5 nW, over an operating-point floor of 0.023 to 0.035 nW that agrees with the leakage of the tt Liberty within 0.01 %. These runs and their commits are in `runs/sweep_cmc_history.md`, and `tests/test_sweep.py` holds the step test below 1 % at (1, 1) and (10, 10) and the floor within 2 % of the Liberty.
 
 An input that crosses after the carry has switched did not cause it, so it is left out of the smallest delay. Without that rule the transitions on which all three inputs change would give negative delays, because the carry settles once two of them have arrived. A slow input on a strong stack can still switch the carry before it reaches half of VDD (K = (10, 1.5), where A and B rise together and the carry falls 3.7 ps before A crosses). Such a transition takes its delay from the earliest input, which is negative and never sets D.
 
@@ -321,18 +309,7 @@ A deck loads the continuous device models of the kit's section for the corner (`
 
 ngspice keeps only the vectors that the measures read. The energy of each window is read off a 1 F capacitor fed by a behavioural source that carries the net power, so it uses the simulator's own time steps. ngspice rounds a `find` measure to six digits, which would leave the energy of a 5 ns rest in steps of about 1e-18 J (0.2 nW), so the rest is integrated on its own with an `integ` measure of the saved power. Crossings are reported as times after the start of their transition, because ngspice prints six digits and a time late in the pattern would keep only whole picoseconds.
 
-The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. With a largest step of 200 ps D moved from 401.6 to 418.4 ps at K = (1, 1). A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. The decks of commit "Design review rows of the sweep budget and the CI of Release 1; pending reason of the sweep" were run again by a script that changed only their options, largest step, model lines and energy measure.
-
-| K | Options, largest step | D (ps) | E (fJ) | Ring delay (ps) | Seconds |
-|---|---|---|---|---|---|
-| (1, 1) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 400.9 | 17.81 | 251.2 | 106 |
-| (1, 1) | default, 30 ps (previous decks) | 401.6 | 18.04 | 251.1 | 17 |
-| (1, 1) | chgtol 1e-16, 1 ns (this sweep) | 401.5 | 17.72 | 250.6 | 7 |
-| (10, 10) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 238.8 | 81.35 | 123.3 | 438 |
-| (10, 10) | default, 30 ps (previous decks) | 236.4 | 82.49 | 123.8 | 79 |
-| (10, 10) | chgtol 1e-16, 1 ns (this sweep) | 238.6 | 81.01 | 123.2 | 34 |
-
-The sweep's settings stay within 0.15 % of the reference in D, 0.6 % in E and 0.2 % in the ring delay. The reference and previous rows measured the energy by integrating the saved power, and the rows of this sweep by the capacitor. Up to seven runs shared the eight cores, so the seconds compare only roughly.
+The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. Against decks with reltol 1e-5, chgtol 1e-17 and a 5 ps largest step, these settings stayed within 0.15 % in D, 0.6 % in E and 0.2 % in the ring delay at K = (1, 1) and (10, 10) (`runs/sweep_cmc_history.md`).
 
 One point goes in each deck, although a deck holds up to eight. A deck of the four points K_C1 = 1 and K_C2 = 1 to 2.5 took 84 s, against 15 to 19 s for each point alone (both with chgtol 1e-17 and the whole library), because every edge of any point sets the time step of all of them.
 
@@ -464,15 +441,4 @@ These tests are marked `xfail` and stay in the suite.
 
 ## CI time
 
-`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and ring_cmc31 through the flow, runs `signoff run signoff/abr.toml` (with the bench of ring_cmc31 and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, runs pytest and simulates three points of the CMC sweep again (`make sweep-check`).
-
-| Run | Commit | Two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, clean clone) |
-|---|---|---|
-| abr_inv_1 drawn and signed off, without Liberty | "Row template, abr_inv_1 and sign-off in CI" | 1 min 4 s |
-| abr_inv_1 with the characteriser | "Characteriser and Liberty for abr_inv_1 at tt and ss" | 2 min 29 s |
-| all four Release 1 cells and the driver block | "abr_fa_cmc_1, the mirror adder with inverted outputs" | 17 min 45 s |
-| the mirror adder on stage rows, with the pin rule (134 tests passed, 1 listed miss) | "Views of the stage-row mirror adder: LEF, Liberty, specify, carry bench and block picture" | 17 min 10 s |
-| Release 1 whole: the four cells, the driver block, the three rings with their benches and faults, the fits and the sweep's tests (328 tests passed, 2 listed misses) | "README: KLU timings of the simulation layer and the sweep" | 38 min 11 s |
-| Release 1 with the CMC sweep's three-point check and the energy check (357 tests passed, 2 listed misses) | "EEC cases: points along a curve through python's pow in place of numpy.geomspace; README gives the recovery error of the regenerated cases" | 24 min 6 s |
-| Release 1 with the sweep's repairs: cache digest, reference of the corner, static power, the step test and the argument checks (391 tests passed, 2 listed misses) | "CMC sweep at tt made again with the reference digest and the static power column; FO4 reference at ss; README: cache digest, static power, input pins' share of the energy check, characterisation point count" | 45 min 25 s, while the other six cores ran the sweep of the next floorplan |
-| Release 1 with the chain floorplan of the mirror adder, its pins on two track crossings and the layout figures (451 tests passed, 17 listed misses) | "CMC sweep at tt on the chain floorplan, with its layout figures beside the kit's full adders; README: floorplans, pins with two access points, the grid run, the sweep against the table it replaces, the CI time of the sweep's repairs; pending rows of the dense rows that stay open" | 31 min 52 s |
+`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and ring_cmc31 through the flow, runs `signoff run signoff/abr.toml` (with the bench of ring_cmc31 and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, runs pytest and simulates three points of the CMC sweep again (`make sweep-check`). Its time on two cores, measured for each change that moves it, is kept in `runs/ci_times.md`.

@@ -30,3 +30,30 @@ Against the table of the floorplan before it (both made with the digest and the 
 | fit on the ring delay: e0, d0, gamma | 1.302, 0.996, 0.233 | 1.218, 0.913, 0.388 |
 
 The least e under a delay bound was read from the two committed tables. The E_min point, abr_fa_cmc_1, is 0.7 % slower and takes 0.8 % more energy than before, because its pins moved onto the track crossings.
+
+## Deck settings
+
+The default charge tolerance of 1e-14 C is more than a 1 fF net holds at 1.8 V, so the truncation error did not limit the step across an edge. With a largest step of 200 ps D moved from 401.6 to 418.4 ps at K = (1, 1). A charge tolerance of 1e-16 C lets the step follow the edges, and a largest step of 1 ns then crosses the settled part of each transition in a few steps. The decks of commit "Design review rows of the sweep budget and the CI of Release 1; pending reason of the sweep" were run again by a script that changed only their options, largest step, model lines and energy measure.
+
+| K | Options, largest step | D (ps) | E (fJ) | Ring delay (ps) | Seconds |
+|---|---|---|---|---|---|
+| (1, 1) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 400.9 | 17.81 | 251.2 | 106 |
+| (1, 1) | default, 30 ps (previous decks) | 401.6 | 18.04 | 251.1 | 17 |
+| (1, 1) | chgtol 1e-16, 1 ns (this sweep) | 401.5 | 17.72 | 250.6 | 7 |
+| (10, 10) | reltol 1e-5, chgtol 1e-17, 5 ps (reference) | 238.8 | 81.35 | 123.3 | 438 |
+| (10, 10) | default, 30 ps (previous decks) | 236.4 | 82.49 | 123.8 | 79 |
+| (10, 10) | chgtol 1e-16, 1 ns (this sweep) | 238.6 | 81.01 | 123.2 | 34 |
+
+The sweep's settings stay within 0.15 % of the reference in D, 0.6 % in E and 0.2 % in the ring delay. The reference and previous rows measured the energy by integrating the saved power, and the rows of this sweep by the capacitor. Up to seven runs shared the eight cores, so the seconds compare only roughly.
+
+## Energy window and rest
+
+A window of 6 ns, the step of the earlier decks, was too short on the resistive netlist. At K = (4.5, 9.5) and tt the mean power 6 to 8 ns after an edge came out as low as -92 nW in the sweep's deck against +7 nW in a deck with a 20 ps largest step, because a 1 ns step does not follow a tail that still moves. From 15 ns on, the sweep's deck and a deck with a 100 ps largest step agree within 1.8 nW on every state of (4.5, 9.5) and (10, 10), and within 0.02 % in E. The rc netlists of both points were simulated at ss with a 30 ns step as well, and the mean power 15 to 17 ns after each edge is above -1.2 nW on every state. These figures were printed by scripts that ran the sweep's own deck with its largest step or step changed, on the sources of commit "Resistive extraction of the library cells and of the kit cells measured beside them, in a configuration that signoff extract reads; ...".
+
+| Figure at tt, capacitance-only netlist of abr_fa_cmc_1 | Value |
+|---|---|
+| static power over the 56 states | 1.8 to 9.5 nW, mean 4.0 nW |
+| operating point of each state | 0.023 to 0.035 nW, within 0.01 % of the leakage of the tt Liberty |
+| E with the 20 ns step, and its move at a 40 ns step | 17.864 fJ, +0.15 % (and +0.10 % at (10, 10)) |
+
+The first two rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.evaluate` and `abrisk.sweep.leakage`, and the third by `abrisk.sweep.run` at steps of 20 and 40 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on the same sources before the sweep took the resistive extraction. The test holds the move below 1 % at (1, 1) and (10, 10).
