@@ -240,32 +240,32 @@ The bench starts the ring with `.ic` on c1, lets it settle for two periods and m
 
 The high and low halves are compared apart because the kit fa_1 ring has unequal rising and falling stage delays, so its duty cycle is far from half. The energy includes the observation chain, which every ring drives from the same node, so every ring's figure carries the same energy per period of the chain. The binding rows are the swing (at least 90 % of VDD) and the spread (at most 1 %) at both corners.
 
-The figures below come from `runs/structures.md`, which `make structures` wrote from `signoff run signoff/structures.toml` on commit "Carry bench tables on both extractions: runs/carry_tt.txt on c with its extraction named, runs/carry_tt_rc.txt on rc", with "rc" parasitics.
+The figures below come from `runs/structures.md`, which `make structures` wrote from `signoff run signoff/structures.toml` on commit "Run histories and timing tables from the README to runs/sweep_cmc_history.md and runs/ci_times.md", whose drivers have their pins on the track crossings, with "rc" parasitics.
 
 | Ring | Corner | Frequency (MHz) | Stage delay (ps) | Energy per stage transition (fJ) |
 |---|---|---|---|---|
-| ring_cmc31 | tt_025C_1v80 | 44.4 | 363.36 | 22.86 |
-| ring_cmc31 | ss_100C_1v60 | 25.6 | 630.56 | 18.03 |
-| ring_kitfa31 | tt_025C_1v80 | 41.2 | 385.04 | 46.51 |
-| ring_kitfa31 | ss_100C_1v60 | 24.9 | 637.61 | 36.81 |
-| ring_kitinv31 | tt_025C_1v80 | 293.5 | 54.96 | 12.27 |
-| ring_kitinv31 | ss_100C_1v60 | 187.4 | 86.05 | 9.73 |
+| ring_cmc31 | tt_025C_1v80 | 44.4 | 363.36 | 22.87 |
+| ring_cmc31 | ss_100C_1v60 | 25.6 | 630.56 | 18.04 |
+| ring_kitfa31 | tt_025C_1v80 | 41.3 | 384.12 | 46.58 |
+| ring_kitfa31 | ss_100C_1v60 | 25.0 | 635.71 | 36.89 |
+| ring_kitinv31 | tt_025C_1v80 | 293.4 | 54.97 | 12.28 |
+| ring_kitinv31 | ss_100C_1v60 | 187.4 | 86.05 | 9.74 |
 
 | Corner | ring_cmc31 over ring_kitfa31: frequency | stage delay | energy per stage transition |
 |---|---|---|---|
-| tt_025C_1v80 | 1.076 | 0.944 | 0.492 |
-| ss_100C_1v60 | 1.026 | 0.989 | 0.490 |
+| tt_025C_1v80 | 1.074 | 0.946 | 0.491 |
+| ss_100C_1v60 | 1.023 | 0.992 | 0.489 |
 
-The mirror adder's ring runs 7.6 % faster than the kit fa_1 ring at tt and 2.6 % faster at ss, and draws half the energy per stage transition. The stage delay of ring_cmc31 at tt is 1.297 times the mean carry delay of abr_fa_cmc_1 in the carry bench on the same extraction (280.1 ps), which is case 1 below. The 7th rise of c1 comes at 87.5 % of the window or earlier (ring_cmc31 at tt), so every window holds periods 3 to 6. Every swing is at least 102 % of VDD, and every spread at most 0.09 %.
+The mirror adder's ring runs 7.4 % faster than the kit fa_1 ring at tt and 2.3 % faster at ss, and draws half the energy per stage transition. The stage delay of ring_cmc31 at tt is 1.297 times the mean carry delay of abr_fa_cmc_1 in the carry bench on the same extraction (280.1 ps), which is case 1 below. The 7th rise of c1 comes at 87.5 % of the window or earlier (ring_cmc31 at tt), so every window holds periods 3 to 6. Every swing is at least 102 % of VDD, and every spread at most 0.09 %.
 
-ring_cmc31 on CI's capacitance-only netlist gave the figures below, from `signoff sim signoff/abr.toml ring_cmc31 --corner tt_025C_1v80,ss_100C_1v60` on the same commit. They are set beside the resistive ones here only to show the change of extraction.
+ring_cmc31 on CI's capacitance-only netlist gave the figures below in the `signoff run signoff/abr.toml` of a clean clone of commit "The capacitance-only CMC table of the chain floorplan kept as runs/sweep_cmc_tt_c.csv with its selections and fits, and the earlier sweep runs in runs/sweep_cmc_history.md", whose layouts are those of the resistive run. They are set beside the resistive ones here only to show the change of extraction.
 
 | Corner | Parasitics | Frequency (MHz) | Stage delay (ps) | Energy per stage transition (fJ) |
 |---|---|---|---|---|
-| tt_025C_1v80 | c | 48.9 | 329.90 | 22.92 |
-| tt_025C_1v80 | rc | 44.4 | 363.36 | 22.86 |
+| tt_025C_1v80 | c | 48.9 | 329.90 | 22.93 |
+| tt_025C_1v80 | rc | 44.4 | 363.36 | 22.87 |
 | ss_100C_1v60 | c | 27.3 | 591.07 | 18.04 |
-| ss_100C_1v60 | rc | 25.6 | 630.56 | 18.03 |
+| ss_100C_1v60 | rc | 25.6 | 630.56 | 18.04 |
 
 On the resistive netlist the frequency of ring_cmc31 is 9.2 % lower at tt and 6.3 % lower at ss, and its energy per stage transition moves by less than 0.3 %.
 
