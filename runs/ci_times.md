@@ -15,8 +15,9 @@ Each row is `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, o
 
 # The second configuration
 
-| Run | Three cores (`make NPROC=3 structures`, from a clean `build/rings`) |
-|---|---|
-| the three rings routed, signed off on "rc" and tabulated | 28 min 2 s |
+| Run | Commit | Cores | Time |
+|---|---|---|---|
+| the three rings routed, signed off on "rc" and tabulated, from a clean `build/rings` (`make NPROC=3 structures`) | "Carry bench tables on both extractions: ..." | three, other cores busy | 28 min 2 s |
+| the same with the drivers' new pins (`taskset -c 0,1 make NPROC=2 structures`) | "Run histories and timing tables from the README to runs/sweep_cmc_history.md and runs/ci_times.md" | two, while the CMC sweep ran on the other six | 33 min 11 s |
 
 The time was measured on commit "Carry bench tables on both extractions: runs/carry_tt.txt on c with its extraction named, runs/carry_tt_rc.txt on rc", while the other cores of the machine were busy. The spec check took 1,408 s of it. The benches of ring_cmc31 took about 9 and 14 minutes of one core at tt and ss, those of ring_kitfa31 about 10 and 15 minutes, and those of ring_kitinv31 about 10 s each.
