@@ -9,7 +9,7 @@ Two commands do all the work on a fresh machine:
     make        # installs the Python environment on first use, builds the library and signs it off
     make test   # builds, signs off, prints signoff/pending, runs pytest and sweep-check
 
-`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 15 minutes on eight cores), `make structures` (the three rings on the resistive extraction), `make carry`, `make fo4`, `make optimism` and `make eec-example`.
+`make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 94 minutes on six cores), `make structures` (the three rings on the resistive extraction), `make carry`, `make fo4`, `make optimism` and `make eec-example`.
 
 The build needs these tools of the machine image: Magic, Netgen, KLayout, ngspice and OpenROAD, with the sky130A PDK under `$PDK_ROOT`, and `signoff`. The project does not write or change any check that `signoff` makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed by `make test`, and no release is cut while that list holds a row.
 
@@ -315,38 +315,39 @@ One point goes in each deck, although a deck holds up to eight. A deck of the fo
 
 ### The CMC sweep at tt
 
-`taskset -c 0-7 make sweep-cmc` on commit "Sweep: a carry that crosses before every changed input takes its negative delay from the earliest; sweep-check in make test on a folder of its own" ran all 361 points from an empty cache in 14 min 59 s, under the 15 minutes of the architecture's budget. Generation and extraction took 61 s, and simulation 831 s, which is 18.4 s of one core a point against the 20 s of the budget. The largest ngspice process, K = (10, 10), held 481 MB, against the 2 GB budget of a batch. Both fits took under 10 s.
-
-The table was made again by `make sweep-cmc` from an empty cache on commit "Sweep: digest of netlist, deck and reference on every cached point; reference of the sweep's own corner; static power out of E and in a column of its own; extracted netlists in the sweep's folder; arguments checked first", because its first line now carries the reference digest and E no longer holds the static term. D and the ring delay moved by at most 0.12 % and 0.22 %, the areas not at all, and e fell by 0.16 % to 1.5 % (most at (10, 10)). That run shared the eight cores with layout work and took 63 min, so it measures nothing of the budget.
-
-The committed table is of the chain floorplan (Mirror adder). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "Views of abr_fa_cmc_1 with its pins on the hd track crossings: LEF, Liberty at tt and ss, specify blocks and the carry bench made again" in 43 min 26 s on six cores, while CI ran on the other two. That is 40.8 s of one core a point, so this run, too, measures nothing of the budget. Its largest ngspice process held 433 MB. The static power runs from 13.2 nW at (1, 1) to 282 nW at (10, 10).
-
-`runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check` and holds d, e and ring_d within 1 % of the table.
+The committed table, `runs/sweep_cmc_tt.csv`, holds all 361 points on the resistive netlist, normalised to the resistive abr_inv_1 (D_ref 126.3 ps and E_ref 11.23 fJ). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "README: the commit of the FO4 tables" in 93 min 42 s on six cores, while the other two ran the second configuration. Extraction took 235 s, and simulation 89.2 s of one core a point, 4.8 times the 18.4 s of the capacitance-only decks of 6 ns. The largest ngspice process held 439 MB. The static power runs from 4.0 nW at (1, 1) to 14.0 nW. `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check`, holds d, e and ring_d within 1 % of the table and the area within 0.01 um2. Earlier sweeps and their tables are in `runs/sweep_cmc_history.md`.
 
 ![EEC of the CMC sweep at tt](runs/sweep_cmc_tt.png)
 
 | Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Static power (nW) | Ring delay (ps) | d | e | ring_d |
 |---|---|---|---|---|---|---|---|---|---|---|
-| D_min, (0, 1) | 4.5 | 9.5 | 70.07 | 180.1 | 55.00 | 30.3 | 120.9 | 1.564 | 4.960 | 1.050 |
-| (1, 3) | 3 | 7 | 57.56 | 185.4 | 42.50 | 22.1 | 131.6 | 1.609 | 3.833 | 1.142 |
-| (1, 2) | 1.5 | 4.5 | 47.55 | 208.5 | 30.50 | 18.7 | 161.4 | 1.810 | 2.750 | 1.401 |
-| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 304.3 | 18.30 | 13.5 | 207.1 | 2.642 | 1.650 | 1.798 |
-| E_min, (1, 0) | 1 | 1 | 20.02 | 404.2 | 17.77 | 13.2 | 252.3 | 3.509 | 1.603 | 2.190 |
+| D_min, (0, 1) | 3.5 | 9.5 | 70.07 | 206.3 | 53.29 | 9.5 | 152.5 | 1.633 | 4.745 | 1.207 |
+| (1, 3), (1, 2) | 2 | 4.5 | 45.04 | 229.4 | 32.79 | 5.8 | 170.3 | 1.816 | 2.920 | 1.348 |
+| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 330.8 | 18.54 | 4.1 | 235.1 | 2.619 | 1.651 | 1.861 |
+| E_min, (1, 0) | 1 | 1 | 20.02 | 429.8 | 17.97 | 4.0 | 279.3 | 3.403 | 1.600 | 2.211 |
 
-The fit on d over the five distinct points gives e0 = 1.368 (10th to 90th percentile 1.203 to 1.522), d0 = 1.465 (1.337 to 1.568) and gamma = 0.201 (0.087 to 0.426), with an RMS orthogonal distance of 0.023 and a condition number of 35.1. The points with K_C1 much larger than K_C2 lie far to the right (K = (10, 1) has d = 15.7). On the ring delay the selection ends at K = (6, 9.5) (ring_d 0.999, e 5.390), and the fit gives e0 = 1.218 (0.961 to 1.386), d0 = 0.913 (0.820 to 0.970) and gamma = 0.388 (0.216 to 0.962), with an RMS distance of 0.022. Its middle points, (3, 4.5) and (4.5, 7), are not those of the fit on d, which is case 3 of the second review.
+D_min falls at (3.5, 9.5) and at (4.5, 9.5) alike (206.3 ps, d 1.633), and the tie goes to the smaller K, which takes 5 % less energy. The fit on d over the four distinct points gives e0 = 1.410 (10th to 90th percentile 1.178 to 1.523), d0 = 1.576 (1.414 to 1.665) and gamma = 0.133 (0.052 to 0.362), with an RMS orthogonal distance of 0.021 and a condition number of 39.7. On the ring delay the selection runs from (1, 1) to (6, 9.5) (ring_d 1.069, e 5.476), and the fit gives e0 = 1.200 (0.958 to 1.418), d0 = 0.971 (0.869 to 1.050) and gamma = 0.386 (0.132 to 0.886), with an RMS distance of 0.020.
 
-Against the table of the floorplan before it (both made with the digest and the static term), the chain moved the curve towards less energy at the same delay:
+Against the capacitance-only table of the same floorplan (`runs/sweep_cmc_tt_c.csv`, each normalised to the abr_inv_1 of its own extraction):
 
-| Figure | Floorplan before | Chain floorplan |
+| Figure | Capacitance only | Resistive |
 |---|---|---|
-| D_min | (4.5, 9.5), 95.09 um2, d 1.650, e 5.240 | (4.5, 9.5), 70.07 um2, d 1.564, e 4.960 |
-| E_min | (1, 1), d 3.485, e 1.591 | (1, 1), d 3.509, e 1.603 |
-| least e at d <= 2.0 | 3.100 at (2, 4.5), 60.06 um2 | 2.590 at (1.5, 3.5), 47.55 um2 |
-| least e at ring_d <= 1.2 | 4.125 at (4, 6), 72.57 um2 | 3.166 at (3, 4.5), 45.04 um2 |
-| fit on d: e0, d0, gamma | 1.211, 1.534, 0.332 | 1.368, 1.465, 0.201 |
-| fit on the ring delay: e0, d0, gamma | 1.302, 0.996, 0.233 | 1.218, 0.913, 0.388 |
+| D_min | (4.5, 9.5), 70.07 um2, d 1.564, e 4.960 | (3.5, 9.5), 70.07 um2, d 1.633, e 4.745 |
+| E_min | (1, 1), d 3.509, e 1.603 | (1, 1), d 3.403, e 1.600 |
+| least e at d <= 2.0 | 2.590 at (1.5, 3.5), 47.55 um2 | 2.598 at (1.5, 3.5), 47.55 um2 |
+| least e at ring_d <= 1.2 | 3.166 at (3, 4.5), 45.04 um2 | 3.873 at (3, 7), 57.56 um2 |
+| fit on d: e0, d0, gamma | 1.368, 1.465, 0.201 | 1.410, 1.576, 0.133 |
+| fit on the ring delay: e0, d0, gamma | 1.218, 0.913, 0.388 | 1.200, 0.971, 0.386 |
 
-The least e under a delay bound was read from the two committed tables. The E_min point, abr_fa_cmc_1, is 0.7 % slower and takes 0.8 % more energy than before, because its pins moved onto the track crossings.
+| K | D (ps), c / rc | Ring delay (ps), c / rc | d, c / rc | ring_d, c / rc |
+|---|---|---|---|---|
+| (1, 1) | 404.2 / 429.8 (+6.3 %) | 252.3 / 279.3 (+10.7 %) | 3.509 / 3.403 (-3.0 %) | 2.190 / 2.211 (+1.0 %) |
+| (2, 2) | 329.1 / 355.5 (+8.0 %) | 199.4 / 218.9 (+9.8 %) | 2.857 / 2.815 (-1.5 %) | 1.731 / 1.733 (+0.1 %) |
+| (4.5, 9.5) | 180.1 / 206.3 (+14.5 %) | 120.9 / 141.3 (+16.8 %) | 1.564 / 1.633 (+4.5 %) | 1.050 / 1.119 (+6.6 %) |
+| (10, 1) | 1812.9 / 1864.7 (+2.9 %) | 595.3 / 639.5 (+7.4 %) | 15.737 / 14.764 (-6.2 %) | 5.168 / 5.063 (-2.0 %) |
+| (10, 10) | 238.0 / 274.7 (+15.4 %) | 125.0 / 147.3 (+17.9 %) | 2.066 / 2.175 (+5.3 %) | 1.085 / 1.167 (+7.6 %) |
+
+Over the grid the resistance lengthens D by 2.9 to 16.2 % (median 10.8 %) and the ring delay by 6.8 to 18.7 % (median 13.2 %), against 8.5 % for D_ref, so the normalised curve bends as well as shifts: the large points lose against abr_inv_1 and the small ones gain. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.
 
 ## Energy-delay analysis
 
