@@ -315,7 +315,7 @@ One point goes in each deck, although a deck holds up to eight. A deck of the fo
 
 ### The CMC sweep at tt
 
-The committed table, `runs/sweep_cmc_tt.csv`, holds all 361 points on the resistive netlist, normalised to the resistive abr_inv_1 (D_ref 126.3 ps and E_ref 11.23 fJ). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "README: the commit of the FO4 tables" in 93 min 42 s on six cores, while the other two ran the second configuration. Extraction took 235 s, and simulation 89.2 s of one core a point, 4.8 times the 18.4 s of the capacitance-only decks of 6 ns. The largest ngspice process held 439 MB. The static power runs from 4.0 nW at (1, 1) to 14.0 nW. `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check`, holds d, e and ring_d within 1 % of the table and the area within 0.01 um2. Earlier sweeps and their tables are in `runs/sweep_cmc_history.md`.
+The committed table, `runs/sweep_cmc_tt.csv`, holds all 361 points on the resistive netlist, normalised to the resistive abr_inv_1 (D_ref 126.3 ps and E_ref 11.23 fJ). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "README: the commit of the FO4 tables" in 93 min 42 s on six cores, while the other two ran the second configuration. Extraction took 235 s, and simulation 89.2 s of one core a point, 4.8 times the 18.4 s of the capacitance-only decks of 6 ns. The largest ngspice process held 439 MB. At that rate eight cores would take about 67 minutes, past the 60 minutes of the architecture's budget, which is listed in `signoff/pending`. The static power runs from 4.0 nW at (1, 1) to 14.0 nW. `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check`, holds d, e and ring_d within 1 % of the table and the area within 0.01 um2. Earlier sweeps and their tables are in `runs/sweep_cmc_history.md`.
 
 ![EEC of the CMC sweep at tt](runs/sweep_cmc_tt.png)
 
