@@ -215,7 +215,8 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-pytest: setup $(EXTRACTED_RC)
+# the rings are routed for the test that holds each final netlist equal to its description
+pytest: setup $(EXTRACTED_RC) rings
 	$(PY) -m pytest -q tests
 
 test: signoff pending pytest sweep-check

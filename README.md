@@ -221,7 +221,7 @@ Two configurations sign the rings off. In both, each ring is a `[[cell]]` (row =
 | `signoff/abr.toml` | ring_cmc31, with the faults even_ring and tied_ab | "c" | CI (`make signoff`) | regression of the oscillation and of the faults |
 | `signoff/structures.toml` | ring_cmc31, ring_kitfa31 and ring_kitinv31 | "rc" | `make structures` | every ring figure that is set beside another or beside silicon |
 
-CI routes ring_cmc31 alone. Its figures on the capacitance-only netlist are set beside no other figure, because that netlist is optimistic and the kit rings are not run on it. `make structures` routes the three rings, runs `signoff run signoff/structures.toml` whole and writes `runs/structures.md` from its report with `python -m abrisk.rings`. The extraction of a ring is flat, so the kit cells inside it take the resistance of their wiring too (8,923 resistors in ring_kitfa31). `signoff/structures.toml` lists no library, so the schematic of each ring is given with the subcircuits of the library cells that it uses.
+CI signs off ring_cmc31 alone, and routes the other two rings only for the test that holds each final netlist equal to its description. Its figures on the capacitance-only netlist are set beside no other figure, because that netlist is optimistic and the kit rings are not run on it. `make structures` routes the three rings, runs `signoff run signoff/structures.toml` whole and writes `runs/structures.md` from its report with `python -m abrisk.rings`. The extraction of a ring is flat, so the kit cells inside it take the resistance of their wiring too (8,923 resistors in ring_kitfa31). `signoff/structures.toml` lists no library, so the schematic of each ring is given with the subcircuits of the library cells that it uses.
 
 The bench starts the ring with `.ic` on c1, lets it settle for two periods and measures periods 3 to 6, with a largest step of 30 ps and KLU. The transient's length is a count of expected periods scaled by the corner parameter `ring_span`, which the limits file of each configuration sets. The rings run about 10 % slower on the resistive netlist, so the windows of `signoff/structures.toml` are longer.
 
