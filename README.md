@@ -9,7 +9,7 @@ Two commands do all the work on a fresh machine:
     make        # installs the Python environment on first use, builds the library and signs it off
     make test   # builds, signs off, prints signoff/pending, runs pytest and sweep-check
 
-On a clean clone with an empty HOME, `make` takes 22 minutes on two cores and 15 minutes on six, and `make test`, which does the same work first, takes 38 and 31 minutes. These are the `.ci/run` runs of commit "pytest routes the three rings, whose final netlists the structure test holds to their descriptions; README" (`runs/ci_times.md`), in which `make` ends at the verdict line of `signoff`. The six-core run shared the machine with the two-core one, and no run on all eight cores alone was made.
+On a clean clone with an empty HOME, `make` takes 22 minutes on two cores and 15 minutes on all eight, and `make test`, which does the same work first, takes 39 and 36 minutes. These are `.ci/run` runs (`runs/ci_times.md`): the two-core one on commit "pytest routes the three rings, whose final netlists the structure test holds to their descriptions; README", and the eight-core one, alone on the machine, on commit "runs/ci_times.md: the six-core run was a clone of its own", with the same sources. `make` ends at the verdict line of `signoff`.
 
 `make setup` alone creates `.venv` from `requirements.txt` and installs Debian's python3-venv when it is missing. `.ci/run` is what CI runs on a clean clone. Longer runs have targets of their own: `make grid` (every point of the mirror adder's K grid through drc, lvs, lef, the pin rule and the layout figures), `make figures` (the layout figures of five points beside the kit's full adders), `make sweep-cmc` (the energy-delay sweep of the mirror adder, 94 minutes on six cores), `make structures` (the three rings on the resistive extraction), `make carry`, `make fo4`, `make optimism` and `make eec-example`.
 

@@ -13,6 +13,7 @@ Each row is `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, o
 | Release 1 with the sweep's repairs: cache digest, reference of the corner, static power, the step test and the argument checks (391 tests passed, 2 listed misses) | "CMC sweep at tt made again with the reference digest and the static power column; FO4 reference at ss; README: cache digest, static power, input pins' share of the energy check, characterisation point count" | 45 min 25 s, while the other six cores ran the sweep of the next floorplan |
 | Release 1 with the chain floorplan of the mirror adder, its pins on two track crossings and the layout figures (451 tests passed, 17 listed misses) | "CMC sweep at tt on the chain floorplan, with its layout figures beside the kit's full adders; README: floorplans, pins with two access points, the grid run, the sweep against the table it replaces, the CI time of the sweep's repairs; pending rows of the dense rows that stay open" | 31 min 52 s |
 | Release 1 on both extractions: the trial repairs, the resistive FO4 reference and sweep, the drivers' pins, ring_cmc31 alone signed off in CI with the other rings routed for the netlist test (660 tests passed, 14 listed misses) | "pytest routes the three rings, whose final netlists the structure test holds to their descriptions; README" | 38 min 35 s; `make`'s part, up to the verdict of `signoff`, 21 min 51 s. A second clone of the same commit on six cores (`taskset -c 2-7`, at the same time): 31 min 8 s, and 15 min 8 s up to the verdict |
+| the same sources, on all eight cores alone (`bash .ci/run`, no taskset) | "runs/ci_times.md: the six-core run was a clone of its own" | 36 min 0 s on eight cores; 15 min 11 s up to the verdict of `signoff` (660 tests passed, 14 listed misses) |
 
 # The second configuration
 
