@@ -8,6 +8,8 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
+from .spice import EXTRACTIONS
+
 RINGS = ("ring_cmc31", "ring_kitfa31", "ring_kitinv31")
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 MIRROR, KIT = "ring_cmc31", "ring_kitfa31"
@@ -15,8 +17,6 @@ MIRROR, KIT = "ring_cmc31", "ring_kitfa31"
 # spec row of each figure (RING_SUFFIX) and the unit that the row carries
 ROWS = {"freq_mhz": ("freq", "MHz"), "stage_ps": ("stage", "ps"), "energy_fj": ("energy", "fJ")}
 
-# magic's parasitics: capacitance only, or with the resistance of the wiring
-EXTRACTIONS = ("c", "rc")
 # the pex item of each cell gives the resistors of its netlist
 RESISTORS = re.compile(r"\b(\d+) resistors? of wiring\b")
 
