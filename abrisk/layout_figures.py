@@ -51,9 +51,9 @@ class Figures:
     def longest(self):
         return max(self.gates, key=lambda gate: gate.run)
 
-    def over(self, limit):
-        """Gates whose poly run passes limit (um), leaving out the columns shared by both halves."""
-        return [gate for gate in self.gates if gate.run > limit and not gate.shared]
+    def over(self, limit, shared_limit=math.inf):
+        """Gates whose poly run passes limit (um), or shared_limit in a column shared by both halves."""
+        return [gate for gate in self.gates if gate.run > (shared_limit if gate.shared else limit)]
 
 
 def read_cell(path, name=None):
@@ -198,21 +198,28 @@ def measure(path, name=None, boundary="drawing", tech=None):
     return Figures(cell.name, area, result)
 
 
-def past_limit(figures, limit):
-    """Plain words on the gates past the poly run limit, or an empty string."""
-    over = figures.over(limit)
-    if not over:
-        return ""
-    return (f"PAST THE {limit:g} um LIMIT: {len(over)} gate{'s' * (len(over) != 1)}, worst "
-            f"{max(gate.run for gate in over):.3f} um")
+def past_limit(figures, limit, shared_limit=math.inf):
+    """Plain words on the gates past the poly run limits, or an empty string."""
+    words = []
+    for shared, bound in ((False, limit), (True, shared_limit)):
+        over = [gate for gate in figures.over(limit, shared_limit) if gate.shared == shared]
+        if over:
+            words.append(f"PAST THE {bound:g} um LIMIT{' OF SHARED COLUMNS' if shared else ''}: {len(over)} "
+                         f"gate{'s' * (len(over) != 1)}, worst {max(gate.run for gate in over):.3f} um")
+    return ", ".join(words)
 
 
-def summary(figures, limit):
+def limits(tech):
+    """The poly run limits (um) outside and inside a column shared by both halves."""
+    return tech.library["poly_run_max"] / 1000, tech.library["shared_run_max"] / 1000
+
+
+def summary(figures, limit, shared_limit=math.inf):
     longest = figures.longest
     text = (f"{figures.cell}: area {figures.area:.2f} um2, gate width {figures.gate_width:.2f} um, "
             f"{figures.density:.3f} um/um2, longest poly run {longest.run:.3f} um at ({longest.x:.3f}, {longest.y:.3f})"
             f"{' in a shared column' if longest.shared else ''}")
-    past = past_limit(figures, limit)
+    past = past_limit(figures, limit, shared_limit)
     return f"{text}, {past}" if past else text
 
 
@@ -224,18 +231,18 @@ def main(argv=None):
     parser.add_argument("--boundary", default="drawing", choices=["drawing", "outline"],
                         help="prBoundary purpose that gives the area; the kit's cells carry theirs on outline (236/0)")
     parser.add_argument("--fail-past-limit", action="store_true",
-                        help="fail when a gate outside a shared column passes the poly run limit")
+                        help="fail when a gate passes the poly run limit, or that of a shared column")
     args = parser.parse_args(argv)
     tech = Tech()
-    limit = tech.library["poly_run_max"] / 1000
+    limit, shared_limit = limits(tech)
     past = 0
     for name in args.cell or [None]:
         try:
             figures = measure(args.gds, name, args.boundary, tech)
         except FigureError as error:
             sys.exit(f"layout_figures: {error}")
-        print(summary(figures, limit))
-        past += bool(figures.over(limit))
+        print(summary(figures, limit, shared_limit))
+        past += bool(figures.over(limit, shared_limit))
     if past and args.fail_past_limit:
         sys.exit(f"layout_figures: {past} cells have gates past the poly run limit of {limit:g} um")
 

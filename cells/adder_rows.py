@@ -7,10 +7,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from cells.stages import Layout  # noqa: E402
 from tech import TechError  # noqa: E402
 
-# x gap (nm) that keeps two poly contact pads of neighbouring rows 0.21 um apart corner to corner
-PAD_GAP = 170
-
-
 @dataclasses.dataclass
 class Row:
     """A stage row: gates in diffusion order, the node of each column, and one finger width per copy and side.
@@ -69,25 +65,6 @@ class Row:
         return gates, nodes_n, nodes_p, widths_n, widths_p
 
 
-def pitches(tech, nodes_n, nodes_p, wide=()):
-    """Least gate-to-gate distance across each inner column (nm): a contact needs room for its licons.
-
-    wide holds the inner columns beside which a gate carries a poly contact, so that the next gate keeps the poly
-    spacing to its pad."""
-    rules = tech.rules
-    contact = rules["licon_size"] + 2 * rules["licon_gate_space"] + rules["poly_width"]
-    pad = rules["licon_size"] // 2 + rules["licon_poly_enclosure"] + rules["poly_space"] + rules["poly_width"] // 2
-    # pads of two rows apart still keep the poly spacing corner to corner
-    pads = 2 * (rules["licon_size"] // 2 + rules["licon_poly_enclosure"]) + PAD_GAP
-    result = []
-    for index in range(1, len(nodes_n) - 1):
-        least = contact if nodes_n[index] or nodes_p[index] else rules["poly_space"] + rules["poly_width"]
-        if index in wide:
-            least = max(least, pad if least < contact else pads)
-        result.append(least)
-    return result
-
-
 def check_positions(tech, gate_x, columns, nodes_n, nodes_p, gates):
     rules = tech.rules
     if len(columns) != len(gate_x) + 1:
@@ -104,33 +81,6 @@ def check_positions(tech, gate_x, columns, nodes_n, nodes_p, gates):
             if 0 <= gate < len(gate_x) and gates[gate] is not None and abs(gate_x[gate] - x) < end:
                 raise TechError(f"the contact of column {index} stands {abs(gate_x[gate] - x)} nm from gate {gate}, "
                                 f"under {end} nm")
-
-
-def chain_x(tech, row, first):
-    """Gate positions of a row's copies from its first gate at x = first, at the least pitch that lets every gate
-    rise past its neighbours' poly contacts."""
-    gates, nodes_n, nodes_p, widths_n, widths_p = row.expanded()
-    least = pitches(tech, nodes_n, nodes_p, wide=range(len(nodes_n)))
-    rules = tech.rules
-    # a gap leaves the diffusion spacing between the end columns of its two copies
-    enclosure = rules["licon_size"] // 2 + rules["diff_licon_enclosure"]
-    gap = -(-(2 * enclosure + rules["diff_space"]) // 10) * 10
-    for index, net in enumerate(gates):
-        if net is None:
-            least[index - 1] = max(least[index - 1], gap)
-            least[index] = max(least[index], gap)
-    # The gate past a side's last column must keep the poly spacing to that side's diffusion end.
-    past_end = 2 * (enclosure + rules["poly_diff_space"] + rules["poly_width"] // 2)
-    for index in range(1, len(gates)):
-        if None in (gates[index - 1], gates[index]):
-            continue
-        for side in (widths_n, widths_p):
-            if (side[index - 1] is None) != (side[index] is None):
-                least[index - 1] = max(least[index - 1], past_end)
-    x = [first]
-    for step in least:
-        x.append(x[-1] + step)
-    return x
 
 
 def end_distance(tech):
@@ -228,6 +178,66 @@ class Floorplan(Layout):
         # met1 encloses each mcon by 60 nm along the bar and 30 nm across it
         self.shape([[min(xs) - half - 60, y - half - 30], [max(xs) + half + 60, y + half + 30]], "met1", upper)
         return y
+
+    def pad(self, x, y, upper, poly_left, poly_right, tall=False):
+        """A poly contact at (x, y) whose poly reaches from poly_left to poly_right, under li1 that encloses the licon
+        across x (flat) or across y (tall)."""
+        self.contact(x, y, upper, poly_left, poly_right)
+        rules = self.tech.rules
+        half, extra = rules["licon_size"] // 2, rules["li_licon_enclosure_end"]
+        if tall:
+            box = [[x - half, y - half - extra], [x + half, y + half + extra]]
+        else:
+            box = [[x - half - extra, y - half], [x + half + extra, y + half]]
+        self.shape(box, "li1", upper)
+        return box
+
+    def high_mcon(self, track):
+        """y of an mcon whose met1 keeps its spacing above a met1 strap on track."""
+        rules = self.tech.rules
+        return (track + rules["met1_width"] // 2 + rules["met1_space"] + rules["met1_mcon_enclosure"]
+                + rules["mcon_size"] // 2)
+
+    def stub(self, x, y, track, upper, narrow=False):
+        """An mcon at (x, y) on li1, and met1 from it to a strap on track; returns x."""
+        rules = self.tech.rules
+        half = rules["mcon_size"] // 2
+        side, end = rules["met1_mcon_enclosure"], rules["met1_mcon_enclosure_end"]
+        self.shape([[x - half, y - half], [x + half, y + half]], "li1", upper)
+        self.mcon(x, y, upper)
+        across, along = half + (side if narrow else end), half + (end if narrow else side)
+        bar = rules["met1_width"] // 2
+        self.shape([[x - across, min(y - along, track - bar)], [x + across, max(y + along, track + bar)]], "met1", upper)
+        return x
+
+    def via_pad(self, x, y, upper):
+        """An mcon at (x, y) with its met1 landing."""
+        rules = self.tech.rules
+        half = rules["mcon_size"] // 2
+        self.mcon(x, y, upper)
+        across, along = half + rules["met1_mcon_enclosure_end"], half + rules["met1_mcon_enclosure"]
+        self.shape([[x - across, y - along], [x + across, y + along]], "met1", upper)
+
+    def islands_to(self, boxes, track, upper):
+        """li1 islands run out to an mcon on a met1 track; returns their x."""
+        half = self.tech.rules["mcon_size"] // 2
+        xs = []
+        for box in boxes:
+            x = (box[0][0] + box[1][0]) // 2
+            self.shape([[box[0][0], min(box[0][1], track - half)], [box[1][0], max(box[1][1], track + half)]], "li1",
+                       upper)
+            self.via_pad(x, track, upper)
+            xs.append(x)
+        return xs
+
+    def bar(self, xs, track, upper):
+        """met1 along a track from the first x to the last, as long as the mcon landings at its ends."""
+        if not xs:
+            return
+        rules = self.tech.rules
+        reach = rules["mcon_size"] // 2 + rules["met1_mcon_enclosure_end"]
+        half = rules["met1_width"] // 2
+        self.shape([[min(xs) - reach, track - half], [max(xs) + reach, track + half]], "met1", upper)
 
     def npc(self, x0, x1, low, high, upper=False):
         self.shape([[x0, low], [x1, high]], "npc", upper)

@@ -102,11 +102,11 @@ def measure(job):
     return layout_figures.measure(gds, name, boundary), access(lef, name)
 
 
-def figures_line(figures, counts, limit):
+def figures_line(figures, counts, limit, shared_limit):
     longest = figures.longest
     text = (f"{figures.cell}: area {figures.area:.2f} um2, {figures.density:.3f} um/um2 of gate, "
             f"longest poly run {longest.run:.3f} um{' (shared column)' if longest.shared else ''}")
-    past = layout_figures.past_limit(figures, limit)
+    past = layout_figures.past_limit(figures, limit, shared_limit)
     if past:
         text += f", {past}"
     pins_text = ", ".join(f"{pin} {count}" for pin, count in counts.items())
@@ -118,25 +118,25 @@ def figures(folder, fail_past_limit=False):
     folder = pathlib.Path(folder)
     names = (folder / "cells.txt").read_text().split()
     jobs = [(folder / "gds" / f"{name}.gds", folder / "lef" / f"{name}.lef", name, "drawing") for name in names]
-    limit = Tech().library["poly_run_max"] / 1000
+    limit, shared_limit = layout_figures.limits(Tech())
     lines, past = [], []
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         for name, (found, counts) in zip(names, pool.map(measure, jobs)):
-            lines.append(figures_line(found, counts, limit))
+            lines.append(figures_line(found, counts, limit, shared_limit))
             print(lines[-1], flush=True)
-            if found.over(limit):
+            if found.over(limit, shared_limit):
                 past.append(name)
     (folder / "figures.txt").write_text("\n".join(lines) + "\n")
-    print(f"cmc_grid: {len(past)} of {len(names)} points have gates past the poly run limit of {limit:g} um "
-          f"outside shared columns")
+    print(f"cmc_grid: {len(past)} of {len(names)} points have gates past the poly run limit of {limit:g} um, or "
+          f"{shared_limit:g} um in a shared column")
     if past and fail_past_limit:
-        raise GridError(f"{len(past)} points pass the poly run limit ({folder / 'figures.txt'})")
+        raise GridError(f"{len(past)} of {len(names)} points pass their poly run limit ({folder / 'figures.txt'})")
 
 
-def row(label, k_c1, k_c2, found, counts, limit):
+def row(label, k_c1, k_c2, found, counts, limit, shared_limit):
     longest = found.longest
     run = f"{longest.run:.3f}{' (shared column)' if longest.shared else ''}"
-    over = found.over(limit)
+    over = found.over(limit, shared_limit)
     past = f"{len(over)}, worst {max(gate.run for gate in over):.3f}" if over else "0"
     points = ", ".join(f"{pin} {count}" for pin, count in counts.items())
     return (f"| {label} | {k_c1} | {k_c2} | {found.area:.2f} | {found.gate_width:.2f} | {found.density:.3f} | {run} | "
@@ -147,7 +147,7 @@ def table(path, folder, points=TABLE_POINTS):
     """Markdown table of the figures of the given points beside the kit's full adders."""
     folder = pathlib.Path(folder)
     write(points, folder, progress=False)
-    limit = Tech().library["poly_run_max"] / 1000
+    limit, shared_limit = layout_figures.limits(Tech())
     jobs, labels = [], []
     for k_c1, k_c2 in points:
         name = abr_fa_cmc.name_of(k_c1, k_c2)
@@ -169,15 +169,16 @@ def table(path, folder, points=TABLE_POINTS):
              "",
              f"Layouts as drawn by commit {commit}, beside the kit's full adders. A poly run is taken along the "
              "poly from the edge of the nearest poly contact to the far edge of a gate's channel, in steps of 5 nm "
-             f"in eight directions. Gates past {limit:g} um leave out the columns shared by both halves. Access "
+             f"in eight directions. A gate is past its limit beyond {limit:g} um, or beyond {shared_limit:g} um in a "
+             "column shared by both halves (a poly line with gates on both sides of the VPWR rail). Access "
              "points are counted on the LEF (`python -m abrisk.pins`), and a pin on another layer than li1 is "
              "given its layer.",
              "",
              "| Cell | K_C1 | K_C2 | Area (um2) | Gate width (um) | Gate width per area (um/um2) | Longest poly run (um) | "
-             f"Gates past {limit:g} um | Access points |",
+             "Gates past their limit | Access points |",
              "|---|---|---|---|---|---|---|---|---|"]
     for (name, k_c1, k_c2), (found, counts) in zip(labels, measured):
-        lines.append(row(name, k_c1, k_c2, found, counts, limit))
+        lines.append(row(name, k_c1, k_c2, found, counts, limit, shared_limit))
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return lines
 
@@ -189,7 +190,7 @@ def main(argv=None):
     parser.add_argument("--figures", action="store_true",
                         help="measure the points already written to --out, with their LEF in --out/lef")
     parser.add_argument("--fail-past-limit", action="store_true",
-                        help="with --figures, fail when a point has a gate past the poly run limit outside a "
+                        help="with --figures, fail when a point has a gate past the poly run limit, or that of a "
                              "shared column")
     parser.add_argument("--table", metavar="MARKDOWN",
                         help="write the figures of five points and the kit's full adders as a table, building them "

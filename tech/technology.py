@@ -18,7 +18,7 @@ SECTIONS = {
     "row": ["site", "site_width", "height", "half", "rail_met1_width", "rail_li1_width", "rail_mcon_pitch", "nwell",
             "nwell_overhang", "nsdm", "psdm", "hvtp", "npc", "nmos_band", "pmos_band", "gate_contact"],
     "grids": ["placement", "li1", "met1", "met2"],
-    "library": ["pin_access_points", "poly_run_max"],
+    "library": ["pin_access_points", "poly_run_max", "shared_run_max"],
 }
 
 

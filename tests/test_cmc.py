@@ -11,18 +11,23 @@ from tech import Tech, TechError
 from conftest import approx
 
 
-def gates_by_row(path):
-    """Gate heights (um) on each diffusion row of the cell: carry n, carry p, sum p, sum n."""
+def carry_gates(path):
+    """Gate heights (um) of the carry nMOS and pMOS in both halves, and of the sum stage's nMOS and pMOS."""
     cell = gdstk.read_gds(str(path)).top_level()[0]
     diffusion = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (65, 20)]
     poly = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (66, 20)]
     rows = {"carry_n": [], "carry_p": [], "sum_p": [], "sum_n": []}
     for region in diffusion:
-        bottom = region.bounding_box()[0][1]
-        key = "carry_n" if bottom < 1.0 else "carry_p" if bottom < 2.72 else "sum_p" if bottom < 4.0 else "sum_n"
+        (left, bottom), _ = region.bounding_box()
+        nmos = bottom < 1.0 or bottom > 4.4
+        stage = "sum" if bottom > 2.72 and left < SUM_END else "carry"
         for gate in gdstk.boolean(region, poly, "and"):
-            rows[key].append(round(float(np.ptp(gate.points[:, 1])), 3))
+            rows[f"{stage}_{'n' if nmos else 'p'}"].append(round(float(np.ptp(gate.points[:, 1])), 3))
     return rows
+
+
+# right end (um) of the sum stage's diffusion
+SUM_END = 3.54
 
 
 def test_library_cell_builds(tmp_path):
@@ -41,8 +46,8 @@ def test_largest_k_builds(tmp_path):
                                         (10.0, 1.0), (10.0, 10.0)])
 def test_fingers_carry_the_width(tmp_path, k_c1, k_c2):
     abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path)
-    rows = gates_by_row(tmp_path / f"{abr_fa_cmc.name_of(k_c1, k_c2)}.gds")
-    # pMOS limit under the sum, and of a chain
+    rows = carry_gates(tmp_path / f"{abr_fa_cmc.name_of(k_c1, k_c2)}.gds")
+    # pMOS limit under the sum in the compact floorplan, and of a full band
     limit_p = 0.665 if max(k_c1, k_c2) <= 1.5 else 1.0
     for key, k, limit in (("carry_n", k_c1, 0.65), ("carry_p", k_c2, limit_p)):
         assert len(rows[key]) % 5 == 0 and len(set(rows[key])) == 1
@@ -55,32 +60,58 @@ SPLITS = [(650, 650, [650]), (655, 650, []), (840, 650, [420, 420]), (2310, 650,
           (665, 665, [665]), (901, 460, [455, 455]), (891, 450, [])]
 
 
-@pytest.mark.parametrize("split", [abr_fa_cmc.fingers, schematic.fingers])
 @pytest.mark.parametrize("total, limit, expected", SPLITS)
-def test_fingers_are_equal_and_round_up_by_less_than_one_percent(split, total, limit, expected):
+def test_fingers_are_equal_and_round_up_by_less_than_one_percent(total, limit, expected):
     # 901 nm in two fingers of 455 nm grows by 0.999 %, and 891 nm in two of 450 nm by 1.01 %.
     # 655 nm would need fingers of 330 nm.
     if expected:
-        assert split(total, limit, "a device") == expected
+        assert abr_fa_cmc.fingers(total, limit, "a device") == expected
     else:
         with pytest.raises(TechError):
-            split(total, limit, "a device")
+            abr_fa_cmc.fingers(total, limit, "a device")
 
 
-@pytest.mark.parametrize("module", [abr_fa_cmc, schematic])
-def test_rounding_of_exactly_the_limit_fails(monkeypatch, module):
+def test_rounding_of_exactly_the_limit_fails(monkeypatch):
     # 891 nm in two fingers of 450 nm grows by 9 nm, exactly 1/99 of the width
-    monkeypatch.setattr(module, "ROUNDING", fractions.Fraction(1, 99))
+    monkeypatch.setattr(abr_fa_cmc, "ROUNDING", fractions.Fraction(1, 99))
     with pytest.raises(TechError):
-        module.fingers(891, 450, "a device")
-    monkeypatch.setattr(module, "ROUNDING", fractions.Fraction(1, 98))
-    assert module.fingers(891, 450, "a device") == [450, 450]
+        abr_fa_cmc.fingers(891, 450, "a device")
+    assert abr_fa_cmc.split(891, 2) is None
+    monkeypatch.setattr(abr_fa_cmc, "ROUNDING", fractions.Fraction(1, 98))
+    assert abr_fa_cmc.fingers(891, 450, "a device") == [450, 450]
+    assert abr_fa_cmc.split(891, 2) == 450
 
 
-def test_schematic_and_layout_split_alike_over_the_grid():
-    tech = Tech()
+def test_schematic_carries_the_width_of_k_over_the_grid():
     for k_c1, k_c2 in cmc_grid.grid():
-        assert abr_fa_cmc.widths(k_c1, k_c2, tech)[:2] == schematic.carry_widths(k_c1, k_c2)
+        split = schematic.halves(k_c1, k_c2)
+        for side, k in (("N", k_c1), ("P", k_c2)):
+            width, lower, upper = split[side]
+            assert lower >= 0 and upper >= 0
+            assert k * 420 <= width * (lower + upper) < 1.01 * k * 420
+
+
+@pytest.mark.parametrize("k_c1, k_c2, first, groups", [
+    (1.0, 1.0, (True, True), []),
+    # one nMOS finger left over: the first copy hands its pMOS to the upper half
+    (2.0, 2.0, (True, False), [((True, False), (False, True))]),
+    # four pMOS fingers would end the lower pMOS between groups, so five are taken
+    (4.5, 9.5, (True, False), [((True, True), (False, True)), ((True, True), (False, True))]),
+    (10.0, 1.0, (True, True), [((True, False), (True, False))] * 3),
+])
+def test_copies_fill_both_halves_of_every_group(k_c1, k_c2, first, groups):
+    found = abr_fa_cmc.copies(k_c1, k_c2, Tech())
+    assert (found.first, found.groups) == (first, groups)
+
+
+@pytest.mark.parametrize("count_n, count_p, first, fits", [(2, 1, (True, True), False), (2, 1, (True, False), True),
+                                                           (1, 2, (True, True), False), (1, 2, (False, True), True),
+                                                           (3, 3, (True, True), True), (0, 1, (True, True), False)])
+def test_a_group_with_an_empty_half_is_refused(count_n, count_p, first, fits):
+    groups = abr_fa_cmc.slots(count_n, count_p, first)
+    assert bool(groups) == fits
+    for lower, upper in groups or []:
+        assert any(lower) and any(upper)
 
 
 ROW = (["B", "A"], ["VGND", "x", "VGND"], ["VPWR", "xp", "VPWR"])
@@ -105,18 +136,12 @@ def test_schematic_from_the_same_k():
     name, text = schematic.fill(1.5, 2.0)
     assert name == "abr_fa_cmc_k1p5_k2p0"
     assert text.splitlines()[0].startswith("* generated by cells/schematic.py")
-    assert text.count("nfet_01v8 w=0.63 ") == 5 and text.count("pfet_01v8_hvt w=0.84 ") == 5
-    assert text.count("pfet_01v8_hvt w=0.42 ") == 7
+    # 0.84 um of carry pMOS in two fingers, one in each half
+    assert text.count("nfet_01v8 w=0.63 ") == 5 and text.count("pfet_01v8_hvt w=0.42 ") == 7 + 10
     assert text.count("nfet_01v8 w=0.42 ") == 7
+    assert " xp_u " in text and " x_u " not in text
     with pytest.raises(TechError, match="off the 0.5 grid"):
         schematic.fill(1.2, 1.0)
-
-
-@pytest.mark.parametrize("k_c1, k_c2, widths_p", [(1.5, 1.5, [630]), (1.5, 2.0, [840]), (1.0, 10.0, [840] * 5),
-                                                  (2.0, 1.5, [630])])
-def test_schematic_gives_a_chain_the_whole_pmos_band(k_c1, k_c2, widths_p):
-    # (1.5, 2.0) is the first point past one copy under the sum
-    assert schematic.carry_widths(k_c1, k_c2)[1] == widths_p
 
 
 def test_schematic_copies_keep_their_own_series_node():
@@ -125,9 +150,8 @@ def test_schematic_copies_keep_their_own_series_node():
 
 
 # area, density and poly targets of the stage rows
-UNMET = ("every carry copy still stands in the lower half with its gates contacted in the upper half: the li1 joins "
-         "of COUT_N across each channel would cut the A, B and CIN straps of a second half")
 SITE_AREA = 0.46 * 5.44
+LIMIT, SHARED_LIMIT = layout_figures.limits(Tech())
 
 
 def area(k_c1, k_c2):
@@ -138,11 +162,7 @@ def gate_width(k_c1, k_c2):
     return 0.42 * (5 * (k_c1 + k_c2) + 14)
 
 
-def unmet(*values):
-    return pytest.param(*values, marks=pytest.mark.xfail(strict=True, reason=UNMET))
-
-
-@pytest.mark.parametrize("k_c1, k_c2, limit", [unmet(4.5, 9.5, 60.0), unmet(10.0, 10.0, 70.0), unmet(2.0, 2.0, 36.0)])
+@pytest.mark.parametrize("k_c1, k_c2, limit", [(4.5, 9.5, 50.0), (10.0, 10.0, 70.0), (2.0, 2.0, 36.0)])
 def test_area_target(k_c1, k_c2, limit):
     assert area(k_c1, k_c2) <= limit
 
@@ -155,13 +175,18 @@ def test_library_cell_keeps_eight_sites():
     assert abr_fa_cmc.generate(1.0, 1.0).sites <= 8
 
 
-@pytest.mark.parametrize("k_c1, k_c2, least", [unmet(4.0, 4.0, 0.55), unmet(4.5, 9.5, 0.55), unmet(10.0, 10.0, 0.55),
-                                               unmet(10.0, 1.0, 0.4), unmet(1.0, 7.0, 0.4)])
+@pytest.mark.parametrize("k_c1, k_c2, least", [(4.0, 4.0, 0.6), (4.5, 9.5, 0.6), (10.0, 10.0, 0.6), (10.0, 1.0, 0.4),
+                                               (1.0, 7.0, 0.4)])
 def test_gate_width_per_area(k_c1, k_c2, least):
     assert gate_width(k_c1, k_c2) / area(k_c1, k_c2) >= least
 
 
-@pytest.mark.parametrize("k_c1, k_c2", [unmet(1.0, 1.0), unmet(2.0, 2.0), unmet(4.5, 9.5), unmet(10.0, 1.0)])
-def test_gates_lie_within_2p7_um_of_their_contact(tmp_path, k_c1, k_c2):
+UNMET = ("the compact floorplan contacts the sum's COUT_N gate in the lower channel, 3.36 um along poly from its far "
+         "gate; a jumper to an upper contact needs a ninth site")
+
+
+@pytest.mark.parametrize("k_c1, k_c2", [pytest.param(1.0, 1.0, marks=pytest.mark.xfail(strict=True, reason=UNMET)),
+                                        (2.0, 2.0), (4.5, 9.5), (10.0, 1.0), (10.0, 10.0)])
+def test_gates_lie_within_their_poly_run_limit(tmp_path, k_c1, k_c2):
     figures = layout_figures.measure(abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path))
-    assert figures.over(2.7) == []
+    assert figures.over(LIMIT, SHARED_LIMIT) == []

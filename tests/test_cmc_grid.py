@@ -23,7 +23,7 @@ def test_figures_give_one_line_a_point(written, capsys):
 
 
 def test_figures_fail_past_the_limit_when_asked(written):
-    with pytest.raises(cmc_grid.GridError, match="2 points pass the poly run limit"):
+    with pytest.raises(cmc_grid.GridError, match="1 of 2 points pass their poly run limit"):
         cmc_grid.figures(written, fail_past_limit=True)
 
 

@@ -11,7 +11,7 @@ from conftest import approx
 
 CASES = pathlib.Path(__file__).parent / "cases" / "figures" / "make_cases.py"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-LIMIT = Tech().library["poly_run_max"] / 1000
+LIMIT, SHARED_LIMIT = layout_figures.limits(Tech())
 
 
 @pytest.fixture(scope="module")
@@ -63,6 +63,17 @@ def test_a_column_shared_by_both_halves_is_left_out_of_the_limit(cases):
     hanging = measure(cases, "hanging_gate")
     assert hanging.longest.run == approx(3.29)
     assert [gate.run for gate in hanging.over(LIMIT)] == approx([3.29])
+
+
+@pytest.mark.parametrize("name, run, past", [("shared_at_limit", 4.0, False), ("shared_past_limit", 4.005, True)])
+def test_shared_column_limit(cases, name, run, past):
+    figures = measure(cases, name)
+    assert [gate.shared for gate in figures.gates] == [True, True]
+    assert figures.longest.run == approx(run)
+    assert figures.over(LIMIT) == []
+    assert bool(figures.over(LIMIT, SHARED_LIMIT)) == past
+    words = layout_figures.past_limit(figures, LIMIT, SHARED_LIMIT)
+    assert words == ("PAST THE 4 um LIMIT OF SHARED COLUMNS: 1 gate, worst 4.005 um" if past else "")
 
 
 @pytest.mark.parametrize("name, message", [

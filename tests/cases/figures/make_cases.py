@@ -38,6 +38,10 @@ CASES = {
     # the same line with the upper gate alone
     "hanging_gate": (1380, gate(690, 1580, (4440, 5040))[2:] + [("diff", (290, 4440, 1090, 5040)),
                                                                ("poly", (615, 1500, 765, 5170))]),
+    # the shared line contacted 0.78 um above its lower gate, its upper gate ending 4.0 um and 4.005 um away
+    "shared_at_limit": (1380, gate(690, 1180) + [("diff", (290, 4750, 1090, 5350)), ("poly", (615, 1430, 765, 5440))]),
+    "shared_past_limit": (1380, gate(690, 1180) + [("diff", (290, 4755, 1090, 5355)),
+                                                  ("poly", (615, 1430, 765, 5440))]),
     # a gate turned by 90 degrees: poly along x, 0.6 um of diffusion across it
     "turned_gate": (1380, [("diff", (400, 300, 1000, 1100)), ("poly", (270, 625, 1500, 775)),
                            ("poly", (1500, 540, 1830, 860)), ("licon", (1580, 615, 1750, 785))]),
