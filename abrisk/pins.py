@@ -141,6 +141,7 @@ class Rules:
         rules, grids = tech.rules, tech.grid
         self.mcon = rules["mcon_size"]
         self.space = rules["met1_space"]
+        self.li_space = rules["li_space"]
         self.width = rules["met1_width"]
         side, end = rules["met1_mcon_enclosure"], rules["met1_mcon_enclosure_end"]
         self.pads = [(self.mcon + 2 * side, self.mcon + 2 * end), (self.mcon + 2 * end, self.mcon + 2 * side)]
@@ -150,26 +151,41 @@ class Rules:
         self.least_access = tech.library["pin_access_points"]
 
 
-def others_met1(macro, name):
-    boxes = [box for layer, box in macro.obstructions if layer == "met1"]
+def blocking(macro, name, layer):
+    """Boxes on layer that an access point of pin name keeps clear of: every obstruction, which holds the rest of the
+    pin's own net in a LEF written with -pinonly, and the shapes of every other pin."""
+    boxes = [box for one, box in macro.obstructions if one == layer]
     for other in macro.pins.values():
         if other.name != name:
-            boxes += [box for layer, box in other.shapes if layer == "met1"]
+            boxes += [box for one, box in other.shapes if one == layer]
     return boxes
 
 
-def landing_clear(x, y, blocking, rules):
-    """Whether the met1 around an mcon at (x, y), in either orientation, keeps its spacing to every blocking box."""
+def landing_clear(x, y, met1, rules):
+    """Whether the met1 around an mcon at (x, y), in either orientation, keeps its spacing to every met1 box."""
     for width, height in rules.pads:
         pad = (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
-        if all(gap(pad, box) >= rules.space for box in blocking):
+        if all(gap(pad, box) >= rules.space for box in met1):
             return True
     return False
 
 
+def clear(x, y, obstacles, rules):
+    """Whether an mcon at (x, y) keeps its spacing to the li1 boxes and its met1 landing to the met1 boxes."""
+    half = rules.mcon // 2
+    mcon = (x - half, y - half, x + half, y + half)
+    if any(gap(mcon, box) < rules.li_space for box in obstacles["li1"]):
+        return False
+    return landing_clear(x, y, obstacles["met1"], rules)
+
+
+def obstacles_of(macro, pin):
+    return {layer: blocking(macro, pin.name, layer) for layer in ("li1", "met1")}
+
+
 def access_points(macro, pin, rules):
-    """(x, y) in nm where an mcon on an li1 track lands on the pin and its met1 keeps clear of other nets."""
-    blocking = others_met1(macro, pin.name)
+    """(x, y) in nm where an mcon on an li1 track lands on the pin and keeps clear of the obstructions."""
+    obstacles = obstacles_of(macro, pin)
     half = rules.mcon // 2
     points = []
     for layer, (x0, y0, x1, y1) in pin.shapes:
@@ -179,7 +195,7 @@ def access_points(macro, pin, rules):
         for track in range(first, (x1 - half - rules.li_offset) // rules.li_pitch + 1):
             x = rules.li_offset + track * rules.li_pitch
             for y in range(y0 + half, y1 - half + 1, rules.step):
-                if landing_clear(x, y, blocking, rules):
+                if clear(x, y, obstacles, rules):
                     points.append((x, y))
     return points
 
@@ -203,19 +219,19 @@ def on_grid(low, high, offset, pitch):
 
 
 def crossings(macro, pin, rules):
-    """(x, y) in nm of the hd track crossings where a whole mcon lies on the pin's li1 and its met1 keeps clear of
-    other nets."""
+    """(x, y) in nm of the hd track crossings where a whole mcon lies on the pin's li1 and keeps clear of the
+    obstructions."""
     li1 = [box for layer, box in pin.shapes if layer == "li1"]
     if not li1:
         return []
-    blocking = others_met1(macro, pin.name)
+    obstacles = obstacles_of(macro, pin)
     half = rules.mcon // 2
     x0, y0 = min(box[0] for box in li1), min(box[1] for box in li1)
     x1, y1 = max(box[2] for box in li1), max(box[3] for box in li1)
     points = []
     for x in on_grid(x0 + half, x1 - half, rules.li_offset, rules.li_pitch):
         for y in on_grid(y0 + half, y1 - half, rules.met1_offset, rules.met1_pitch):
-            if inside((x - half, y - half, x + half, y + half), li1) and landing_clear(x, y, blocking, rules):
+            if inside((x - half, y - half, x + half, y + half), li1) and clear(x, y, obstacles, rules):
                 points.append((x, y))
     return points
 
@@ -250,8 +266,8 @@ def track_problems(macro, rules):
             found.append(f"{macro.name}: pin {pin.name} covers no li1 track (x = {rules.li_offset / 1000:g} + "
                          f"{rules.li_pitch / 1000:g} k um) with room for an mcon")
         elif not access_points(macro, pin, rules):
-            found.append(f"{macro.name}: pin {pin.name} has no track point where met1 keeps "
-                         f"{rules.space / 1000:g} um from another net")
+            found.append(f"{macro.name}: pin {pin.name} has no track point clear of the obstructions (mcon "
+                         f"{rules.li_space / 1000:g} um from li1, its met1 {rules.space / 1000:g} um from met1)")
     return found
 
 
@@ -281,7 +297,7 @@ def access_counts(macro, rules):
 
 def free_tracks(macro, rules):
     """y (nm) of the horizontal met1 tracks that cross the whole cell clear of its met1."""
-    boxes = others_met1(macro, None)
+    boxes = blocking(macro, None, "met1")
     free = []
     for track in range(0, macro.height // rules.met1_pitch + 1):
         y = rules.met1_offset + track * rules.met1_pitch

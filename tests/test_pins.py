@@ -12,6 +12,7 @@ CASES = pathlib.Path(__file__).parent / "cases" / "pins"
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 ACCESS = "of 2 access points on the track crossings"
+BLOCKED = "no track point clear of the obstructions (mcon 0.17 um from li1, its met1 0.14 um from met1)"
 
 
 def test_cases_match_their_generator(tmp_path):
@@ -35,18 +36,22 @@ def check(name):
     return pins.problems(macro(name), pins.Rules())
 
 
-@pytest.mark.parametrize("name", ["pin_on_track", "pin_reaches_track", "pin_two_rows"])
+@pytest.mark.parametrize("name", ["pin_on_track", "pin_reaches_track", "pin_two_rows", "pin_own_met1_clear",
+                                  "pin_own_li1_clear"])
 def test_pin_at_the_limit_passes(name):
     assert check(name) == []
     assert pins.access_counts(macro(name), pins.Rules()) == {"A": 2}
 
 
 @pytest.mark.parametrize("name, messages", [
-    ("pin_blocked", ["no track point where met1 keeps 0.14 um from another net", f"0 {ACCESS}"]),
+    ("pin_blocked", [BLOCKED, f"0 {ACCESS}"]),
     ("pin_off_track", ["covers no li1 track", f"0 {ACCESS}"]),
     ("pin_on_met1", ["is on met1, not on li1 alone"]),
     ("pin_one_crossing", [f"1 {ACCESS}"]),
     ("pin_one_row", [f"1 {ACCESS}"]),
+    ("pin_under_own_met1", [f"1 {ACCESS}"]),
+    ("pin_own_met1_near", [f"1 {ACCESS}"]),
+    ("pin_own_li1_near", [f"1 {ACCESS}"]),
 ])
 def test_pin_past_the_limit_fails(name, messages):
     found = check(name)
@@ -61,6 +66,31 @@ def test_access_points_lie_on_the_crossings():
     assert pins.crossings(one, one.pins["A"], rules) == [(690, 1190), (1150, 1190)]
     one = macro("pin_two_rows")
     assert pins.crossings(one, one.pins["A"], rules) == [(230, 1190), (230, 1530)]
+
+
+@pytest.mark.parametrize("name", ["pin_under_own_met1", "pin_own_met1_near", "pin_own_li1_near"])
+def test_own_net_obstruction_takes_the_crossing_beside_it(name):
+    one = macro(name)
+    assert pins.crossings(one, one.pins["A"], pins.Rules()) == [(690, 1190)]
+
+
+def test_nearest_li1_obstruction_decides_in_either_order():
+    rules = pins.Rules()
+    pin = pins.Pin("A", "INPUT", "SIGNAL", [("li1", (605, 1105, 1400, 1275))])
+    near, far = ("li1", (1400, 1105, 1840, 1275)), ("li1", (1400, 1700, 1840, 1870))
+    for obstructions in ([near, far], [far, near]):
+        cell = pins.Macro("two_obstructions", 1840, 2720, {"A": pin}, obstructions)
+        assert pins.crossings(cell, pin, rules) == [(690, 1190)]
+    cell = pins.Macro("far_only", 1840, 2720, {"A": pin}, [far])
+    assert pins.crossings(cell, pin, rules) == [(690, 1190), (1150, 1190)]
+
+
+def test_another_pins_li1_is_an_obstruction():
+    rules = pins.Rules()
+    pin = pins.Pin("A", "INPUT", "SIGNAL", [("li1", (605, 1105, 1235, 1275))])
+    other = pins.Pin("B", "INPUT", "SIGNAL", [("li1", (1400, 1105, 1840, 1275))])
+    cell = pins.Macro("two_pins", 1840, 2720, {"A": pin, "B": other})
+    assert pins.crossings(cell, pin, rules) == [(690, 1190)]
 
 
 def test_an_mcon_may_span_two_rectangles_of_a_pin():
@@ -78,6 +108,8 @@ def test_an_mcon_may_span_two_rectangles_of_a_pin():
     ("unclosed", "is not closed"),
     ("site_garbled", "cannot read 'WEIGHT 3 ;' in site abr_dbl"),
     ("site_unclosed", "cannot read 'END LIBRARY' in site abr_dbl"),
+    ("obs_short_rect", r"obs_short_rect\.lef:25: cannot read 'RECT 0\.000 1\.475 1\.840 ;'"),
+    ("obs_bad_number", r"obs_bad_number\.lef:25: '1\.84O' is not a number"),
     ("missing", "not found"),
 ])
 def test_unreadable_lef_fails(name, message):
@@ -123,6 +155,13 @@ def test_command_names_each_pin_with_its_access_points(capsys):
     assert out[0] == "pin_on_track: pass, 1 free met1 tracks, access points A 2"
     assert out[1] == "pin_one_row: FAIL, 5 free met1 tracks, access points A 1"
     assert out[-1].endswith("site_only.lef: holds site abr_dbl and no macro, so no pin to check")
+
+
+def test_command_names_a_garbled_obstruction_in_one_line(capsys):
+    path = CASES / "obs_short_rect.lef"
+    with pytest.raises(SystemExit, match="1 of 1 files break the pin rule"):
+        pins.main([str(path)])
+    assert capsys.readouterr().out.splitlines() == [f"pins: {path}:25: cannot read 'RECT 0.000 1.475 1.840 ;'"]
 
 
 def test_command_fails_on_a_broken_pin(capsys):

@@ -26,7 +26,6 @@ MACRO {name}
     END
   END VPWR
   OBS
-      LAYER met1 ;
 {obstructions}
   END
 END {name}
@@ -54,6 +53,9 @@ COLUMN = ("0.145", "1.105", "0.315", "1.615")
 # the wide pads keep only 0.135 um from the met1 at either side, so only the tall pads count
 SIDES = ["        RECT 0.000 0.000 0.410 1.300 ;", "        RECT 1.430 0.000 1.840 1.300 ;"]
 FAR = ["        RECT 1.600 0.000 1.840 0.500 ;"]
+# the bar run on to the x track 1.61 less 5 nm, so the mcon on the x track 1.15 ends 0.165 um from the li1 beyond
+LONG_BAR = ("0.605", "1.105", "1.400", "1.275")
+LONG_BAR_CLEAR = ("0.605", "1.105", "1.405", "1.275")
 CASES = {
     # the tall pads keep exactly 0.14 um under the met1 above
     "pin_on_track": ("li1", BAR, ["        RECT 0.000 1.475 1.840 1.700 ;"] + SIDES),
@@ -68,15 +70,32 @@ CASES = {
     "pin_off_track": ("li1", ("0.605", "1.105", "0.770", "1.615"), FAR),
     "pin_reaches_track": ("li1", ("0.605", "1.105", "0.775", "1.615"), FAR),
     "pin_on_met1": ("met1", COLUMN, FAR),
+    # in a LEF written with -pinonly, the rest of the pin's own net is an obstruction
+    "pin_under_own_met1": ("li1", BAR, FAR + ["        RECT 1.010 1.075 1.840 1.305 ;"]),
+    "pin_own_met1_near": ("li1", BAR, FAR + ["        RECT 1.400 0.600 1.840 1.700 ;"]),
+    "pin_own_met1_clear": ("li1", BAR, FAR + ["        RECT 1.405 0.600 1.840 1.700 ;"]),
+    "pin_own_li1_near": ("li1", LONG_BAR, FAR, ["        RECT 1.400 1.105 1.840 1.275 ;"]),
+    "pin_own_li1_clear": ("li1", LONG_BAR_CLEAR, FAR, ["        RECT 1.405 1.105 1.840 1.275 ;"]),
 }
+
+
+def obstruction_lines(met1, li1):
+    lines = ["      LAYER met1 ;"] + met1
+    if li1:
+        lines += ["      LAYER li1 ;"] + li1
+    return "\n".join(lines)
 
 
 def main(folder=HERE):
     folder = pathlib.Path(folder)
-    for name, (layer, (x0, y0, x1, y1), obstructions) in CASES.items():
-        text = MACRO.format(name=name, layer=layer, x0=x0, y0=y0, x1=x1, y1=y1, obstructions="\n".join(obstructions))
+    for name, (layer, (x0, y0, x1, y1), met1, *li1) in CASES.items():
+        obstructions = obstruction_lines(met1, li1[0] if li1 else [])
+        text = MACRO.format(name=name, layer=layer, x0=x0, y0=y0, x1=x1, y1=y1, obstructions=obstructions)
         (folder / f"{name}.lef").write_text(text)
     good = (folder / "pin_on_track.lef").read_text()
+    obstruction = "RECT 0.000 1.475 1.840 1.700 ;"
+    (folder / "obs_short_rect.lef").write_text(good.replace(obstruction, "RECT 0.000 1.475 1.840 ;"))
+    (folder / "obs_bad_number.lef").write_text(good.replace(obstruction, "RECT 0.000 1.475 1.84O 1.700 ;"))
     (folder / "garbled_size.lef").write_text(good.replace("SIZE 1.840 BY 2.720 ;", "SIZE 1.840 2.720 ;"))
     (folder / "unknown_statement.lef").write_text(good.replace("  CLASS CORE ;\n", "  CLASS CORE ;\n  WEIGHT 3 ;\n"))
     (folder / "unclosed.lef").write_text(good.replace("END pin_on_track\n", ""))
