@@ -44,7 +44,7 @@ def generate(drive=8, tech=None):
     output = outer["output"]
     layout.shape(output, "li1", False)
     layout.label("A", inner["input"], "li1", True)
-    layout.label("X", output, "li1", False)
+    layout.output_pin("X", outer, output)
     layout.supplies()
     return layout
 

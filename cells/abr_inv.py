@@ -28,7 +28,7 @@ def generate(drive=1, tech=None):
     output[1][0] = max(output[1][0], layout.li_track(layout.sites - 1) + tech.rules["li_width"] // 2)
     layout.shape(output, "li1", False)
     layout.label("A", stage["input"], "li1", False)
-    layout.label("Y", output, "li1", False)
+    layout.output_pin("Y", stage, output)
     layout.supplies()
     return layout
 

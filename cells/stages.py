@@ -96,16 +96,20 @@ class Layout:
             result["poly_left"] = gate_left
 
         # sources to the rails on even columns, drains on odd columns
+        result["drains"] = []
         for index, (source_n, source_p) in enumerate(contacts):
             if index % 2 == 0:
                 self.shape([[source_n[0][0], 0], source_n[1]], "li1", upper)
                 self.shape([source_p[0], [source_p[1][0], row["half"]]], "li1", upper)
-            elif index == 1 and detour is not None:
-                self.shape([source_n[0], [detour[1][0], source_n[1][1]]], "li1", upper)
-                self.shape([source_p[0], [detour[1][0], source_p[1][1]]], "li1", upper)
-                self.shape(detour, "li1", upper)
+                continue
+            if index == 1 and detour is not None:
+                boxes = [[source_n[0], [detour[1][0], source_n[1][1]]], [source_p[0], [detour[1][0], source_p[1][1]]],
+                         detour]
             else:
-                self.shape([source_n[0], source_p[1]], "li1", upper)
+                boxes = [[source_n[0], source_p[1]]]
+            for box in boxes:
+                self.shape(box, "li1", upper)
+            result["drains"] += boxes
 
         # output bar across the channel
         drains = range(1, stage.fingers + 1, 2)
@@ -163,6 +167,23 @@ class Layout:
     def label(self, net, box, layer, upper):
         self.count += 1
         add(self.design, f"pin_{net}_{self.count}", pin(self.flip(box, upper), layer, net))
+
+    def output_pin(self, net, stage, bar):
+        """Labels the output on its bar, grown in y along every drain li1 that spans the bar's whole width.
+
+        Magic's `lef write -pinonly` takes one label of a net as the pin and turns the rest of the net into obstruction,
+        so the label must hold the crossings that the router lands on (the detour column of abr_inv_1)."""
+        label = np.array(bar)
+        grown = True
+        while grown:
+            grown = False
+            for box in np.array(stage["drains"]):
+                spans = box[0][0] <= label[0][0] and box[1][0] >= label[1][0]
+                meets = box[0][1] <= label[1][1] and box[1][1] >= label[0][1]
+                if spans and meets and (box[0][1] < label[0][1] or box[1][1] > label[1][1]):
+                    label[0][1], label[1][1] = min(label[0][1], box[0][1]), max(label[1][1], box[1][1])
+                    grown = True
+        self.label(net, label, "li1", stage["upper"])
 
     def supplies(self):
         for key, one in self.templates._frame_pins({"sites": self.sites}).items():

@@ -33,5 +33,6 @@ port VGND shape abutment
 property LEFclass CORE
 property LEFsite abr_dbl
 property LEFsymmetry "X Y"
-lef write $env(OUT) -toplayer
+# one label of a net becomes its pin, and the rest of the net goes into OBS
+lef write $env(OUT) -pinonly -toplayer
 quit -noprompt

@@ -82,3 +82,20 @@ def test_first_drain_needs_room_for_its_detour():
     Layout("wide_enough", tech, 3).stage(Stage(1, W_MIN, W_MIN), 1, input_pin="A")
     with pytest.raises(TechError, match="no room for the first drain's detour between 945 and 775 nm"):
         Layout("too_narrow", tech, 2).stage(Stage(1, W_MIN, W_MIN), 1, input_pin="A")
+
+
+def pin_shapes(path, text):
+    """Bounding boxes (um) of the li1 pin shapes under the labels named text."""
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    points = [label.origin for label in cell.labels if label.text == text and (label.layer, label.texttype) == (67, 5)]
+    found = []
+    for (x0, y0), (x1, y1) in shapes(path, 67, 16):
+        if any(x0 <= x <= x1 and y0 <= y <= y1 for x, y in points):
+            found.append(tuple(round(value, 3) for value in (x0, y0, x1, y1)))
+    return found
+
+
+@pytest.mark.parametrize("drive, box", [(1, (0.945, 0.51, 1.235, 1.86)), (4, (0.945, 1.075, 2.155, 1.275))])
+def test_output_label_is_one_li1_rectangle(tmp_path, drive, box):
+    abr_inv.main(["--drive", str(drive), "--out", str(tmp_path)])
+    assert pin_shapes(tmp_path / f"abr_inv_{drive}.gds", "Y") == [box]

@@ -18,7 +18,7 @@ def test_figures_give_one_line_a_point(written, capsys):
     assert [line.split(":")[0] for line in lines] == ["abr_fa_cmc_1", "abr_fa_cmc_k2p0_k2p0"]
     assert lines[0].startswith("abr_fa_cmc_1: area 20.02 um2, 0.504 um/um2 of gate, longest poly run 3.785 um "
                                "(shared column), PAST THE 2.7 um LIMIT: 1 gate, worst 3.360 um")
-    assert lines[0].endswith("; access points A 2, B 3, CIN 5, COUT_N 5, SUM_N 2")
+    assert lines[0].endswith("; access points A 2, B 3, CIN 4, COUT_N 5, SUM_N 2")
     assert capsys.readouterr().out.splitlines()[:2] == lines
 
 

@@ -51,6 +51,8 @@ Every other cell of the library is listed in the signoff configuration from the 
 
 Cell generators in `cells/` place template instances on the placement grid of a laygo2 `Design`, add the li1 straps and the pins, and write GDS. The adders place one instance of the `stage` template for each row (Mirror adder, below). `make cells` builds every library layout into `build/gds/`, and `make lef` writes the abstracts into `build/lef/` with Magic (`tech/write_lef.tcl`). The committed `lef/` files must equal the rebuilt ones.
 
+The abstracts are written with `lef write -pinonly -toplayer`. With `-pinonly` a pin is exactly the li1 rectangle of its label and the rest of its net goes into OBS. Magic takes one label of a net, so a pin is always one rectangle. With `-toplayer` a supply pin is its met1 rail, and the li1 rail under it is an obstruction. `-hide` would fill the cell around the pins with obstructions and close every free met1 track, and `-tech` would repeat the kit's layer definitions, so neither is used.
+
 laygo2 0.6.9 writes GDS only through gdspy, which is not in the pinned set, so `tech/export.py` writes the GDS with gdstk from the laygo2 design. This is the one use of the gdstk fallback, and every cell goes through it. laygo2 also imports matplotlib at start-up, so matplotlib is pinned too.
 
 ## Mirror adder
@@ -80,22 +82,24 @@ With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under t
 
 The carry copies still stand in the lower half only. Each copy joins the COUT_N nodes of its nMOS and pMOS with li1 across its channel, and in every Euler path an A, B or CIN gate sits between two such joins, with no way out on li1 or poly. Copies in the upper half would need met1 on a pin net or poly joins through the rail, which the pin rule of the architecture does not allow, so that part of the dense rows, and the targets that depend on it, are open in `signoff/pending`.
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits, and the met1 around that mcon (0.23 x 0.29 um either way) must keep 0.14 um from the met1 of every other net, rails included. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 and its met1 keeps the same 0.14 um. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp.
+The pin rule is checked on the LEF by `python -m abrisk.pins`, which reads the abstract as the router does. Every OBS shape is an obstruction, and in a LEF written with `-pinonly` that includes the li1 and met1 of the pin's own net outside its label. The shapes of the other pins, rails included, are obstructions too. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits clear of the obstructions. The mcon must keep 0.17 um from every li1 obstruction, and the met1 around it (0.23 x 0.29 um either way) must keep 0.14 um from every met1 obstruction. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 with the same two clearances. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp.
 
-Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 5, COUT_N 5, SUM_N 2).
+Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 4, COUT_N 5, SUM_N 2). CIN has one point fewer than before `-pinonly`, because its crossing at (1.15, 4.25) um touches the li1 of its own net below the label. Every one of the 361 points of `make grid` still passes the pin rule with `-pinonly`. From K = 2 on, COUT_N keeps 5 points, because its label is the strap under the sum stage and the chain's strap beyond the step is an obstruction (K = (10, 10): A 32, B 38, CIN 36, COUT_N 5, SUM_N 2, against A 33, B 38, CIN 37, COUT_N 37, SUM_N 2 in the table below).
 
 The drivers' pins lie in the channel of their stage (`cells/stages.py`). The input's li1 pad runs over the tracks x = 0.23 and 0.69 um on either side of its poly contact, and the li1 of the channel reaches y = 1.275 um, so a whole mcon fits on the met1 track y = 1.19 um (4.25 um in the upper half of abr_clkbuf_8). Straight across the channel, the first drain column would stand 60 nm from that pad. Its nMOS and pMOS contacts are therefore joined by an li1 detour that starts 0.17 um right of the pad and ends 0.17 um short of the next source column, or on the cell's last track where there is none (x = 1.15 um in abr_inv_1). The devices, their sizes and the cell widths are unchanged.
 
-| Cell | Pin | Access points | Crossings (x, y in um) |
-|---|---|---|---|
-| abr_inv_1 | A | 2 | (0.23, 1.19), (0.69, 1.19) |
-| abr_inv_1 | Y | 3 | (1.15, 0.85), (1.15, 1.19), (1.15, 1.53) |
-| abr_inv_4 | A | 2 | (0.23, 1.19), (0.69, 1.19) |
-| abr_inv_4 | Y | 3 | (1.15, 1.19), (1.61, 1.19), (2.07, 1.19) |
-| abr_clkbuf_8 | A | 2 | (0.23, 4.25), (0.69, 4.25) |
-| abr_clkbuf_8 | X | 6 | x = 1.15 to 3.45 in steps of 0.46, at y = 1.19 |
+| Cell | Pin | Access points before `-pinonly` | Access points with `-pinonly` | Crossings with `-pinonly` (x, y in um) |
+|---|---|---|---|---|
+| abr_inv_1 | A | 2 | 2 | (0.23, 1.19), (0.69, 1.19) |
+| abr_inv_1 | Y | 3 | 1 | (1.15, 1.19) |
+| abr_inv_4 | A | 2 | 2 | (0.23, 1.19), (0.69, 1.19) |
+| abr_inv_4 | Y | 3 | 0 | |
+| abr_clkbuf_8 | A | 2 | 2 | (0.23, 4.25), (0.69, 4.25) |
+| abr_clkbuf_8 | X | 6 | 0 | |
 
-Each driver leaves 12 of its 16 horizontal met1 tracks free, every track but the four at the rails (y = 0.17, 2.55, 2.89 and 5.27 um). These figures were printed by `python -m abrisk.pins lef/*.lef` on commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again". In the driver block of that commit (`make block NPROC=2`), the router's pin access found an access point for every pin of every instance (`#stdCellPinNoAp = 0`), detailed routing ended with no violation, and each of the six driver pins was reached through an mcon on one of the crossings above.
+The output of abr_inv_4 and abr_clkbuf_8 is labelled on its bar in the channel. Every crossing on the bar then stands 60 nm from a drain column of the same net, which runs on above and below the label as an obstruction. abr_inv_1 labels its detour column, which holds the bar, and keeps the crossing at y = 1.19 um only, since its drain contacts stand 0.12 um beside the crossings at 0.85 and 1.53 um. No single rectangle of the drawn li1 gives a driver output two access points, so the drivers break the pin rule until their output li1 is redrawn, and their pin tests are listed misses. The router reads these abstracts more loosely than the pin rule. The driver block built with them (`make block NPROC=2`) still found an access point for every pin (`#stdCellPinNoAp = 0`), reached the drivers' outputs through the same mcons as before, one of them at (1.15, 0.85) um on the Y of abr_inv_1, and ended detailed routing with no violation.
+
+Each driver leaves 12 of its 16 horizontal met1 tracks free, every track but the four at the rails (y = 0.17, 2.55, 2.89 and 5.27 um). The counts before `-pinonly` were printed by `python -m abrisk.pins lef/*.lef` on commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again". In the driver block of that commit (`make block NPROC=2`), the router's pin access found an access point for every pin of every instance (`#stdCellPinNoAp = 0`), detailed routing ended with no violation, and each of the six driver pins was reached through an mcon on one of the crossings above.
 
 `python -m abrisk.layout_figures` measures a cell's GDS. The area is that of the prBoundary (235/4, or 236/0 with `--boundary outline` for the kit's cells), and the gate width is summed over the gates (poly over diffusion), measured across the channel. A gate's poly run is the distance along the merged poly from the edge of the nearest poly contact (licon on poly, off diffusion) to the far edge of its channel, and the cell's figure is the longest. The run is found on a 5 nm raster in steps along the axes and the diagonals, so a straight run is exact and a run at an angle comes out up to 8 % long. A gate with no contact on its poly is an error. The architecture limits the run to 2.7 um, except in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). `--fail-past-limit` makes the command fail on a gate past the limit.
 
@@ -426,6 +430,7 @@ The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return
 | `tests/test_cmc.py::test_area_target` at (4.5, 9.5), (10, 10) and (2, 2) | the carry copies stand in the lower half only (Mirror adder, above) |
 | `tests/test_cmc.py::test_gate_width_per_area` at (4, 4), (4.5, 9.5), (10, 10), (10, 1) and (1, 7) | the same |
 | `tests/test_cmc.py::test_gates_lie_within_2p7_um_of_their_contact` at (1, 1), (2, 2), (4.5, 9.5) and (10, 1) | the chain's gates are contacted in the upper half, and the sum's COUT_N gate in the lower channel |
+| `tests/test_pins.py::test_driver_pins_have_two_access_points_on_the_generated_cell` for the three drivers, `test_pins_have_two_access_points_on_the_committed_abstracts` for the three drivers, and `test_pins_reach_their_tracks_on_the_committed_abstracts` for abr_inv_4 and abr_clkbuf_8 | with `-pinonly` the drivers' outputs hold fewer than two access points (Mirror adder, above) |
 
 These tests are marked `xfail` and stay in the suite.
 
