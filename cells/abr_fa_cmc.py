@@ -140,8 +140,9 @@ def copies(k_c1, k_c2, tech):
 
     A single finger on each side that fits under the sum stage makes the compact floorplan. Otherwise the first copy
     stands under the sum stage and the rest go in groups of two halves. Where the least finger counts leave a half of a
-    group empty, one more finger on a side, or a first copy without one side, is taken. Of these, the narrowest
-    floorplan is chosen, and of equal ones the first with the fewest fingers."""
+    group empty, one more finger on a side, or a first copy without one side, is taken. An nMOS finger in an upper
+    copy is kept short enough for its gate to stay within the shared columns' poly run of its contact across an A
+    bridge below. Of these, the narrowest floorplan is chosen, and of equal ones the first with the fewest fingers."""
     band_n, band_p = tech.row["nmos_band"], tech.row["pmos_band"]
     total_n, total_p = round(k_c1 * W_MIN), round(k_c2 * W_MIN)
     least_n = len(fingers(total_n, band_n[1] - band_n[0], "a carry nMOS"))
@@ -149,6 +150,9 @@ def copies(k_c1, k_c2, tech):
     if least_n == 1 and least_p == 1 and total_p <= band_p[1] - CARRY_P_EDGE:
         return Copies(fingers(total_n, band_n[1] - band_n[0], "a carry nMOS")[0],
                       fingers(total_p, band_p[1] - CARRY_P_EDGE, "a carry pMOS")[0], (True, True), [])
+    # an upper nMOS gate on a line contacted across an A bridge in the lower channel
+    half = tech.rules["licon_size"] // 2
+    reach_n = tech.library["shared_run_max"] - (tech.row["height"] - band_n[1] - ROW_PAD - half) - half
     best = None
     for extra_n, extra_p in ((0, 0), (0, 1), (1, 0), (1, 1)):
         count_n, count_p = least_n + extra_n, least_p + extra_p
@@ -157,7 +161,7 @@ def copies(k_c1, k_c2, tech):
             continue
         for first in ((True, True), (True, False), (False, True)):
             groups = slots(count_n, count_p, first)
-            if not groups:
+            if not groups or (width_n > reach_n and any(upper[0] for _, upper in groups)):
                 continue
             found = Copies(width_n, width_p, first, groups)
             cost = group_positions(found, tech, 0)[0][-1]

@@ -95,7 +95,7 @@ def test_schematic_carries_the_width_of_k_over_the_grid():
     (1.0, 1.0, (True, True), []),
     # one nMOS finger left over: the first copy hands its pMOS to the upper half
     (2.0, 2.0, (True, False), [((True, False), (False, True))]),
-    # four pMOS fingers would end the lower pMOS between groups, so five are taken
+    # the first copy gives its pMOS to the groups, so the lower pMOS runs on through both groups
     (4.5, 9.5, (True, False), [((True, True), (False, True)), ((True, True), (False, True))]),
     (10.0, 1.0, (True, True), [((True, False), (True, False))] * 3),
 ])
@@ -175,8 +175,16 @@ def test_library_cell_keeps_eight_sites():
     assert abr_fa_cmc.generate(1.0, 1.0).sites <= 8
 
 
+NMOS_HEAVY = ("the nMOS band holds 0.65 um, so a point with more nMOS fingers than pMOS puts nMOS in upper copies, "
+              "whose COUT_N joins cross the upper channel between the B and CIN pads and widen each such group")
+
+
+def nmos_heavy(*values):
+    return pytest.param(*values, marks=pytest.mark.xfail(strict=True, reason=NMOS_HEAVY))
+
+
 @pytest.mark.parametrize("k_c1, k_c2, least", [(4.0, 4.0, 0.6), (4.5, 9.5, 0.6), (10.0, 10.0, 0.6), (10.0, 1.0, 0.4),
-                                               (1.0, 7.0, 0.4)])
+                                               (1.0, 7.0, 0.4), nmos_heavy(8.0, 4.0, 0.6), nmos_heavy(8.0, 1.0, 0.4)])
 def test_gate_width_per_area(k_c1, k_c2, least):
     assert gate_width(k_c1, k_c2) / area(k_c1, k_c2) >= least
 
