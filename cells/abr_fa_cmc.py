@@ -140,9 +140,8 @@ def copies(k_c1, k_c2, tech):
 
     A single finger on each side that fits under the sum stage makes the compact floorplan. Otherwise the first copy
     stands under the sum stage and the rest go in groups of two halves. Where the least finger counts leave a half of a
-    group empty, one more finger on a side, or a first copy without one side, is taken. An nMOS finger in an upper
-    copy is kept short enough for its gate to stay within the shared columns' poly run of its contact across an A
-    bridge below. Of these, the narrowest floorplan is chosen, and of equal ones the first with the fewest fingers."""
+    group empty, one more finger on a side, or a first copy without one side, is taken. Of these, the narrowest
+    floorplan is chosen, and of equal ones the first with the fewest fingers."""
     band_n, band_p = tech.row["nmos_band"], tech.row["pmos_band"]
     total_n, total_p = round(k_c1 * W_MIN), round(k_c2 * W_MIN)
     least_n = len(fingers(total_n, band_n[1] - band_n[0], "a carry nMOS"))
@@ -150,9 +149,6 @@ def copies(k_c1, k_c2, tech):
     if least_n == 1 and least_p == 1 and total_p <= band_p[1] - CARRY_P_EDGE:
         return Copies(fingers(total_n, band_n[1] - band_n[0], "a carry nMOS")[0],
                       fingers(total_p, band_p[1] - CARRY_P_EDGE, "a carry pMOS")[0], (True, True), [])
-    # an upper nMOS gate on a line contacted across an A bridge in the lower channel
-    half = tech.rules["licon_size"] // 2
-    reach_n = tech.library["shared_run_max"] - (tech.row["height"] - band_n[1] - ROW_PAD - half) - half
     best = None
     for extra_n, extra_p in ((0, 0), (0, 1), (1, 0), (1, 1)):
         count_n, count_p = least_n + extra_n, least_p + extra_p
@@ -161,7 +157,7 @@ def copies(k_c1, k_c2, tech):
             continue
         for first in ((True, True), (True, False), (False, True)):
             groups = slots(count_n, count_p, first)
-            if not groups or (width_n > reach_n and any(upper[0] for _, upper in groups)):
+            if not groups:
                 continue
             found = Copies(width_n, width_p, first, groups)
             cost = group_positions(found, tech, 0)[0][-1]
@@ -306,13 +302,15 @@ def group_rows(copies_plan):
 
 @dataclasses.dataclass
 class Pad:
-    """A poly contact of the groups: its channel, licon x, the poly it spans, and whether met1 leaves it upwards."""
+    """A poly contact of the groups: its channel, mcon x, the poly it spans, whether met1 leaves it upwards, and the
+    x of a licon on each of its lines where it bridges two A gates."""
     upper: bool
     x: int
     left: int
     right: int
     high: bool
     net: str
+    lines: tuple = ()
 
 
 def group_positions(copies_plan, tech, first):
@@ -364,9 +362,11 @@ def group_pads(gate_x, roles, reach):
             continue
         name = roles[number][1]
         left, right = gate_x[number], gate_x[number + 1]
+        # an A bridge keeps a licon on each line, so that an upper gate stays within the shared columns' poly run
+        lines = (left, right) if nets[name] == "A" else ()
         for upper in channels[name]:
             pads.append(Pad(upper, (left + right) // 2, left - reach.poly, right + reach.poly, nets[name] == "B",
-                            nets[name]))
+                            nets[name], lines))
         shared |= {number, number + 1}
     for number, (x, (index, name, forward)) in enumerate(zip(gate_x, roles)):
         if number in shared:
@@ -497,7 +497,11 @@ def contact_groups(plan, pads, reach, tracks):
     """Pads of the groups and their met1 to the strap of their net; returns (x, upper, net) of each."""
     stubs = []
     for pad in pads:
-        plan.pad(pad.x, ROW_PAD, pad.upper, pad.left, pad.right)
+        if pad.lines:
+            boxes = [plan.pad(x, ROW_PAD, pad.upper, pad.left, pad.right) for x in pad.lines]
+            plan.shape([boxes[0][0], boxes[-1][1]], "li1", pad.upper)
+        else:
+            plan.pad(pad.x, ROW_PAD, pad.upper, pad.left, pad.right)
         if pad.high:
             plan.stub(pad.x, plan.high_mcon(tracks["low"]), tracks["high"], pad.upper)
         else:
