@@ -378,6 +378,13 @@ def group_pads(gate_x, roles, reach):
     return sorted(pads, key=lambda pad: pad.x)
 
 
+def jumper_resistance(tech):
+    """Ohms of the COUT_N jumper between its licons: its poly line and its two poly contacts."""
+    rules, resistance = tech.rules, tech.resistance
+    length = tech.row["height"] - 2 * (ROW_PAD + rules["licon_size"] // 2)
+    return length / rules["poly_width"] * resistance["poly_sheet"] + 2 * resistance["poly_contact"]
+
+
 def dense(name, copies_plan, tech):
     """The first copy under the sum stage, and groups of two copies past it, one in each half on shared columns."""
     rules, row = tech.rules, tech.row

@@ -19,6 +19,7 @@ SECTIONS = {
             "nwell_overhang", "nsdm", "psdm", "hvtp", "npc", "nmos_band", "pmos_band", "gate_contact"],
     "grids": ["placement", "li1", "met1", "met2"],
     "library": ["pin_access_points", "poly_run_max", "shared_run_max"],
+    "resistance": ["poly_sheet", "poly_contact"],
 }
 
 
@@ -58,6 +59,9 @@ class Tech:
             for key, value in data[section].items():
                 if not isinstance(value, int) or value <= 0:
                     raise TechError(f"rule '{key}' must be a positive whole number, not {value!r}")
+        for key, value in data["resistance"].items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise TechError(f"resistance '{key}' must be a positive number, not {value!r}")
         for name, purposes in data["layers"].items():
             for purpose, pair in purposes.items():
                 if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(n, int) and 0 <= n < 256 for n in pair)):
@@ -68,6 +72,7 @@ class Tech:
         self.row = data["row"]
         self.grid = data["grids"]
         self.library = data["library"]
+        self.resistance = data["resistance"]
         self.placement_grid = self._placement_grid()
         self.routing_grids = {layer: self._routing_grid(layer) for layer in ("li1", "met1", "met2")}
 

@@ -1,4 +1,6 @@
 import fractions
+import pathlib
+import subprocess
 
 import gdstk
 import numpy as np
@@ -9,6 +11,8 @@ from cells import abr_fa_cmc, cmc_grid, schematic
 from cells.adder_rows import Row
 from tech import Tech, TechError
 from conftest import approx
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def carry_gates(path):
@@ -198,3 +202,22 @@ UNMET = ("the compact floorplan contacts the sum's COUT_N gate in the lower chan
 def test_gates_lie_within_their_poly_run_limit(tmp_path, k_c1, k_c2):
     figures = layout_figures.measure(abr_fa_cmc.generate(k_c1, k_c2).write(tmp_path))
     assert figures.over(LIMIT, SHARED_LIMIT) == []
+
+
+def test_jumper_resistance_by_hand():
+    # 2.95 um of 0.15 um poly between the licons at 48.2 ohm a square, and two contacts of 152 ohm
+    assert abr_fa_cmc.jumper_resistance(Tech()) == approx(2950 / 150 * 48.2 + 2 * 152)
+
+
+def test_jumper_agrees_with_the_resistive_extraction(tmp_path):
+    # the resistive extraction joins the jumper's poly into one resistor on COUT_N, from the pin's strap
+    cmc_grid.write([(2.0, 2.0)], tmp_path, progress=False, parasitics="rc")
+    name = "abr_fa_cmc_k2p0_k2p0"
+    subprocess.run(["signoff", "extract", str(tmp_path / "grid.toml"), name, "--to", str(tmp_path / "extracted"),
+                    "--out", str(tmp_path / "logs")], cwd=ROOT, check=True, capture_output=True)
+    lines = (tmp_path / "extracted" / f"{name}.spice").read_text().splitlines()
+    cout = [float(line.split()[3]) for line in lines if line.startswith("R") and "COUT_N" in line.split()[1]
+            and "COUT_N" in line.split()[2]]
+    assert cout
+    hand = abr_fa_cmc.jumper_resistance(Tech())
+    assert any(abs(value - hand) < 0.1 * hand for value in cout)

@@ -111,3 +111,13 @@ def test_kit_gds_numbers(tech):
 
 def test_well_spans_both_halves(tech):
     assert tech.mirror(tech.row["nwell"]) == [1305, 4135]
+
+
+@pytest.mark.parametrize("value", [0, -48.2, "48.2", True])
+def test_technology_file_with_a_bad_resistance(tmp_path, value):
+    data = yaml.safe_load(DEFAULT.read_text())
+    data["resistance"]["poly_sheet"] = value
+    path = tmp_path / "tech.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(TechError, match="resistance 'poly_sheet' must be a positive number"):
+        Tech(path)

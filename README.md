@@ -57,34 +57,67 @@ laygo2 0.6.9 writes GDS only through gdspy, which is not in the pinned set, so `
 
 ## Mirror adder
 
-The adder is drawn from stage rows (`cells/adder_rows.py`). A row is data: its gates in diffusion order (an Euler path), the node of each column between them (none for a series node, which gets no contact) and one finger width per copy on each side. Copies repeat the path, every other one reversed, and share their end column. A diffusion breaks only where the widths on that side differ, judged per side, so a copy without its pMOS leaves the nMOS row whole. A gate beside the end of one side's diffusion then stands 0.55 um from the next gate. The laygo2 template `stage` of `tech/templates.py` draws a row at given gate positions with its diffusion, gates, licons and li1 islands, and runs the islands of supply nodes to their rails. The generator `cells/abr_fa_cmc.py` reads as a floorplan of two rows and the joins between their nets.
+The adder is drawn from stage rows (`cells/adder_rows.py`). A row is data: its gates in diffusion order (an Euler path), the node of each column between them (none for a series node, which gets no contact) and one finger width per copy on each side. Copies repeat the path, every other one reversed, and share their end column. A diffusion breaks only where the widths on that side differ, judged per side, so a copy without its pMOS leaves the nMOS row whole. A gate beside the end of one side's diffusion then stands 0.55 um from the next gate. The laygo2 template `stage` of `tech/templates.py` draws a row at given gate positions with its diffusion, gates, licons and li1 islands, and runs the islands of supply nodes to their rails. The generator `cells/abr_fa_cmc.py` reads as a floorplan of rows and the joins between their nets.
+
+### Floorplan
+
+The sum stage stands in the upper half at the left of the cell. The first carry copy stands under it on the sum's own gate columns, and the remaining copies stand past it in groups. A group is two copies on the same gate columns, one in each half, whose gate lines run through the VPWR rail.
 
 | Row | Half | Path (columns and gates) | Widths |
 |---|---|---|---|
 | sum | upper | z, COUT_N, SUM_N, CIN, v, B, u, A, G, A, z, B, G, CIN, z | 0.42 um, one copy |
-| carry under the sum, K_C1 and K_C2 up to 1.5 | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | K_C1 x 0.42 um (nMOS), K_C2 x 0.42 um (pMOS) |
-| carry chain past the sum, from K = 2 | lower | G, A, y, B, COUT_N, CIN, x, A, G, B, x | the same, in fingers |
+| first carry copy, under the sum | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | K_C1 x 0.42 um (nMOS) and K_C2 x 0.42 um (pMOS), in fingers |
+| groups, past the sum | both, on shared columns | G, A, y, B, COUT_N, CIN, x, A, G, B, x, every other group reversed | the same fingers |
 
-A carry device wider than its row is split into equal fingers, and each finger is a copy of the carry network with its own series node y. The row takes 0.65 um of nMOS, and 0.665 um of pMOS under the sum or the whole 1.0 um pMOS band in a chain. The finger is rounded up to the 5 nm grid, which adds less than 1 % of the width (at most 0.73 % over the grid), and a rounding of 1 % or more is refused. nMOS and pMOS copies are counted apart, and a copy without one side leaves that side empty. `cells/schematic.py` writes the same copies from the same K by its own code.
+A carry device wider than its row is split into equal fingers of at most 0.65 um (nMOS) and 1.0 um (pMOS), and each finger is a copy of the carry network with its own series node y. The finger is rounded up to the 5 nm grid, which adds less than 1 % of the width, and a rounding of 1 % or more is refused. nMOS and pMOS fingers are counted apart, and each half of a group must hold at least one of them, so that every gate line has a gate on both sides of the rail. Where the least finger counts leave a half empty, the generator (`copies()`) tries one more finger on either side and a first copy without its nMOS or pMOS, and keeps the narrowest floorplan. With one finger on each side that fits under the sum (K_C1 and K_C2 up to 1.5), the carry stands under the sum alone with its two contact rows in the lower channel, as in abr_fa_cmc_1.
 
-Every net that a pin carries is joined on li1 and poly alone.
+x and xp are joined inside each half only. Each half holds whole carry networks, so the x nodes of the two halves switch together, and a jumper between them would carry no current. `cells/schematic.py` takes the finger plan (widths, and the half of each finger) from `copies()` and writes the devices by its own code, naming the upper half's nodes x_u and xp_u, so LVS holds the drawing to the plan.
 
-| Net | Under the sum (up to K = 1.5) | Chain (from K = 2) | Pin |
+### Nets
+
+Each channel of the groups takes one row of poly contacts at y = 1.16 um above its VGND rail (4.28 um in the upper half), which licon.9 and psdm.5a allow beside a 1.0 um pMOS. A contact's li1 reaches 0.08 um past its licon along x only, so it keeps 0.17 um from the li1 islands of the contact columns above and below. Pads of one net on the two sides of a boundary between groups become one pad between their lines, and an A pad of that kind keeps a licon on each line, so that the upper gates on those lines stay within 4.0 um of poly from a contact.
+
+| Net | Gates contacted | Joined on | Pin |
 |---|---|---|---|
-| A | poly bridge of the two A gates of the sum, contact in the lower channel at y = 1.19 um | the same bridge runs on under the COUT_N strap to the chain's first A gate, and every chain gate rises to an li1 strap in the upper channel at y = 4.78 um | the lower strap on x tracks 2.07 and 2.53 um, or the upper strap widened to the track at 4.93 um |
-| B | li1 strap in the upper channel at y = 3.825 um, widened to the track at 3.91 um | the same strap, run on to the chain's B gates | the strap |
-| CIN | li1 strap in the upper channel at y = 4.28 um, widened to the track at 4.25 um | the same strap, run on to the chain's CIN gates | the strap |
-| COUT_N | the sum's COUT_N gate comes down under the VPWR rail to an li1 strap at y = 1.53 um, which runs past every carry output | the strap steps down to y = 1.19 um before the chain | the strap |
-| SUM_N | li1 across the upper channel between its two contacts | the same | the column on the x track 0.69 um, with access at y = 3.91 and 4.25 um |
-| x, xp, z, zp | met1, one horizontal met1 track each, beside their islands away from the channel | the same | |
+| A | the sum's A bridge and every A gate of the groups, in the lower channel | met1 at y = 0.85 um | li1 on the x tracks 0.23 and 0.69 um under the sum, from y = 0.765 to 1.955 um |
+| B | the sum's B gates in the upper channel, the first B line under the sum also in the lower channel, the B gate next to COUT_N in the upper channel, and the B gate at a copy's end in both channels | the sum's li1 strap at y = 3.825 um; met1 at y = 1.53 um in the lower half, from the first B line under the sum to the copies' ends, and at 3.91 um in the upper half | the sum's strap, widened to the track at 3.91 um |
+| CIN | every CIN gate, in the upper channel | the sum's li1 strap at y = 4.28 um; met1 at y = 4.59 um | the sum's strap, widened to the track at 4.25 um |
+| COUT_N | the sum's COUT_N gate, in the upper channel at x = 0.29 um, left of its line | li1 across each channel where a copy has an nMOS; met1 at y = 1.87 um (lower) and 3.57 um (upper); the jumper | li1 along the lower channel from the first copy's join to the jumper |
+| SUM_N | | li1 across the upper channel | the column on the x track 0.69 um |
+| x, xp | | met1 at y = 0.51 and 2.21 um from each half's outer rail (4.93 and 3.23 um in the upper half) | |
+| z, zp | | met1 at y = 4.93 and 3.23 um | |
 
-With one copy on each side (K_C1 and K_C2 up to 1.5), the carry row sits under the sum row, and the five carry gates run on as gates of the sum stage through the VPWR rail. With more copies the carry row is a chain that starts past the sum stage, its pMOS takes the whole band, and its gates rise into the free upper half to their straps. The chain starts with an A gate, so the sum's A bridge reaches it on poly under the single row of the lower channel. The cell is 8 sites wide up to K = 1.5 and 14 to 42 sites from K = 2 on. Against the floorplan before it (18 to 44 sites), the chain makes 277 points smaller and 16 points one site larger (K_C1 = 2 to 3 at K_C2 = 2, (7.5, 7.5), and K_C1 = 8 to 9 at K_C2 = 8 to 9.5), and the grid takes 11 % fewer sites. These counts come from generating every point with the generators of both commits.
+A gate beside COUT_N carries its pad in the upper channel. Where the upper copy of a group has an nMOS, its COUT_N crosses the upper channel on li1 between those pads, and the gate pitch across COUT_N grows from 0.49 to 0.83 um so that each pad keeps 0.17 um of li1 from the join. Every other pitch of a group is 0.42 or 0.43 um, and 0.43 um across a boundary between groups (0.55 um where one side's diffusion ends there).
 
-The carry copies still stand in the lower half only. Each copy joins the COUT_N nodes of its nMOS and pMOS with li1 across its channel, and in every Euler path an A, B or CIN gate sits between two such joins, with no way out on li1 or poly. Copies in the upper half would need met1 on a pin net or poly joins through the rail, which the pin rule of the architecture does not allow, so that part of the dense rows, and the targets that depend on it, are open in `signoff/pending`.
+COUT_N crosses the VPWR rail on a poly jumper in the diffusion gap between the sum stage and the first group, contacted in both channels. Each cell past the compact floorplan has one jumper. Its poly is 0.15 um wide and 2.95 um long between its licons, 19.7 squares of 48.2 ohm, and its two poly contacts take 152 ohm each (the sheet and contact resistances of the kit's Magic extraction, kept in `tech/sky130.yaml`), so the jumper is about 1.25 kohm (`jumper_resistance()`). Magic's resistive extraction of (2, 2), (4.5, 9.5) and (10, 10) gives it as one resistor of 1.31 kohm, and `tests/test_cmc.py` holds the extraction of (2, 2) within 10 % of the hand figure. The upper copies drive COUT_N through it.
 
-The pin rule is checked on the LEF by `python -m abrisk.pins`, which reads the abstract as the router does. Every OBS shape is an obstruction, and in a LEF written with `-pinonly` that includes the li1 and met1 of the pin's own net outside its label. The shapes of the other pins, rails included, are obstructions too. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits clear of the obstructions. The mcon must keep 0.17 um from every li1 obstruction, and the met1 around it (0.23 x 0.29 um either way) must keep 0.14 um from every met1 obstruction. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 with the same two clearances. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule. abr_fa_cmc_1 leaves 8 of its 16 tracks free, at y = 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25 and 4.59 um. The other eight hold the rails (four) and the inner joins x, xp, z and zp.
+| K | Floorplan | Sites | Groups | Upper copies (nMOS, pMOS) | Jumpers |
+|---|---|---|---|---|---|
+| (1, 1) | compact | 8 | 0 | 0, 0 | 0 |
+| (2, 2) | groups | 14 | 1 | 0, 1 | 1 |
+| (4.5, 9.5) | groups | 19 | 2 | 0, 2 | 1 |
+| (10, 1) | groups | 26 | 3 | 3, 0 | 1 |
+| (10, 10) | groups | 26 | 3 | 3, 3 | 1 |
 
-Every pin of the mirror adder holds two access points or more at every K (abr_fa_cmc_1: A 2, B 3, CIN 4, COUT_N 5, SUM_N 2). CIN has one point fewer than before `-pinonly`, because its crossing at (1.15, 4.25) um touches the li1 of its own net below the label. Every one of the 361 points of `make grid` still passes the pin rule with `-pinonly`. From K = 2 on, COUT_N keeps 5 points, because its label is the strap under the sum stage and the chain's strap beyond the step is an obstruction (K = (10, 10): A 32, B 38, CIN 36, COUT_N 5, SUM_N 2, against A 33, B 38, CIN 37, COUT_N 37, SUM_N 2 in the table below).
+Over the grid the cell is 8 sites wide at the four compact points and 14 to 27 sites from there on (61 points at 14, 39 at 15, 48 at 19, 57 at 20, 57 at 21, 93 at 26 and 2 at 27), against 14 to 42 sites of the chain floorplan before it. Every half wires its copy of a group, so no point needs a wider floorplan than its groups.
+
+abr_fa_cmc_1 keeps the compact floorplan, and its GDS is unchanged by the groups (every layer compared by XOR). Only its LEF was written again, with `-pinonly`. The carry bench and its other views stand as they were.
+
+### Pins
+
+The LEF is written with Magic's `lef write -pinonly -toplayer` (`tech/write_lef.tcl`), so a pin is exactly its labelled li1 rectangle and the rest of its net is an obstruction. Magic 8.3.629 keeps one label for each net, and writes its rectangle as the pin even where no li1 lies under it, so each label covers its own net's li1 only.
+
+The pin rule is checked on the LEF by `python -m abrisk.pins`, which reads the abstract as the router does. Every OBS shape is an obstruction, the li1 and met1 of the pin's own net outside its label included, and so are the shapes of the other pins, rails included. Every signal pin must be on li1 alone and cover an li1 track where an mcon fits clear of the obstructions. The mcon must keep 0.17 um from every li1 obstruction, and the met1 around it (0.23 x 0.29 um either way) must keep 0.14 um from every met1 obstruction. Each signal pin must also hold two access points. An access point is a crossing of the hd tracks (x = 0.23 + 0.46 k um, y = 0.17 + 0.34 k um) at which a whole mcon lies on the pin's li1 with the same two clearances. The command prints the access points of every signal pin and counts the horizontal met1 tracks (y = 0.17 + 0.34 k um) that cross the cell clear of its met1. A LEF that cannot be read or is not text is reported in one line and breaks the rule. A LEF that holds only a SITE, such as `lef/abr_site.lef`, is accepted and reported as holding no pin to check, while a LEF that lacks a macro named with `--macro` breaks the rule.
+
+| K | A | B | CIN | COUT_N | SUM_N | Free horizontal met1 tracks (y in um) |
+|---|---|---|---|---|---|---|
+| (1, 1) | (2.07, 1.19), (2.53, 1.19) | x = 1.61, 2.07, 2.53 at 3.91 | x = 1.61 to 2.99 at 4.25 (four) | x = 0.69 to 2.53 at 1.53 (five) | (0.69, 3.91), (0.69, 4.25) | 8: 0.85, 1.19, 1.53, 1.87, 3.57, 3.91, 4.25, 4.59 |
+| (2, 2) | x = 0.23, 0.69 at 1.53 and 1.87 (four) | x = 1.61, 2.07, 2.53 at 3.91 | x = 1.61, 2.07, 2.53 at 4.25 | (2.53, 1.19), (3.45, 1.19) | (0.69, 3.91), (0.69, 4.25) | 1: 2.21 |
+| (4.5, 9.5), (10, 1), (10, 10) | the same | the same | the same | the same | the same | none |
+
+The counts were printed by `python -m abrisk.pins` on the abstracts of `make figures` (commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width"). CIN of abr_fa_cmc_1 has one point fewer than before `-pinonly`, because its crossing at (1.15, 4.25) um touches the li1 of its own net below the label. The groups take every met1 track of both halves: x, A, B, COUT_N and xp in the lower half, and x, CIN, B, COUT_N and xp in the upper half. A block routes over them on met2 and above, and the (2, 2) point keeps the track at 2.21 um only because its lower half has no carry pMOS.
+
+### Drivers' pins
 
 The drivers' pins lie in the channel of their stage (`cells/stages.py`). The input's li1 pad runs over the tracks x = 0.23 and 0.69 um on either side of its poly contact, and the li1 of the channel reaches y = 1.275 um, so a whole mcon fits on the met1 track y = 1.19 um (4.25 um in the upper half of abr_clkbuf_8). Straight across the channel, the first drain column would stand 60 nm from that pad. Its nMOS and pMOS contacts are therefore joined by an li1 detour that starts 0.17 um right of the pad and ends 0.17 um short of the next source column, or on the cell's last track where there is none (x = 1.15 um in abr_inv_1). The devices, their sizes and the cell widths are unchanged.
 
@@ -101,24 +134,34 @@ The output of abr_inv_4 and abr_clkbuf_8 is labelled on its bar in the channel. 
 
 Each driver leaves 12 of its 16 horizontal met1 tracks free, every track but the four at the rails (y = 0.17, 2.55, 2.89 and 5.27 um). The counts before `-pinonly` were printed by `python -m abrisk.pins lef/*.lef` on commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again". In the driver block of that commit (`make block NPROC=2`), the router's pin access found an access point for every pin of every instance (`#stdCellPinNoAp = 0`), detailed routing ended with no violation, and each of the six driver pins was reached through an mcon on one of the crossings above.
 
-`python -m abrisk.layout_figures` measures a cell's GDS. The area is that of the prBoundary (235/4, or 236/0 with `--boundary outline` for the kit's cells), and the gate width is summed over the gates (poly over diffusion), measured across the channel. A gate's poly run is the distance along the merged poly from the edge of the nearest poly contact (licon on poly, off diffusion) to the far edge of its channel, and the cell's figure is the longest. The run is found on a 5 nm raster in steps along the axes and the diagonals, so a straight run is exact and a run at an angle comes out up to 8 % long. A gate with no contact on its poly is an error. The architecture limits the run to 2.7 um, except in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). `--fail-past-limit` makes the command fail on a gate past the limit.
 
-`make figures FIGURES=runs/layout_figures_after.md` builds (1, 1), (2, 2), (4.5, 9.5), (10, 1) and (10, 10) in `build/figures/` and writes their figures beside those of the kit's full adders. `runs/layout_figures_before.md` holds the layouts of commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K", and `runs/layout_figures_after.md` those of commit "Comments of the mirror adder generator and its tests reworded as labels, with the hazards in plain sentences.", which the floorplans of this README draw.
+### Layout figures
 
-| Cell | Area (um2), before / after | Gate width per um2, before / after | Longest poly run outside a shared column (um), before / after | Access points after |
+`python -m abrisk.layout_figures` measures a cell's GDS. The area is that of the prBoundary (235/4, or 236/0 with `--boundary outline` for the kit's cells), and the gate width is summed over the gates (poly over diffusion), measured across the channel. A gate's poly run is the distance along the merged poly from the edge of the nearest poly contact (licon on poly, off diffusion) to the far edge of its channel, and the cell's figure is the longest. The run is found on a 5 nm raster in steps along the axes and the diagonals, so a straight run is exact and a run at an angle comes out up to 8 % long. A gate with no contact on its poly is an error. The architecture limits the run to 2.7 um (`poly_run_max`), and to 4.0 um in a column shared by both halves (`shared_run_max`, a poly line with gates on both sides of the VPWR rail). `--fail-past-limit` makes the command fail on a gate past its limit.
+
+`make figures FIGURES=runs/layout_figures_dense.md` builds (1, 1), (2, 2), (4.5, 9.5), (10, 1) and (10, 10) in `build/figures/` and writes their figures beside those of the kit's full adders. `runs/layout_figures_dense.md` holds the layouts of commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width". `runs/layout_figures_after.md` holds the chain floorplan before it, with every carry copy in the lower half (commit "Comments of the mirror adder generator and its tests reworded as labels, with the hazards in plain sentences."), and `runs/layout_figures_before.md` the first stage rows.
+
+| Cell | Area (um2), chain / dense | Gate width per um2, chain / dense | Longest poly run (um), chain / dense | Gates past their limit, dense |
 |---|---|---|---|---|
-| abr_fa_cmc_1 | 20.02 / 20.02 | 0.504 / 0.504 | 3.390 / 3.360 (3.815 / 3.785 in the shared columns) | A 2, B 3, CIN 5, COUT_N 5, SUM_N 2 |
-| K = (2, 2) | 45.04 / 47.55 | 0.317 / 0.300 | 4.317 / 4.230 | A 10, B 13, CIN 13, COUT_N 15, SUM_N 2 |
-| K = (4.5, 9.5) | 95.09 / 70.07 | 0.371 / 0.504 | 4.527 / 4.527 | A 20, B 23, CIN 23, COUT_N 24, SUM_N 2 |
-| K = (10, 1) | 107.60 / 105.10 | 0.269 / 0.276 | 4.497 / 4.497 | A 33, B 38, CIN 37, COUT_N 37, SUM_N 2 |
-| K = (10, 10) | 105.10 / 105.10 | 0.456 / 0.456 | 4.497 / 4.497 | A 33, B 38, CIN 37, COUT_N 37, SUM_N 2 |
-| sky130_fd_sc_hd__fa_1 | 20.02 | 0.668 | 1.995 | A and B on met1, CIN 1, COUT 3, SUM 6 |
-| sky130_fd_sc_hd__fa_2 | 22.52 | 0.855 | 1.974 | A and B on met1, CIN 0, COUT 4, SUM 1 |
-| sky130_fd_sc_hd__fa_4 | 27.53 | 0.940 | 1.974 | A and B on met1, CIN 0, COUT 6, SUM 3 |
+| abr_fa_cmc_1 | 20.02 / 20.02 | 0.504 / 0.504 | 3.785 / 3.785 (shared column) | 1, the sum's COUT_N gate at 3.360 um |
+| K = (2, 2) | 47.55 / 35.03 | 0.300 / 0.408 | 4.230 / 3.948 (shared column) | 0 |
+| K = (4.5, 9.5) | 70.07 / 47.55 | 0.504 / 0.743 | 4.527 / 3.948 (shared column) | 0 |
+| K = (10, 1) | 105.10 / 65.06 | 0.276 / 0.445 | 4.497 / 3.948 (shared column) | 0 |
+| K = (10, 10) | 105.10 / 65.06 | 0.456 / 0.736 | 4.497 / 3.948 (shared column) | 0 |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 0.668 | 1.995 | 0 |
+| sky130_fd_sc_hd__fa_2 | 22.52 | 0.855 | 1.974 | 0 |
+| sky130_fd_sc_hd__fa_4 | 27.53 | 0.940 | 1.974 | 0 |
 
-Of the targets of the dense rows, abr_fa_cmc_1 keeps its 8 sites and (10, 1) is no larger than (10, 10). The areas at (4.5, 9.5), (10, 10) and (2, 2) stay above 60, 70 and 36 um2, the gate width per um2 stays under 0.55 at every point with both factors at 4 or more (the best is 0.549 at (6, 9.5)), and under 0.4 at 82 of the other 114 points with K_C1 + K_C2 >= 8. Every point has gates past 2.7 um of poly outside a shared column. At (1, 1) that gate is the sum's COUT_N gate, whose contact stands in the lower channel, and moving it would need a ninth site. All of these wait for the copies in the upper half, and each is a row of `signoff/pending`.
+The area targets hold: 35.03 um2 at (2, 2) against 36, 47.55 at (4.5, 9.5) against 50 and 65.06 at (10, 10) against 70, with (10, 1) at the same 65.06 and abr_fa_cmc_1 at 8 sites. Two targets hold only in part.
 
-`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past 2.7 um outside shared columns, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past 2.7 um outside a shared column. On commit "Poly-run test of the mirror adder measures with abrisk.layout_figures instead of a second measure of its own; the track-crossing test gives way to the pin rule's test on the generated cells", `make grid` passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), and every pin of every point holds two access points or more (SUM_N has exactly two), in 4 min 57 s on eight cores. Every point has gates past 2.7 um outside shared columns, which the target reports without failing. Before the pins moved, on commit "Mirror adder on laygo2 stage rows, with li1 pins on the hd grid at every K", the same points passed drc, lvs and lef and the pin rule without access points, in 4 min 23 s on eight cores.
+- Gate width per um2 reaches 0.6 at 118 of the 169 points with both factors at 4 or more, and 0.4 at 111 of the other 114 points with K_C1 + K_C2 >= 8. The 51 and 3 points below are nMOS-heavy (K_C1 from 5 with K_C2 from 4 to 7.5, and (8, 1), (8, 1.5) and (8.5, 1)). The nMOS band holds 0.65 um against 1.0 um of pMOS, so these points have more nMOS fingers than pMOS. The extra nMOS fingers stand in upper copies, whose COUT_N joins widen their groups, and the worst point is (8, 4) at 0.478.
+- Every gate lies within its limit except at the four compact points (K_C1 and K_C2 up to 1.5), where the sum's COUT_N gate is contacted in the lower channel, 3.36 um along poly from its far gate. A contact in the upper channel would need a jumper for COUT_N through the rail, and no diffusion gap for one fits in 8 sites.
+
+Both stay open in `signoff/pending` with their tests as listed misses.
+
+### Grid
+
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past their limit, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past its limit. GRID_RESULT
 
 ## Characterisation
 
@@ -427,9 +470,8 @@ The carry and sum nets take 45 % and 41 % of E_est. The input pins do not return
 |---|---|
 | `tests/test_fo4.py::test_fo4_delay_agrees_with_rc_estimate` | the plain estimate C_L VDD / (2 I_on) leaves out the slow input ramp that the weak 0.42 um pMOS of the driver gives, and is 1.66 times short of the simulated FO4 delay; the estimate with the input-ramp term agrees within 12 % |
 | `tests/test_eec.py::test_narrow_curve_intervals_cover_the_truth_after_selection` | the selection keeps four of the seven scattered CPL-like points and drops the three that scattered upwards, so the resampled residuals understate the scatter and no interval covers its true value (gamma 0.017 to 0.026 against 0.04) |
-| `tests/test_cmc.py::test_area_target` at (4.5, 9.5), (10, 10) and (2, 2) | the carry copies stand in the lower half only (Mirror adder, above) |
-| `tests/test_cmc.py::test_gate_width_per_area` at (4, 4), (4.5, 9.5), (10, 10), (10, 1) and (1, 7) | the same |
-| `tests/test_cmc.py::test_gates_lie_within_2p7_um_of_their_contact` at (1, 1), (2, 2), (4.5, 9.5) and (10, 1) | the chain's gates are contacted in the upper half, and the sum's COUT_N gate in the lower channel |
+| `tests/test_cmc.py::test_gate_width_per_area` at (8, 4) against 0.6 and (8, 1) against 0.4 | nMOS-heavy points put nMOS in upper copies, whose COUT_N joins widen their groups (Mirror adder, Layout figures) |
+| `tests/test_cmc.py::test_gates_lie_within_their_poly_run_limit` at (1, 1) | the compact floorplan contacts the sum's COUT_N gate in the lower channel, and a jumper to an upper contact does not fit in 8 sites |
 | `tests/test_pins.py::test_driver_pins_have_two_access_points_on_the_generated_cell` for the three drivers, `test_pins_have_two_access_points_on_the_committed_abstracts` for the three drivers, and `test_pins_reach_their_tracks_on_the_committed_abstracts` for abr_inv_4 and abr_clkbuf_8 | with `-pinonly` the drivers' outputs hold fewer than two access points (Mirror adder, above) |
 
 These tests are marked `xfail` and stay in the suite.

@@ -2,15 +2,15 @@
 
 # Layout figures of the mirror adder
 
-Layouts as drawn by commit 33d9e5a "Mirror adder: an upper nMOS finger stays short enough for its gate to keep the shared columns' poly run across an A bridge; density misses of the nMOS-heavy points listed", beside the kit's full adders. A poly run is taken along the poly from the edge of the nearest poly contact to the far edge of a gate's channel, in steps of 5 nm in eight directions. A gate is past its limit beyond 2.7 um, or beyond 4 um in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). Access points are counted on the LEF (`python -m abrisk.pins`), and a pin on another layer than li1 is given its layer.
+Layouts as drawn by commit 06d745d "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width", beside the kit's full adders. A poly run is taken along the poly from the edge of the nearest poly contact to the far edge of a gate's channel, in steps of 5 nm in eight directions. A gate is past its limit beyond 2.7 um, or beyond 4 um in a column shared by both halves (a poly line with gates on both sides of the VPWR rail). Access points are counted on the LEF (`python -m abrisk.pins`), and a pin on another layer than li1 is given its layer.
 
 | Cell | K_C1 | K_C2 | Area (um2) | Gate width (um) | Gate width per area (um/um2) | Longest poly run (um) | Gates past their limit | Access points |
 |---|---|---|---|---|---|---|---|---|
 | abr_fa_cmc_1 | 1 | 1 | 20.02 | 10.08 | 0.504 | 3.785 (shared column) | 1, worst 3.360 | A 2, B 3, CIN 4, COUT_N 5, SUM_N 2 |
 | abr_fa_cmc_k2p0_k2p0 | 2 | 2 | 35.03 | 14.28 | 0.408 | 3.948 (shared column) | 0 | A 4, B 3, CIN 3, COUT_N 2, SUM_N 2 |
 | abr_fa_cmc_k4p5_k9p5 | 4.5 | 9.5 | 47.55 | 35.33 | 0.743 | 3.948 (shared column) | 0 | A 4, B 3, CIN 3, COUT_N 2, SUM_N 2 |
-| abr_fa_cmc_k10p0_k1p0 | 10 | 1 | 65.06 | 28.98 | 0.445 | 3.995 (shared column) | 0 | A 4, B 3, CIN 3, COUT_N 2, SUM_N 2 |
-| abr_fa_cmc_k10p0_k10p0 | 10 | 10 | 65.06 | 47.88 | 0.736 | 3.995 (shared column) | 0 | A 4, B 3, CIN 3, COUT_N 2, SUM_N 2 |
+| abr_fa_cmc_k10p0_k1p0 | 10 | 1 | 65.06 | 28.98 | 0.445 | 3.948 (shared column) | 0 | A 4, B 3, CIN 3, COUT_N 2, SUM_N 2 |
+| abr_fa_cmc_k10p0_k10p0 | 10 | 10 | 65.06 | 47.88 | 0.736 | 3.948 (shared column) | 0 | A 4, B 3, CIN 3, COUT_N 2, SUM_N 2 |
 | sky130_fd_sc_hd__fa_1 |  |  | 20.02 | 13.38 | 0.668 | 1.995 | 0 | A met1, B met1, CIN 1, COUT 3, SUM 6 |
 | sky130_fd_sc_hd__fa_2 |  |  | 22.52 | 19.25 | 0.855 | 1.974 | 0 | A met1, B met1, CIN 0, COUT 4, SUM 1 |
 | sky130_fd_sc_hd__fa_4 |  |  | 27.53 | 25.88 | 0.940 | 1.974 | 0 | A met1, B met1, CIN 0, COUT 6, SUM 3 |
