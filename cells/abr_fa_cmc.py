@@ -321,7 +321,7 @@ def group_positions(copies_plan, tech, first):
     reach = Reach(tech)
     ends = [end_sides(copies_plan, index) for index in range(len(copies_plan.groups))]
     gate_x, columns, roles = [first], [first - reach.end], []
-    for index, (lower, upper) in enumerate(copies_plan.groups):
+    for index, (_, upper) in enumerate(copies_plan.groups):
         forward = index % 2 == 0
         joined = upper[0]
         cout = 2 * reach.join - reach.lean if joined else reach.pads - reach.lean
@@ -389,7 +389,6 @@ def dense(name, copies_plan, tech):
     """The first copy under the sum stage, and groups of two copies past it, one in each half on shared columns."""
     rules, row = tech.rules, tech.row
     reach = Reach(tech)
-    height = row["height"]
     grid = tech.grid["met1"]
     tracks = {key: grid["offset"] + number * grid["pitch"] for key, number in
               (("x", TRACK_X), ("low", TRACK_LOW), ("high", TRACK_HIGH), ("cout", TRACK_COUT), ("xp", TRACK_XP))}
@@ -409,7 +408,7 @@ def dense(name, copies_plan, tech):
                                           SUM_X[5] + rules["li_licon_enclosure_end"],
                                           SUM_COLUMNS[-1] + reach.enclosure)
     cin_stub = plan.stub(SUM_X[6], ROW_CIN, tracks["low"], True)
-    stubs = contact_groups(plan, pads, reach, tracks)
+    stubs = contact_groups(plan, pads, tracks)
     couts = {False: join_couts(plan, [under, lower], False, tracks["cout"]),
              True: join_couts(plan, [upper], True, tracks["cout"])}
     a_pin, a_mcon = pin_a(plan, tracks)
@@ -500,7 +499,7 @@ def contact_jumper(plan, reach, jumper, tracks):
     return plan.stub(jumper, top, tracks["cout"], True)
 
 
-def contact_groups(plan, pads, reach, tracks):
+def contact_groups(plan, pads, tracks):
     """Pads of the groups and their met1 to the strap of their net; returns (x, upper, net) of each."""
     stubs = []
     for pad in pads:
