@@ -242,7 +242,7 @@ The plan was changed after the dense stage rows stopped at the halves: copies in
      - Every Euler path of the mirror carry has COUT_N inside, so each copy joins COUT_N across its channel on li1, and the gates between two joins leave neither on li1 nor on poly. At (4.5, 9.5) ten gates escape by poly through the VPWR rail into the upper half, which therefore stays empty (70.07 um2, 0.504 um of gate width per um2).
      - high
      - Upper copies stand on the gate columns of the copies below, shared through the rail. met1 may carry any net inside one half, the LEF is written with ``lef write -pinonly``, and a shared column contacted in one channel may reach 4.0 um of poly.
-     - The grid run and the listed misses of the dense rows. Not built yet (the copies in both halves), listed in signoff/pending as ``project:review:23``.
+     - ``make grid``: drc, lvs, lef and the pin rule at all 361 points of the dense floorplan (README, Mirror adder). ``tests/test_cmc.py`` holds the area targets at (2, 2), (4.5, 9.5) and (10, 10), the copies in both halves of every group and the jumper against the resistive extraction. The density of nMOS-heavy points and the poly run of the four compact points stay open as ``project:layout:density`` and ``project:layout:poly_run``, with their tests as listed misses.
    * - 24
      - Figures of the two extractions are set beside each other
      - With ring_cmc31 on the capacitance-only netlist and the kit rings on the resistive one, the ring table would give ring_cmc31 a lead of 18.5 % over ring_kitfa31 where both extractions give 8 %, and the ring-delay ratio would read 1.182 instead of 1.302.

@@ -161,7 +161,7 @@ Both stay open in `signoff/pending` with their tests as listed misses.
 
 ### Grid
 
-`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past their limit, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past its limit. GRID_RESULT
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past their limit, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past its limit. On commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width", `make grid` passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), the pin rule held at every point, and 4 of the 361 points have a gate past its limit, the four compact points of Layout figures above. It took 22 min 28 s on two cores (`taskset -c 0,1 make grid NPROC=2`), beside a sweep on the other six. The chain floorplan before it passed the same items in 4 min 57 s on eight cores, with gates past 2.7 um at every point.
 
 ## Characterisation
 
