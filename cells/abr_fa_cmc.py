@@ -224,13 +224,18 @@ def compact(name, copies_plan, tech):
         for node, outward in (("z" if upper else "x", -1), ("zp" if upper else "xp", 1)):
             plan.met1_join([box for one, box in found["islands"].values() if one == node], upper, outward)
 
+    label_ports(plan, a_pin, b_pin, cin_pin, cout_pin, sum_pin)
+    return plan
+
+
+def label_ports(plan, a_pin, b_pin, cin_pin, cout_pin, sum_pin):
+    """A and COUT_N in the lower half, B, CIN and SUM_N in the upper, and the supplies."""
     plan.label("A", a_pin, "li1", False)
     plan.label("B", b_pin, "li1", True)
     plan.label("CIN", cin_pin, "li1", True)
     plan.label("COUT_N", cout_pin, "li1", False)
     plan.label("SUM_N", sum_pin, "li1", True)
     plan.supplies()
-    return plan
 
 
 def sum_channel(plan, total, tech, cin_end, b_end, npc_end=None):
@@ -422,12 +427,7 @@ def dense(name, copies_plan, tech):
     plan.bar([sum_cout, jumper_top] + couts[True], tracks["cout"], True)
     join_inner(plan, total, [under, lower], [upper], tracks)
 
-    plan.label("A", a_pin, "li1", False)
-    plan.label("B", b_pin, "li1", True)
-    plan.label("CIN", cin_pin, "li1", True)
-    plan.label("COUT_N", cout_pin, "li1", False)
-    plan.label("SUM_N", sum_pin, "li1", True)
-    plan.supplies()
+    label_ports(plan, a_pin, b_pin, cin_pin, cout_pin, sum_pin)
     return plan
 
 
