@@ -12,7 +12,7 @@ export TMPDIR
 CELLS := abr_inv_1 abr_inv_4 abr_clkbuf_8 abr_fa_cmc_1
 TECH := $(wildcard tech/*.py) tech/sky130.yaml
 
-.PHONY: all setup cells lef extract extract-rc lib views fo4 optimism carry sweep-cmc sweep-check eec-example block rings structures picture grid figures signoff test pytest pending clean
+.PHONY: all setup cells lef extract extract-rc lib views fo4 optimism carry sweep-cmc sweep-check eec-example block rings structures picture grid grid-check figures signoff test pytest pending clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -179,7 +179,7 @@ POLY_RUN ?= report
 
 grid: | setup
 	rm -rf $(GRID)
-	$(PY) cells/cmc_grid.py --out $(GRID)
+	$(PY) cells/cmc_grid.py --out $(GRID) $(if $(GRID_POINTS),--points $(GRID_POINTS))
 	@mkdir -p $(GRID)/lef
 	xargs -P $(NPROC) -I {} sh -c 'CELL={} GDS=$(GRID)/gds/{}.gds SPICE=$(GRID)/cells/{}.spice OUT=$(GRID)/lef/{}.lef \
 		magic -dnull -noconsole -rcfile $(MAGICRC) tech/write_lef.tcl > $(GRID)/lef/{}.log 2>&1; \
@@ -195,6 +195,10 @@ grid: | setup
 	else echo "grid: the pin rule holds on every point ($(GRID)/pins.txt)"; fi; \
 	if [ -e $(GRID)/figures.failed ]; then echo "grid: the layout figures failed ($(GRID)/figures.txt)"; status=1; fi; \
 	exit $$status
+
+# the grid's checks on the five table points, one floorplan of each kind, in make test
+grid-check:
+	$(MAKE) grid GRID=build/grid-check GRID_POINTS="1,1 2,2 4.5,9.5 10,1 10,10"
 
 # layout figures of five points of the mirror adder beside the kit's full adders
 FIGURES ?= runs/layout_figures.md
@@ -219,7 +223,7 @@ pending:
 pytest: setup $(EXTRACTED_RC) rings
 	$(PY) -m pytest -q tests
 
-test: signoff pending pytest sweep-check
+test: signoff pending pytest sweep-check grid-check
 
 clean:
 	rm -rf build

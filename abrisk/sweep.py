@@ -702,17 +702,9 @@ def usable_folder(text):
     return folder
 
 
-def parse_point(text):
-    try:
-        k_c1, k_c2 = (float(value) for value in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not K_C1,K_C2") from None
-    return k_c1, k_c2
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m abrisk.sweep", description="EEC sweep of the mirror adder")
-    parser.add_argument("--points", nargs="+", type=parse_point, help="K_C1,K_C2 pairs; every grid point if left out")
+    parser.add_argument("--points", nargs="+", type=cmc_grid.parse_point, help="K_C1,K_C2 pairs; every grid point if left out")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--jobs", type=int, help="decks at a time; the cores that the process may use if left out")
     parser.add_argument("--out", help="points table to write")

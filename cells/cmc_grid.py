@@ -46,6 +46,14 @@ def grid():
     return [(k_c1, k_c2) for k_c1 in values for k_c2 in values]
 
 
+def parse_point(text):
+    try:
+        k_c1, k_c2 = (float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not K_C1,K_C2") from None
+    return k_c1, k_c2
+
+
 def write(points, folder, progress=True, parasitics="c"):
     """GDS, schematic and signoff configuration of the given (K_C1, K_C2) points, whose extraction takes the given
     parasitics; returns {cell: area in um2}."""
@@ -187,6 +195,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write every point of the mirror adder's K grid and its signoff "
                                                  "configuration, or the layout figures of written points")
     parser.add_argument("--out", default="build/grid")
+    parser.add_argument("--points", nargs="+", type=parse_point, help="K_C1,K_C2 pairs; every grid point if left out")
     parser.add_argument("--figures", action="store_true",
                         help="measure the points already written to --out, with their LEF in --out/lef")
     parser.add_argument("--fail-past-limit", action="store_true",
@@ -202,7 +211,7 @@ def main(argv=None):
         elif args.figures:
             figures(args.out, args.fail_past_limit)
         else:
-            write(grid(), args.out)
+            write(args.points or grid(), args.out)
             print(f"wrote {pathlib.Path(args.out) / 'grid.toml'}")
     except (TechError, GridError, pins.PinError, layout_figures.FigureError) as error:
         sys.exit(f"cmc_grid: {error}")

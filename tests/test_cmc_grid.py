@@ -44,3 +44,13 @@ def test_access_names_the_layer_of_a_pin_off_li1():
 def test_lef_of_an_unwritten_point_fails(written):
     with pytest.raises(cmc_grid.GridError, match="magic wrote no LEF for abr_fa_cmc_k9p0_k9p0"):
         cmc_grid.write_lef(written, "abr_fa_cmc_k9p0_k9p0")
+
+
+def test_points_are_written_alone(tmp_path, capsys):
+    cmc_grid.main(["--out", str(tmp_path), "--points", "2,2", "1,1"])
+    assert (tmp_path / "cells.txt").read_text().split() == ["abr_fa_cmc_k2p0_k2p0", "abr_fa_cmc_1"]
+    with pytest.raises(SystemExit):
+        cmc_grid.main(["--out", str(tmp_path), "--points", "2;2"])
+    assert "'2;2' is not K_C1,K_C2" in capsys.readouterr().err
+    with pytest.raises(SystemExit, match="off the 0.5 grid"):
+        cmc_grid.main(["--out", str(tmp_path), "--points", "2.2,2"])
