@@ -263,3 +263,25 @@ The plan was changed after the dense stage rows stopped at the halves: copies in
      - ``tests/test_sweep.py``: the window and rest measures, a negative static power past the deck's noise stopping the sweep before any table, the step test at CMC (1, 1) and (10, 10), and the operating points of abr_fa_cmc_1 against its Liberty's leakage. The LP points need abr_fa_lp_1, listed in signoff/pending as ``project:review:26``.
 
 The reviewer also noted three lesser points. A 700-point search at two to four times the capacitance-only time may take 175 minutes on eight cores, so the search sets its budget in points from the measured time of its coarse points, which belongs to the search. With ``-pinonly`` a pin's own li1 outside its label becomes an obstruction, so the pin rule must keep each access point 0.17 um from it, which belongs to the dense rows. The energy hand check refused any resistor and the static-power check compared end-of-step power. The energy check now merges the nodes that resistors join into their nets (``tests/test_energy_check.py``), and the static-power check compares the mean over the rest of the step with a deck of its own.
+
+Findings of the dense rows
+--------------------------
+
+The dense rows were built on the fourth plan, and their resistive sweep found one fault in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 32 7 27 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The COUT_N jumper slows every upper copy
+     - The jumper is 1.31 kohm in the resistive extraction, and every upper copy drives COUT_N through it. Against the chain floorplan, D grows by 16 % at the median of the 357 points past the compact floorplan and by 35 % at (1, 2), where one of the two pMOS fingers stands in the upper half. D_min moves from d 1.633 at 70.07 um2 to d 1.816 at 47.55 um2.
+     - medium
+     - A second jumper past the last group where the site rounding leaves room, a wider jumper in a wider gap, and a choice of floorplan that keeps more of the pull-up in the lower half at equal width. Not built.
+     - The sweep's comparison of the two floorplans (README, The CMC sweep at tt). Listed in signoff/pending as ``project:review:27``.

@@ -66,10 +66,10 @@ The sum stage stands in the upper half at the left of the cell. The first carry 
 | Row | Half | Path (columns and gates) | Widths |
 |---|---|---|---|
 | sum | upper | z, COUT_N, SUM_N, CIN, v, B, u, A, G, A, z, B, G, CIN, z | 0.42 um, one copy |
-| first carry copy, under the sum | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | K_C1 x 0.42 um (nMOS) and K_C2 x 0.42 um (pMOS), in fingers |
-| groups, past the sum | both, on shared columns | G, A, y, B, COUT_N, CIN, x, A, G, B, x, every other group reversed | the same fingers |
+| first carry copy, under the sum | lower | G, B, x, A, G, A, y, B, COUT_N, CIN, x | one finger of each side, or of one side |
+| groups, past the sum | both, on shared columns | G, A, y, B, COUT_N, CIN, x, A, G, B, x, every other group reversed | the other fingers, at most one of each side in each half |
 
-A carry device wider than its row is split into equal fingers of at most 0.65 um (nMOS) and 1.0 um (pMOS), and each finger is a copy of the carry network with its own series node y. The finger is rounded up to the 5 nm grid, which adds less than 1 % of the width, and a rounding of 1 % or more is refused. nMOS and pMOS fingers are counted apart, and each half of a group must hold at least one of them, so that every gate line has a gate on both sides of the rail. Where the least finger counts leave a half empty, the generator (`copies()`) tries one more finger on either side and a first copy without its nMOS or pMOS, and keeps the narrowest floorplan. With one finger on each side that fits under the sum (K_C1 and K_C2 up to 1.5), the carry stands under the sum alone with its two contact rows in the lower channel, as in abr_fa_cmc_1.
+A carry device wider than its row is split into equal fingers of at most 0.65 um (nMOS) and 1.0 um (pMOS), and each finger is a copy of the carry network with its own series node y. The finger is rounded up to the 5 nm grid, which adds less than 1 % of the width, and a rounding of 1 % or more is refused. nMOS and pMOS fingers are counted apart, and each half of a group must hold at least one of them, so that every gate line has a gate on both sides of the rail. The generator (`copies()`) tries the least finger counts and one more finger on either side, with a first copy that holds a finger of each side or gives one of them to the groups, and keeps the narrowest floorplan that fills both halves of every group (at (4.5, 9.5) the first copy gives its pMOS away, so the lower pMOS runs on through both groups). With one finger on each side that fits under the sum (K_C1 and K_C2 up to 1.5), the carry stands under the sum alone with its two contact rows in the lower channel, as in abr_fa_cmc_1.
 
 x and xp are joined inside each half only. Each half holds whole carry networks, so the x nodes of the two halves switch together, and a jumper between them would carry no current. `cells/schematic.py` takes the finger plan (widths, and the half of each finger) from `copies()` and writes the devices by its own code, naming the upper half's nodes x_u and xp_u, so LVS holds the drawing to the plan.
 
@@ -161,7 +161,7 @@ Both stay open in `signoff/pending` with their tests as listed misses.
 
 ### Grid
 
-`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past their limit, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past its limit. On commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width", `make grid` passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), the pin rule held at every point, and 4 of the 361 points have a gate past its limit, the four compact points of Layout figures above. It took 22 min 28 s on two cores (`taskset -c 0,1 make grid NPROC=2`), beside a sweep on the other six. The chain floorplan before it passed the same items in 4 min 57 s on eight cores, with gates past 2.7 um at every point.
+`make grid` writes every point of the 19 x 19 grid of K_C1 and K_C2 with its schematic and LEF into `build/grid/`, runs the pin rule over all 361 LEF files (`build/grid/pins.txt`), prints the figures of every point and signs them off in a configuration of its own (`signoff run build/grid/grid.toml --only drc,lvs,lef`). A point's figures line gives its area, gate width per um2, longest poly run, the gates past their limit, and the access points of each pin, and the lines are kept in `build/grid/figures.txt`. The pin rule and the figures do not hold up the sign-off. The target fails at its end when a point breaks the pin rule or cannot be measured, and with `POLY_RUN=fail` also when a point has a gate past its limit. `GRID_POINTS="2,2 10,10"` limits it to the points given, and `make grid-check`, part of `make test`, runs it on the five table points in about a minute on two cores. On commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width", `make grid` passed drc (361 of 361 items), lvs (722 of 722) and lef (1083 of 1083), the pin rule held at every point, and 4 of the 361 points have a gate past its limit, the four compact points of Layout figures above. It took 22 min 28 s on two cores (`taskset -c 0,1 make grid NPROC=2`), beside a sweep on the other six. The chain floorplan before it passed the same items in 4 min 57 s on eight cores, with gates past 2.7 um at every point.
 
 ## Characterisation
 
@@ -364,39 +364,40 @@ One point goes in each deck, although a deck holds up to eight. A deck of the fo
 
 ### The CMC sweep at tt
 
-The committed table, `runs/sweep_cmc_tt.csv`, holds all 361 points on the resistive netlist, normalised to the resistive abr_inv_1 (D_ref 126.3 ps and E_ref 11.23 fJ). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "README: the commit of the FO4 tables" in 93 min 42 s on six cores, while the other two ran the second configuration. Extraction took 235 s, and simulation 89.2 s of one core a point, 4.8 times the 18.4 s of the capacitance-only decks of 6 ns. The largest ngspice process held 439 MB. At that rate eight cores would take about 67 minutes, past the 60 minutes of the architecture's budget, which is listed in `signoff/pending`. The static power runs from 4.0 nW at (1, 1) to 14.0 nW. `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check`, holds d, e and ring_d within 1 % of the table and the area within 0.01 um2. Earlier sweeps and their tables are in `runs/sweep_cmc_history.md`.
+The committed table, `runs/sweep_cmc_tt.csv`, holds all 361 points of the dense floorplan on the resistive netlist, normalised to the resistive abr_inv_1 (D_ref 126.3 ps and E_ref 11.23 fJ). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width" in 98 min 21 s on six cores, while the other two ran the grid and a CI run. Extraction took 244 s, and simulation 93.5 s of one core a point, with 465 MB in the largest ngspice process. At that rate eight cores would take about 74 minutes, past the 60 minutes of the architecture's budget, which is listed in `signoff/pending`. The static power runs from 4.0 nW at (1, 1) to 15.1 nW. `runs/sweep_cmc_tt.md` and `runs/sweep_cmc_tt_ring_d.md` are the selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check`, holds d, e and ring_d within 1 % of the table and the area within 0.01 um2. Earlier sweeps, the chain floorplan's among them, are in `runs/sweep_cmc_history.md`.
 
 ![EEC of the CMC sweep at tt](runs/sweep_cmc_tt.png)
 
 | Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Static power (nW) | Ring delay (ps) | d | e | ring_d |
 |---|---|---|---|---|---|---|---|---|---|---|
-| D_min, (0, 1) | 3.5 | 9.5 | 70.07 | 206.3 | 53.29 | 9.5 | 152.5 | 1.633 | 4.745 | 1.207 |
-| (1, 3), (1, 2) | 2 | 4.5 | 45.04 | 229.4 | 32.79 | 5.8 | 170.3 | 1.816 | 2.920 | 1.348 |
-| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 330.8 | 18.54 | 4.1 | 235.1 | 2.619 | 1.651 | 1.861 |
+| D_min, (0, 1) | 4.5 | 10 | 47.55 | 229.4 | 59.85 | 10.8 | 144.7 | 1.816 | 5.330 | 1.145 |
+| (1, 3) | 2.5 | 7 | 35.03 | 232.5 | 41.82 | 8.4 | 163.1 | 1.841 | 3.724 | 1.291 |
+| (1, 2), (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 330.8 | 18.54 | 4.1 | 235.0 | 2.619 | 1.651 | 1.861 |
 | E_min, (1, 0) | 1 | 1 | 20.02 | 429.8 | 17.97 | 4.0 | 279.3 | 3.403 | 1.600 | 2.211 |
 
-D_min falls at (3.5, 9.5) and at (4.5, 9.5) alike (206.3 ps, d 1.633), and the tie goes to the smaller K, which takes 5 % less energy. The fit on d over the four distinct points gives e0 = 1.410 (10th to 90th percentile 1.178 to 1.523), d0 = 1.576 (1.414 to 1.665) and gamma = 0.133 (0.052 to 0.362), with an RMS orthogonal distance of 0.021 and a condition number of 39.7. On the ring delay the selection runs from (1, 1) to (6, 9.5) (ring_d 1.069, e 5.476), and the fit gives e0 = 1.200 (0.958 to 1.418), d0 = 0.971 (0.869 to 1.050) and gamma = 0.386 (0.132 to 0.886), with an RMS distance of 0.020.
+The fit on d over the four distinct points gives e0 = 1.543 (10th to 90th percentile 1.529 to 1.558), d0 = 1.796 (1.789 to 1.803) and gamma = 0.032 (0.026 to 0.038), with an RMS orthogonal distance of 0.0014 and a condition number of 73.2. On the ring delay the selection runs from (1, 1) to (6, 10) (ring_d 1.115, e 5.953), and the fit gives e0 = 1.290 (1.079 to 1.468), d0 = 1.061 (1.001 to 1.115) and gamma = 0.239 (0.098 to 0.478), with an RMS distance of 0.017.
 
-Against the capacitance-only table of the same floorplan (`runs/sweep_cmc_tt_c.csv`, each normalised to the abr_inv_1 of its own extraction):
+Against the chain floorplan's resistive table (`runs/sweep_cmc_tt_chain.csv`, every copy in the lower half, the same deck and reference):
 
-| Figure | Capacitance only | Resistive |
+| Figure | Chain floorplan | Dense floorplan |
 |---|---|---|
-| D_min | (4.5, 9.5), 70.07 um2, d 1.564, e 4.960 | (3.5, 9.5), 70.07 um2, d 1.633, e 4.745 |
-| E_min | (1, 1), d 3.509, e 1.603 | (1, 1), d 3.403, e 1.600 |
-| least e at d <= 2.0 | 2.590 at (1.5, 3.5), 47.55 um2 | 2.598 at (1.5, 3.5), 47.55 um2 |
-| least e at ring_d <= 1.2 | 3.166 at (3, 4.5), 45.04 um2 | 3.873 at (3, 7), 57.56 um2 |
-| fit on d: e0, d0, gamma | 1.368, 1.465, 0.201 | 1.410, 1.576, 0.133 |
-| fit on the ring delay: e0, d0, gamma | 1.218, 0.913, 0.388 | 1.200, 0.971, 0.386 |
+| D_min | (3.5, 9.5), 70.07 um2, d 1.633, e 4.745 | (4.5, 10), 47.55 um2, d 1.816, e 5.330 |
+| E_min | (1, 1), 20.02 um2, d 3.403, e 1.600 | the same cell |
+| least e at d <= 2.0 | 2.598 at (1.5, 3.5), 47.55 um2 | 3.333 at (2, 5.5), 35.03 um2 |
+| least e at ring_d <= 1.2 | 3.873 at (3, 7), 57.56 um2 | 4.372 at (4.5, 6.5), 37.54 um2 |
+| fit on d: e0, d0, gamma | 1.410, 1.576, 0.133 | 1.543, 1.796, 0.032 |
+| fit on the ring delay: e0, d0, gamma | 1.200, 0.971, 0.386 | 1.290, 1.061, 0.239 |
+| sweep time | 93 min 42 s on six cores, 89.2 s of one core a point | 98 min 21 s on six cores, 93.5 s of one core a point |
 
-| K | D (ps), c / rc | Ring delay (ps), c / rc | d, c / rc | ring_d, c / rc |
+| K | Area (um2), chain / dense | D (ps), chain / dense | Ring delay (ps), chain / dense | E (fJ), chain / dense |
 |---|---|---|---|---|
-| (1, 1) | 404.2 / 429.8 (+6.3 %) | 252.3 / 279.3 (+10.7 %) | 3.509 / 3.403 (-3.0 %) | 2.190 / 2.211 (+1.0 %) |
-| (2, 2) | 329.1 / 355.5 (+8.0 %) | 199.4 / 218.9 (+9.8 %) | 2.857 / 2.815 (-1.5 %) | 1.731 / 1.733 (+0.1 %) |
-| (4.5, 9.5) | 180.1 / 206.3 (+14.5 %) | 120.9 / 141.3 (+16.8 %) | 1.564 / 1.633 (+4.5 %) | 1.050 / 1.119 (+6.6 %) |
-| (10, 1) | 1812.9 / 1864.7 (+2.9 %) | 595.3 / 639.5 (+7.4 %) | 15.737 / 14.764 (-6.2 %) | 5.168 / 5.063 (-2.0 %) |
-| (10, 10) | 238.0 / 274.7 (+15.4 %) | 125.0 / 147.3 (+17.9 %) | 2.066 / 2.175 (+5.3 %) | 1.085 / 1.167 (+7.6 %) |
+| (1, 1) | 20.02 / 20.02 | 429.8 / 429.8 | 279.3 / 279.3 | 17.97 / 17.97 |
+| (2, 2) | 47.55 / 35.03 | 355.5 / 430.6 (+21 %) | 218.9 / 253.3 | 28.64 / 30.51 |
+| (4.5, 9.5) | 70.07 / 47.55 | 206.3 / 241.5 (+17 %) | 141.3 / 147.7 | 56.35 / 58.55 |
+| (10, 1) | 105.10 / 65.06 | 1864.7 / 2147.5 (+15 %) | 639.5 / 687.9 | 74.55 / 75.85 |
+| (10, 10) | 105.10 / 65.06 | 274.7 / 342.4 (+25 %) | 147.3 / 152.8 | 85.76 / 90.15 |
 
-Over the grid the resistance lengthens D by 2.9 to 16.2 % (median 10.8 %) and the ring delay by 6.8 to 18.7 % (median 13.2 %), against 8.5 % for D_ref, so the normalised curve bends as well as shifts: the large points lose against abr_inv_1 and the small ones gain. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.
+Over the 357 points past the compact floorplan, the dense floorplan takes 32 % less area (median, up to 42 %), and lengthens D by 16 % (median, from 0 to 35 %), the ring delay by 6 % (from -1 to 36 %) and E by 4 % (up to 22 %). The delay goes to the COUT_N jumper: every upper copy drives COUT_N through its 1.31 kohm. At (1, 2) and (1.5, 2) the pull-up is split into two fingers of 0.42 um, one of them in the upper half, and D grows by 35 % and 32 %. At (2, 2) the one pMOS finger stands in the upper half (+21 %). The points whose pull-up stays mostly in the lower half lose least ((1.5, 10) and (1, 10), within 1 % in D). So the dense floorplan moves the curve to larger d at equal e, and the choice between the two floorplans is one of area against delay, which finding 27 of `doc/design_review.rst` takes up. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.
 
 ## Energy-delay analysis
 

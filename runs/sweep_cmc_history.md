@@ -57,3 +57,41 @@ A window of 6 ns, the step of the earlier decks, was too short on the resistive 
 | E with the 20 ns step, and its move at a 40 ns step | 17.864 fJ, +0.15 % (and +0.10 % at (10, 10)) |
 
 The first two rows were printed by `abrisk.sweep.simulate`, `abrisk.sweep.evaluate` and `abrisk.sweep.leakage`, and the third by `abrisk.sweep.run` at steps of 20 and 40 ns, as `tests/test_sweep.py::test_doubling_the_step_moves_e_by_less_than_a_percent` runs it, on the same sources before the sweep took the resistive extraction. The test holds the move below 1 % at (1, 1) and (10, 10).
+
+## The chain floorplan on the resistive netlist
+
+Every carry copy of this floorplan stood in the lower half (runs/layout_figures_after.md).
+
+The table of the chain floorplan, `runs/sweep_cmc_tt_chain.csv` (committed until the dense floorplan as `runs/sweep_cmc_tt.csv`), holds all 361 points on the resistive netlist, normalised to the resistive abr_inv_1 (D_ref 126.3 ps and E_ref 11.23 fJ). `taskset -c 2-7 make sweep-cmc` made it from an empty cache on commit "README: the commit of the FO4 tables" in 93 min 42 s on six cores, while the other two ran the second configuration. Extraction took 235 s, and simulation 89.2 s of one core a point, 4.8 times the 18.4 s of the capacitance-only decks of 6 ns. The largest ngspice process held 439 MB. At that rate eight cores would take about 67 minutes, past the 60 minutes of the architecture's budget, which is listed in `signoff/pending`. The static power runs from 4.0 nW at (1, 1) to 14.0 nW. `runs/sweep_cmc_tt_chain.md` and `runs/sweep_cmc_tt_chain_ring_d.md` are its selections and fits on d and on the ring delay. CI simulates (1, 1), (4, 4) and (10, 10) again with `make sweep-check`, holds d, e and ring_d within 1 % of the table and the area within 0.01 um2.
+
+![EEC of the chain floorplan at tt](sweep_cmc_tt_chain.png)
+
+| Point | K_C1 | K_C2 | Area (um2) | D (ps) | E (fJ) | Static power (nW) | Ring delay (ps) | d | e | ring_d |
+|---|---|---|---|---|---|---|---|---|---|---|
+| D_min, (0, 1) | 3.5 | 9.5 | 70.07 | 206.3 | 53.29 | 9.5 | 152.5 | 1.633 | 4.745 | 1.207 |
+| (1, 3), (1, 2) | 2 | 4.5 | 45.04 | 229.4 | 32.79 | 5.8 | 170.3 | 1.816 | 2.920 | 1.348 |
+| (1, 1), (2, 1), (3, 1) | 1 | 1.5 | 20.02 | 330.8 | 18.54 | 4.1 | 235.1 | 2.619 | 1.651 | 1.861 |
+| E_min, (1, 0) | 1 | 1 | 20.02 | 429.8 | 17.97 | 4.0 | 279.3 | 3.403 | 1.600 | 2.211 |
+
+D_min falls at (3.5, 9.5) and at (4.5, 9.5) alike (206.3 ps, d 1.633), and the tie goes to the smaller K, which takes 5 % less energy. The fit on d over the four distinct points gives e0 = 1.410 (10th to 90th percentile 1.178 to 1.523), d0 = 1.576 (1.414 to 1.665) and gamma = 0.133 (0.052 to 0.362), with an RMS orthogonal distance of 0.021 and a condition number of 39.7. On the ring delay the selection runs from (1, 1) to (6, 9.5) (ring_d 1.069, e 5.476), and the fit gives e0 = 1.200 (0.958 to 1.418), d0 = 0.971 (0.869 to 1.050) and gamma = 0.386 (0.132 to 0.886), with an RMS distance of 0.020.
+
+Against the capacitance-only table of the same floorplan (`runs/sweep_cmc_tt_c.csv`, each normalised to the abr_inv_1 of its own extraction):
+
+| Figure | Capacitance only | Resistive |
+|---|---|---|
+| D_min | (4.5, 9.5), 70.07 um2, d 1.564, e 4.960 | (3.5, 9.5), 70.07 um2, d 1.633, e 4.745 |
+| E_min | (1, 1), d 3.509, e 1.603 | (1, 1), d 3.403, e 1.600 |
+| least e at d <= 2.0 | 2.590 at (1.5, 3.5), 47.55 um2 | 2.598 at (1.5, 3.5), 47.55 um2 |
+| least e at ring_d <= 1.2 | 3.166 at (3, 4.5), 45.04 um2 | 3.873 at (3, 7), 57.56 um2 |
+| fit on d: e0, d0, gamma | 1.368, 1.465, 0.201 | 1.410, 1.576, 0.133 |
+| fit on the ring delay: e0, d0, gamma | 1.218, 0.913, 0.388 | 1.200, 0.971, 0.386 |
+
+| K | D (ps), c / rc | Ring delay (ps), c / rc | d, c / rc | ring_d, c / rc |
+|---|---|---|---|---|
+| (1, 1) | 404.2 / 429.8 (+6.3 %) | 252.3 / 279.3 (+10.7 %) | 3.509 / 3.403 (-3.0 %) | 2.190 / 2.211 (+1.0 %) |
+| (2, 2) | 329.1 / 355.5 (+8.0 %) | 199.4 / 218.9 (+9.8 %) | 2.857 / 2.815 (-1.5 %) | 1.731 / 1.733 (+0.1 %) |
+| (4.5, 9.5) | 180.1 / 206.3 (+14.5 %) | 120.9 / 141.3 (+16.8 %) | 1.564 / 1.633 (+4.5 %) | 1.050 / 1.119 (+6.6 %) |
+| (10, 1) | 1812.9 / 1864.7 (+2.9 %) | 595.3 / 639.5 (+7.4 %) | 15.737 / 14.764 (-6.2 %) | 5.168 / 5.063 (-2.0 %) |
+| (10, 10) | 238.0 / 274.7 (+15.4 %) | 125.0 / 147.3 (+17.9 %) | 2.066 / 2.175 (+5.3 %) | 1.085 / 1.167 (+7.6 %) |
+
+Over the grid the resistance lengthens D by 2.9 to 16.2 % (median 10.8 %) and the ring delay by 6.8 to 18.7 % (median 13.2 %), against 8.5 % for D_ref, so the normalised curve bends as well as shifts: the large points lose against abr_inv_1 and the small ones gain. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.

@@ -8,9 +8,9 @@ The table holds 361 points, of which 17 are non-dominated. The selection and fit
 
 | (i, j) | k_c1 | k_c2 | Area (um2) | d | e | Line |
 |---|---|---|---|---|---|---|
-| (0, 1) | 3.5 | 9.5 | 70.07 | 1.633 | 4.745 | 115 |
-| (1, 3) | 2 | 4.5 | 45.04 | 1.816 | 2.92 | 48 |
-| (1, 2) | 2 | 4.5 | 45.04 | 1.816 | 2.92 | 48 |
+| (0, 1) | 4.5 | 10 | 47.55 | 1.816 | 5.33 | 154 |
+| (1, 3) | 2.5 | 7 | 35.03 | 1.841 | 3.724 | 72 |
+| (1, 2) | 1 | 1.5 | 20.02 | 2.619 | 1.651 | 4 |
 | (1, 1) | 1 | 1.5 | 20.02 | 2.619 | 1.651 | 4 |
 | (2, 1) | 1 | 1.5 | 20.02 | 2.619 | 1.651 | 4 |
 | (3, 1) | 1 | 1.5 | 20.02 | 2.619 | 1.651 | 4 |
@@ -22,15 +22,15 @@ The curve (e / e0 - 1)(d / d0 - 1) = gamma is fitted to the 4 distinct selected 
 
 | Parameter | Value | 10th percentile | 90th percentile |
 |---|---|---|---|
-| e0 | 1.41 | 1.178 | 1.523 |
-| d0 | 1.576 | 1.414 | 1.665 |
-| gamma | 0.1325 | 0.05152 | 0.3618 |
+| e0 | 1.543 | 1.529 | 1.558 |
+| d0 | 1.796 | 1.789 | 1.803 |
+| gamma | 0.03233 | 0.02615 | 0.03831 |
 
 | Figure | Value |
 |---|---|
-| RMS orthogonal distance (natural log units) | 0.0212 |
-| Condition number against ln d0, ln e0, ln gamma | 39.7 |
+| RMS orthogonal distance (natural log units) | 0.00144 |
+| Condition number against ln d0, ln e0, ln gamma | 73.2 |
 | Bootstrap resamples of the residuals (seed 1) | 200 |
-| Resamples left out, fit on an asymptote | 36 |
+| Resamples left out, fit on an asymptote | 0 |
 
 ![EEC of sweep_cmc_tt](sweep_cmc_tt.png)

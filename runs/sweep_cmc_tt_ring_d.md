@@ -2,15 +2,15 @@ Made by `python -m abrisk.eec runs/sweep_cmc_tt.csv --delay ring_d --out-dir run
 
 # EEC of sweep_cmc_tt on the ring delay
 
-The table holds 361 points, of which 31 are non-dominated. The selection and fit use the ring delay ring_d and the energy e, both normalised to abr_inv_1.
+The table holds 361 points, of which 28 are non-dominated. The selection and fit use the ring delay ring_d and the energy e, both normalised to abr_inv_1.
 
 ## Selected points
 
 | (i, j) | k_c1 | k_c2 | Area (um2) | ring_d | e | Line |
 |---|---|---|---|---|---|---|
-| (0, 1) | 6 | 9.5 | 70.07 | 1.069 | 5.476 | 210 |
-| (1, 3) | 4.5 | 7 | 57.56 | 1.104 | 4.328 | 148 |
-| (1, 2) | 3 | 4.5 | 45.04 | 1.225 | 3.2 | 86 |
+| (0, 1) | 6 | 10 | 50.05 | 1.115 | 5.953 | 211 |
+| (1, 3) | 3 | 7 | 35.03 | 1.207 | 3.861 | 91 |
+| (1, 2) | 1.5 | 1.5 | 20.02 | 1.728 | 1.796 | 23 |
 | (1, 1) | 1 | 1.5 | 20.02 | 1.861 | 1.651 | 4 |
 | (2, 1) | 1 | 1.5 | 20.02 | 1.861 | 1.651 | 4 |
 | (3, 1) | 1 | 1.5 | 20.02 | 1.861 | 1.651 | 4 |
@@ -22,15 +22,15 @@ The curve (e / e0 - 1)(ring_d / d0 - 1) = gamma is fitted to the 5 distinct sele
 
 | Parameter | Value | 10th percentile | 90th percentile |
 |---|---|---|---|
-| e0 | 1.2 | 0.9579 | 1.418 |
-| d0 | 0.9708 | 0.8691 | 1.05 |
-| gamma | 0.3863 | 0.1322 | 0.8863 |
+| e0 | 1.29 | 1.079 | 1.468 |
+| d0 | 1.061 | 1.001 | 1.115 |
+| gamma | 0.2388 | 0.09768 | 0.478 |
 
 | Figure | Value |
 |---|---|
-| RMS orthogonal distance (natural log units) | 0.0195 |
-| Condition number against ln d0, ln e0, ln gamma | 47.5 |
+| RMS orthogonal distance (natural log units) | 0.0165 |
+| Condition number against ln d0, ln e0, ln gamma | 41.7 |
 | Bootstrap resamples of the residuals (seed 1) | 200 |
-| Resamples left out, fit on an asymptote | 1 |
+| Resamples left out, fit on an asymptote | 0 |
 
 ![EEC of sweep_cmc_tt on the ring delay](sweep_cmc_tt_ring_d.png)
