@@ -134,14 +134,44 @@ eec-example: | setup
 	$(PY) tests/cases/eec/make_cases.py
 	$(PY) -m abrisk.eec tests/cases/eec/eec_example.csv --out-dir doc
 
-# routed block on abr_dbl and hd rows, from a clean folder
+# views of the densest table point of the mirror adder, for the dense block alone
+DENSE := abr_fa_cmc_k4p5_k9p5
+DENSE_DIR := build/dense
+DENSE_LIB := $(DENSE_DIR)/lib/abr__tt_025C_1v80.lib
+
+$(DENSE_DIR)/gds/$(DENSE).gds: cells/abr_fa_cmc.py cells/adder_rows.py cells/stages.py $(TECH) | setup
+	$(PY) cells/abr_fa_cmc.py --k-c1 4.5 --k-c2 9.5 --out $(DENSE_DIR)/gds
+
+$(DENSE_DIR)/cells/$(DENSE).spice: cells/schematic.py cells/abr_fa_cmc.spice.template | setup
+	@mkdir -p $(DENSE_DIR)/cells
+	$(PY) cells/schematic.py --k-c1 4.5 --k-c2 9.5 --out $(DENSE_DIR)/cells
+
+$(DENSE_DIR)/lef/$(DENSE).lef: $(DENSE_DIR)/gds/$(DENSE).gds $(DENSE_DIR)/cells/$(DENSE).spice tech/write_lef.tcl
+	@mkdir -p $(DENSE_DIR)/lef
+	CELL=$(DENSE) GDS=$< SPICE=$(DENSE_DIR)/cells/$(DENSE).spice OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+		tech/write_lef.tcl > $(DENSE_DIR)/lef/$(DENSE).log 2>&1 || (tail -20 $(DENSE_DIR)/lef/$(DENSE).log; exit 1)
+	@test -s $@ || (echo "magic wrote no LEF for $(DENSE), see $(DENSE_DIR)/lef/$(DENSE).log"; exit 1)
+
+$(DENSE_DIR)/extracted/$(DENSE).spice: $(DENSE_DIR)/gds/$(DENSE).gds $(DENSE_DIR)/cells/$(DENSE).spice \
+		$(DENSE_DIR)/lef/$(DENSE).lef flow/dense/cell.toml
+	signoff extract flow/dense/cell.toml $(DENSE) --to $(DENSE_DIR)/extracted --out $(DENSE_DIR)/signoff -j $(NPROC)
+
+$(DENSE_LIB): $(DENSE_DIR)/extracted/$(DENSE).spice $(DENSE_DIR)/lef/$(DENSE).lef abrisk/characterise.py abrisk/spice.py \
+		abrisk/liberty.py abrisk/library.py abrisk/logic.py | setup
+	$(PY) -m abrisk.characterise $(DENSE) --corners tt_025C_1v80 --extracted $(DENSE_DIR)/extracted --lef $(DENSE_DIR)/lef \
+		--out $(DENSE_DIR)/lib --build $(DENSE_DIR)/characterise --jobs $(NPROC)
+
+# routed block on abr_dbl and hd rows, from a clean folder; BLOCK=dense routes four stages of the dense point
 BLOCK := drivers
 BLOCK_DIR := build/flow/$(BLOCK)
 BLOCK_GDS := $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/6_final.gds
+BLOCK_VIEWS_drivers := $(CELLS:%=build/lef/%.lef) $(LIBS)
+BLOCK_VIEWS_dense := $(DENSE_DIR)/lef/$(DENSE).lef $(DENSE_DIR)/gds/$(DENSE).gds $(DENSE_DIR)/cells/$(DENSE).spice $(DENSE_LIB) \
+	flow/rings/dont_touch.tcl
 
 block: $(BLOCK_GDS)
 
-$(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(LIBS) flow/$(BLOCK)/config.mk flow/library.mk flow/$(BLOCK)/constraint.sdc flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl abrisk/structures.py
+$(BLOCK_GDS): $(CELLS:%=build/gds/%.gds) $(BLOCK_VIEWS_$(BLOCK)) flow/$(BLOCK)/config.mk flow/library.mk flow/$(BLOCK)/constraint.sdc flow/pdn_rows_off.tcl flow/pdn_rows_on.tcl abrisk/structures.py
 	rm -rf $(BLOCK_DIR)
 	$(PY) -m abrisk.structures $(BLOCK) --out $(BLOCK_DIR)/src
 	@echo "block: OpenROAD flow for $(BLOCK) on $(NPROC) cores, log in $(BLOCK_DIR)/flow.log"

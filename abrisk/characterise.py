@@ -303,9 +303,10 @@ def capacitance(point, values, index, vdd):
     return first * 1e12, second * 1e12
 
 
-def characterise(names, corners, extracted, out, build, jobs):
+def characterise(names, corners, extracted, out, build, jobs, lef=ROOT / "lef"):
     started = time.time()
     cells = [library_cell(name) for name in names]
+    areas = {name: lef_area(name, lef) for name in names}
     for name in corners:
         corner(name)
     netlists = {}
@@ -362,7 +363,7 @@ def characterise(names, corners, extracted, out, build, jobs):
                 if position == 0:
                     for number, state in enumerate(states(one["inputs"])):
                         leakage[tuple(sorted(state.items()))] = values[(len(points) + number, "leak")] * 1e9
-            entries.append(liberty.Cell(name=one["name"], area=lef_area(one["name"]), inputs=one["inputs"],
+            entries.append(liberty.Cell(name=one["name"], area=areas[one["name"]], inputs=one["inputs"],
                                         functions=one["functions"], capacitance=pins, timing=timing, loads=index_of,
                                         leakage=leakage, outputs=one["outputs"]))
         path = pathlib.Path(out) / f"abr__{corner_name}.lib"
@@ -383,9 +384,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build/lib"))
     parser.add_argument("--build", default=str(ROOT / "build/characterise"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--lef", default=str(ROOT / "lef"), help="folder of the abstracts that give each cell's area")
     args = parser.parse_args(argv)
     try:
-        characterise(args.cells, args.corners, args.extracted, args.out, args.build, args.jobs)
+        characterise(args.cells, args.corners, args.extracted, args.out, args.build, args.jobs, args.lef)
     except (spice.SpiceError, ValueError) as error:
         sys.exit(f"characterise: {error}")
 

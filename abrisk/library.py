@@ -16,22 +16,35 @@ CELLS = {
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
+# sweep points of the mirror adder, named by their K values, share the function of abr_fa_cmc_1
+POINT = re.compile(r"abr_fa_cmc_k\d+p\d_k\d+p\d")
+
 
 class LibraryError(ValueError):
     pass
 
 
+def entry(name):
+    """The inputs and output functions of a library cell or a sweep point of the mirror adder, or None."""
+    if name in CELLS:
+        return CELLS[name]
+    if POINT.fullmatch(name):
+        return CELLS["abr_fa_cmc_1"]
+    return None
+
+
 def cell(name):
-    if name not in CELLS:
-        raise LibraryError(f"{name} is not a characterised cell of the library ({', '.join(CELLS)})")
-    entry = CELLS[name]
-    outputs = {output: Function(text) for output, text in entry["outputs"].items()}
+    found = entry(name)
+    if found is None:
+        raise LibraryError(f"{name} is not a characterised cell of the library ({', '.join(CELLS)}) nor a sweep point "
+                           f"of the mirror adder")
+    outputs = {output: Function(text) for output, text in found["outputs"].items()}
     for output, function in outputs.items():
-        unknown = set(function.inputs) - set(entry["inputs"])
+        unknown = set(function.inputs) - set(found["inputs"])
         if unknown:
             raise LibraryError(f"{name}/{output} depends on {', '.join(sorted(unknown))}, which are not inputs")
-    return {"name": name, "inputs": list(entry["inputs"]), "outputs": outputs,
-            "functions": dict(entry["outputs"])}
+    return {"name": name, "inputs": list(found["inputs"]), "outputs": outputs,
+            "functions": dict(found["outputs"])}
 
 
 def lef_area(name, folder=ROOT / "lef"):

@@ -6,7 +6,7 @@ import pathlib
 import re
 import sys
 
-from .library import CELLS, ROOT
+from .library import POINT, ROOT, entry
 from .logic import Function
 
 SITE = 0.46
@@ -21,6 +21,8 @@ SUPPLY_NETS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 TAP_DISTANCE = 14.0
 # stage rows of a ring block, as long as its core is wide
 RING_ROW = 88.32
+# the densest of the mirror adder's table points by gate width per area
+DENSE = "abr_fa_cmc_k4p5_k9p5"
 
 
 class StructureError(ValueError):
@@ -50,6 +52,7 @@ class Structure:
     others: list = dataclasses.field(default_factory=list)
     row_length: float = None
     ring: Ring = None
+    views: str = None
 
 
 def chain(*cells):
@@ -97,6 +100,41 @@ def ring(name, cell, count, carry, ties=None, closing=None, length=RING_ROW):
                      ring=Ring(loop=loop, adders=count, start="c1"))
 
 
+def ripple(name, cell, bits, views, length):
+    """A ripple-carry adder of bits stages of a mirror adder cell, with kit inverters and buffers at its ports.
+
+    The cell's outputs are inverted, so every second stage takes its A and B through kit inverters and gives true
+    outputs, and the stages between them give inverted ones, which kit inverters drive to the ports. views is the
+    folder of the cell's gds, cells and lef when it is a sweep point."""
+    ports = {f"{side}{bit}": "input" for side in "ab" for bit in range(bits)}
+    ports["cin"] = "input"
+    ports.update({f"sum{bit}": "output" for bit in range(bits)})
+    ports["cout"] = "output"
+    others, stages, carry = [], [], "cin"
+    for bit in range(bits):
+        odd = bit % 2 == 1
+        a, b = f"a{bit}", f"b{bit}"
+        if odd:
+            others += [Instance(f"u_a{bit}", f"{KIT}__inv_1", {"A": a, "Y": f"{a}_n"}),
+                       Instance(f"u_b{bit}", f"{KIT}__inv_1", {"A": b, "Y": f"{b}_n"})]
+            a, b = f"{a}_n", f"{b}_n"
+        suffix = "" if odd else "_n"
+        following, total = f"c{bit + 1}{suffix}", f"s{bit}{suffix}"
+        others.append(Instance(f"s_bit{bit}", cell, {"A": a, "B": b, "CIN": carry, "COUT_N": following,
+                                                     "SUM_N": total}))
+        stages.append(f"s_bit{bit}")
+        others.append(port_driver(f"u_sum{bit}", total, f"sum{bit}", odd))
+        carry = following
+    others.append(port_driver("u_cout", carry, "cout", bits % 2 == 0))
+    return Structure(name=name, ports=ports, stages=stages, others=others, row_length=length, views=views)
+
+
+def port_driver(name, source, port, true):
+    if true:
+        return Instance(name, f"{KIT}__buf_1", {"A": source, "X": port})
+    return Instance(name, f"{KIT}__inv_1", {"A": source, "Y": port})
+
+
 STRUCTURES = {
     "drivers": Structure(
         name="drivers",
@@ -115,6 +153,7 @@ STRUCTURES = {
     "ring_kitfa31": ring("ring_kitfa31", f"{KIT}__fa_1", 31, ("CIN", "COUT"), ties={"A": 1, "B": 0},
                          closing=f"{KIT}__clkinv_1"),
     "ring_kitinv31": ring("ring_kitinv31", f"{KIT}__clkinv_1", 31, ("A", "Y")),
+    "dense": ripple("dense", DENSE, 4, "build/dense", 49.22),
 }
 
 
@@ -192,8 +231,8 @@ def kit_sizes(cells, path=None):
 
 
 def subckt_ports(cell, folder=ROOT / "cells"):
-    """Port order of a cell's schematic: the library's own, or the kit's."""
-    path = pathlib.Path(folder) / f"{cell}.spice" if cell in CELLS else kit_path("spice")
+    """Port order of a cell's schematic: the library's own or a sweep point's, in folder, or the kit's."""
+    path = pathlib.Path(folder) / f"{cell}.spice" if entry(cell) else kit_path("spice")
     if not path.is_file():
         raise StructureError(f"no schematic for {cell} at {path}")
     found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", path.read_text(), re.M | re.I)
@@ -204,9 +243,9 @@ def subckt_ports(cell, folder=ROOT / "cells"):
 
 @functools.lru_cache(maxsize=None)
 def functions(cell):
-    """{output pin: Function} of a library or kit cell; the kit's come from its tt Liberty."""
-    if cell in CELLS:
-        return {pin: Function(text) for pin, text in CELLS[cell]["outputs"].items()}
+    """{output pin: Function} of a library cell, a sweep point or a kit cell; the kit's come from its tt Liberty."""
+    if entry(cell):
+        return {pin: Function(text) for pin, text in entry(cell)["outputs"].items()}
     if not cell.startswith(f"{KIT}__"):
         raise StructureError(f"{cell} is neither a library cell nor a {KIT} cell")
     path = kit_path("lib")
@@ -322,7 +361,8 @@ def schematic(structure):
              f".subckt {structure.name} {' '.join(ports)}"]
     for one in structure.others:
         nodes = []
-        for pin in subckt_ports(one.cell):
+        folder = ROOT / structure.views / "cells" if structure.views and POINT.fullmatch(one.cell) else ROOT / "cells"
+        for pin in subckt_ports(one.cell, folder):
             if pin in SUPPLY_NETS:
                 nodes.append(SUPPLY_NETS[pin])
             else:
@@ -404,7 +444,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         sizes = lef_sizes()
-        sizes.update(kit_sizes({one.cell for one in structure.others if one.cell not in sizes}))
+        if structure.views:
+            sizes.update(lef_sizes(ROOT / structure.views / "lef"))
+        sizes.update(kit_sizes({one.cell for one in structure.others if one.cell not in sizes and not entry(one.cell)}))
         (out / f"{structure.name}.v").write_text(verilog(structure))
         (out / "tapcell.tcl").write_text(tapcell_tcl(structure, sizes))
         (out / f"{structure.name}.spice").write_text(schematic(structure))

@@ -4,7 +4,7 @@ import pytest
 
 from abrisk import characterise as ch
 from abrisk.liberty import LibertyError, read
-from abrisk.library import LibraryError, cell
+from abrisk.library import LibraryError, cell, lef_area
 from abrisk.logic import Function, FunctionError, arcs, sense
 from conftest import approx, ROOT
 
@@ -48,6 +48,37 @@ def test_kit_not_on_this_machine(tmp_path, monkeypatch):
 def test_unknown_cell():
     with pytest.raises(LibraryError, match="not a characterised cell"):
         cell("nokit_inv_1")
+
+
+def test_sweep_point_takes_the_mirror_adder_function():
+    point = cell("abr_fa_cmc_k4p5_k9p5")
+    assert point["name"] == "abr_fa_cmc_k4p5_k9p5"
+    assert point["functions"] == cell("abr_fa_cmc_1")["functions"] and point["inputs"] == ["A", "B", "CIN"]
+
+
+@pytest.mark.parametrize("name", ["abr_fa_cmc_k4p5", "abr_fa_cmc_k4p5_k9p5x", "abr_fa_cmc_k4.5_k9.5",
+                                  "abr_fa_cmc_k4p5_k9p55"])
+def test_garbled_sweep_point_name_is_refused(name):
+    with pytest.raises(LibraryError, match="nor a sweep point"):
+        cell(name)
+
+
+@pytest.mark.parametrize("text, message", [(None, "no LEF for abr_fa_cmc_k4p5_k9p5"),
+                                           ("MACRO abr_fa_cmc_k4p5_k9p5\n  SIZE 8.740 5.440 ;\n", "has no SIZE line")])
+def test_sweep_point_without_a_readable_lef_fails_before_simulating(tmp_path, text, message):
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    if text is not None:
+        (lef / "abr_fa_cmc_k4p5_k9p5.lef").write_text(text)
+    with pytest.raises(LibraryError, match=message):
+        ch.characterise(["abr_fa_cmc_k4p5_k9p5"], ["tt_025C_1v80"], tmp_path / "extracted", tmp_path / "lib",
+                        tmp_path / "build", 1, lef=lef)
+    assert not (tmp_path / "build").exists()
+
+
+def test_sweep_point_area_from_its_own_lef(tmp_path):
+    (tmp_path / "abr_fa_cmc_k4p5_k9p5.lef").write_text("MACRO abr_fa_cmc_k4p5_k9p5\n  SIZE 8.740 BY 5.440 ;\n")
+    assert lef_area("abr_fa_cmc_k4p5_k9p5", tmp_path) == approx(47.5456)
 
 
 @pytest.mark.parametrize("values, state", [({"a": 1.0e-11, "b": 2.0e-11}, "b"), ({"b": 2.0e-11, "a": 1.0e-11}, "b"),
