@@ -167,7 +167,7 @@ BLOCK_DIR := build/flow/$(BLOCK)
 BLOCK_GDS := $(BLOCK_DIR)/results/sky130hd/$(BLOCK)/base/6_final.gds
 BLOCK_VIEWS_drivers := $(CELLS:%=build/lef/%.lef) $(LIBS)
 BLOCK_VIEWS_dense := $(DENSE_DIR)/lef/$(DENSE).lef $(DENSE_DIR)/gds/$(DENSE).gds $(DENSE_DIR)/cells/$(DENSE).spice $(DENSE_LIB) \
-	flow/rings/dont_touch.tcl
+	flow/dense/dont_touch.tcl
 
 block: $(BLOCK_GDS)
 

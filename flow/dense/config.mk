@@ -11,7 +11,8 @@ export SDC_FILE = $(ROOT)/flow/dense/constraint.sdc
 
 include $(ROOT)/flow/library.mk
 
-# the dense point's views, built from sources by make block BLOCK=dense
+# the dense point's views, built from sources by make block BLOCK=dense; its Liberty takes the library's name,
+# so OpenSTA warns that abr__tt_025C_1v80 already exists and reads its cell all the same
 export ADDITIONAL_LEFS += $(ROOT)/build/dense/lef/$(DENSE).lef
 export ADDITIONAL_GDS += $(ROOT)/build/dense/gds/$(DENSE).gds
 export ADDITIONAL_LIBS += $(ROOT)/build/dense/lib/abr__tt_025C_1v80.lib
@@ -29,7 +30,7 @@ export DONT_BUFFER_PORTS = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export REMOVE_ABC_BUFFERS = 0
-export PRE_FLOORPLAN_TCL = $(ROOT)/flow/rings/dont_touch.tcl
+export PRE_FLOORPLAN_TCL = $(ROOT)/flow/dense/dont_touch.tcl
 
 # stages in order with their slots, then the platform's taps
 export TAPCELL_TCL = $(BLOCK_SRC)/tapcell.tcl
