@@ -206,6 +206,37 @@ The time was measured on commit "Routed driver block on abr_dbl and hd rows, wit
 
 Two settings work around OpenROAD 26Q2. Its pdngen takes the followpin pitch from the abr_dbl rows and puts VDD on every second VGND rail, so `flow/pdn_rows_off.tcl` and `flow/pdn_rows_on.tcl` take the abr_dbl rows out while the power grid is built and lay them again after it. Global placement of the small driver block diverges at a target density of 0.5 or more, so the block uses 0.3 with timing- and routability-driven placement off.
 
+The dense block (`dense`) is a four-bit ripple-carry adder of abr_fa_cmc_k4p5_k9p5, the densest point of the mirror adder's layout figures (35.33 um of gate in 47.55 um2, 19 sites, no free horizontal met1 track). The adder's outputs are inverted, so bits 1 and 3 take A and B through kit inv_1 cells and give a true sum and carry, which kit buf_1 cells drive to the ports, and kit inv_1 cells drive the inverted sums of bits 0 and 2. The four adders are the stages, on one abr_dbl row in the driver block's 60 x 60 um die, and every pin of each is routed. A test holds the description to A + B + CIN over all 512 input states.
+
+`make block BLOCK=dense` builds the point's views in `build/dense/` from sources before the flow runs: the GDS with `cells/abr_fa_cmc.py --k-c1 4.5 --k-c2 9.5`, the schematic with `cells/schematic.py`, the LEF with `tech/write_lef.tcl`, the extraction with `signoff extract flow/dense/cell.toml` and a tt Liberty with `python -m abrisk.characterise --lef build/dense/lef`. None of these views is committed, and neither CI nor `make test` builds the block. Its config.mk leaves the described netlist alone as the rings' does, but marks only the nets do-not-touch, because global_connect skips a do-not-touch instance and would leave its supply pins unconnected. The final netlist equals the description.
+
+| Routed dense block | Result |
+|---|---|
+| Pins without an access point (`#stdCellPinNoAp`) | 0 of 38 |
+| Pin access errors | none |
+| Detailed-routing violations | 3 (met1 spacing) after the first iteration, 0 at the end |
+| Antenna violations | 0 |
+
+Every mcon on a pin of the dense adders lies on a track crossing. The crossings are given in um from the cell's origin, and every instance is placed R0.
+
+| Pin | Crossings of the pin rule | Crossings the router used |
+|---|---|---|
+| A | (0.23, 1.53), (0.23, 1.87), (0.69, 1.53), (0.69, 1.87) | (0.23, 1.87) on s_bit0, s_bit1 and s_bit3, (0.69, 1.53) on s_bit2 |
+| B | (1.61, 3.91), (2.07, 3.91), (2.53, 3.91) | (1.61, 3.91) on s_bit0 and s_bit3, (2.53, 3.91) on s_bit1 and s_bit2 |
+| CIN | (1.61, 4.25), (2.07, 4.25), (2.53, 4.25) | (1.15, 4.25) on every instance |
+| COUT_N | (2.53, 1.19), (3.45, 1.19) | (3.45, 1.19) on s_bit0, (2.53, 1.19) on s_bit1 and s_bit3, (2.99, 1.19) on s_bit2 |
+| SUM_N | (0.69, 3.91), (0.69, 4.25) | (0.69, 4.25) on s_bit0 and s_bit3, (0.69, 3.91) on s_bit1 and s_bit2 |
+
+The router used two crossings that the pin rule leaves out, (1.15, 4.25) on CIN and (2.99, 1.19) on COUT_N. At each of them the mcon lies within 0.17 um of li1 obstructions that touch the pin, which are therefore the rest of the pin's own net. The router placed its via there and its last iteration found no violation, so beside an obstruction that touches the pin the pin rule is stricter than the router.
+
+| Run | Two cores (`taskset -c 0,1 make block BLOCK=dense NPROC=2`) |
+|---|---|
+| dense block from empty `build/dense/` and `build/flow/dense/`, views to final GDS | 38 min 13 s |
+| of which the tt characterisation of abr_fa_cmc_k4p5_k9p5 (882 points on each input pin) | 36 min 7 s |
+| of which the OpenROAD flow | 57 s |
+
+The time was measured on commit "Dense block keeps its nets untouched but not its instances, so global_connect joins their supply pins; a note on the point's Liberty sharing the library's name", while the machine's other cores were busy.
+
 ## Rings
 
 Each ring of Release 1 is described once in `abrisk/structures.py`. Its Verilog netlist, its schematic and its placement script are generated from that description by `python -m abrisk.structures RING`, and the schematic is never made from the layout. Every ring drives the same observation chain from the CIN node of its first stage (net c1): abr_inv_1, abr_inv_4 and abr_clkbuf_8 to the port `out`.
