@@ -115,7 +115,7 @@ The pin rule is checked on the LEF by `python -m abrisk.pins`, which reads the a
 | (2, 2) | x = 0.23, 0.69 at 1.53 and 1.87 (four) | x = 1.61, 2.07, 2.53 at 3.91 | x = 1.61, 2.07, 2.53 at 4.25 | (2.53, 1.19), (3.45, 1.19) | (0.69, 3.91), (0.69, 4.25) | 1: 2.21 |
 | (4.5, 9.5), (10, 1), (10, 10) | the same | the same | the same | the same | the same | none |
 
-The counts were printed by `python -m abrisk.pins` on the abstracts of `make figures` (commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width"). CIN of abr_fa_cmc_1 has one point fewer than before `-pinonly`, because its crossing at (1.15, 4.25) um touches the li1 of its own net below the label. The groups take every met1 track of both halves: x, A, B, COUT_N and xp in the lower half, and x, CIN, B, COUT_N and xp in the upper half. A block routes over them on met2 and above, and the (2, 2) point keeps the track at 2.21 um only because its lower half has no carry pMOS.
+The counts were printed by `python -m abrisk.pins` on the abstracts of `make figures` (commit "Mirror adder: an A bridge keeps a licon on each of its lines, so that an upper gate stays within the shared columns' poly run at every finger width"). CIN of abr_fa_cmc_1 has one point fewer than before `-pinonly`, because its crossing at (1.15, 4.25) um touches the li1 of its own net below the label. The groups take every met1 track of both halves: x, A, B, COUT_N and xp in the lower half, and x, CIN, B, COUT_N and xp in the upper half. The (2, 2) point keeps the track at 2.21 um only because its lower half has no carry pMOS. The dense block (Blocks, below) places four (4.5, 9.5) cells in a row and routes every pin of them with no pin-access error.
 
 ### Drivers' pins
 
