@@ -121,18 +121,18 @@ The counts were printed by `python -m abrisk.pins` on the abstracts of `make fig
 
 The drivers' pins lie in the channel of their stage (`cells/stages.py`). The input's li1 pad runs over the tracks x = 0.23 and 0.69 um on either side of its poly contact, and the li1 of the channel reaches y = 1.275 um, so a whole mcon fits on the met1 track y = 1.19 um (4.25 um in the upper half of abr_clkbuf_8). Straight across the channel, the first drain column would stand 60 nm from that pad. Its nMOS and pMOS contacts are therefore joined by an li1 detour that starts 0.17 um right of the pad and ends 0.17 um short of the next source column, or on the cell's last track where there is none (x = 1.15 um in abr_inv_1). The devices, their sizes and the cell widths are unchanged.
 
-| Cell | Pin | Access points before `-pinonly` | Access points with `-pinonly` | Crossings with `-pinonly` (x, y in um) |
-|---|---|---|---|---|
-| abr_inv_1 | A | 2 | 2 | (0.23, 1.19), (0.69, 1.19) |
-| abr_inv_1 | Y | 3 | 1 | (1.15, 1.19) |
-| abr_inv_4 | A | 2 | 2 | (0.23, 1.19), (0.69, 1.19) |
-| abr_inv_4 | Y | 3 | 0 | |
-| abr_clkbuf_8 | A | 2 | 2 | (0.23, 4.25), (0.69, 4.25) |
-| abr_clkbuf_8 | X | 6 | 0 | |
+| Cell | Pin | Access points | Crossings (x, y in um) |
+|---|---|---|---|
+| abr_inv_1 | A | 2 | (0.23, 1.19), (0.69, 1.19) |
+| abr_inv_1 | Y | 1 | (1.15, 1.19) |
+| abr_inv_4 | A | 2 | (0.23, 1.19), (0.69, 1.19) |
+| abr_inv_4 | Y | 0 |  |
+| abr_clkbuf_8 | A | 2 | (0.23, 4.25), (0.69, 4.25) |
+| abr_clkbuf_8 | X | 0 |  |
 
 The output of abr_inv_4 and abr_clkbuf_8 is labelled on its bar in the channel. Every crossing on the bar then stands 60 nm from a drain column of the same net, which runs on above and below the label as an obstruction. abr_inv_1 labels its detour column, which holds the bar, and keeps the crossing at y = 1.19 um only, since its drain contacts stand 0.12 um beside the crossings at 0.85 and 1.53 um. No single rectangle of the drawn li1 gives a driver output two access points, so the drivers break the pin rule until their output li1 is redrawn, and their pin tests are listed misses. The router reads these abstracts more loosely than the pin rule. The driver block built with them (`make block NPROC=2`) still found an access point for every pin (`#stdCellPinNoAp = 0`), reached the drivers' outputs through the same mcons as before, one of them at (1.15, 0.85) um on the Y of abr_inv_1, and ended detailed routing with no violation.
 
-Each driver leaves 12 of its 16 horizontal met1 tracks free, every track but the four at the rails (y = 0.17, 2.55, 2.89 and 5.27 um). The counts before `-pinonly` were printed by `python -m abrisk.pins lef/*.lef` on commit "Drivers' pins on the hd track crossings: input pad over two tracks, channel li1 up to the mcon on y = 1.19 um, first drain joined right of the pad; LEF, Liberty at tt and ss and specify blocks made again". In the driver block of that commit (`make block NPROC=2`), the router's pin access found an access point for every pin of every instance (`#stdCellPinNoAp = 0`), detailed routing ended with no violation, and each of the six driver pins was reached through an mcon on one of the crossings above.
+Each driver leaves 12 of its 16 horizontal met1 tracks free, every track but the four at the rails (y = 0.17, 2.55, 2.89 and 5.27 um). The counts with `-pinonly` were printed by `python -m abrisk.pins lef/*.lef` on commit "LEF written with lef write -pinonly, so a pin is its labelled li1 and the rest of its net is an obstruction; abr_inv_1 labels its output on the detour column; abstracts made again; the -pinonly abstract of abr_fa_cmc_1 as a case (CIN 4); the drivers' pin tests listed misses; README", and the counts before it are in `runs/pins_history.md`.
 
 
 ### Layout figures
@@ -253,32 +253,7 @@ The dense block (`dense`) is a four-bit ripple-carry adder of abr_fa_cmc_k4p5_k9
 
 `make block BLOCK=dense` builds the point's views in `build/dense/` from sources before the flow runs: the GDS with `cells/abr_fa_cmc.py --k-c1 4.5 --k-c2 9.5`, the schematic with `cells/schematic.py`, the LEF with `tech/write_lef.tcl`, the extraction with `signoff extract flow/dense/cell.toml` and a tt Liberty with `python -m abrisk.characterise --lef build/dense/lef`. None of these views is committed, and neither CI nor `make test` builds the block. Its config.mk leaves the described netlist alone as the rings' does, but marks only the nets do-not-touch, because global_connect skips a do-not-touch instance and would leave its supply pins unconnected. The final netlist equals the description.
 
-| Routed dense block | Result |
-|---|---|
-| Pins without an access point (`#stdCellPinNoAp`) | 0 of 38 |
-| Pin access errors | none |
-| Detailed-routing violations | 3 (met1 spacing) after the first iteration, 0 at the end |
-| Antenna violations | 0 |
-
-Every mcon on a pin of the dense adders lies on a track crossing. The crossings are given in um from the cell's origin, and every instance is placed R0.
-
-| Pin | Crossings of the pin rule | Crossings the router used |
-|---|---|---|
-| A | (0.23, 1.53), (0.23, 1.87), (0.69, 1.53), (0.69, 1.87) | (0.23, 1.87) on s_bit0, s_bit1 and s_bit3, (0.69, 1.53) on s_bit2 |
-| B | (1.61, 3.91), (2.07, 3.91), (2.53, 3.91) | (1.61, 3.91) on s_bit0 and s_bit3, (2.53, 3.91) on s_bit1 and s_bit2 |
-| CIN | (1.61, 4.25), (2.07, 4.25), (2.53, 4.25) | (1.15, 4.25) on every instance |
-| COUT_N | (2.53, 1.19), (3.45, 1.19) | (3.45, 1.19) on s_bit0, (2.53, 1.19) on s_bit1 and s_bit3, (2.99, 1.19) on s_bit2 |
-| SUM_N | (0.69, 3.91), (0.69, 4.25) | (0.69, 4.25) on s_bit0 and s_bit3, (0.69, 3.91) on s_bit1 and s_bit2 |
-
-The router used two crossings that the pin rule leaves out, (1.15, 4.25) on CIN and (2.99, 1.19) on COUT_N. At each of them the mcon lies within 0.17 um of li1 obstructions that touch the pin, which are therefore the rest of the pin's own net. The router placed its via there and its last iteration found no violation, so beside an obstruction that touches the pin the pin rule is stricter than the router.
-
-| Run | Two cores (`taskset -c 0,1 make block BLOCK=dense NPROC=2`) |
-|---|---|
-| dense block from empty `build/dense/` and `build/flow/dense/`, views to final GDS | 38 min 13 s |
-| of which the tt characterisation of abr_fa_cmc_k4p5_k9p5 (882 points on each input pin) | 36 min 7 s |
-| of which the OpenROAD flow | 57 s |
-
-The time was measured on commit "Dense block keeps its nets untouched but not its instances, so global_connect joins their supply pins; a note on the point's Liberty sharing the library's name", while the machine's other cores were busy.
+On commit "Dense block keeps its nets untouched but not its instances, so global_connect joins their supply pins; a note on the point's Liberty sharing the library's name", `taskset -c 0,1 make block BLOCK=dense NPROC=2` routed it from empty folders in 38 min 13 s, 36 min 7 s of them the tt characterisation of the point. Every pin of the four adders found an access point (`#stdCellPinNoAp` 0 of 38), with no pin access error, no antenna violation and no detailed-routing violation at the end. The router reached CIN at (1.15, 4.25) um and one COUT_N at (2.99, 1.19) um, two crossings that the pin rule leaves out because they stand within 0.17 um of the pin's own li1 outside its label, so there the pin rule is stricter than the router. The crossings that the router used, pin by pin, are in `runs/dense_block.md`.
 
 ## Rings
 
@@ -420,15 +395,7 @@ Against the chain floorplan's resistive table (`runs/sweep_cmc_tt_chain.csv`, ev
 | fit on the ring delay: e0, d0, gamma | 1.200, 0.971, 0.386 | 1.290, 1.061, 0.239 |
 | sweep time | 93 min 42 s on six cores, 89.2 s of one core a point | 98 min 21 s on six cores, 93.5 s of one core a point |
 
-| K | Area (um2), chain / dense | D (ps), chain / dense | Ring delay (ps), chain / dense | E (fJ), chain / dense |
-|---|---|---|---|---|
-| (1, 1) | 20.02 / 20.02 | 429.8 / 429.8 | 279.3 / 279.3 | 17.97 / 17.97 |
-| (2, 2) | 47.55 / 35.03 | 355.5 / 430.6 (+21 %) | 218.9 / 253.3 | 28.64 / 30.51 |
-| (4.5, 9.5) | 70.07 / 47.55 | 206.3 / 241.5 (+17 %) | 141.3 / 147.7 | 56.35 / 58.55 |
-| (10, 1) | 105.10 / 65.06 | 1864.7 / 2147.5 (+15 %) | 639.5 / 687.9 | 74.55 / 75.85 |
-| (10, 10) | 105.10 / 65.06 | 274.7 / 342.4 (+25 %) | 147.3 / 152.8 | 85.76 / 90.15 |
-
-Over the 357 points past the compact floorplan, the dense floorplan takes 32 % less area (median, up to 42 %), and lengthens D by 16 % (median, from 0 to 35 %), the ring delay by 6 % (from -1 to 36 %) and E by 4 % (up to 22 %). The delay goes to the COUT_N jumper: every upper copy drives COUT_N through its 1.31 kohm. At (1, 2) and (1.5, 2) the pull-up is split into two fingers of 0.42 um, one of them in the upper half, and D grows by 35 % and 32 %. At (2, 2) the one pMOS finger stands in the upper half (+21 %). The points whose pull-up stays mostly in the lower half lose least ((1.5, 10) and (1, 10), within 1 % in D). So the dense floorplan moves the curve to larger d at equal e, and the choice between the two floorplans is one of area against delay, which finding 27 of `doc/design_review.rst` takes up. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.
+Over the 357 points past the compact floorplan, the dense floorplan takes 32 % less area (median, up to 42 %), and lengthens D by 16 % (median, from 0 to 35 %), the ring delay by 6 % (from -1 to 36 %) and E by 4 % (up to 22 %). The delay goes to the COUT_N jumper: every upper copy drives COUT_N through its 1.31 kohm. At (1, 2) and (1.5, 2) the pull-up is split into two fingers of 0.42 um, one of them in the upper half, and D grows by 35 % and 32 %. At (2, 2) the one pMOS finger stands in the upper half (+21 %). The points whose pull-up stays mostly in the lower half lose least ((1.5, 10) and (1, 10), within 1 % in D). So the dense floorplan moves the curve to larger d at equal e (five points of both tables side by side are in `runs/sweep_cmc_history.md`), and the choice between the two floorplans is one of area against delay, which finding 27 of `doc/design_review.rst` takes up. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.
 
 ## Energy-delay analysis
 

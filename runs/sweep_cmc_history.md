@@ -95,3 +95,15 @@ Against the capacitance-only table of the same floorplan (`runs/sweep_cmc_tt_c.c
 | (10, 10) | 238.0 / 274.7 (+15.4 %) | 125.0 / 147.3 (+17.9 %) | 2.066 / 2.175 (+5.3 %) | 1.085 / 1.167 (+7.6 %) |
 
 Over the grid the resistance lengthens D by 2.9 to 16.2 % (median 10.8 %) and the ring delay by 6.8 to 18.7 % (median 13.2 %), against 8.5 % for D_ref, so the normalised curve bends as well as shifts: the large points lose against abr_inv_1 and the small ones gain. The figures were read from the two committed tables and the reports of `python -m abrisk.eec`.
+
+## Five points of the chain and dense floorplans
+
+From `runs/sweep_cmc_tt_chain.csv` and the dense floorplan's `runs/sweep_cmc_tt.csv`, both on the resistive netlist.
+
+| K | Area (um2), chain / dense | D (ps), chain / dense | Ring delay (ps), chain / dense | E (fJ), chain / dense |
+|---|---|---|---|---|
+| (1, 1) | 20.02 / 20.02 | 429.8 / 429.8 | 279.3 / 279.3 | 17.97 / 17.97 |
+| (2, 2) | 47.55 / 35.03 | 355.5 / 430.6 (+21 %) | 218.9 / 253.3 | 28.64 / 30.51 |
+| (4.5, 9.5) | 70.07 / 47.55 | 206.3 / 241.5 (+17 %) | 141.3 / 147.7 | 56.35 / 58.55 |
+| (10, 1) | 105.10 / 65.06 | 1864.7 / 2147.5 (+15 %) | 639.5 / 687.9 | 74.55 / 75.85 |
+| (10, 10) | 105.10 / 65.06 | 274.7 / 342.4 (+25 %) | 147.3 / 152.8 | 85.76 / 90.15 |
