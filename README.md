@@ -490,4 +490,4 @@ These tests are marked `xfail` and stay in the suite.
 
 ## CI time
 
-`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and ring_cmc31 through the flow, runs `signoff run signoff/abr.toml` (with the bench of ring_cmc31 and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, runs pytest and simulates three points of the CMC sweep again (`make sweep-check`). Its time on two cores, measured for each change that moves it, is kept in `runs/ci_times.md`.
+`.ci/run` sets up the Python environment, builds and characterises the four Release 1 cells, runs the driver block and ring_cmc31 through the flow, runs `signoff run signoff/abr.toml` (with the bench of ring_cmc31 and the faults even_ring, tied_ab and swapped_columns), prints `signoff/pending`, runs pytest, simulates three points of the CMC sweep again (`make sweep-check`) and signs off the five table points of the mirror adder's grid (`make grid-check`). On a clean clone of commit "Pin rule test: the groups take every met1 track of both halves, the compact floorplan leaves eight", with an empty HOME, `taskset -c 0,1 bash .ci/run` passed in 47 min 10 s on two cores. Its time for each change that moves it is kept in `runs/ci_times.md`.

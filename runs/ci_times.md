@@ -14,6 +14,7 @@ Each row is `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, o
 | Release 1 with the chain floorplan of the mirror adder, its pins on two track crossings and the layout figures (451 tests passed, 17 listed misses) | "CMC sweep at tt on the chain floorplan, with its layout figures beside the kit's full adders; README: floorplans, pins with two access points, the grid run, the sweep against the table it replaces, the CI time of the sweep's repairs; pending rows of the dense rows that stay open" | 31 min 52 s |
 | Release 1 on both extractions: the trial repairs, the resistive FO4 reference and sweep, the drivers' pins, ring_cmc31 alone signed off in CI with the other rings routed for the netlist test (660 tests passed, 14 listed misses) | "pytest routes the three rings, whose final netlists the structure test holds to their descriptions; README" | 38 min 35 s; `make`'s part, up to the verdict of `signoff`, 21 min 51 s. A second clone of the same commit on six cores (`taskset -c 2-7`, at the same time): 31 min 8 s, and 15 min 8 s up to the verdict |
 | the same sources, on all eight cores alone (`bash .ci/run`, no taskset) | "runs/ci_times.md: the six-core run was a clone of its own" | 36 min 0 s on eight cores; 15 min 11 s up to the verdict of `signoff` (660 tests passed, 14 listed misses) |
+| the dense floorplan of the mirror adder: copies in both halves, `-pinonly` abstracts with the pin rule against obstructions, the jumper against the resistive extraction and `make grid-check` on the five table points (710 tests passed, 13 listed misses) | "Pin rule test: the groups take every met1 track of both halves, the compact floorplan leaves eight" | 47 min 10 s, while the other six cores ran pytest for the first 14 minutes |
 
 # The second configuration
 
