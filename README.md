@@ -172,7 +172,7 @@ Both stay open in `signoff/pending` with their tests as listed misses.
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/abr__tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/abr__ss_100C_1v60.lib` |
 
-Tables are 7 x 7. The input transition index is the kit's (0.01 to 1.5 ns). Each output's load index runs geometrically from 0.5 fF to the load at which its slew at ss, driven by the top input transition, reaches 1.5 ns, found from probe loads of 5, 20 and 80 fF before the tables are run: between two probes by a straight line, and past 80 fF along the straight line through the probes at 20 and 80 fF. Past 80 fF the line falls short, so at the top input transition the ss tables of abr_inv_4 and abr_clkbuf_8 reach 1.68 and 1.82 ns at their max_capacitance, past the pins' max_transition of 1.5 ns. Delays are taken at 50 %, slews from 20 % to 80 %, and the driver is a straight ramp. A delay is that of the slowest side state of its arc. The internal energy of an edge is the energy drawn from VPWR and VPB less leakage, less the load's CV^2 on a rising output, which is the only edge on which the cell's own supplies charge the load. Leakage is given for every input state, and the pin capacitance is the charge over each swing at 53 ps and the lightest load.
+Tables are 7 x 7. The input transition index is the kit's (0.01 to 1.5 ns). Each output's load index runs geometrically from 0.5 fF to the load at which its slew at ss, driven by the top input transition, reaches 1.5 ns, found from probe loads of 5, 20 and 80 fF before the tables are run: between two probes by a straight line, and past 80 fF along the straight line through the probes at 20 and 80 fF. Past 80 fF the line falls short, so at the top input transition the tables of abr_inv_4 and abr_clkbuf_8 in `lib/abr__ss_100C_1v60.lib` reach 1.68 and 1.82 ns at their max_capacitance, past the pins' max_transition of 1.5 ns (`make views` on commit "Drivers' pins on the hd track crossings"). Delays are taken at 50 %, slews from 20 % to 80 %, and the driver is a straight ramp. A delay is that of the slowest side state of its arc. The internal energy of an edge is the energy drawn from VPWR and VPB less leakage, less the load's CV^2 on a rising output, which is the only edge on which the cell's own supplies charge the load. Leakage is given for every input state, and the pin capacitance is the charge over each swing at 53 ps and the lightest load.
 
 The characteriser, the FO4 and carry benches, the ring oscillation check and the sweep share one simulation layer, `abrisk/spice.py`: the corner reader, the reader of the netlists that `signoff extract` writes, the deck header and the ngspice runner, which fails on a fatal line, a non-zero exit or a missing or non-finite result. Both Liberty files rebuilt on the layer are byte-identical to the committed ones, and the FO4 and carry tables are unchanged. KLU was slower on a characterisation deck (280 and 232 s without it, 289 and 251 s with it) and no faster on the carry decks, so those run without it. On the sweep's deck of the K = 1 point it took 47.6 s against 48.8 s without it, with the same figures, so the sweep, the ring benches and the oscillation check use it. One ngspice process runs for each cell, input pin and corner, with one thread. It loads the models once and steps through its points with `alter` on the input's PWL source, the side inputs and the loads, without `reset`, which would cost about 0.7 s a point on abr_fa_cmc_1. The largest time step follows the expected output edge (a twentieth of it, from 1 ps to 20 ps), because the input ramp's corners are breakpoints anyway. Each output's table is run at its own load index, with every output of the cell carrying the same load, and the internal energy of an edge on which several outputs switch is shared evenly among them. abr_fa_cmc_1 switches SUM_N through gates that COUT_N drives, so its SUM_N delay also grows with the load on COUT_N. Its SUM_N tables hold only with COUT_N loaded like SUM_N. They are optimistic when COUT_N carries more load than SUM_N, as in a ripple-carry adder where COUT_N drives the next CIN, and pessimistic when it carries less. Processes run side by side, one for each core. A failed measurement, an ngspice error or a missing value stops the run before any Liberty file is written.
 
